@@ -1,0 +1,83 @@
+sense amplifier input offset, binary search of the bitline split
+
+.param split = 0
+.param common = {vdd}
+.csparam vdd = {vdd}
+
+* SUPPLY
+VSUP vsup 0 {vdd}
+RSUP vsup VDD 2
+CSUP VDD 0 1p
+
+* READ BITLINES
+* The bitlines are held through 50 kohm, so the latch's kickback stays on them
+* through the decision as it would on a floating precharged bitline.
+VRBLB rblb_src 0 {common}
+RRBLB rblb_src RBLB 50k
+XCRBLB RBLB 0 cparasitic c=20f
+VRBL rbl_src 0 {common + split * 1m}
+RRBL rbl_src RBL 50k
+XCRBL RBL 0 cparasitic c=20f
+
+* SENSE ENABLE
+VSAE sae_src 0 pulse(0 {vdd} 0.2n 100p 100p 10n 20n)
+RSAE sae_src SAE 1k
+
+* SENSE AMPLIFIER AND ITS LOAD
+XDUT SAE RBL RBLB Q QB VDD 0 sense_amp
+XBUF qbuf Q VDD 0 sg13g2_buf_1
+XCQ Q 0 cparasitic c=10f
+
+.control
+save v(xdut.sa) v(xdut.sab) v(q) v(qb)
+let low = -50
+let high = 50
+let tried_low = 0
+let tried_high = 0
+let failed = 0
+
+* SEARCH
+* Each trial resets the circuit but keeps the sample's mismatch. A trial whose
+* outputs do not reach the rails by the end of the window ends the run.
+let trial = 0
+while trial < 10
+  let middle = (low + high) / 2
+  alterparam split = $&middle
+  reset
+  tran 10p 3n
+  let last = length(time) - 1
+  let sa_end = v(xdut.sa)[last]
+  let sab_end = v(xdut.sab)[last]
+  let q_end = v(q)[last]
+  let qb_end = v(qb)[last]
+  let rail_low = 0.1 * vdd
+  let rail_high = 0.9 * vdd
+  if sa_end < rail_low & sab_end > rail_high & q_end < rail_low & qb_end > rail_high
+    let high = middle
+    let tried_high = 1
+  else
+    if sab_end < rail_low & sa_end > rail_high & q_end > rail_high & qb_end < rail_low
+      let low = middle
+      let tried_low = 1
+    else
+      echo "offset: no decision at split $&middle mV (sa $&sa_end, sab $&sab_end, q $&q_end, qb $&qb_end)"
+      let failed = 1
+      break
+    end
+  end
+  destroy all
+  let trial = trial + 1
+end
+
+* RESULT
+* Both ends must have been tried, or the search ran into a bound of the window.
+if failed = 0 & tried_low = 1 & tried_high = 1
+  let offset = (low + high) / 2
+  echo "offset_mv = $&offset"
+else
+  echo "offset: search failed (low $&low, high $&high)"
+  quit 1
+end
+.endc
+
+.end
