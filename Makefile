@@ -3,9 +3,20 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist test pytest signoff macro clean
+.PHONY: all netlist spice test pytest signoff macro clean
 
-all: netlist
+all: netlist spice rtl
+
+include mk/rtl.mk
+
+# TYPED-OUT NETLISTS
+spice: spice/sram_array.spice spice/sram_core.spice
+
+spice/sram_array.spice: scripts/gen_array.py
+	$(PYTHON) $<
+
+spice/sram_core.spice: scripts/gen_core.py
+	$(PYTHON) $<
 
 # XSCHEM NETLIST
 # xschem exits non-zero in batch mode even when it writes a netlist, so the file itself is checked.
@@ -27,7 +38,7 @@ signoff: all
 test: pytest signoff
 
 macro: all
-	signoff sim signoff/sram10t.toml macro --corner tt
+	signoff sim signoff/sram10t.toml macro --corner tt --samples 0 --at vdd=0.8
 
 clean:
 	rm -rf build

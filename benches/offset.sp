@@ -20,13 +20,14 @@ RRBL rbl_src RBL 50k
 XCRBL RBL 0 cparasitic c=20f
 
 * SENSE ENABLE
-VSAE sae_src 0 pulse(0 {vdd} 0.2n 100p 100p 10n 20n)
+VSAE sae_src 0 pulse(0 {vdd} 0.2n 100p 100p 100n 200n)
 RSAE sae_src SAE 1k
 
 * SENSE AMPLIFIER AND ITS LOAD
 XDUT SAE RBL RBLB Q QB VDD 0 sense_amp
 XBUF qbuf Q VDD 0 sg13g2_buf_1
 XCQ Q 0 cparasitic c=10f
+.ic v(q)=0 v(qb)={vdd}
 
 .control
 save v(xdut.sa) v(xdut.sab) v(q) v(qb)
@@ -35,23 +36,25 @@ let high = 50
 let tried_low = 0
 let tried_high = 0
 let failed = 0
+let rail_low = 0.1 * vdd
+let rail_high = 0.9 * vdd
 
 * SEARCH
-* Each trial resets the circuit but keeps the sample's mismatch. A trial whose
-* outputs do not reach the rails by the end of the window ends the run.
+* Each trial resets the circuit but keeps the sample's mismatch. The window is
+* long because at ss_cold the latch regenerates with a time constant near 0.7 ns
+* when the split is within a microvolt of the offset. A trial whose outputs do
+* not reach the rails by the end of the window ends the run with no figure.
 let trial = 0
 while trial < 10
   let middle = (low + high) / 2
   alterparam split = $&middle
   reset
-  tran 10p 3n
+  tran 50p 15n
   let last = length(time) - 1
   let sa_end = v(xdut.sa)[last]
   let sab_end = v(xdut.sab)[last]
   let q_end = v(q)[last]
   let qb_end = v(qb)[last]
-  let rail_low = 0.1 * vdd
-  let rail_high = 0.9 * vdd
   if sa_end < rail_low & sab_end > rail_high & q_end < rail_low & qb_end > rail_high
     let high = middle
     let tried_high = 1
@@ -70,7 +73,7 @@ while trial < 10
 end
 
 * RESULT
-* Both ends must have been tried, or the search ran into a bound of the window.
+* Both outcomes must have been seen, or the offset lies outside the search range.
 if failed = 0 & tried_low = 1 & tried_high = 1
   let offset = (low + high) / 2
   echo "offset_mv = $&offset"

@@ -13,23 +13,24 @@ XMKEEP VDDC VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMCLMP VDDC VDDC VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
 
 * PULL-DOWN UNITS
-* a unit is a code switch over a long AEN device in saturation; 2 um length gives
-* 40 to 60 mV a unit at tt while the keeper is linear
-XMSW0 VDDC ACODE0 U0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEN0 U0 AEN VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+* A unit is a short AEN switch over a long code device in saturation. The 2 um length
+* gives 40 to 60 mV a unit at tt while the keeper is linear, and the long gates sit on the
+* static code lines, so AEN sees only the small switches.
+XMSW0 VDDC AEN U0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMCS0 U0 ACODE0 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
 
-XMSW1A VDDC ACODE1 U1A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEN1A U1A AEN VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
-XMSW1B VDDC ACODE1 U1B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEN1B U1B AEN VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMSW1A VDDC AEN U1A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMCS1A U1A ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMSW1B VDDC AEN U1B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMCS1B U1B ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
 
-XMSW2A VDDC ACODE2 U2A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEN2A U2A AEN VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
-XMSW2B VDDC ACODE2 U2B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEN2B U2B AEN VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
-XMSW2C VDDC ACODE2 U2C VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEN2C U2C AEN VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
-XMSW2D VDDC ACODE2 U2D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMEN2D U2D AEN VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMSW2A VDDC AEN U2A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMCS2A U2A ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMSW2B VDDC AEN U2B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMCS2B U2B ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMSW2C VDDC AEN U2C VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMCS2C U2C ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMSW2D VDDC AEN U2D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMCS2D U2D ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
 
 .ends write_assist

@@ -1,0 +1,97 @@
+.control
+save clk ready cal_fail acode0 acode1 acode2 chk done xcore.sae
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8 exp9 exp10 exp11 exp12 exp13 exp14 exp15
++ xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7
++ xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
++ xcore.rbl0 xcore.rbl1 xcore.rbl2 xcore.rbl3 xcore.rbl4 xcore.rbl5 xcore.rbl6 xcore.rbl7
++ xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
++ xcore.rblb0 xcore.rblb1 xcore.rblb2 xcore.rblb3 xcore.rblb4 xcore.rblb5 xcore.rblb6 xcore.rblb7
++ xcore.rblb8 xcore.rblb9 xcore.rblb10 xcore.rblb11 xcore.rblb12 xcore.rblb13 xcore.rblb14 xcore.rblb15
++ xcore.xsa0.sab xcore.xsa1.sab xcore.xsa2.sab xcore.xsa3.sab xcore.xsa4.sab xcore.xsa5.sab
++ xcore.xsa6.sab xcore.xsa7.sab xcore.xsa8.sab xcore.xsa9.sab xcore.xsa10.sab xcore.xsa11.sab
++ xcore.xsa12.sab xcore.xsa13.sab xcore.xsa14.sab xcore.xsa15.sab
++ xcore.xsa0.sa xcore.xsa1.sa xcore.xsa2.sa xcore.xsa3.sa xcore.xsa4.sa xcore.xsa5.sa
++ xcore.xsa6.sa xcore.xsa7.sa xcore.xsa8.sa xcore.xsa9.sa xcore.xsa10.sa xcore.xsa11.sa
++ xcore.xsa12.sa xcore.xsa13.sa xcore.xsa14.sa xcore.xsa15.sa
+
+* RUN
+* The run ends once the stimulus raises done. A macro that never gets there runs to the cap,
+* and the measures below then fail, which voids the run.
+set xtrtol=7
+stop when v(done) > 0.35
+tran 1n $&tcap uic
+rusage totaltime
+
+* CALIBRATION
+meas tran ready_t when v(ready)=$&vmid rise=1
+let last = length(time) - 1
+let ready_ns = ready_t * 1e9
+let cal_fail = v(cal_fail)[last] gt vmid
+let cal_code = (v(acode0)[last] gt vmid) + 2 * (v(acode1)[last] gt vmid) + 4 * (v(acode2)[last] gt vmid)
+let rwl_any = v(xcore.rwl0) + v(xcore.rwl1) + v(xcore.rwl2) + v(xcore.rwl3) + v(xcore.rwl4)
++ + v(xcore.rwl5) + v(xcore.rwl6) + v(xcore.rwl7) + v(xcore.rwl8) + v(xcore.rwl9) + v(xcore.rwl10)
++ + v(xcore.rwl11) + v(xcore.rwl12) + v(xcore.rwl13) + v(xcore.rwl14) + v(xcore.rwl15)
+
+* READS
+* Each read is judged just before CLK falls, while the StrongARM outputs are still resolved:
+* Q and the latch must both agree with the expected word.
+let bit_errors = 0
+let reads_measured = 0
+let t_access = 0
+let split_min = 1
+let read = 1
+while read le reads
+  meas tran t_open when v(chk)=$&vmid rise=$&read
+  meas tran t_close when v(chk)=$&vmid fall=$&read
+  let t_judge = t_close - 0.5e-9
+  meas tran t_rwl when rwl_any=$&vmid rise=1 td=$&t_open
+  meas tran t_sae when v(xcore.sae)=$&vmid rise=1 td=$&t_open
+  let flips = 0
+  let read_access = 0
+  let bit = 0
+  while bit lt 16
+    meas tran q_level find v(q$&bit) at=$&t_judge
+    meas tran expect_level find v(exp$&bit) at=$&t_judge
+    meas tran sa_level find v(xcore.xsa$&bit.sa) at=$&t_judge
+    meas tran sab_level find v(xcore.xsa$&bit.sab) at=$&t_judge
+    let expect_one = expect_level gt vmid
+    let q_wrong = (q_level gt vmid) ne expect_one
+    let sa_wrong = ((sab_level lt vmid) ne expect_one) or ((sa_level lt vmid) eq expect_one)
+    let bit_errors = bit_errors + (q_wrong or sa_wrong)
+    meas tran rbl_level find v(xcore.rbl$&bit) at=$&t_sae
+    meas tran rblb_level find v(xcore.rblb$&bit) at=$&t_sae
+    let split = abs(rbl_level - rblb_level)
+    if split lt split_min
+      let split_min = split
+    end
+    let t_flip = 1
+    meas tran t_flip when v(q$&bit)=$&vmid cross=1 td=$&t_rwl
+    if t_flip lt t_close
+      let flips = flips + 1
+      if t_flip - t_rwl gt read_access
+        let read_access = t_flip - t_rwl
+      end
+    end
+    let bit = bit + 1
+  end
+  if flips eq 16
+    let reads_measured = reads_measured + 1
+    if read_access gt t_access
+      let t_access = read_access
+    end
+  end
+  let read = read + 1
+end
+let t_access_ns = t_access * 1e9
+let split_min_mv = split_min * 1e3
+
+* FIGURES
+echo "bit_errors = $&bit_errors"
+echo "t_access_ns = $&t_access_ns"
+echo "reads_measured = $&reads_measured"
+echo "cal_fail = $&cal_fail"
+echo "cal_code = $&cal_code"
+echo "ready_ns = $&ready_ns"
+echo "split_min_mv = $&split_min_mv"
+.endc

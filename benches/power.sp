@@ -1,0 +1,76 @@
+sram10t active power: 50 MHz alternating write and read
+.param period=20n
+.include $ROOT/spice/sram_core.spice
+.include $ROOT/benches/power_stim.spi
+.include $ROOT/benches/powerup.spi
+
+* SUPPLIES
+* The core has a supply of its own, so the bench's drivers and loads are not counted.
+vcore vcore 0 {vdd}
+vbench vbench 0 {vdd}
+vclock clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
+rclock clk_src clk_in 100
+xbclk clk clk_in vbench 0 sg13g2_buf_4
+
+* ASSIST CODE
+* The strongest code draws the most crowbar current through the keepers, so the figure is an
+* upper bound for any calibrated code.
+xac0 acode0 vbench vbench 0 sg13g2_buf_1
+xac1 acode1 vbench vbench 0 sg13g2_buf_1
+xac2 acode2 vbench vbench 0 sg13g2_buf_1
+
+* CORE
+xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ acode0 acode1 acode2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vcore 0 sram_core
+
+* OUTPUT LOADS
+xlq0 ql0 q0 vbench 0 sg13g2_buf_1
+xlq1 ql1 q1 vbench 0 sg13g2_buf_1
+xlq2 ql2 q2 vbench 0 sg13g2_buf_1
+xlq3 ql3 q3 vbench 0 sg13g2_buf_1
+xlq4 ql4 q4 vbench 0 sg13g2_buf_1
+xlq5 ql5 q5 vbench 0 sg13g2_buf_1
+xlq6 ql6 q6 vbench 0 sg13g2_buf_1
+xlq7 ql7 q7 vbench 0 sg13g2_buf_1
+xlq8 ql8 q8 vbench 0 sg13g2_buf_1
+xlq9 ql9 q9 vbench 0 sg13g2_buf_1
+xlq10 ql10 q10 vbench 0 sg13g2_buf_1
+xlq11 ql11 q11 vbench 0 sg13g2_buf_1
+xlq12 ql12 q12 vbench 0 sg13g2_buf_1
+xlq13 ql13 q13 vbench 0 sg13g2_buf_1
+xlq14 ql14 q14 vbench 0 sg13g2_buf_1
+xlq15 ql15 q15 vbench 0 sg13g2_buf_1
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+cq8 q8 0 10f
+cq9 q9 0 10f
+cq10 q10 0 10f
+cq11 q11 0 10f
+cq12 q12 0 10f
+cq13 q13 0 10f
+cq14 q14 0 10f
+cq15 q15 0 10f
+
+.options klu reltol=1e-3
+.csparam tcycle={period}
+.csparam vsupply={vdd}
+.csparam vmid={vdd/2}
+.control
+save vcore#branch q0 q15 xcore.sae xcore.wen
+* two cycles of warm-up, then sixteen measured: eight writes and eight reads
+let t_start = 2 * tcycle + tcycle / 2
+let t_stop = t_start + 16 * tcycle
+tran 0.5n $&t_stop uic
+meas tran i_core avg vcore#branch from=$&t_start to=$&t_stop
+let power_uw = -i_core * vsupply * 1e6
+* Every measured read flips Q, so a core that stopped working cannot pass on a low current.
+meas tran q0_flip when v(q0)=$&vmid cross=8 from=$&t_start
+echo "power_uw = $&power_uw"
+.endc
+.end

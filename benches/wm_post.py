@@ -1,0 +1,31 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+
+from sram10t import rawfile  # noqa: E402
+from sram10t.butterfly import Butterfly, write_margin  # noqa: E402
+
+
+def main():
+    path = Path(os.environ["SIGNOFF_DIR"]) / "wm.raw"
+    plots = rawfile.read(path)
+    sweeps = [plot for plot in plots if plot.name.startswith("DC transfer")]
+    if len(sweeps) != 2:
+        raise rawfile.RawFileError(f"{path} holds {len(sweeps)} sweeps, not the two half-cell curves")
+    by_q, by_qb = sweeps
+    butterfly = Butterfly.from_curves(by_q["v(write_qsweep_q)"], by_q["v(write_qsweep_qb)"],
+                                      by_qb["v(write_qbsweep_qb)"], by_qb["v(write_qbsweep_q)"])
+    print(f"wm_mv = {write_margin(butterfly, 0) * 1e3:.2f}")
+
+    points = [plot for plot in plots if plot.name == "Operating Point"]
+    if len(points) != 1:
+        raise rawfile.RawFileError(f"{path} holds {len(points)} operating points, not the one at the kept code")
+    point = points[0]
+    print(f"note: calibration writes used WWL and AEN pulses of {point['wwl_pulse_ns'][0]:g} ns and "
+          f"{point['aen_pulse_ns'][0]:g} ns, which stand in until the stressed pulses of ctrl_timing are measured")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, and later by a second
+reading of the plan against the specification. The table keeps each finding with its failing
+case, its severity, the fix (or the reason for none) and the test or run that covers it. Findings
+met while building the first cut are added at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The assist has no DC level per code
+     - Header off and pull-downs on leave nothing sourcing VDDC, so VDDC sits at 0 V for codes 1 to 7 and the butterfly does not depend on the code
+     - blocks release
+     - Ratioed collapse: weak keeper stays on, binary pull-down units of 1, 2 and 4, and a diode clamp that flattens the deep codes above the half-selected cells' retention voltage
+     - snm bench (hs_snm_mv at code 7's level), wm bench (vddc_mv)
+   * - 2
+     - One guard step cannot meet mean minus 4 sigma
+     - Where a corner's margin sits on a code boundary the samples split between two codes, sigma grows to about 55 mV and mean minus 4 sigma goes negative
+     - blocks release
+     - Small code steps and a stressed calibration write (shortened WWL and AEN pulses when CAL is high)
+     - wm rows at every corner; the model record across code boundaries is not built yet
+   * - 3
+     - The wm bench trimmed each sample to itself
+     - A sample calibrated on its own cell sits one step above its own pass point, so the rows measure the step, not the die's tail
+     - costs wm rows
+     - Each wm sample holds a row 0 of sixteen cells with their own drivers and assists, and a seventeenth cell whose butterfly is taken at the kept code
+     - wm bench
+   * - 4
+     - Calibration writes a cell in one direction only
+     - With 0x5555 then 0xAAAA, a cell that powered up at 1 never has its 1-to-0 write tried
+     - costs margin
+     - Each code writes 0xAAAA, 0x5555 and 0xAAAA, each followed by a read
+     - ctrl_sim; macro bench from a pseudo-random power-up state; pattern_mismatch
+   * - 5
+     - Controller and core race on one clock edge
+     - d_cosim outputs change at the CLK rise on which the core registers, leaving about 70 ps of hold at the slow corner
+     - costs startup and pattern rows
+     - Every controller output, READY and the port select included, is launched at CLK fall, and the bench changes its own inputs at CLK fall
+     - macro bench
+   * - 6
+     - The CI schedule does not fit its budget
+     - The whole-macro run was estimated at 11 to 92 minutes, past the default time-out
+     - can block CI
+     - A 10-cycle slice was timed at ss_cold first; KLU, reltol of 1e-3, a 1 ns step cap and saving only the measured nodes; the run ends when the stimulus raises done
+     - README bench table
+   * - 7
+     - Access time is undefined when Q does not change
+     - The last checkerboard read and the first inverse read return the same word, so no Q edge exists
+     - costs access row
+     - The inverse pass reads rows 15 down to 0, so every read flips all sixteen bits, and every read is also judged at the StrongARM outputs
+     - macro bench (reads_measured, bit_errors)
+   * - 8
+     - The 8 mV offset target does not close with small latch pairs
+     - Inputs of 0.6 um2 with minimum latch pairs give about 12 mV, and each input adds gate load that the replica lacks
+     - costs margin
+     - All four pairs budgeted (inputs 0.64 um2, latch NMOS 0.8 um2, PMOS 0.25 um2); the replica bitline carries a dummy input of the same size
+     - offset bench
+   * - 9
+     - The assist code goes stale when supply or temperature drift after start-up
+     - A die calibrated at 1.0 V and 85 C keeps a weak code that is 60 to 150 mV of margin short at 0.8 V and -20 C, with READY high and CAL_FAIL low
+     - costs margin in the field
+     - Not built yet: a recalibration request that saves and restores row 0, and a stated drift that requires it
+     - listed as open in signoff/pending
+   * - 10
+     - The pattern test passes with address or data lines miswired
+     - With A3 stuck low rows 8 to 15 alias rows 0 to 7, and a checkerboard still reads back correctly; swapped data bits pass 0xAAAA and 0x5555
+     - costs the pattern rows
+     - An addressing pass writes 1 << r to every row r and reads all rows, then the same with the complement
+     - addressing bench at tt (own row pattern_addressing)
+   * - 11
+     - The wm bench calibrates with pulses and loads that are not the macro's
+     - Pulses from the stimulus can be shorter or longer than the ones ctrl_timing makes at a corner, and VDDC is taken settled without the column's other cells
+     - costs wm rows
+     - Not built yet: drive the wm bench from ctrl_timing's pulse generator and load each VDDC and write bitline as a full column
+     - listed as open in signoff/pending
+   * - 12
+     - Active power leaves out the calibration controller
+     - The controller runs after READY, and as a d_cosim model it draws no current; about 22 uW is estimated, more than the 20 uW left in the budget
+     - costs the power row
+     - Not built yet: the routed controller as kit-cell transistors in the power bench, which needs the flow
+     - listed as open in signoff/pending
+   * - 13
+     - The half-select margin is not taken with the write bitlines in their write state
+     - A half-selected cell during a write sees one write bitline at 0 V, which leaks against its data near the retention voltage
+     - costs half-select rows
+     - hs_snm_mv is the worst of three butterflies at code 7's level: bitlines precharged, WBL low, and WBLB low
+     - snm bench
+   * - 14
+     - AEN loaded by the long assist devices
+     - With the long devices on AEN, the macro's AEN carried about 360 fF
+     - costs the assist pulse
+     - The long devices moved under the static ACODE lines
+     - macro bench

@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Types out benches/powerup.spi, a fixed pseudo-random power-up state for the macro benches."""
+import argparse
+import random
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+SEED = 2026
+
+
+def netlist(prefix="xcore.", vdd_name="vdd"):
+    generator = random.Random(SEED)
+    lines = [
+        "* power-up state of every cell and output latch, fixed pseudo-random",
+        f"* Typed out by scripts/gen_powerup.py (seed {SEED}); edit the script, not this file.",
+    ]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            bit = generator.randint(0, 1)
+            cell = f"{prefix}xarr.xr{row}c{column}"
+            high, low = ("q", "qb") if bit else ("qb", "q")
+            lines.append(f".ic v({cell}.{high})={{{vdd_name}}} v({cell}.{low})=0")
+    if prefix:
+        for column in range(COLUMNS):
+            bit = generator.randint(0, 1)
+            high, low = ("sq", "sqb") if bit else ("sqb", "sq")
+            lines.append(f".ic v({prefix}{high}{column})={{{vdd_name}}} v({prefix}{low}{column})=0")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", default="benches/powerup.spi")
+    parser.add_argument("--array-only", action="store_true", help="state of an array instance xarr alone")
+    arguments = parser.parse_args()
+    Path(arguments.output).write_text(netlist("" if arguments.array_only else "xcore."))
+
+
+if __name__ == "__main__":
+    main()

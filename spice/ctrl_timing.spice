@@ -1,0 +1,71 @@
+* input latches, phases and word-line, write and assist pulses, from kit cells
+.subckt ctrl_timing CLK CE WE CAL A0 A1 A2 A3
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
++ AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ REN WEN AEN PRE_RN PRE_WN VDD VSS
+
+* CLOCK PHASES
+* The latches are open while CLK is low and close at its rise. Inputs launched at CLK fall
+* are decoded during the low phase, so only a short matched delay is left before the enables.
+XCKB CLKB CLK VDD VSS sg13g2_inv_4
+XCD1 CKD1 CLK VDD VSS sg13g2_inv_1
+XCD2 CKD2 CKD1 VDD VSS sg13g2_inv_1
+XCD3 CKD3 CKD2 VDD VSS sg13g2_inv_1
+XCD4 CLKD CKD3 VDD VSS sg13g2_inv_2
+XPRR PRE_RN CLK VDD VSS sg13g2_buf_4
+XPRW PRE_WN CLK VDD VSS sg13g2_buf_4
+
+* INPUT LATCHES
+XLCE CEL CE CLKB VDD VSS sg13g2_dlhq_1
+XLWE WEL WE CLKB VDD VSS sg13g2_dlhq_1
+XLCAL CALL CAL CLKB VDD VSS sg13g2_dlhq_1
+XLA0 AL0 A0 CLKB VDD VSS sg13g2_dlhq_1
+XLA1 AL1 A1 CLKB VDD VSS sg13g2_dlhq_1
+XLA2 AL2 A2 CLKB VDD VSS sg13g2_dlhq_1
+XLA3 AL3 A3 CLKB VDD VSS sg13g2_dlhq_1
+XLD0 DL0 D0 CLKB VDD VSS sg13g2_dlhq_1
+XLD1 DL1 D1 CLKB VDD VSS sg13g2_dlhq_1
+XLD2 DL2 D2 CLKB VDD VSS sg13g2_dlhq_1
+XLD3 DL3 D3 CLKB VDD VSS sg13g2_dlhq_1
+XLD4 DL4 D4 CLKB VDD VSS sg13g2_dlhq_1
+XLD5 DL5 D5 CLKB VDD VSS sg13g2_dlhq_1
+XLD6 DL6 D6 CLKB VDD VSS sg13g2_dlhq_1
+XLD7 DL7 D7 CLKB VDD VSS sg13g2_dlhq_1
+XLD8 DL8 D8 CLKB VDD VSS sg13g2_dlhq_1
+XLD9 DL9 D9 CLKB VDD VSS sg13g2_dlhq_1
+XLD10 DL10 D10 CLKB VDD VSS sg13g2_dlhq_1
+XLD11 DL11 D11 CLKB VDD VSS sg13g2_dlhq_1
+XLD12 DL12 D12 CLKB VDD VSS sg13g2_dlhq_1
+XLD13 DL13 D13 CLKB VDD VSS sg13g2_dlhq_1
+XLD14 DL14 D14 CLKB VDD VSS sg13g2_dlhq_1
+XLD15 DL15 D15 CLKB VDD VSS sg13g2_dlhq_1
+
+* OPERATION
+XRD RD WEL CEL VDD VSS sg13g2_nor2b_1
+XWR WR CEL WEL VDD VSS sg13g2_and2_1
+
+* READ ENABLE
+* SAE ends the read word line, which caps the bitline swing
+XREN RENN SAE CLKD RD VDD VSS sg13g2_nand3b_1
+XRENB REN RENN VDD VSS sg13g2_inv_4
+
+* PULSE DELAY LINE
+* one dlygate4sd3 is 0.6 to 1.1 ns at 0.8 V over the corners
+XDL1 TAP1 CLKD VDD VSS sg13g2_dlygate4sd3_1
+XDL2 TAP2 TAP1 VDD VSS sg13g2_dlygate4sd3_1
+XDL3 TAP3 TAP2 VDD VSS sg13g2_dlygate4sd3_1
+XDL4 TAP4 TAP3 VDD VSS sg13g2_dlygate4sd3_1
+
+* PULSE ENDS
+* A calibration write ends both pulses two stages early. The stressed write must pass
+* with margin to spare, so that a normal write at the kept code is certified.
+XMXW WEND TAP4 TAP2 CALL VDD VSS sg13g2_mux2_1
+XMXA AEND TAP3 TAP1 CALL VDD VSS sg13g2_mux2_1
+
+* WRITE AND ASSIST PULSES
+XWEN WENN WEND CLKD WR VDD VSS sg13g2_nand3b_1
+XWENB WEN WENN VDD VSS sg13g2_inv_8
+XAEN AENN AEND CLKD WR VDD VSS sg13g2_nand3b_1
+XAENB AEN AENN VDD VSS sg13g2_inv_4
+
+.ends ctrl_timing

@@ -1,0 +1,80 @@
+`timescale 1ns / 1ps
+
+module macro_stim (
+    input  logic        clk,
+    input  logic        ready,
+    output logic        ext_ce     = 1'b0,
+    output logic        ext_we     = 1'b0,
+    output logic [3:0]  ext_a      = '0,
+    output logic [15:0] ext_d      = '0,
+    output logic        chk        = 1'b0,
+    output logic [15:0] expect_q   = '0,
+    output logic        done       = 1'b0
+);
+
+    // PATTERN PLAN
+    // Passes of 16 operations each: checkerboard write, read 0 to 15, inverse write,
+    // read 15 down to 0. The addressing build adds walking one and walking zero passes.
+`ifdef WALK
+    localparam int PASSES = 8;
+`else
+    localparam int PASSES = 4;
+`endif
+    localparam int LAST = PASSES * 16 - 1;
+
+    int  operation = -1;     // index of the operation on the port, -1 before ready
+    logic reading  = 1'b0;   // the operation launched at the last fall is a read
+
+    function automatic logic [15:0] checkerboard(input int row);
+        return row[0] ? 16'h5555 : 16'hAAAA;
+    endfunction
+
+    function automatic logic [15:0] walking(input int row);
+        return 16'h0001 << row;
+    endfunction
+
+    task automatic launch(input int index);
+        int pass, row;
+        pass = index / 16;
+        row  = index % 16;
+        ext_ce <= 1'b1;
+        case (pass)
+            0: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= checkerboard(row); end
+            1: begin ext_we <= 1'b0; ext_a <= row;      expect_q <= checkerboard(row); end
+            2: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= ~checkerboard(row); end
+            3: begin ext_we <= 1'b0; ext_a <= 15 - row; expect_q <= ~checkerboard(15 - row); end
+            4: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= walking(row); end
+            5: begin ext_we <= 1'b0; ext_a <= row;      expect_q <= walking(row); end
+            6: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= ~walking(row); end
+            default: begin ext_we <= 1'b0; ext_a <= row; expect_q <= ~walking(row); end
+        endcase
+        reading <= pass[0];
+    endtask
+
+    // PORT SEQUENCE
+    always @(negedge clk) begin
+        chk <= 1'b0;
+        if (operation < 0) begin
+            if (ready) begin
+                operation <= 0;
+                launch(0);
+            end
+        end else if (operation < LAST) begin
+            operation <= operation + 1;
+            launch(operation + 1);
+        end else if (operation == LAST) begin
+            operation <= LAST + 1;
+            ext_ce    <= 1'b0;
+            ext_we    <= 1'b0;
+            reading   <= 1'b0;
+            done      <= 1'b1;
+        end
+    end
+
+    // READ STROBE
+    // chk covers the high phase of a read cycle, so it is the one output launched at the rise.
+    always @(posedge clk)
+        if (reading)
+            chk <= 1'b1;
+
+endmodule

@@ -1,0 +1,21 @@
+# Design failures
+
+Each note gives what failed, the cause found on the waveforms or operating points, and the fix.
+
+## Write assist collapsed below retention at the deep codes
+
+The first assist had a gate-grounded keeper against short pull-down units. A DC sweep of the codes with four cells on VDDC gave 0.07 V at code 7 at tt and 0.04 V at ss_cold, far below any retention voltage. The keeper leaves its linear region once VDDC is about 0.3 V below VDD, and from there its current is fixed while the units keep pulling, so every further code step falls all the way.
+
+Fix: the units became current sinks (a 2 um code device under a short switch) and a diode PMOS clamp was added from VDD to VDDC. The clamp takes over about one threshold below VDD, so the deep codes flatten at 0.24 V (ss_cold) to 0.44 V (ff_hot) while the first codes step by 40 to 60 mV at tt.
+
+## AEN loaded by the long assist devices
+
+With the long devices gated by AEN, each column put about 22 fF of gate on AEN, about 360 fF for the macro, which a pulse of one gate delay's precision cannot drive. The long devices now sit under the static ACODE lines and AEN drives only the short switches and the header (about 3 fF a column).
+
+## False code-0 level in the assist sweep
+
+The first DC sweep gave VDDC of 0.736 V at code 0 and ff_hot, where only leakage loads it. The four cells had no state, the operating point left them metastable, and their crowbar current loaded VDDC. A nodeset of each cell's state removed it (0.800 V). The benches set every latch's state before a current or level is read.
+
+## Controller co-simulation stopped on a time reversal
+
+The first macro run at tt stopped at 120 ns with "time reversal in Icarus Shim VPI". d_cosim advances Icarus only after a time step is accepted, and with a 10 ps output delay each controller output cut the next analog step to just past Icarus's time. When that step then failed to converge and was cut again, the analog time fell behind Icarus's. The model's output delay is now 1 ns, a realistic clock-to-output for kit cells at 0.8 V, and outputs that fall within it are scheduled without cutting the step.
