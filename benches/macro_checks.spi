@@ -23,6 +23,41 @@ stop when v(done) > 0.35
 tran 1n $&tcap uic
 rusage totaltime
 
+* STRONGARM OUTPUTS
+* short names, because a control variable cannot be followed by a dot in a node name
+let sa0 = v(xcore.xsa0.sa)
+let sab0 = v(xcore.xsa0.sab)
+let sa1 = v(xcore.xsa1.sa)
+let sab1 = v(xcore.xsa1.sab)
+let sa2 = v(xcore.xsa2.sa)
+let sab2 = v(xcore.xsa2.sab)
+let sa3 = v(xcore.xsa3.sa)
+let sab3 = v(xcore.xsa3.sab)
+let sa4 = v(xcore.xsa4.sa)
+let sab4 = v(xcore.xsa4.sab)
+let sa5 = v(xcore.xsa5.sa)
+let sab5 = v(xcore.xsa5.sab)
+let sa6 = v(xcore.xsa6.sa)
+let sab6 = v(xcore.xsa6.sab)
+let sa7 = v(xcore.xsa7.sa)
+let sab7 = v(xcore.xsa7.sab)
+let sa8 = v(xcore.xsa8.sa)
+let sab8 = v(xcore.xsa8.sab)
+let sa9 = v(xcore.xsa9.sa)
+let sab9 = v(xcore.xsa9.sab)
+let sa10 = v(xcore.xsa10.sa)
+let sab10 = v(xcore.xsa10.sab)
+let sa11 = v(xcore.xsa11.sa)
+let sab11 = v(xcore.xsa11.sab)
+let sa12 = v(xcore.xsa12.sa)
+let sab12 = v(xcore.xsa12.sab)
+let sa13 = v(xcore.xsa13.sa)
+let sab13 = v(xcore.xsa13.sab)
+let sa14 = v(xcore.xsa14.sa)
+let sab14 = v(xcore.xsa14.sab)
+let sa15 = v(xcore.xsa15.sa)
+let sab15 = v(xcore.xsa15.sab)
+
 * CALIBRATION
 meas tran ready_t when v(ready)=$&vmid rise=1
 let last = length(time) - 1
@@ -53,8 +88,8 @@ while read le reads
   while bit lt 16
     meas tran q_level find v(q$&bit) at=$&t_judge
     meas tran expect_level find v(exp$&bit) at=$&t_judge
-    meas tran sa_level find v(xcore.xsa$&bit.sa) at=$&t_judge
-    meas tran sab_level find v(xcore.xsa$&bit.sab) at=$&t_judge
+    meas tran sa_level find sa$&bit at=$&t_judge
+    meas tran sab_level find sab$&bit at=$&t_judge
     let expect_one = expect_level gt vmid
     let q_wrong = (q_level gt vmid) ne expect_one
     let sa_wrong = ((sab_level lt vmid) ne expect_one) or ((sa_level lt vmid) eq expect_one)

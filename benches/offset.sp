@@ -27,6 +27,8 @@ RSAE sae_src SAE 1k
 XDUT SAE RBL RBLB Q QB VDD 0 sense_amp
 XBUF qbuf Q VDD 0 sg13g2_buf_1
 XCQ Q 0 cparasitic c=10f
+
+* The operating point leaves the SR latch metastable, so it starts at Q low.
 .ic v(q)=0 v(qb)={vdd}
 
 .control

@@ -226,6 +226,7 @@ VFQ fq 0 0
 RFQ fq xc16.q 1e12
 VFQB fqb 0 0
 RFQB fqb xc16.qb 1e12
+
 .control
 save v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q)
 + v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
@@ -316,15 +317,16 @@ let aen_pulse_ns = aen_cal_ns
 write wm.raw v(vddc16) wwl_pulse_ns aen_pulse_ns
 set appendwrite
 
+* Steps of 20 mV move the margin by less than 0.5 mV against 10 mV, for half the time.
 alter rfq = 10
-dc vfq 0 $&supply 10m
+dc vfq 0 $&supply 20m
 let write_qsweep_q = v(xc16.q)
 let write_qsweep_qb = v(xc16.qb)
 write wm.raw write_qsweep_q write_qsweep_qb
 
 alter rfq = 1e12
 alter rfqb = 10
-dc vfqb 0 $&supply 10m
+dc vfqb 0 $&supply 20m
 let write_qbsweep_q = v(xc16.q)
 let write_qbsweep_qb = v(xc16.qb)
 write wm.raw write_qbsweep_q write_qbsweep_qb

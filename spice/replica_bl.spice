@@ -53,7 +53,7 @@ XS15 VSS VSS RBLR VSS rb_stack
 XCRBL RBLR VSS cparasitic c=7.68f
 XMPRE RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMEQD RBLR VDD RBLR VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMSAD VSS RBLR VSS VSS sg13_lv_nmos w=1.6u l=0.4u ng=1 m=1
+XMSAD VSS RBLR VSS VSS sg13_lv_nmos w=5u l=0.16u ng=1 m=1
 
 * DETECTOR AND SAE DRIVER
 * detector PMOS at twice the NMOS width puts its threshold near VDD/2 at every corner

@@ -10,9 +10,9 @@ XMP sa sab VDD VDD sg13_lv_pmos w=1.5u l=0.25u ng=1 m=1 $ 0.375 um2, wide enough
 XMPB sab sa VDD VDD sg13_lv_pmos w=1.5u l=0.25u ng=1 m=1 $ matches XMP
 
 * RESET
-XMRS sa SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ restores the output inside the shortest SAE low phase
+XMRS sa SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ resets the output in about 1.5 ns at ss_cold
 XMRSB sab SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 $ matches XMRS
-XMRX x SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ small, the inner node needs only to start from VDD
+XMRX x SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ small, the inner node only has to start each decision at VDD
 XMRXB xb SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ matches XMRX
 
 * SR LATCH

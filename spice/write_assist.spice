@@ -4,33 +4,34 @@
 * HEADER AND KEEPER
 * header off only while AEN is high; 1u restores 16 cells' VDDC in well under 1 ns
 XMHDR VDDC AEN VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-* keeper always on and in its linear region near VDD, so each unit's current is a VDDC step
-XMKEEP VDDC VSS VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+* keeper always on and linear down to code 7, so each unit's current is an equal VDDC step;
+* 0.31 um2 of gate keeps its mismatch, which sets every level, near 4 mV
+XMKEEP VDDC VSS VDD VDD sg13_lv_pmos w=0.6u l=0.52u ng=1 m=1
 
 * FLOOR CLAMP
-* A diode PMOS takes over once VDDC is a threshold below VDD. The deep codes then flatten
-* at a level that tracks the cells' own pull-up threshold, which keeps half-selected cells bistable.
+* A diode PMOS takes over once VDDC is a threshold below VDD, so no code or mismatch can take
+* the half-selected cells below the level that tracks their own pull-up threshold.
 XMCLMP VDDC VDDC VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
 
 * PULL-DOWN UNITS
-* A unit is a short AEN switch over a long code device in saturation. The 2 um length
-* gives 40 to 60 mV a unit at tt while the keeper is linear, and the long gates sit on the
-* static code lines, so AEN sees only the small switches.
+* A unit is a short AEN switch over a long code device in saturation. The 6 um length gives
+* 20 to 35 mV a unit over the corners and keeps code 7 between 0.52 and 0.65 V.
+* The long gates sit on the static code lines, so AEN sees only the small switches.
 XMSW0 VDDC AEN U0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS0 U0 ACODE0 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMCS0 U0 ACODE0 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 
 XMSW1A VDDC AEN U1A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS1A U1A ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMCS1A U1A ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 XMSW1B VDDC AEN U1B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS1B U1B ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMCS1B U1B ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 
 XMSW2A VDDC AEN U2A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2A U2A ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMCS2A U2A ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 XMSW2B VDDC AEN U2B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2B U2B ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMCS2B U2B ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 XMSW2C VDDC AEN U2C VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2C U2C ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMCS2C U2C ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 XMSW2D VDDC AEN U2D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2D U2D ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=2.0u ng=1 m=1
+XMCS2D U2D ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 
 .ends write_assist

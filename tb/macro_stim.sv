@@ -25,8 +25,9 @@ module macro_stim (
     int  operation = -1;     // index of the operation on the port, -1 before ready
     logic reading  = 1'b0;   // the operation launched at the last fall is a read
 
+    // Calibration leaves 0xAAAA on Q, so row 0 holds 0x5555 and the first read flips every bit.
     function automatic logic [15:0] checkerboard(input int row);
-        return row[0] ? 16'h5555 : 16'hAAAA;
+        return row[0] ? 16'hAAAA : 16'h5555;
     endfunction
 
     function automatic logic [15:0] walking(input int row);

@@ -19,3 +19,7 @@ The first DC sweep gave VDDC of 0.736 V at code 0 and ff_hot, where only leakage
 ## Controller co-simulation stopped on a time reversal
 
 The first macro run at tt stopped at 120 ns with "time reversal in Icarus Shim VPI". d_cosim advances Icarus only after a time step is accepted, and with a 10 ps output delay each controller output cut the next analog step to just past Icarus's time. When that step then failed to converge and was cut again, the analog time fell behind Icarus's. The model's output delay is now 1 ns, a realistic clock-to-output for kit cells at 0.8 V, and outputs that fall within it are scheduled without cutting the step.
+
+## Half-selected cells lost their data at code 7 at ss_cold
+
+With 2 um code devices the snm bench gave VDDC of about 250 mV at code 7 at ss_cold, and the half-selected cell's butterfly had a single crossing (hs_snm_mv of -8 to -21 mV in three samples). At -20 C the slow PMOS clamp only conducts well below VDD minus its threshold, while the seven units still sink their full current. Lengthening the code devices to 6 um alone moved code 7 at ss_cold to 0.38 V, but that level sat on the knee where the keeper leaves its linear region, and three mismatch samples spread it from 342 to 572 mV (hs_snm_mv from 54 to 219 mV, a sigma that fails the goal). The keeper was the largest mismatch term at 0.15/0.13 um. It is now 0.6/0.52 um at the same W/L, and with the 6 um units every code stays on the keeper's linear part: 20 to 35 mV a step and code 7 between 0.52 V (fs_hot) and 0.65 V (sf_cold) in the DC sweep. The write margin at the calibrated code barely depends on VDDC in this cell (330 to 370 mV at codes 1 and 2), so the smaller steps cost no margin.
