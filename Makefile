@@ -3,30 +3,42 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice test pytest signoff macro clean
+.PHONY: all netlist spice regen test pytest signoff macro clean
 
 all: netlist spice rtl
 
 include mk/rtl.mk
 
 # TYPED-OUT NETLISTS
-spice: spice/sram_array.spice spice/sram_core.spice
+# The committed copies are what the benches read. CI types them out again under build/gen,
+# and signoff's rebuilt check holds the two equal; `make regen` renews the committed copies.
+GENERATED := spice/sram_array.spice spice/sram_core.spice benches/powerup.spi \
+             benches/powerup_array.spi benches/power_stim.spi
 
-spice/sram_array.spice: scripts/gen_array.py
-	$(PYTHON) $<
+spice: $(addprefix build/gen/,$(notdir $(GENERATED)))
 
-spice/sram_core.spice: scripts/gen_core.py
-	$(PYTHON) $<
+build/gen/sram_array.spice: scripts/gen_array.py
+	mkdir -p build/gen
+	$(PYTHON) $< $@
 
-# XSCHEM NETLIST
-# xschem exits non-zero in batch mode even when it writes a netlist, so the file itself is checked.
-netlist: build/xschem/sram_cell10t.spice
+build/gen/sram_core.spice: scripts/gen_core.py
+	mkdir -p build/gen
+	$(PYTHON) $< $@
 
-build/xschem/%.spice: cells/%.sch cells/%.sym
-	mkdir -p build/xschem $(HOME)/.xschem
-	rm -f $@
-	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
-	grep -q '^\.subckt $*' $@
+build/gen/powerup.spi: scripts/gen_powerup.py
+	mkdir -p build/gen
+	$(PYTHON) $< $@
+
+build/gen/powerup_array.spi: scripts/gen_powerup.py
+	mkdir -p build/gen
+	$(PYTHON) $< --array-only $@
+
+build/gen/power_stim.spi: scripts/gen_power_stim.py
+	mkdir -p build/gen
+	$(PYTHON) $< $@
+
+regen: spice
+	for file in $(GENERATED); do cp build/gen/$$(basename $$file) $$file; done
 
 # TESTS
 pytest:

@@ -1,6 +1,5 @@
 hold and half-select butterflies of a 10T cell on its column's write assist
 
-.param vdd = 0.8
 .csparam vdd = {vdd}
 .param sweep_step = 10m
 .csparam sweep_step = {sweep_step}

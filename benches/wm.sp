@@ -1,6 +1,5 @@
 write margin at the calibrated assist code, on row 0 of sixteen columns and a seventeenth cell
 
-.param vdd = 0.8
 .csparam vdd = {vdd}
 
 * STRESSED WRITE TIMING
