@@ -111,6 +111,10 @@ astim_out [ext_ce_d ext_we_d ext_a3_d ext_a2_d ext_a1_d ext_a0_d ext_d15_d ext_d
 + done_d] [ext_ce ext_we ext_a3 ext_a2 ext_a1 ext_a0 ext_d15 ext_d14 ext_d13 ext_d12 ext_d11 ext_d10
 + ext_d9 ext_d8 ext_d7 ext_d6 ext_d5 ext_d4 ext_d3 ext_d2 ext_d1 ext_d0 chk exp15 exp14 exp13
 + exp12 exp11 exp10 exp9 exp8 exp7 exp6 exp5 exp4 exp3 exp2 exp1 exp0 done] to_analog
+* End of run, a few ns after done, so the last read's strobe has fallen through vmid first
+rdone done done_late 100k
+cdone done_late 0 50f
+
 aport_in [ext_ce ext_we ext_a3 ext_a2 ext_a1 ext_a0 ext_d15 ext_d14 ext_d13 ext_d12 ext_d11 ext_d10
 + ext_d9 ext_d8 ext_d7 ext_d6 ext_d5 ext_d4 ext_d3 ext_d2 ext_d1 ext_d0] [ce_d we_d a3_d a2_d a1_d
 + a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]

@@ -1,5 +1,5 @@
 .control
-save clk ready cal_fail acode0 acode1 acode2 chk done xcore.sae
+save clk ready cal_fail acode0 acode1 acode2 chk done done_late xcore.sae
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8 exp9 exp10 exp11 exp12 exp13 exp14 exp15
 + xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7
@@ -19,7 +19,7 @@ save clk ready cal_fail acode0 acode1 acode2 chk done xcore.sae
 * The run ends once the stimulus raises done. A macro that never gets there runs to the cap,
 * and the measures below then fail, which voids the run.
 set xtrtol=7
-stop when v(done) > 0.35
+stop when v(done_late) > 0.35
 tran 1n $&tcap uic
 rusage totaltime
 

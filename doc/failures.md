@@ -23,3 +23,11 @@ The first macro run at tt stopped at 120 ns with "time reversal in Icarus Shim V
 ## Half-selected cells lost their data at code 7 at ss_cold
 
 With 2 um code devices the snm bench gave VDDC of about 250 mV at code 7 at ss_cold, and the half-selected cell's butterfly had a single crossing (hs_snm_mv of -8 to -21 mV in three samples). At -20 C the slow PMOS clamp only conducts well below VDD minus its threshold, while the seven units still sink their full current. Lengthening the code devices to 6 um alone moved code 7 at ss_cold to 0.38 V, but that level sat on the knee where the keeper leaves its linear region, and three mismatch samples spread it from 342 to 572 mV (hs_snm_mv from 54 to 219 mV, a sigma that fails the goal). The keeper was the largest mismatch term at 0.15/0.13 um. It is now 0.6/0.52 um at the same W/L, and with the 6 um units every code stays on the keeper's linear part: 20 to 35 mV a step and code 7 between 0.52 V (fs_hot) and 0.65 V (sf_cold) in the DC sweep. The write margin at the calibrated code barely depends on VDDC in this cell (330 to 370 mV at codes 1 and 2), so the smaller steps cost no margin.
+
+## Macro run at 0.7 V stops in the first write cycles
+
+The stretch run at 0.7 V and tt calibrated (READY at 362 ns, code 1) and then stopped at 524 ns, inside the write pulse of the fourth pattern cycle, with "timestep too small". The cause has not been found yet. The waveforms up to the stop have not been read, and the run has not been repeated with the tighter reltol of the configuration's default options. The row is a stretch row, so it is printed and gates nothing.
+
+## Macro run at fs_hot lost its last read
+
+At fs_hot every read matched, but the run was voided because the 32nd strobe fall was never found. The run stopped when done crossed 0.35 V, and done rises on the same CLK fall as the last strobe falls, so with equal 100 ps bridge edges the stop could come before the strobe reached vmid. The stop now waits for done through a 5 ns RC in the bench.
