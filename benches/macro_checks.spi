@@ -80,8 +80,11 @@ while read le reads
   meas tran t_open when v(chk)=$&vmid rise=$&read
   meas tran t_close when v(chk)=$&vmid fall=$&read
   let t_judge = t_close - 0.5e-9
-  meas tran t_rwl when rwl_any=$&vmid rise=1 td=$&t_open
-  meas tran t_sae when v(xcore.sae)=$&vmid rise=1 td=$&t_open
+  * The strobe reaches the bench 1 ns after CLK rises, later than RWL at the fast corners,
+  * so the word line and SAE are searched from a quarter period ahead of it.
+  let t_search = t_open - tcycle / 4
+  meas tran t_rwl when rwl_any=$&vmid rise=1 td=$&t_search
+  meas tran t_sae when v(xcore.sae)=$&vmid rise=1 td=$&t_search
   let flips = 0
   let read_access = 0
   let bit = 0

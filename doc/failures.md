@@ -31,3 +31,7 @@ The stretch run at 0.7 V and tt calibrated (READY at 362 ns, code 1) and then st
 ## Macro run at fs_hot lost its last read
 
 At fs_hot every read matched, but the run was voided because the 32nd strobe fall was never found. The run stopped when done crossed 0.35 V, and done rises on the same CLK fall as the last strobe falls, so with equal 100 ps bridge edges the stop could come before the strobe reached vmid. The stop now waits for done through a 5 ns RC in the bench.
+
+## Timestep too small in the write cycles at sf_cold and 0.7 V
+
+Two sf_cold runs stopped with "timestep too small" 3 to 4 ns after a CLK rise of a normal write (423 ns, and 903 ns in a mismatch sample), where AEN and WEN end and the header restores VDDC. A copy of the first run with Gear order limited to 2 passed the same point at the same reltol of 1e-3 in 249 s, and with reltol of 3e-4 in 348 s. The macro benches now set maxord=2. Whether the 0.7 V run also clears it is shown by the next run of that row.
