@@ -40,6 +40,16 @@ build/gen/power_stim.spi: scripts/gen_power_stim.py
 regen: spice
 	for file in $(GENERATED); do cp build/gen/$$(basename $$file) $$file; done
 
+# XSCHEM NETLIST
+# xschem exits non-zero in batch mode even when it writes a netlist, so the file itself is checked.
+netlist: build/xschem/sram_cell10t.spice
+
+build/xschem/%.spice: cells/%.sch cells/%.sym
+	mkdir -p build/xschem $(HOME)/.xschem
+	rm -f $@
+	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	grep -q '^\.subckt $*' $@
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
