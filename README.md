@@ -27,23 +27,28 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated. "Schematic" means transistors with estimated wire loads (the kit's cap_cpara), before the array is drawn.
+Figures at 0.8 V unless stated, from one whole `signoff run signoff/sram10t.toml` on the working tree (2026-12-24, 89 minutes for the rows). "Schematic" means transistors with estimated wire loads (the kit's cap_cpara), before the array is drawn. Mean minus 4 sigma takes the lowest mean and the highest sigma over the five corners.
 
-| Row (specification) | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| Checkerboard and inverse after calibration, 25 MHz (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 362 ns | `signoff sim` macro, tt | schematic |
-| Same, slow and cold (pattern) | 0 bits | 0 bits, code 1 kept | `signoff sim` macro, ss_cold | schematic |
-| Read access, RWL to latched Q, worst of 32 reads | 12 ns | 2.56 ns (tt), 4.44 ns (ss_cold) | `signoff sim` macro, tt and ss_cold | schematic |
-| Least read bitline split at SAE | 100 mV (plan) | 644 mV (tt), 648 mV (ss_cold) | `signoff sim` macro, tt and ss_cold | schematic |
-| Hold SNM, mean and sigma | mean minus 4 sigma 80 mV | 343 mV, sigma 10 mV (tt, 3 samples); 348 mV, sigma 7 mV (ss_cold, 5 samples) | `signoff sim` snm | schematic |
-| Half-select SNM at code 7's VDDC, worst bitline state | mean minus 4 sigma 0 mV | 237 mV, sigma 7 mV (tt, 3 samples); 261 mV, sigma 6 mV (ss_cold, 5 samples) | `signoff sim` snm | schematic |
-| Write margin at the calibrated code | mean minus 4 sigma 60 mV | 344 mV, sigma 23 mV (tt, 2 samples); 334 mV, sigma 11 mV (ss_cold, 3 samples) | `signoff sim` wm | schematic |
-| Sense amplifier offset sigma, untrimmed | 12 mV | 9.17 mV worst (ff_hot), 8.06 to 9.12 mV elsewhere, 100 samples a corner | `signoff sim` offset, five corners | schematic |
-| Array retention leakage, ff_hot | 1 uA | 0.487 uA | `signoff sim` leakage, ff_hot | schematic |
-| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 84.5 uW with code 7, controller not included | `signoff sim` power, tt at 0.9 V | schematic |
-| Controller outputs unknown after reset | 0 bits | 0 bits | `signoff sim` ctrl_sim | logic simulation |
+| Row (specification) | Limit | Figure | Source |
+|---|---|---|---|
+| Checkerboard and inverse after calibration, tt (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 362 ns | schematic |
+| Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot and fs_hot; no figure at sf_cold (the run stops on a numerical failure) | schematic |
+| Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | schematic |
+| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in sample 1, which raises CAL_FAIL; no figure in sample 2 | schematic |
+| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | no figure (the run stops on a numerical failure) | schematic |
+| Addressing pass, tt (own row pattern_addressing) | 0 bits | 0 bits | schematic |
+| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 4.44 ns (ss_cold), 2.56 ns (tt), 2.30 ns (fs_hot), 1.64 ns (ff_hot) | schematic |
+| Start-up without CAL_FAIL (startup) | 0 | 0 at four corners, no figure at sf_cold | schematic |
+| Hold SNM, 100 samples a corner | mean minus 4 sigma at least 80 mV | 272 mV (lowest mean 314 mV at fs_hot, highest sigma 10.5 mV at sf_cold) | schematic |
+| Half-select SNM at code 7's VDDC, worst bitline state, 100 samples | mean minus 4 sigma at least 0 mV | 114 mV (lowest mean 160 mV at fs_hot, highest sigma 11.4 mV at sf_cold) | schematic |
+| Write margin at the calibrated code, 100 samples | mean minus 4 sigma at least 60 mV | 108 mV (lowest mean 314 mV and highest sigma 51 mV, both at sf_cold) | schematic |
+| Sense amplifier offset sigma, untrimmed, 100 samples | 12 mV | 9.17 mV (ff_hot), 8.06 to 9.12 mV elsewhere | schematic |
+| Array retention leakage, ff_hot | 1 uA | 0.487 uA | schematic |
+| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 87.5 uW at code 7, controller not included | schematic |
+| Controller outputs unknown after reset | 0 bits | 0 bits | logic simulation |
+| Least read bitline split at SAE (plan, 100 mV) | | 640 to 789 mV over the four corners that finished | schematic |
 
-The full CI run gives every row at every corner and its mismatch runs, with the same benches. Rows not met yet, and parts not built yet (the model, the controller's flow, the drawn array), are listed with their reasons in signoff/pending.
+Rows not met yet, and parts not built yet (the model, the controller's flow, the drawn array), are listed with their reasons in signoff/pending.
 
 ## Commands
 
@@ -65,16 +70,16 @@ The project needs the installed `signoff` command, which judges every row of the
 
 | Bench | Kind | Rows | CPU time a run | Runs in CI |
 |---|---|---|---|---|
-| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup | 28 min at tt and at ss_cold (3 us simulated) | 9 |
-| addressing | deck, the macro bench with the walking-one and walking-zero pass | pattern_addressing (own row) | ADDR_TIME | 1 |
-| power | deck, core at 50 MHz | active_power | about 5 min | 1 |
-| leakage | deck, array alone | retention_leakage | under 10 s | 1, and 1 for the planted fault |
+| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup | 26 to 27 min (3 us simulated) | 9 |
+| addressing | deck, the macro bench with the walking-one and walking-zero pass | pattern_addressing (own row) | 47 min | 1 |
+| power | deck, core at 50 MHz | active_power | 7 min | 1 |
+| leakage | deck, array alone | retention_leakage | 11 s | 1, and 1 for the planted fault |
 | snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 3 s | 500 |
 | wm | deck and Python post | write_margin_mean, write_margin_sigma | 9 to 15 s | 500 |
 | offset | deck, binary search | sa_offset_sigma | 2 s | 500 |
 | ctrl_sim | command, Icarus | ctrl_reset_unknowns | 1 s | 1 |
 
-The macro bench's time was set from a 10-cycle slice of the core at ss_cold, timed first at 248 s of CPU (about 25 s a cycle) with KLU, reltol of 1e-3 and a 1 ns step cap. A whole run, calibration and 64 pattern cycles, then took 28 minutes. The sum is about 460 core-minutes, so CI takes about an hour on 8 cores, with the addressing run as its longest single job. That is over the specification's aim of 30 minutes and under the 120-minute limit of a CI run.
+The macro bench's time was set from a 10-cycle slice of the core at ss_cold, timed first at 248 s of CPU (about 25 s a cycle) with KLU, reltol of 1e-3 and a 1 ns step cap. A whole run, calibration and 64 pattern cycles, then took 26 to 27 minutes. The sum is about 460 core-minutes, and the whole sign-off run took 89 minutes on 8 cores, with the addressing run (47 minutes) started late in it. That is well over the specification's aim of 30 minutes and under the 120-minute limit of a CI run.
 
 ## Layout of the sources
 

@@ -34,4 +34,15 @@ At fs_hot every read matched, but the run was voided because the 32nd strobe fal
 
 ## Timestep too small in the write cycles at sf_cold and 0.7 V
 
-Two sf_cold runs stopped with "timestep too small" 3 to 4 ns after a CLK rise of a normal write (423 ns, and 903 ns in a mismatch sample), where AEN and WEN end and the header restores VDDC. A copy of the first run with Gear order limited to 2 passed the same point at the same reltol of 1e-3 in 249 s, and with reltol of 3e-4 in 348 s. The macro benches now set maxord=2. Whether the 0.7 V run also clears it is shown by the next run of that row.
+Three macro runs stop with "timestep too small": sf_cold at 423.154 ns, its second mismatch sample at 903 ns, and tt at 0.7 V at 524 ns. Each is 3 to 4 ns after the CLK rise of a normal write. The waveforms of the sf_cold run up to the stop show the first pattern write of row 0 in progress, with the odd columns' Q falling at about 1.5 V/ns and the write delay line switching, which is ordinary for a write. Nothing in the circuit is out of range there, so the failure is numerical. It is repeatable: the same deck stops at exactly 423.154 ns every time.
+
+Attempts, each on a copy of the sf_cold deck:
+- Gear order limited to 2 (now in the macro benches): the deck still stops at 423.154 ns.
+- A 0.5 ns step cap in place of 1 ns: passes 450 ns (stopped there), 266 s.
+- reltol of 5e-4 in place of 1e-3: passes 450 ns (stopped there), 300 s.
+
+Neither of the last two is adopted yet, because either one changes the time steps of every macro run, and they have to be run again at every corner before the rows are judged on them. Until then the sf_cold rows, the second mismatch sample and the 0.7 V stretch row give no figure and are listed as open.
+
+## Calibration fails in the sf_cold mismatch samples
+
+Both fixed-seed mismatch samples of the macro at sf_cold raised CAL_FAIL (READY at 762 ns, every code from 0 to 7 failing its first read-back), while the nominal sf_cold run kept code 1. The first sample still wrote and read the whole pattern without an error at code 7 with normal pulses. So at least one of row 0's sixteen mismatched cells is not written inside the stressed pulse (two delay stages of WEN and one of AEN) even at the strongest code, whose VDDC at sf_cold is only 0.65 V. The waveforms of these runs have not been read yet, so which cell, and whether the write or the read-back fails, is still open. The shape of the fix is a deeper code 7 at sf_cold or a stressed pulse that tracks the cell's write time, and the half-select rows must hold whichever is chosen.
