@@ -20,7 +20,7 @@ met while building the first cut are added at the end.
      - The assist has no DC level per code
      - Header off and pull-downs on leave nothing sourcing VDDC, so VDDC sits at 0 V for codes 1 to 7 and the butterfly does not depend on the code
      - blocks release
-     - Ratioed collapse: weak keeper stays on, binary pull-down units of 1, 2 and 4, and a diode clamp that flattens the deep codes above the half-selected cells' retention voltage
+     - Ratioed collapse: a weak keeper stays on and binary pull-down units of 1, 2 and 4 set equal VDDC steps, with code 7 between 0.52 and 0.65 V over the corners; a diode clamp is the floor below which no code can pull VDDC
      - snm bench (hs_snm_mv at code 7's level), wm bench (vddc_mv)
    * - 2
      - One guard step cannot meet mean minus 4 sigma
