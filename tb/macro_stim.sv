@@ -14,10 +14,13 @@ module macro_stim (
 
     // PATTERN PLAN
     // Passes of 16 operations each: checkerboard write, read 0 to 15, inverse write,
-    // read 15 down to 0. The addressing build adds walking one and walking zero passes.
+    // read 15 down to 0. The addressing build runs only the walking one and walking zero
+    // passes, because the macro bench already runs the checkerboard at every corner.
 `ifdef WALK
+    localparam int FIRST = 4;
     localparam int PASSES = 8;
 `else
+    localparam int FIRST = 0;
     localparam int PASSES = 4;
 `endif
     localparam int LAST = PASSES * 16 - 1;
@@ -57,8 +60,8 @@ module macro_stim (
         chk <= 1'b0;
         if (operation < 0) begin
             if (ready) begin
-                operation <= 0;
-                launch(0);
+                operation <= FIRST * 16;
+                launch(FIRST * 16);
             end
         end else if (operation < LAST) begin
             operation <= operation + 1;
