@@ -1,11 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice regen test pytest signoff macro clean
+.PHONY: all netlist spice layout regen test pytest signoff macro clean
 
-all: netlist spice rtl
+all: netlist spice rtl layout
 
 include mk/rtl.mk
 
@@ -49,6 +50,15 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	rm -f $@
 	-xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
 	grep -q '^\.subckt $*' $@
+
+# LAYOUT
+# Magic writes the .mag and .gds of the cell and the array under build/layout.
+layout: build/layout/sram_array.gds
+
+build/layout/sram_array.gds: layout/sram_array.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	test -s $@
 
 # TESTS
 pytest:

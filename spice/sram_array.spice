@@ -1,6 +1,6 @@
-* 16 x 16 array of sram_cell10t with estimated wire loads
+* 16 x 16 array of sram_cell10t
 * Typed out by scripts/gen_array.py; edit the script, not this file.
-* Wire loads: 7.68 fF a column line (16 x 2.4 um), 14.4 fF a word line (16 x 4.5 um), at 0.2 fF/um
+* The wiring capacitance comes from the extracted layout (layout/sram_array.tcl).
 .subckt sram_array
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
@@ -268,121 +268,5 @@ XR15C12 WWL15 RWL15 WBL12 WBLB12 RBL12 RBLB12 VDDC12 VDD VSS sram_cell10t
 XR15C13 WWL15 RWL15 WBL13 WBLB13 RBL13 RBLB13 VDDC13 VDD VSS sram_cell10t
 XR15C14 WWL15 RWL15 WBL14 WBLB14 RBL14 RBLB14 VDDC14 VDD VSS sram_cell10t
 XR15C15 WWL15 RWL15 WBL15 WBLB15 RBL15 RBLB15 VDDC15 VDD VSS sram_cell10t
-
-* WORD LINE LOADS
-XCRWL0 RWL0 VSS cparasitic c=14.4f
-XCWWL0 WWL0 VSS cparasitic c=14.4f
-XCRWL1 RWL1 VSS cparasitic c=14.4f
-XCWWL1 WWL1 VSS cparasitic c=14.4f
-XCRWL2 RWL2 VSS cparasitic c=14.4f
-XCWWL2 WWL2 VSS cparasitic c=14.4f
-XCRWL3 RWL3 VSS cparasitic c=14.4f
-XCWWL3 WWL3 VSS cparasitic c=14.4f
-XCRWL4 RWL4 VSS cparasitic c=14.4f
-XCWWL4 WWL4 VSS cparasitic c=14.4f
-XCRWL5 RWL5 VSS cparasitic c=14.4f
-XCWWL5 WWL5 VSS cparasitic c=14.4f
-XCRWL6 RWL6 VSS cparasitic c=14.4f
-XCWWL6 WWL6 VSS cparasitic c=14.4f
-XCRWL7 RWL7 VSS cparasitic c=14.4f
-XCWWL7 WWL7 VSS cparasitic c=14.4f
-XCRWL8 RWL8 VSS cparasitic c=14.4f
-XCWWL8 WWL8 VSS cparasitic c=14.4f
-XCRWL9 RWL9 VSS cparasitic c=14.4f
-XCWWL9 WWL9 VSS cparasitic c=14.4f
-XCRWL10 RWL10 VSS cparasitic c=14.4f
-XCWWL10 WWL10 VSS cparasitic c=14.4f
-XCRWL11 RWL11 VSS cparasitic c=14.4f
-XCWWL11 WWL11 VSS cparasitic c=14.4f
-XCRWL12 RWL12 VSS cparasitic c=14.4f
-XCWWL12 WWL12 VSS cparasitic c=14.4f
-XCRWL13 RWL13 VSS cparasitic c=14.4f
-XCWWL13 WWL13 VSS cparasitic c=14.4f
-XCRWL14 RWL14 VSS cparasitic c=14.4f
-XCWWL14 WWL14 VSS cparasitic c=14.4f
-XCRWL15 RWL15 VSS cparasitic c=14.4f
-XCWWL15 WWL15 VSS cparasitic c=14.4f
-
-* COLUMN LINE LOADS
-XCRBL0 RBL0 VSS cparasitic c=7.68f
-XCRBLB0 RBLB0 VSS cparasitic c=7.68f
-XCWBL0 WBL0 VSS cparasitic c=7.68f
-XCWBLB0 WBLB0 VSS cparasitic c=7.68f
-XCVDDC0 VDDC0 VSS cparasitic c=7.68f
-XCRBL1 RBL1 VSS cparasitic c=7.68f
-XCRBLB1 RBLB1 VSS cparasitic c=7.68f
-XCWBL1 WBL1 VSS cparasitic c=7.68f
-XCWBLB1 WBLB1 VSS cparasitic c=7.68f
-XCVDDC1 VDDC1 VSS cparasitic c=7.68f
-XCRBL2 RBL2 VSS cparasitic c=7.68f
-XCRBLB2 RBLB2 VSS cparasitic c=7.68f
-XCWBL2 WBL2 VSS cparasitic c=7.68f
-XCWBLB2 WBLB2 VSS cparasitic c=7.68f
-XCVDDC2 VDDC2 VSS cparasitic c=7.68f
-XCRBL3 RBL3 VSS cparasitic c=7.68f
-XCRBLB3 RBLB3 VSS cparasitic c=7.68f
-XCWBL3 WBL3 VSS cparasitic c=7.68f
-XCWBLB3 WBLB3 VSS cparasitic c=7.68f
-XCVDDC3 VDDC3 VSS cparasitic c=7.68f
-XCRBL4 RBL4 VSS cparasitic c=7.68f
-XCRBLB4 RBLB4 VSS cparasitic c=7.68f
-XCWBL4 WBL4 VSS cparasitic c=7.68f
-XCWBLB4 WBLB4 VSS cparasitic c=7.68f
-XCVDDC4 VDDC4 VSS cparasitic c=7.68f
-XCRBL5 RBL5 VSS cparasitic c=7.68f
-XCRBLB5 RBLB5 VSS cparasitic c=7.68f
-XCWBL5 WBL5 VSS cparasitic c=7.68f
-XCWBLB5 WBLB5 VSS cparasitic c=7.68f
-XCVDDC5 VDDC5 VSS cparasitic c=7.68f
-XCRBL6 RBL6 VSS cparasitic c=7.68f
-XCRBLB6 RBLB6 VSS cparasitic c=7.68f
-XCWBL6 WBL6 VSS cparasitic c=7.68f
-XCWBLB6 WBLB6 VSS cparasitic c=7.68f
-XCVDDC6 VDDC6 VSS cparasitic c=7.68f
-XCRBL7 RBL7 VSS cparasitic c=7.68f
-XCRBLB7 RBLB7 VSS cparasitic c=7.68f
-XCWBL7 WBL7 VSS cparasitic c=7.68f
-XCWBLB7 WBLB7 VSS cparasitic c=7.68f
-XCVDDC7 VDDC7 VSS cparasitic c=7.68f
-XCRBL8 RBL8 VSS cparasitic c=7.68f
-XCRBLB8 RBLB8 VSS cparasitic c=7.68f
-XCWBL8 WBL8 VSS cparasitic c=7.68f
-XCWBLB8 WBLB8 VSS cparasitic c=7.68f
-XCVDDC8 VDDC8 VSS cparasitic c=7.68f
-XCRBL9 RBL9 VSS cparasitic c=7.68f
-XCRBLB9 RBLB9 VSS cparasitic c=7.68f
-XCWBL9 WBL9 VSS cparasitic c=7.68f
-XCWBLB9 WBLB9 VSS cparasitic c=7.68f
-XCVDDC9 VDDC9 VSS cparasitic c=7.68f
-XCRBL10 RBL10 VSS cparasitic c=7.68f
-XCRBLB10 RBLB10 VSS cparasitic c=7.68f
-XCWBL10 WBL10 VSS cparasitic c=7.68f
-XCWBLB10 WBLB10 VSS cparasitic c=7.68f
-XCVDDC10 VDDC10 VSS cparasitic c=7.68f
-XCRBL11 RBL11 VSS cparasitic c=7.68f
-XCRBLB11 RBLB11 VSS cparasitic c=7.68f
-XCWBL11 WBL11 VSS cparasitic c=7.68f
-XCWBLB11 WBLB11 VSS cparasitic c=7.68f
-XCVDDC11 VDDC11 VSS cparasitic c=7.68f
-XCRBL12 RBL12 VSS cparasitic c=7.68f
-XCRBLB12 RBLB12 VSS cparasitic c=7.68f
-XCWBL12 WBL12 VSS cparasitic c=7.68f
-XCWBLB12 WBLB12 VSS cparasitic c=7.68f
-XCVDDC12 VDDC12 VSS cparasitic c=7.68f
-XCRBL13 RBL13 VSS cparasitic c=7.68f
-XCRBLB13 RBLB13 VSS cparasitic c=7.68f
-XCWBL13 WBL13 VSS cparasitic c=7.68f
-XCWBLB13 WBLB13 VSS cparasitic c=7.68f
-XCVDDC13 VDDC13 VSS cparasitic c=7.68f
-XCRBL14 RBL14 VSS cparasitic c=7.68f
-XCRBLB14 RBLB14 VSS cparasitic c=7.68f
-XCWBL14 WBL14 VSS cparasitic c=7.68f
-XCWBLB14 WBLB14 VSS cparasitic c=7.68f
-XCVDDC14 VDDC14 VSS cparasitic c=7.68f
-XCRBL15 RBL15 VSS cparasitic c=7.68f
-XCRBLB15 RBLB15 VSS cparasitic c=7.68f
-XCWBL15 WBL15 VSS cparasitic c=7.68f
-XCWBLB15 WBLB15 VSS cparasitic c=7.68f
-XCVDDC15 VDDC15 VSS cparasitic c=7.68f
 
 .ends sram_array
