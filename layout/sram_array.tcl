@@ -87,8 +87,9 @@ set h $cell_height
 rect nwell $nwell_left -0.39 $nwell_right [expr {$h + 0.39}]
 centred nsd $centre_x 0 0.80 0.30
 centred nsc $centre_x 0 0.16 0.16
-foreach x [list $read_left_x $read_right_x] {
-    centred psd $x $h 0.50 0.30
+# The left tie runs to the cell's edge so that it merges with the mirrored neighbour's.
+foreach x {0.35 4.90} {
+    centred psd $x $h [expr {$x < 1 ? 0.70 : 0.66}] 0.40
     centred psc $x $h 0.16 0.16
 }
 rect metal1 0 -0.15 $w 0.15
