@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice layout regen test pytest signoff macro clean
+.PHONY: all netlist spice layout plots regen test pytest signoff macro clean
 
 all: netlist spice rtl layout
 
@@ -59,6 +59,10 @@ build/layout/sram_array.gds: layout/sram_array.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	test -s $@
+
+# The committed pictures in doc/ are rendered from these GDS files by scripts/plot_layout.py.
+plots: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
 
 # TESTS
 pytest:

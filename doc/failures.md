@@ -46,3 +46,7 @@ Neither of the last two is adopted yet, because either one changes the time step
 ## Calibration fails in the sf_cold mismatch samples
 
 Both fixed-seed mismatch samples of the macro at sf_cold raised CAL_FAIL (READY at 762 ns, every code from 0 to 7 failing its first read-back), while the nominal sf_cold run kept code 1. The first sample still wrote and read the whole pattern without an error at code 7 with normal pulses. So at least one of row 0's sixteen mismatched cells is not written inside the stressed pulse (two delay stages of WEN and one of AEN) even at the strongest code, whose VDDC at sf_cold is only 0.65 V. The waveforms of these runs have not been read yet, so which cell, and whether the write or the read-back fails, is still open. The shape of the fix is a deeper code 7 at sf_cold or a stressed pulse that tracks the cell's write time, and the half-select rows must hold whichever is chosen.
+
+## Substrate ties of the first drawn cell below the pSD minimum area
+
+The first drawn array passed LVS but failed the kit's DRC deck on pSD.k (pSD area at least 0.25 um2) at every substrate tie, 144 places in the array and 2 in the cell. Each tie was a 0.50 by 0.30 um p+ island under the VSS rail, and mirrored rows stack their ties on the same spot, so no merge rescued the area. The ties were widened to 0.40 by 0.66 um. Magic's own rule check then found the left tie 0.10 um from the mirrored neighbour's tie at the column edge, so that tie now runs to the cell's edge and merges with its neighbour's. The array then passed drc and lvs in `signoff run signoff/sram_array.toml`.
