@@ -1,7 +1,4 @@
-# Draws sram_cell10t and the 16 x 16 sram_array in Magic, and writes both to GDS.
-# Run from the project root: magic -dnull -noconsole -rcfile $MAGICRC layout/sram_array.tcl
-
-set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out_dir build/layout
 file mkdir $out_dir
 cd $out_dir
 
@@ -231,8 +228,8 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 
 # Supply straps
-# Every rail is joined at the right-hand edge by a Metal2 strap, VDD on even rows'
-# lower edges and VSS on the others.
+# The rails alternate, VDD at even multiples of the cell height and VSS at odd ones,
+# and each kind is joined by its own Metal2 strap beyond the right-hand edge.
 set vdd_x [expr {$array_width + 0.60}]
 set vss_x [expr {$array_width + 1.30}]
 rect metal2 [expr {$vdd_x - 0.15}] -0.15 [expr {$vdd_x + 0.15}] [expr {$array_height + 0.15}]
