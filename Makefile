@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice layout plots regen test pytest signoff macro clean
+.PHONY: all netlist spice layout plots regen test pytest signoff macro crossings clean
 
 all: netlist spice rtl layout
 
@@ -75,6 +75,17 @@ test: pytest signoff
 
 macro: all
 	signoff sim signoff/sram10t.toml macro --corner tt --samples 0 --at vdd=0.8
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, kept out of CI; doc/crossings.md holds the figures.
+CROSSINGS := ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold
+CROSSING_BENCHES := snm wm offset leakage read_split
+
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/sram10t_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
+	        --out build/crossings/$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,258 +1,258 @@
 * power-up state of every cell and output latch, fixed pseudo-random
 * Typed out by scripts/gen_powerup.py (seed 2026); edit the script, not this file.
-.ic v(xarr.xr0c0.qb)={vdd} v(xarr.xr0c0.q)=0
-.ic v(xarr.xr0c1.q)={vdd} v(xarr.xr0c1.qb)=0
-.ic v(xarr.xr0c2.qb)={vdd} v(xarr.xr0c2.q)=0
-.ic v(xarr.xr0c3.qb)={vdd} v(xarr.xr0c3.q)=0
-.ic v(xarr.xr0c4.q)={vdd} v(xarr.xr0c4.qb)=0
-.ic v(xarr.xr0c5.q)={vdd} v(xarr.xr0c5.qb)=0
-.ic v(xarr.xr0c6.q)={vdd} v(xarr.xr0c6.qb)=0
-.ic v(xarr.xr0c7.qb)={vdd} v(xarr.xr0c7.q)=0
-.ic v(xarr.xr0c8.qb)={vdd} v(xarr.xr0c8.q)=0
-.ic v(xarr.xr0c9.qb)={vdd} v(xarr.xr0c9.q)=0
-.ic v(xarr.xr0c10.qb)={vdd} v(xarr.xr0c10.q)=0
-.ic v(xarr.xr0c11.q)={vdd} v(xarr.xr0c11.qb)=0
-.ic v(xarr.xr0c12.qb)={vdd} v(xarr.xr0c12.q)=0
-.ic v(xarr.xr0c13.q)={vdd} v(xarr.xr0c13.qb)=0
-.ic v(xarr.xr0c14.qb)={vdd} v(xarr.xr0c14.q)=0
-.ic v(xarr.xr0c15.q)={vdd} v(xarr.xr0c15.qb)=0
-.ic v(xarr.xr1c0.q)={vdd} v(xarr.xr1c0.qb)=0
-.ic v(xarr.xr1c1.qb)={vdd} v(xarr.xr1c1.q)=0
-.ic v(xarr.xr1c2.q)={vdd} v(xarr.xr1c2.qb)=0
-.ic v(xarr.xr1c3.q)={vdd} v(xarr.xr1c3.qb)=0
-.ic v(xarr.xr1c4.q)={vdd} v(xarr.xr1c4.qb)=0
-.ic v(xarr.xr1c5.q)={vdd} v(xarr.xr1c5.qb)=0
-.ic v(xarr.xr1c6.q)={vdd} v(xarr.xr1c6.qb)=0
-.ic v(xarr.xr1c7.qb)={vdd} v(xarr.xr1c7.q)=0
-.ic v(xarr.xr1c8.q)={vdd} v(xarr.xr1c8.qb)=0
-.ic v(xarr.xr1c9.qb)={vdd} v(xarr.xr1c9.q)=0
-.ic v(xarr.xr1c10.q)={vdd} v(xarr.xr1c10.qb)=0
-.ic v(xarr.xr1c11.q)={vdd} v(xarr.xr1c11.qb)=0
-.ic v(xarr.xr1c12.q)={vdd} v(xarr.xr1c12.qb)=0
-.ic v(xarr.xr1c13.qb)={vdd} v(xarr.xr1c13.q)=0
-.ic v(xarr.xr1c14.q)={vdd} v(xarr.xr1c14.qb)=0
-.ic v(xarr.xr1c15.qb)={vdd} v(xarr.xr1c15.q)=0
-.ic v(xarr.xr2c0.q)={vdd} v(xarr.xr2c0.qb)=0
-.ic v(xarr.xr2c1.q)={vdd} v(xarr.xr2c1.qb)=0
-.ic v(xarr.xr2c2.q)={vdd} v(xarr.xr2c2.qb)=0
-.ic v(xarr.xr2c3.q)={vdd} v(xarr.xr2c3.qb)=0
-.ic v(xarr.xr2c4.qb)={vdd} v(xarr.xr2c4.q)=0
-.ic v(xarr.xr2c5.q)={vdd} v(xarr.xr2c5.qb)=0
-.ic v(xarr.xr2c6.q)={vdd} v(xarr.xr2c6.qb)=0
-.ic v(xarr.xr2c7.qb)={vdd} v(xarr.xr2c7.q)=0
-.ic v(xarr.xr2c8.q)={vdd} v(xarr.xr2c8.qb)=0
-.ic v(xarr.xr2c9.q)={vdd} v(xarr.xr2c9.qb)=0
-.ic v(xarr.xr2c10.q)={vdd} v(xarr.xr2c10.qb)=0
-.ic v(xarr.xr2c11.q)={vdd} v(xarr.xr2c11.qb)=0
-.ic v(xarr.xr2c12.q)={vdd} v(xarr.xr2c12.qb)=0
-.ic v(xarr.xr2c13.q)={vdd} v(xarr.xr2c13.qb)=0
-.ic v(xarr.xr2c14.qb)={vdd} v(xarr.xr2c14.q)=0
-.ic v(xarr.xr2c15.qb)={vdd} v(xarr.xr2c15.q)=0
-.ic v(xarr.xr3c0.qb)={vdd} v(xarr.xr3c0.q)=0
-.ic v(xarr.xr3c1.qb)={vdd} v(xarr.xr3c1.q)=0
-.ic v(xarr.xr3c2.qb)={vdd} v(xarr.xr3c2.q)=0
-.ic v(xarr.xr3c3.q)={vdd} v(xarr.xr3c3.qb)=0
-.ic v(xarr.xr3c4.q)={vdd} v(xarr.xr3c4.qb)=0
-.ic v(xarr.xr3c5.qb)={vdd} v(xarr.xr3c5.q)=0
-.ic v(xarr.xr3c6.q)={vdd} v(xarr.xr3c6.qb)=0
-.ic v(xarr.xr3c7.qb)={vdd} v(xarr.xr3c7.q)=0
-.ic v(xarr.xr3c8.qb)={vdd} v(xarr.xr3c8.q)=0
-.ic v(xarr.xr3c9.q)={vdd} v(xarr.xr3c9.qb)=0
-.ic v(xarr.xr3c10.q)={vdd} v(xarr.xr3c10.qb)=0
-.ic v(xarr.xr3c11.q)={vdd} v(xarr.xr3c11.qb)=0
-.ic v(xarr.xr3c12.q)={vdd} v(xarr.xr3c12.qb)=0
-.ic v(xarr.xr3c13.q)={vdd} v(xarr.xr3c13.qb)=0
-.ic v(xarr.xr3c14.q)={vdd} v(xarr.xr3c14.qb)=0
-.ic v(xarr.xr3c15.q)={vdd} v(xarr.xr3c15.qb)=0
-.ic v(xarr.xr4c0.q)={vdd} v(xarr.xr4c0.qb)=0
-.ic v(xarr.xr4c1.qb)={vdd} v(xarr.xr4c1.q)=0
-.ic v(xarr.xr4c2.q)={vdd} v(xarr.xr4c2.qb)=0
-.ic v(xarr.xr4c3.q)={vdd} v(xarr.xr4c3.qb)=0
-.ic v(xarr.xr4c4.qb)={vdd} v(xarr.xr4c4.q)=0
-.ic v(xarr.xr4c5.qb)={vdd} v(xarr.xr4c5.q)=0
-.ic v(xarr.xr4c6.qb)={vdd} v(xarr.xr4c6.q)=0
-.ic v(xarr.xr4c7.q)={vdd} v(xarr.xr4c7.qb)=0
-.ic v(xarr.xr4c8.q)={vdd} v(xarr.xr4c8.qb)=0
-.ic v(xarr.xr4c9.q)={vdd} v(xarr.xr4c9.qb)=0
-.ic v(xarr.xr4c10.qb)={vdd} v(xarr.xr4c10.q)=0
-.ic v(xarr.xr4c11.q)={vdd} v(xarr.xr4c11.qb)=0
-.ic v(xarr.xr4c12.q)={vdd} v(xarr.xr4c12.qb)=0
-.ic v(xarr.xr4c13.q)={vdd} v(xarr.xr4c13.qb)=0
-.ic v(xarr.xr4c14.q)={vdd} v(xarr.xr4c14.qb)=0
-.ic v(xarr.xr4c15.q)={vdd} v(xarr.xr4c15.qb)=0
-.ic v(xarr.xr5c0.qb)={vdd} v(xarr.xr5c0.q)=0
-.ic v(xarr.xr5c1.q)={vdd} v(xarr.xr5c1.qb)=0
-.ic v(xarr.xr5c2.q)={vdd} v(xarr.xr5c2.qb)=0
-.ic v(xarr.xr5c3.q)={vdd} v(xarr.xr5c3.qb)=0
-.ic v(xarr.xr5c4.qb)={vdd} v(xarr.xr5c4.q)=0
-.ic v(xarr.xr5c5.q)={vdd} v(xarr.xr5c5.qb)=0
-.ic v(xarr.xr5c6.q)={vdd} v(xarr.xr5c6.qb)=0
-.ic v(xarr.xr5c7.q)={vdd} v(xarr.xr5c7.qb)=0
-.ic v(xarr.xr5c8.qb)={vdd} v(xarr.xr5c8.q)=0
-.ic v(xarr.xr5c9.q)={vdd} v(xarr.xr5c9.qb)=0
-.ic v(xarr.xr5c10.q)={vdd} v(xarr.xr5c10.qb)=0
-.ic v(xarr.xr5c11.qb)={vdd} v(xarr.xr5c11.q)=0
-.ic v(xarr.xr5c12.q)={vdd} v(xarr.xr5c12.qb)=0
-.ic v(xarr.xr5c13.q)={vdd} v(xarr.xr5c13.qb)=0
-.ic v(xarr.xr5c14.q)={vdd} v(xarr.xr5c14.qb)=0
-.ic v(xarr.xr5c15.qb)={vdd} v(xarr.xr5c15.q)=0
-.ic v(xarr.xr6c0.qb)={vdd} v(xarr.xr6c0.q)=0
-.ic v(xarr.xr6c1.q)={vdd} v(xarr.xr6c1.qb)=0
-.ic v(xarr.xr6c2.qb)={vdd} v(xarr.xr6c2.q)=0
-.ic v(xarr.xr6c3.q)={vdd} v(xarr.xr6c3.qb)=0
-.ic v(xarr.xr6c4.qb)={vdd} v(xarr.xr6c4.q)=0
-.ic v(xarr.xr6c5.qb)={vdd} v(xarr.xr6c5.q)=0
-.ic v(xarr.xr6c6.qb)={vdd} v(xarr.xr6c6.q)=0
-.ic v(xarr.xr6c7.q)={vdd} v(xarr.xr6c7.qb)=0
-.ic v(xarr.xr6c8.qb)={vdd} v(xarr.xr6c8.q)=0
-.ic v(xarr.xr6c9.qb)={vdd} v(xarr.xr6c9.q)=0
-.ic v(xarr.xr6c10.qb)={vdd} v(xarr.xr6c10.q)=0
-.ic v(xarr.xr6c11.qb)={vdd} v(xarr.xr6c11.q)=0
-.ic v(xarr.xr6c12.qb)={vdd} v(xarr.xr6c12.q)=0
-.ic v(xarr.xr6c13.q)={vdd} v(xarr.xr6c13.qb)=0
-.ic v(xarr.xr6c14.q)={vdd} v(xarr.xr6c14.qb)=0
-.ic v(xarr.xr6c15.qb)={vdd} v(xarr.xr6c15.q)=0
-.ic v(xarr.xr7c0.qb)={vdd} v(xarr.xr7c0.q)=0
-.ic v(xarr.xr7c1.q)={vdd} v(xarr.xr7c1.qb)=0
-.ic v(xarr.xr7c2.q)={vdd} v(xarr.xr7c2.qb)=0
-.ic v(xarr.xr7c3.qb)={vdd} v(xarr.xr7c3.q)=0
-.ic v(xarr.xr7c4.qb)={vdd} v(xarr.xr7c4.q)=0
-.ic v(xarr.xr7c5.q)={vdd} v(xarr.xr7c5.qb)=0
-.ic v(xarr.xr7c6.qb)={vdd} v(xarr.xr7c6.q)=0
-.ic v(xarr.xr7c7.q)={vdd} v(xarr.xr7c7.qb)=0
-.ic v(xarr.xr7c8.qb)={vdd} v(xarr.xr7c8.q)=0
-.ic v(xarr.xr7c9.q)={vdd} v(xarr.xr7c9.qb)=0
-.ic v(xarr.xr7c10.qb)={vdd} v(xarr.xr7c10.q)=0
-.ic v(xarr.xr7c11.qb)={vdd} v(xarr.xr7c11.q)=0
-.ic v(xarr.xr7c12.q)={vdd} v(xarr.xr7c12.qb)=0
-.ic v(xarr.xr7c13.q)={vdd} v(xarr.xr7c13.qb)=0
-.ic v(xarr.xr7c14.q)={vdd} v(xarr.xr7c14.qb)=0
-.ic v(xarr.xr7c15.qb)={vdd} v(xarr.xr7c15.q)=0
-.ic v(xarr.xr8c0.qb)={vdd} v(xarr.xr8c0.q)=0
-.ic v(xarr.xr8c1.q)={vdd} v(xarr.xr8c1.qb)=0
-.ic v(xarr.xr8c2.qb)={vdd} v(xarr.xr8c2.q)=0
-.ic v(xarr.xr8c3.qb)={vdd} v(xarr.xr8c3.q)=0
-.ic v(xarr.xr8c4.q)={vdd} v(xarr.xr8c4.qb)=0
-.ic v(xarr.xr8c5.qb)={vdd} v(xarr.xr8c5.q)=0
-.ic v(xarr.xr8c6.qb)={vdd} v(xarr.xr8c6.q)=0
-.ic v(xarr.xr8c7.q)={vdd} v(xarr.xr8c7.qb)=0
-.ic v(xarr.xr8c8.q)={vdd} v(xarr.xr8c8.qb)=0
-.ic v(xarr.xr8c9.qb)={vdd} v(xarr.xr8c9.q)=0
-.ic v(xarr.xr8c10.qb)={vdd} v(xarr.xr8c10.q)=0
-.ic v(xarr.xr8c11.q)={vdd} v(xarr.xr8c11.qb)=0
-.ic v(xarr.xr8c12.q)={vdd} v(xarr.xr8c12.qb)=0
-.ic v(xarr.xr8c13.q)={vdd} v(xarr.xr8c13.qb)=0
-.ic v(xarr.xr8c14.q)={vdd} v(xarr.xr8c14.qb)=0
-.ic v(xarr.xr8c15.q)={vdd} v(xarr.xr8c15.qb)=0
-.ic v(xarr.xr9c0.qb)={vdd} v(xarr.xr9c0.q)=0
-.ic v(xarr.xr9c1.q)={vdd} v(xarr.xr9c1.qb)=0
-.ic v(xarr.xr9c2.q)={vdd} v(xarr.xr9c2.qb)=0
-.ic v(xarr.xr9c3.qb)={vdd} v(xarr.xr9c3.q)=0
-.ic v(xarr.xr9c4.qb)={vdd} v(xarr.xr9c4.q)=0
-.ic v(xarr.xr9c5.qb)={vdd} v(xarr.xr9c5.q)=0
-.ic v(xarr.xr9c6.q)={vdd} v(xarr.xr9c6.qb)=0
-.ic v(xarr.xr9c7.q)={vdd} v(xarr.xr9c7.qb)=0
-.ic v(xarr.xr9c8.q)={vdd} v(xarr.xr9c8.qb)=0
-.ic v(xarr.xr9c9.qb)={vdd} v(xarr.xr9c9.q)=0
-.ic v(xarr.xr9c10.qb)={vdd} v(xarr.xr9c10.q)=0
-.ic v(xarr.xr9c11.q)={vdd} v(xarr.xr9c11.qb)=0
-.ic v(xarr.xr9c12.qb)={vdd} v(xarr.xr9c12.q)=0
-.ic v(xarr.xr9c13.qb)={vdd} v(xarr.xr9c13.q)=0
-.ic v(xarr.xr9c14.qb)={vdd} v(xarr.xr9c14.q)=0
-.ic v(xarr.xr9c15.qb)={vdd} v(xarr.xr9c15.q)=0
-.ic v(xarr.xr10c0.qb)={vdd} v(xarr.xr10c0.q)=0
-.ic v(xarr.xr10c1.q)={vdd} v(xarr.xr10c1.qb)=0
-.ic v(xarr.xr10c2.qb)={vdd} v(xarr.xr10c2.q)=0
-.ic v(xarr.xr10c3.q)={vdd} v(xarr.xr10c3.qb)=0
-.ic v(xarr.xr10c4.qb)={vdd} v(xarr.xr10c4.q)=0
-.ic v(xarr.xr10c5.qb)={vdd} v(xarr.xr10c5.q)=0
-.ic v(xarr.xr10c6.qb)={vdd} v(xarr.xr10c6.q)=0
-.ic v(xarr.xr10c7.qb)={vdd} v(xarr.xr10c7.q)=0
-.ic v(xarr.xr10c8.qb)={vdd} v(xarr.xr10c8.q)=0
-.ic v(xarr.xr10c9.qb)={vdd} v(xarr.xr10c9.q)=0
-.ic v(xarr.xr10c10.q)={vdd} v(xarr.xr10c10.qb)=0
-.ic v(xarr.xr10c11.q)={vdd} v(xarr.xr10c11.qb)=0
-.ic v(xarr.xr10c12.q)={vdd} v(xarr.xr10c12.qb)=0
-.ic v(xarr.xr10c13.q)={vdd} v(xarr.xr10c13.qb)=0
-.ic v(xarr.xr10c14.qb)={vdd} v(xarr.xr10c14.q)=0
-.ic v(xarr.xr10c15.q)={vdd} v(xarr.xr10c15.qb)=0
-.ic v(xarr.xr11c0.q)={vdd} v(xarr.xr11c0.qb)=0
-.ic v(xarr.xr11c1.qb)={vdd} v(xarr.xr11c1.q)=0
-.ic v(xarr.xr11c2.q)={vdd} v(xarr.xr11c2.qb)=0
-.ic v(xarr.xr11c3.qb)={vdd} v(xarr.xr11c3.q)=0
-.ic v(xarr.xr11c4.q)={vdd} v(xarr.xr11c4.qb)=0
-.ic v(xarr.xr11c5.q)={vdd} v(xarr.xr11c5.qb)=0
-.ic v(xarr.xr11c6.q)={vdd} v(xarr.xr11c6.qb)=0
-.ic v(xarr.xr11c7.q)={vdd} v(xarr.xr11c7.qb)=0
-.ic v(xarr.xr11c8.q)={vdd} v(xarr.xr11c8.qb)=0
-.ic v(xarr.xr11c9.q)={vdd} v(xarr.xr11c9.qb)=0
-.ic v(xarr.xr11c10.qb)={vdd} v(xarr.xr11c10.q)=0
-.ic v(xarr.xr11c11.q)={vdd} v(xarr.xr11c11.qb)=0
-.ic v(xarr.xr11c12.q)={vdd} v(xarr.xr11c12.qb)=0
-.ic v(xarr.xr11c13.q)={vdd} v(xarr.xr11c13.qb)=0
-.ic v(xarr.xr11c14.qb)={vdd} v(xarr.xr11c14.q)=0
-.ic v(xarr.xr11c15.q)={vdd} v(xarr.xr11c15.qb)=0
-.ic v(xarr.xr12c0.qb)={vdd} v(xarr.xr12c0.q)=0
-.ic v(xarr.xr12c1.qb)={vdd} v(xarr.xr12c1.q)=0
-.ic v(xarr.xr12c2.qb)={vdd} v(xarr.xr12c2.q)=0
-.ic v(xarr.xr12c3.qb)={vdd} v(xarr.xr12c3.q)=0
-.ic v(xarr.xr12c4.qb)={vdd} v(xarr.xr12c4.q)=0
-.ic v(xarr.xr12c5.q)={vdd} v(xarr.xr12c5.qb)=0
-.ic v(xarr.xr12c6.q)={vdd} v(xarr.xr12c6.qb)=0
-.ic v(xarr.xr12c7.q)={vdd} v(xarr.xr12c7.qb)=0
-.ic v(xarr.xr12c8.qb)={vdd} v(xarr.xr12c8.q)=0
-.ic v(xarr.xr12c9.qb)={vdd} v(xarr.xr12c9.q)=0
-.ic v(xarr.xr12c10.q)={vdd} v(xarr.xr12c10.qb)=0
-.ic v(xarr.xr12c11.qb)={vdd} v(xarr.xr12c11.q)=0
-.ic v(xarr.xr12c12.q)={vdd} v(xarr.xr12c12.qb)=0
-.ic v(xarr.xr12c13.qb)={vdd} v(xarr.xr12c13.q)=0
-.ic v(xarr.xr12c14.qb)={vdd} v(xarr.xr12c14.q)=0
-.ic v(xarr.xr12c15.q)={vdd} v(xarr.xr12c15.qb)=0
-.ic v(xarr.xr13c0.qb)={vdd} v(xarr.xr13c0.q)=0
-.ic v(xarr.xr13c1.q)={vdd} v(xarr.xr13c1.qb)=0
-.ic v(xarr.xr13c2.q)={vdd} v(xarr.xr13c2.qb)=0
-.ic v(xarr.xr13c3.qb)={vdd} v(xarr.xr13c3.q)=0
-.ic v(xarr.xr13c4.qb)={vdd} v(xarr.xr13c4.q)=0
-.ic v(xarr.xr13c5.q)={vdd} v(xarr.xr13c5.qb)=0
-.ic v(xarr.xr13c6.qb)={vdd} v(xarr.xr13c6.q)=0
-.ic v(xarr.xr13c7.q)={vdd} v(xarr.xr13c7.qb)=0
-.ic v(xarr.xr13c8.qb)={vdd} v(xarr.xr13c8.q)=0
-.ic v(xarr.xr13c9.qb)={vdd} v(xarr.xr13c9.q)=0
-.ic v(xarr.xr13c10.qb)={vdd} v(xarr.xr13c10.q)=0
-.ic v(xarr.xr13c11.q)={vdd} v(xarr.xr13c11.qb)=0
-.ic v(xarr.xr13c12.qb)={vdd} v(xarr.xr13c12.q)=0
-.ic v(xarr.xr13c13.qb)={vdd} v(xarr.xr13c13.q)=0
-.ic v(xarr.xr13c14.q)={vdd} v(xarr.xr13c14.qb)=0
-.ic v(xarr.xr13c15.q)={vdd} v(xarr.xr13c15.qb)=0
-.ic v(xarr.xr14c0.qb)={vdd} v(xarr.xr14c0.q)=0
-.ic v(xarr.xr14c1.q)={vdd} v(xarr.xr14c1.qb)=0
-.ic v(xarr.xr14c2.q)={vdd} v(xarr.xr14c2.qb)=0
-.ic v(xarr.xr14c3.qb)={vdd} v(xarr.xr14c3.q)=0
-.ic v(xarr.xr14c4.q)={vdd} v(xarr.xr14c4.qb)=0
-.ic v(xarr.xr14c5.q)={vdd} v(xarr.xr14c5.qb)=0
-.ic v(xarr.xr14c6.qb)={vdd} v(xarr.xr14c6.q)=0
-.ic v(xarr.xr14c7.qb)={vdd} v(xarr.xr14c7.q)=0
-.ic v(xarr.xr14c8.q)={vdd} v(xarr.xr14c8.qb)=0
-.ic v(xarr.xr14c9.q)={vdd} v(xarr.xr14c9.qb)=0
-.ic v(xarr.xr14c10.q)={vdd} v(xarr.xr14c10.qb)=0
-.ic v(xarr.xr14c11.qb)={vdd} v(xarr.xr14c11.q)=0
-.ic v(xarr.xr14c12.qb)={vdd} v(xarr.xr14c12.q)=0
-.ic v(xarr.xr14c13.qb)={vdd} v(xarr.xr14c13.q)=0
-.ic v(xarr.xr14c14.qb)={vdd} v(xarr.xr14c14.q)=0
-.ic v(xarr.xr14c15.qb)={vdd} v(xarr.xr14c15.q)=0
-.ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.qb)=0
-.ic v(xarr.xr15c1.qb)={vdd} v(xarr.xr15c1.q)=0
-.ic v(xarr.xr15c2.qb)={vdd} v(xarr.xr15c2.q)=0
-.ic v(xarr.xr15c3.q)={vdd} v(xarr.xr15c3.qb)=0
-.ic v(xarr.xr15c4.q)={vdd} v(xarr.xr15c4.qb)=0
-.ic v(xarr.xr15c5.q)={vdd} v(xarr.xr15c5.qb)=0
-.ic v(xarr.xr15c6.qb)={vdd} v(xarr.xr15c6.q)=0
-.ic v(xarr.xr15c7.q)={vdd} v(xarr.xr15c7.qb)=0
-.ic v(xarr.xr15c8.q)={vdd} v(xarr.xr15c8.qb)=0
-.ic v(xarr.xr15c9.qb)={vdd} v(xarr.xr15c9.q)=0
-.ic v(xarr.xr15c10.q)={vdd} v(xarr.xr15c10.qb)=0
-.ic v(xarr.xr15c11.q)={vdd} v(xarr.xr15c11.qb)=0
-.ic v(xarr.xr15c12.qb)={vdd} v(xarr.xr15c12.q)=0
-.ic v(xarr.xr15c13.q)={vdd} v(xarr.xr15c13.qb)=0
-.ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb)=0
-.ic v(xarr.xr15c15.q)={vdd} v(xarr.xr15c15.qb)=0
+.ic v(xarr.xr0c0_qb)={vdd} v(xarr.xr0c0_q)=0
+.ic v(xarr.xr0c1_q)={vdd} v(xarr.xr0c1_qb)=0
+.ic v(xarr.xr0c2_qb)={vdd} v(xarr.xr0c2_q)=0
+.ic v(xarr.xr0c3_qb)={vdd} v(xarr.xr0c3_q)=0
+.ic v(xarr.xr0c4_q)={vdd} v(xarr.xr0c4_qb)=0
+.ic v(xarr.xr0c5_q)={vdd} v(xarr.xr0c5_qb)=0
+.ic v(xarr.xr0c6_q)={vdd} v(xarr.xr0c6_qb)=0
+.ic v(xarr.xr0c7_qb)={vdd} v(xarr.xr0c7_q)=0
+.ic v(xarr.xr0c8_qb)={vdd} v(xarr.xr0c8_q)=0
+.ic v(xarr.xr0c9_qb)={vdd} v(xarr.xr0c9_q)=0
+.ic v(xarr.xr0c10_qb)={vdd} v(xarr.xr0c10_q)=0
+.ic v(xarr.xr0c11_q)={vdd} v(xarr.xr0c11_qb)=0
+.ic v(xarr.xr0c12_qb)={vdd} v(xarr.xr0c12_q)=0
+.ic v(xarr.xr0c13_q)={vdd} v(xarr.xr0c13_qb)=0
+.ic v(xarr.xr0c14_qb)={vdd} v(xarr.xr0c14_q)=0
+.ic v(xarr.xr0c15_q)={vdd} v(xarr.xr0c15_qb)=0
+.ic v(xarr.xr1c0_q)={vdd} v(xarr.xr1c0_qb)=0
+.ic v(xarr.xr1c1_qb)={vdd} v(xarr.xr1c1_q)=0
+.ic v(xarr.xr1c2_q)={vdd} v(xarr.xr1c2_qb)=0
+.ic v(xarr.xr1c3_q)={vdd} v(xarr.xr1c3_qb)=0
+.ic v(xarr.xr1c4_q)={vdd} v(xarr.xr1c4_qb)=0
+.ic v(xarr.xr1c5_q)={vdd} v(xarr.xr1c5_qb)=0
+.ic v(xarr.xr1c6_q)={vdd} v(xarr.xr1c6_qb)=0
+.ic v(xarr.xr1c7_qb)={vdd} v(xarr.xr1c7_q)=0
+.ic v(xarr.xr1c8_q)={vdd} v(xarr.xr1c8_qb)=0
+.ic v(xarr.xr1c9_qb)={vdd} v(xarr.xr1c9_q)=0
+.ic v(xarr.xr1c10_q)={vdd} v(xarr.xr1c10_qb)=0
+.ic v(xarr.xr1c11_q)={vdd} v(xarr.xr1c11_qb)=0
+.ic v(xarr.xr1c12_q)={vdd} v(xarr.xr1c12_qb)=0
+.ic v(xarr.xr1c13_qb)={vdd} v(xarr.xr1c13_q)=0
+.ic v(xarr.xr1c14_q)={vdd} v(xarr.xr1c14_qb)=0
+.ic v(xarr.xr1c15_qb)={vdd} v(xarr.xr1c15_q)=0
+.ic v(xarr.xr2c0_q)={vdd} v(xarr.xr2c0_qb)=0
+.ic v(xarr.xr2c1_q)={vdd} v(xarr.xr2c1_qb)=0
+.ic v(xarr.xr2c2_q)={vdd} v(xarr.xr2c2_qb)=0
+.ic v(xarr.xr2c3_q)={vdd} v(xarr.xr2c3_qb)=0
+.ic v(xarr.xr2c4_qb)={vdd} v(xarr.xr2c4_q)=0
+.ic v(xarr.xr2c5_q)={vdd} v(xarr.xr2c5_qb)=0
+.ic v(xarr.xr2c6_q)={vdd} v(xarr.xr2c6_qb)=0
+.ic v(xarr.xr2c7_qb)={vdd} v(xarr.xr2c7_q)=0
+.ic v(xarr.xr2c8_q)={vdd} v(xarr.xr2c8_qb)=0
+.ic v(xarr.xr2c9_q)={vdd} v(xarr.xr2c9_qb)=0
+.ic v(xarr.xr2c10_q)={vdd} v(xarr.xr2c10_qb)=0
+.ic v(xarr.xr2c11_q)={vdd} v(xarr.xr2c11_qb)=0
+.ic v(xarr.xr2c12_q)={vdd} v(xarr.xr2c12_qb)=0
+.ic v(xarr.xr2c13_q)={vdd} v(xarr.xr2c13_qb)=0
+.ic v(xarr.xr2c14_qb)={vdd} v(xarr.xr2c14_q)=0
+.ic v(xarr.xr2c15_qb)={vdd} v(xarr.xr2c15_q)=0
+.ic v(xarr.xr3c0_qb)={vdd} v(xarr.xr3c0_q)=0
+.ic v(xarr.xr3c1_qb)={vdd} v(xarr.xr3c1_q)=0
+.ic v(xarr.xr3c2_qb)={vdd} v(xarr.xr3c2_q)=0
+.ic v(xarr.xr3c3_q)={vdd} v(xarr.xr3c3_qb)=0
+.ic v(xarr.xr3c4_q)={vdd} v(xarr.xr3c4_qb)=0
+.ic v(xarr.xr3c5_qb)={vdd} v(xarr.xr3c5_q)=0
+.ic v(xarr.xr3c6_q)={vdd} v(xarr.xr3c6_qb)=0
+.ic v(xarr.xr3c7_qb)={vdd} v(xarr.xr3c7_q)=0
+.ic v(xarr.xr3c8_qb)={vdd} v(xarr.xr3c8_q)=0
+.ic v(xarr.xr3c9_q)={vdd} v(xarr.xr3c9_qb)=0
+.ic v(xarr.xr3c10_q)={vdd} v(xarr.xr3c10_qb)=0
+.ic v(xarr.xr3c11_q)={vdd} v(xarr.xr3c11_qb)=0
+.ic v(xarr.xr3c12_q)={vdd} v(xarr.xr3c12_qb)=0
+.ic v(xarr.xr3c13_q)={vdd} v(xarr.xr3c13_qb)=0
+.ic v(xarr.xr3c14_q)={vdd} v(xarr.xr3c14_qb)=0
+.ic v(xarr.xr3c15_q)={vdd} v(xarr.xr3c15_qb)=0
+.ic v(xarr.xr4c0_q)={vdd} v(xarr.xr4c0_qb)=0
+.ic v(xarr.xr4c1_qb)={vdd} v(xarr.xr4c1_q)=0
+.ic v(xarr.xr4c2_q)={vdd} v(xarr.xr4c2_qb)=0
+.ic v(xarr.xr4c3_q)={vdd} v(xarr.xr4c3_qb)=0
+.ic v(xarr.xr4c4_qb)={vdd} v(xarr.xr4c4_q)=0
+.ic v(xarr.xr4c5_qb)={vdd} v(xarr.xr4c5_q)=0
+.ic v(xarr.xr4c6_qb)={vdd} v(xarr.xr4c6_q)=0
+.ic v(xarr.xr4c7_q)={vdd} v(xarr.xr4c7_qb)=0
+.ic v(xarr.xr4c8_q)={vdd} v(xarr.xr4c8_qb)=0
+.ic v(xarr.xr4c9_q)={vdd} v(xarr.xr4c9_qb)=0
+.ic v(xarr.xr4c10_qb)={vdd} v(xarr.xr4c10_q)=0
+.ic v(xarr.xr4c11_q)={vdd} v(xarr.xr4c11_qb)=0
+.ic v(xarr.xr4c12_q)={vdd} v(xarr.xr4c12_qb)=0
+.ic v(xarr.xr4c13_q)={vdd} v(xarr.xr4c13_qb)=0
+.ic v(xarr.xr4c14_q)={vdd} v(xarr.xr4c14_qb)=0
+.ic v(xarr.xr4c15_q)={vdd} v(xarr.xr4c15_qb)=0
+.ic v(xarr.xr5c0_qb)={vdd} v(xarr.xr5c0_q)=0
+.ic v(xarr.xr5c1_q)={vdd} v(xarr.xr5c1_qb)=0
+.ic v(xarr.xr5c2_q)={vdd} v(xarr.xr5c2_qb)=0
+.ic v(xarr.xr5c3_q)={vdd} v(xarr.xr5c3_qb)=0
+.ic v(xarr.xr5c4_qb)={vdd} v(xarr.xr5c4_q)=0
+.ic v(xarr.xr5c5_q)={vdd} v(xarr.xr5c5_qb)=0
+.ic v(xarr.xr5c6_q)={vdd} v(xarr.xr5c6_qb)=0
+.ic v(xarr.xr5c7_q)={vdd} v(xarr.xr5c7_qb)=0
+.ic v(xarr.xr5c8_qb)={vdd} v(xarr.xr5c8_q)=0
+.ic v(xarr.xr5c9_q)={vdd} v(xarr.xr5c9_qb)=0
+.ic v(xarr.xr5c10_q)={vdd} v(xarr.xr5c10_qb)=0
+.ic v(xarr.xr5c11_qb)={vdd} v(xarr.xr5c11_q)=0
+.ic v(xarr.xr5c12_q)={vdd} v(xarr.xr5c12_qb)=0
+.ic v(xarr.xr5c13_q)={vdd} v(xarr.xr5c13_qb)=0
+.ic v(xarr.xr5c14_q)={vdd} v(xarr.xr5c14_qb)=0
+.ic v(xarr.xr5c15_qb)={vdd} v(xarr.xr5c15_q)=0
+.ic v(xarr.xr6c0_qb)={vdd} v(xarr.xr6c0_q)=0
+.ic v(xarr.xr6c1_q)={vdd} v(xarr.xr6c1_qb)=0
+.ic v(xarr.xr6c2_qb)={vdd} v(xarr.xr6c2_q)=0
+.ic v(xarr.xr6c3_q)={vdd} v(xarr.xr6c3_qb)=0
+.ic v(xarr.xr6c4_qb)={vdd} v(xarr.xr6c4_q)=0
+.ic v(xarr.xr6c5_qb)={vdd} v(xarr.xr6c5_q)=0
+.ic v(xarr.xr6c6_qb)={vdd} v(xarr.xr6c6_q)=0
+.ic v(xarr.xr6c7_q)={vdd} v(xarr.xr6c7_qb)=0
+.ic v(xarr.xr6c8_qb)={vdd} v(xarr.xr6c8_q)=0
+.ic v(xarr.xr6c9_qb)={vdd} v(xarr.xr6c9_q)=0
+.ic v(xarr.xr6c10_qb)={vdd} v(xarr.xr6c10_q)=0
+.ic v(xarr.xr6c11_qb)={vdd} v(xarr.xr6c11_q)=0
+.ic v(xarr.xr6c12_qb)={vdd} v(xarr.xr6c12_q)=0
+.ic v(xarr.xr6c13_q)={vdd} v(xarr.xr6c13_qb)=0
+.ic v(xarr.xr6c14_q)={vdd} v(xarr.xr6c14_qb)=0
+.ic v(xarr.xr6c15_qb)={vdd} v(xarr.xr6c15_q)=0
+.ic v(xarr.xr7c0_qb)={vdd} v(xarr.xr7c0_q)=0
+.ic v(xarr.xr7c1_q)={vdd} v(xarr.xr7c1_qb)=0
+.ic v(xarr.xr7c2_q)={vdd} v(xarr.xr7c2_qb)=0
+.ic v(xarr.xr7c3_qb)={vdd} v(xarr.xr7c3_q)=0
+.ic v(xarr.xr7c4_qb)={vdd} v(xarr.xr7c4_q)=0
+.ic v(xarr.xr7c5_q)={vdd} v(xarr.xr7c5_qb)=0
+.ic v(xarr.xr7c6_qb)={vdd} v(xarr.xr7c6_q)=0
+.ic v(xarr.xr7c7_q)={vdd} v(xarr.xr7c7_qb)=0
+.ic v(xarr.xr7c8_qb)={vdd} v(xarr.xr7c8_q)=0
+.ic v(xarr.xr7c9_q)={vdd} v(xarr.xr7c9_qb)=0
+.ic v(xarr.xr7c10_qb)={vdd} v(xarr.xr7c10_q)=0
+.ic v(xarr.xr7c11_qb)={vdd} v(xarr.xr7c11_q)=0
+.ic v(xarr.xr7c12_q)={vdd} v(xarr.xr7c12_qb)=0
+.ic v(xarr.xr7c13_q)={vdd} v(xarr.xr7c13_qb)=0
+.ic v(xarr.xr7c14_q)={vdd} v(xarr.xr7c14_qb)=0
+.ic v(xarr.xr7c15_qb)={vdd} v(xarr.xr7c15_q)=0
+.ic v(xarr.xr8c0_qb)={vdd} v(xarr.xr8c0_q)=0
+.ic v(xarr.xr8c1_q)={vdd} v(xarr.xr8c1_qb)=0
+.ic v(xarr.xr8c2_qb)={vdd} v(xarr.xr8c2_q)=0
+.ic v(xarr.xr8c3_qb)={vdd} v(xarr.xr8c3_q)=0
+.ic v(xarr.xr8c4_q)={vdd} v(xarr.xr8c4_qb)=0
+.ic v(xarr.xr8c5_qb)={vdd} v(xarr.xr8c5_q)=0
+.ic v(xarr.xr8c6_qb)={vdd} v(xarr.xr8c6_q)=0
+.ic v(xarr.xr8c7_q)={vdd} v(xarr.xr8c7_qb)=0
+.ic v(xarr.xr8c8_q)={vdd} v(xarr.xr8c8_qb)=0
+.ic v(xarr.xr8c9_qb)={vdd} v(xarr.xr8c9_q)=0
+.ic v(xarr.xr8c10_qb)={vdd} v(xarr.xr8c10_q)=0
+.ic v(xarr.xr8c11_q)={vdd} v(xarr.xr8c11_qb)=0
+.ic v(xarr.xr8c12_q)={vdd} v(xarr.xr8c12_qb)=0
+.ic v(xarr.xr8c13_q)={vdd} v(xarr.xr8c13_qb)=0
+.ic v(xarr.xr8c14_q)={vdd} v(xarr.xr8c14_qb)=0
+.ic v(xarr.xr8c15_q)={vdd} v(xarr.xr8c15_qb)=0
+.ic v(xarr.xr9c0_qb)={vdd} v(xarr.xr9c0_q)=0
+.ic v(xarr.xr9c1_q)={vdd} v(xarr.xr9c1_qb)=0
+.ic v(xarr.xr9c2_q)={vdd} v(xarr.xr9c2_qb)=0
+.ic v(xarr.xr9c3_qb)={vdd} v(xarr.xr9c3_q)=0
+.ic v(xarr.xr9c4_qb)={vdd} v(xarr.xr9c4_q)=0
+.ic v(xarr.xr9c5_qb)={vdd} v(xarr.xr9c5_q)=0
+.ic v(xarr.xr9c6_q)={vdd} v(xarr.xr9c6_qb)=0
+.ic v(xarr.xr9c7_q)={vdd} v(xarr.xr9c7_qb)=0
+.ic v(xarr.xr9c8_q)={vdd} v(xarr.xr9c8_qb)=0
+.ic v(xarr.xr9c9_qb)={vdd} v(xarr.xr9c9_q)=0
+.ic v(xarr.xr9c10_qb)={vdd} v(xarr.xr9c10_q)=0
+.ic v(xarr.xr9c11_q)={vdd} v(xarr.xr9c11_qb)=0
+.ic v(xarr.xr9c12_qb)={vdd} v(xarr.xr9c12_q)=0
+.ic v(xarr.xr9c13_qb)={vdd} v(xarr.xr9c13_q)=0
+.ic v(xarr.xr9c14_qb)={vdd} v(xarr.xr9c14_q)=0
+.ic v(xarr.xr9c15_qb)={vdd} v(xarr.xr9c15_q)=0
+.ic v(xarr.xr10c0_qb)={vdd} v(xarr.xr10c0_q)=0
+.ic v(xarr.xr10c1_q)={vdd} v(xarr.xr10c1_qb)=0
+.ic v(xarr.xr10c2_qb)={vdd} v(xarr.xr10c2_q)=0
+.ic v(xarr.xr10c3_q)={vdd} v(xarr.xr10c3_qb)=0
+.ic v(xarr.xr10c4_qb)={vdd} v(xarr.xr10c4_q)=0
+.ic v(xarr.xr10c5_qb)={vdd} v(xarr.xr10c5_q)=0
+.ic v(xarr.xr10c6_qb)={vdd} v(xarr.xr10c6_q)=0
+.ic v(xarr.xr10c7_qb)={vdd} v(xarr.xr10c7_q)=0
+.ic v(xarr.xr10c8_qb)={vdd} v(xarr.xr10c8_q)=0
+.ic v(xarr.xr10c9_qb)={vdd} v(xarr.xr10c9_q)=0
+.ic v(xarr.xr10c10_q)={vdd} v(xarr.xr10c10_qb)=0
+.ic v(xarr.xr10c11_q)={vdd} v(xarr.xr10c11_qb)=0
+.ic v(xarr.xr10c12_q)={vdd} v(xarr.xr10c12_qb)=0
+.ic v(xarr.xr10c13_q)={vdd} v(xarr.xr10c13_qb)=0
+.ic v(xarr.xr10c14_qb)={vdd} v(xarr.xr10c14_q)=0
+.ic v(xarr.xr10c15_q)={vdd} v(xarr.xr10c15_qb)=0
+.ic v(xarr.xr11c0_q)={vdd} v(xarr.xr11c0_qb)=0
+.ic v(xarr.xr11c1_qb)={vdd} v(xarr.xr11c1_q)=0
+.ic v(xarr.xr11c2_q)={vdd} v(xarr.xr11c2_qb)=0
+.ic v(xarr.xr11c3_qb)={vdd} v(xarr.xr11c3_q)=0
+.ic v(xarr.xr11c4_q)={vdd} v(xarr.xr11c4_qb)=0
+.ic v(xarr.xr11c5_q)={vdd} v(xarr.xr11c5_qb)=0
+.ic v(xarr.xr11c6_q)={vdd} v(xarr.xr11c6_qb)=0
+.ic v(xarr.xr11c7_q)={vdd} v(xarr.xr11c7_qb)=0
+.ic v(xarr.xr11c8_q)={vdd} v(xarr.xr11c8_qb)=0
+.ic v(xarr.xr11c9_q)={vdd} v(xarr.xr11c9_qb)=0
+.ic v(xarr.xr11c10_qb)={vdd} v(xarr.xr11c10_q)=0
+.ic v(xarr.xr11c11_q)={vdd} v(xarr.xr11c11_qb)=0
+.ic v(xarr.xr11c12_q)={vdd} v(xarr.xr11c12_qb)=0
+.ic v(xarr.xr11c13_q)={vdd} v(xarr.xr11c13_qb)=0
+.ic v(xarr.xr11c14_qb)={vdd} v(xarr.xr11c14_q)=0
+.ic v(xarr.xr11c15_q)={vdd} v(xarr.xr11c15_qb)=0
+.ic v(xarr.xr12c0_qb)={vdd} v(xarr.xr12c0_q)=0
+.ic v(xarr.xr12c1_qb)={vdd} v(xarr.xr12c1_q)=0
+.ic v(xarr.xr12c2_qb)={vdd} v(xarr.xr12c2_q)=0
+.ic v(xarr.xr12c3_qb)={vdd} v(xarr.xr12c3_q)=0
+.ic v(xarr.xr12c4_qb)={vdd} v(xarr.xr12c4_q)=0
+.ic v(xarr.xr12c5_q)={vdd} v(xarr.xr12c5_qb)=0
+.ic v(xarr.xr12c6_q)={vdd} v(xarr.xr12c6_qb)=0
+.ic v(xarr.xr12c7_q)={vdd} v(xarr.xr12c7_qb)=0
+.ic v(xarr.xr12c8_qb)={vdd} v(xarr.xr12c8_q)=0
+.ic v(xarr.xr12c9_qb)={vdd} v(xarr.xr12c9_q)=0
+.ic v(xarr.xr12c10_q)={vdd} v(xarr.xr12c10_qb)=0
+.ic v(xarr.xr12c11_qb)={vdd} v(xarr.xr12c11_q)=0
+.ic v(xarr.xr12c12_q)={vdd} v(xarr.xr12c12_qb)=0
+.ic v(xarr.xr12c13_qb)={vdd} v(xarr.xr12c13_q)=0
+.ic v(xarr.xr12c14_qb)={vdd} v(xarr.xr12c14_q)=0
+.ic v(xarr.xr12c15_q)={vdd} v(xarr.xr12c15_qb)=0
+.ic v(xarr.xr13c0_qb)={vdd} v(xarr.xr13c0_q)=0
+.ic v(xarr.xr13c1_q)={vdd} v(xarr.xr13c1_qb)=0
+.ic v(xarr.xr13c2_q)={vdd} v(xarr.xr13c2_qb)=0
+.ic v(xarr.xr13c3_qb)={vdd} v(xarr.xr13c3_q)=0
+.ic v(xarr.xr13c4_qb)={vdd} v(xarr.xr13c4_q)=0
+.ic v(xarr.xr13c5_q)={vdd} v(xarr.xr13c5_qb)=0
+.ic v(xarr.xr13c6_qb)={vdd} v(xarr.xr13c6_q)=0
+.ic v(xarr.xr13c7_q)={vdd} v(xarr.xr13c7_qb)=0
+.ic v(xarr.xr13c8_qb)={vdd} v(xarr.xr13c8_q)=0
+.ic v(xarr.xr13c9_qb)={vdd} v(xarr.xr13c9_q)=0
+.ic v(xarr.xr13c10_qb)={vdd} v(xarr.xr13c10_q)=0
+.ic v(xarr.xr13c11_q)={vdd} v(xarr.xr13c11_qb)=0
+.ic v(xarr.xr13c12_qb)={vdd} v(xarr.xr13c12_q)=0
+.ic v(xarr.xr13c13_qb)={vdd} v(xarr.xr13c13_q)=0
+.ic v(xarr.xr13c14_q)={vdd} v(xarr.xr13c14_qb)=0
+.ic v(xarr.xr13c15_q)={vdd} v(xarr.xr13c15_qb)=0
+.ic v(xarr.xr14c0_qb)={vdd} v(xarr.xr14c0_q)=0
+.ic v(xarr.xr14c1_q)={vdd} v(xarr.xr14c1_qb)=0
+.ic v(xarr.xr14c2_q)={vdd} v(xarr.xr14c2_qb)=0
+.ic v(xarr.xr14c3_qb)={vdd} v(xarr.xr14c3_q)=0
+.ic v(xarr.xr14c4_q)={vdd} v(xarr.xr14c4_qb)=0
+.ic v(xarr.xr14c5_q)={vdd} v(xarr.xr14c5_qb)=0
+.ic v(xarr.xr14c6_qb)={vdd} v(xarr.xr14c6_q)=0
+.ic v(xarr.xr14c7_qb)={vdd} v(xarr.xr14c7_q)=0
+.ic v(xarr.xr14c8_q)={vdd} v(xarr.xr14c8_qb)=0
+.ic v(xarr.xr14c9_q)={vdd} v(xarr.xr14c9_qb)=0
+.ic v(xarr.xr14c10_q)={vdd} v(xarr.xr14c10_qb)=0
+.ic v(xarr.xr14c11_qb)={vdd} v(xarr.xr14c11_q)=0
+.ic v(xarr.xr14c12_qb)={vdd} v(xarr.xr14c12_q)=0
+.ic v(xarr.xr14c13_qb)={vdd} v(xarr.xr14c13_q)=0
+.ic v(xarr.xr14c14_qb)={vdd} v(xarr.xr14c14_q)=0
+.ic v(xarr.xr14c15_qb)={vdd} v(xarr.xr14c15_q)=0
+.ic v(xarr.xr15c0_q)={vdd} v(xarr.xr15c0_qb)=0
+.ic v(xarr.xr15c1_qb)={vdd} v(xarr.xr15c1_q)=0
+.ic v(xarr.xr15c2_qb)={vdd} v(xarr.xr15c2_q)=0
+.ic v(xarr.xr15c3_q)={vdd} v(xarr.xr15c3_qb)=0
+.ic v(xarr.xr15c4_q)={vdd} v(xarr.xr15c4_qb)=0
+.ic v(xarr.xr15c5_q)={vdd} v(xarr.xr15c5_qb)=0
+.ic v(xarr.xr15c6_qb)={vdd} v(xarr.xr15c6_q)=0
+.ic v(xarr.xr15c7_q)={vdd} v(xarr.xr15c7_qb)=0
+.ic v(xarr.xr15c8_q)={vdd} v(xarr.xr15c8_qb)=0
+.ic v(xarr.xr15c9_qb)={vdd} v(xarr.xr15c9_q)=0
+.ic v(xarr.xr15c10_q)={vdd} v(xarr.xr15c10_qb)=0
+.ic v(xarr.xr15c11_q)={vdd} v(xarr.xr15c11_qb)=0
+.ic v(xarr.xr15c12_qb)={vdd} v(xarr.xr15c12_q)=0
+.ic v(xarr.xr15c13_q)={vdd} v(xarr.xr15c13_qb)=0
+.ic v(xarr.xr15c14_q)={vdd} v(xarr.xr15c14_qb)=0
+.ic v(xarr.xr15c15_q)={vdd} v(xarr.xr15c15_qb)=0

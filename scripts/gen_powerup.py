@@ -18,9 +18,10 @@ def netlist(prefix="xcore.", vdd_name="vdd"):
     for row in range(ROWS):
         for column in range(COLUMNS):
             bit = generator.randint(0, 1)
+            # The array is simulated as extracted and flat, where net q of cell xr0c0 is xr0c0_q.
             cell = f"{prefix}xarr.xr{row}c{column}"
             high, low = ("q", "qb") if bit else ("qb", "q")
-            lines.append(f".ic v({cell}.{high})={{{vdd_name}}} v({cell}.{low})=0")
+            lines.append(f".ic v({cell}_{high})={{{vdd_name}}} v({cell}_{low})=0")
     if prefix:
         for column in range(COLUMNS):
             bit = generator.randint(0, 1)
