@@ -120,6 +120,9 @@ aport_in [ext_ce ext_we ext_a3 ext_a2 ext_a1 ext_a0 ext_d15 ext_d14 ext_d13 ext_
 + a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
 + to_logic
 
-.options noinit klu reltol=1e-3 maxord=2
+* SIMULATOR
+* Where a row's cells and a write delay stage switch together, Newton can need more than the
+* default ten iterations a time point; with itl4 of 40 it converges instead of cutting the step to nothing.
+.options noinit klu reltol=1e-3 maxord=2 itl4=40
 .csparam vmid={vdd/2}
 .csparam tcycle={period}

@@ -20,7 +20,7 @@ save clk ready cal_fail acode0 acode1 acode2 chk done done_late xcore.sae
 * and the measures below then fail, which voids the run.
 set xtrtol=7
 stop when v(done_late) > 0.35
-tran 1n $&tcap 0 0.5n uic
+tran 1n $&tcap uic
 rusage totaltime
 
 * STRONGARM OUTPUTS

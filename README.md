@@ -92,4 +92,15 @@ The macro bench's time was set from a 10-cycle slice of the core at ss_cold, tim
 | benches/ | ngspice decks and their Python posts |
 | python/sram10t/ | raw-file reader, maximum square on the rotated butterfly, worst-case pick |
 | tests/ | pytest tests; tests/cases holds inputs the project writes, tests/faults the planted faults |
-| doc/ | design review table, design failures |
+| layout/ | sram_array.tcl, the Magic script that draws sram_cell10t and tiles the array |
+| crossings/ | the configuration of the crossings run, kept out of CI |
+| doc/ | design review table, design failures, crossings table, layout pictures |
+
+## Layout
+
+The 16 x 16 array is drawn by layout/sram_array.tcl, which `make layout` (part of `make all`) runs in Magic to write build/layout/sram_cell10t.gds and sram_array.gds. The cell pitch is 5.86 by 3.10 um and the array's bounding box is 4798 um2. Odd rows and columns are mirrored, so neighbours share the rails, the tie contacts and the n-well. Every cell carries its own n-well tap under VDD and two substrate ties under VSS. WWL and RWL run across each row in poly with a Metal1 tap in every cell, and WBL, WBLB, RBL, RBLB and VDDC run down each column in Metal2. Every port is labelled on metal in the top cell.
+
+The array is judged in its own analog configuration, signoff/sram_array.toml, whose drc runs the kit's KLayout deck. That deck holds the latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the spacing rules beside wide lines (M1.e, M2.e to M5.e and TM2.bR), so no script of ours repeats them. The planted fault tests/faults/dropped_substrate_ties.patch leaves the substrate ties out of the cell, and drc catches it on LU.b. In the models configuration the cell and the array carry their layout, so every bench simulates the array as Magic extracts it, capacitance only, and the estimated wire loads of the first cut are gone.
+
+![The drawn array](doc/sram_array_layout.png)
+
