@@ -4,12 +4,6 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 .ends rd_inv
 
-* word-line driver: about 16 fF of gates and wire a line, under 150 ps at ss_cold
-.subckt rd_driver A Y VDD VSS
-XMP Y A VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
-XMN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-.ends rd_driver
-
 * predecode NAND2: series NMOS at twice the inverter's width
 .subckt rd_nand2 A B Y VDD VSS
 XMPA Y A VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
@@ -17,16 +11,6 @@ XMPB Y B VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1
 XMNA Y A N1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMNB N1 B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 .ends rd_nand2
-
-* final NAND3: the enable on the bottom device, so the predecoded inputs settle ahead of it
-.subckt rd_nand3 A B EN Y VDD VSS
-XMPA Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMPB Y B VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMPE Y EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMNA Y A N1 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMNB N1 B N2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-XMNE N2 EN VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
-.ends rd_nand3
 
 .subckt row_decoder A0 A1 A2 A3 REN WEN
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
