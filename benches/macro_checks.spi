@@ -97,9 +97,14 @@ while read le reads
     let q_wrong = (q_level gt vmid) ne expect_one
     let sa_wrong = ((sab_level lt vmid) ne expect_one) or ((sa_level lt vmid) eq expect_one)
     let bit_errors = bit_errors + (q_wrong or sa_wrong)
+    * A one reads with RBL below RBLB. The split is signed by the expected word, so a
+    * read bitline pair that splits the wrong way shows as a negative figure.
     meas tran rbl_level find v(xcore.rbl$&bit) at=$&t_sae
     meas tran rblb_level find v(xcore.rblb$&bit) at=$&t_sae
-    let split = abs(rbl_level - rblb_level)
+    let split = rblb_level - rbl_level
+    if expect_one eq 0
+      let split = rbl_level - rblb_level
+    end
     if split lt split_min
       let split_min = split
     end

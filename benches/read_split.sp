@@ -1,0 +1,204 @@
+sram10t read path: bitline split at SAE over three reads of the core
+.param period=40n
+.include $ROOT/spice/sram_core.spice
+.include $ROOT/benches/powerup.spi
+
+* SUPPLY AND CLOCK
+vsupply vdd 0 {vdd}
+vclock clk_src 0 pulse(0 {vdd} {period/2} 200p 200p {period/2-200p} {period})
+rclock clk_src clk_in 100
+xbclk clk clk_in vdd 0 sg13g2_buf_4
+
+* CONTROLS
+* Every cycle is a read at assist code 0.
+vhigh high 0 {vdd}
+vlow low 0 0
+xbce ce high vdd 0 sg13g2_buf_1
+xbwe we low vdd 0 sg13g2_buf_1
+xbcal cal low vdd 0 sg13g2_buf_1
+xbacode0 acode0 low vdd 0 sg13g2_buf_1
+xbacode1 acode1 low vdd 0 sg13g2_buf_1
+xbacode2 acode2 low vdd 0 sg13g2_buf_1
+xbd0 d0 low vdd 0 sg13g2_buf_1
+xbd1 d1 low vdd 0 sg13g2_buf_1
+xbd2 d2 low vdd 0 sg13g2_buf_1
+xbd3 d3 low vdd 0 sg13g2_buf_1
+xbd4 d4 low vdd 0 sg13g2_buf_1
+xbd5 d5 low vdd 0 sg13g2_buf_1
+xbd6 d6 low vdd 0 sg13g2_buf_1
+xbd7 d7 low vdd 0 sg13g2_buf_1
+xbd8 d8 low vdd 0 sg13g2_buf_1
+xbd9 d9 low vdd 0 sg13g2_buf_1
+xbd10 d10 low vdd 0 sg13g2_buf_1
+xbd11 d11 low vdd 0 sg13g2_buf_1
+xbd12 d12 low vdd 0 sg13g2_buf_1
+xbd13 d13 low vdd 0 sg13g2_buf_1
+xbd14 d14 low vdd 0 sg13g2_buf_1
+xbd15 d15 low vdd 0 sg13g2_buf_1
+
+* ADDRESS
+* Rows 0, 5 and 10, each set at the CLK fall ahead of its read.
+va0 a0_src 0 pwl(0 0 {period} 0 {period+200p} {vdd} {2*period} {vdd} {2*period+200p} 0)
+va1 a1_src 0 pwl(0 0 {2*period} 0 {2*period+200p} {vdd})
+va2 a2_src 0 pwl(0 0 {period} 0 {period+200p} {vdd} {2*period} {vdd} {2*period+200p} 0)
+va3 a3_src 0 pwl(0 0 {2*period} 0 {2*period+200p} {vdd})
+xba0 a0 a0_src vdd 0 sg13g2_buf_1
+xba1 a1 a1_src vdd 0 sg13g2_buf_1
+xba2 a2 a2_src vdd 0 sg13g2_buf_1
+xba3 a3 a3_src vdd 0 sg13g2_buf_1
+
+* CORE
+xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ acode0 acode1 acode2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sram_core
+
+* OUTPUT LOADS
+xlq0 ql0 q0 vdd 0 sg13g2_buf_1
+xlq1 ql1 q1 vdd 0 sg13g2_buf_1
+xlq2 ql2 q2 vdd 0 sg13g2_buf_1
+xlq3 ql3 q3 vdd 0 sg13g2_buf_1
+xlq4 ql4 q4 vdd 0 sg13g2_buf_1
+xlq5 ql5 q5 vdd 0 sg13g2_buf_1
+xlq6 ql6 q6 vdd 0 sg13g2_buf_1
+xlq7 ql7 q7 vdd 0 sg13g2_buf_1
+xlq8 ql8 q8 vdd 0 sg13g2_buf_1
+xlq9 ql9 q9 vdd 0 sg13g2_buf_1
+xlq10 ql10 q10 vdd 0 sg13g2_buf_1
+xlq11 ql11 q11 vdd 0 sg13g2_buf_1
+xlq12 ql12 q12 vdd 0 sg13g2_buf_1
+xlq13 ql13 q13 vdd 0 sg13g2_buf_1
+xlq14 ql14 q14 vdd 0 sg13g2_buf_1
+xlq15 ql15 q15 vdd 0 sg13g2_buf_1
+cq0 q0 0 10f
+cq1 q1 0 10f
+cq2 q2 0 10f
+cq3 q3 0 10f
+cq4 q4 0 10f
+cq5 q5 0 10f
+cq6 q6 0 10f
+cq7 q7 0 10f
+cq8 q8 0 10f
+cq9 q9 0 10f
+cq10 q10 0 10f
+cq11 q11 0 10f
+cq12 q12 0 10f
+cq13 q13 0 10f
+cq14 q14 0 10f
+cq15 q15 0 10f
+
+.options noinit klu reltol=1e-3 maxord=2
+.csparam vmid={vdd/2}
+.csparam tcycle={period}
+
+.control
+save clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.rwl5 xcore.rwl10
++ xcore.xarr.xr0c0.q xcore.xarr.xr0c1.q xcore.xarr.xr0c2.q xcore.xarr.xr0c3.q xcore.xarr.xr0c4.q xcore.xarr.xr0c5.q xcore.xarr.xr0c6.q xcore.xarr.xr0c7.q
++ xcore.xarr.xr0c8.q xcore.xarr.xr0c9.q xcore.xarr.xr0c10.q xcore.xarr.xr0c11.q xcore.xarr.xr0c12.q xcore.xarr.xr0c13.q xcore.xarr.xr0c14.q xcore.xarr.xr0c15.q
++ xcore.xarr.xr5c0.q xcore.xarr.xr5c1.q xcore.xarr.xr5c2.q xcore.xarr.xr5c3.q xcore.xarr.xr5c4.q xcore.xarr.xr5c5.q xcore.xarr.xr5c6.q xcore.xarr.xr5c7.q
++ xcore.xarr.xr5c8.q xcore.xarr.xr5c9.q xcore.xarr.xr5c10.q xcore.xarr.xr5c11.q xcore.xarr.xr5c12.q xcore.xarr.xr5c13.q xcore.xarr.xr5c14.q xcore.xarr.xr5c15.q
++ xcore.xarr.xr10c0.q xcore.xarr.xr10c1.q xcore.xarr.xr10c2.q xcore.xarr.xr10c3.q xcore.xarr.xr10c4.q xcore.xarr.xr10c5.q xcore.xarr.xr10c6.q xcore.xarr.xr10c7.q
++ xcore.xarr.xr10c8.q xcore.xarr.xr10c9.q xcore.xarr.xr10c10.q xcore.xarr.xr10c11.q xcore.xarr.xr10c12.q xcore.xarr.xr10c13.q xcore.xarr.xr10c14.q xcore.xarr.xr10c15.q
++ xcore.rbl0 xcore.rbl1 xcore.rbl2 xcore.rbl3 xcore.rbl4 xcore.rbl5 xcore.rbl6 xcore.rbl7
++ xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
++ xcore.rblb0 xcore.rblb1 xcore.rblb2 xcore.rblb3 xcore.rblb4 xcore.rblb5 xcore.rblb6 xcore.rblb7
++ xcore.rblb8 xcore.rblb9 xcore.rblb10 xcore.rblb11 xcore.rblb12 xcore.rblb13 xcore.rblb14 xcore.rblb15
+set xtrtol=7
+tran 1n 115n uic
+rusage totaltime
+
+* SPLIT AT SAE
+let rwl_any = v(xcore.rwl0) + v(xcore.rwl5) + v(xcore.rwl10)
+let split_min = 1
+let split_max = 0
+let sae_delay = 0
+let read = 1
+while read le 3
+  let t_search = (read - 0.5) * tcycle
+  meas tran t_rwl when rwl_any=$&vmid rise=1 td=$&t_search
+  meas tran t_sae when v(xcore.sae)=$&vmid rise=1 td=$&t_search
+  if t_sae - t_rwl gt sae_delay
+    let sae_delay = t_sae - t_rwl
+  end
+  * STORED WORD
+  if read eq 1
+    let rowq0 = v(xcore.xarr.xr0c0.q)
+    let rowq1 = v(xcore.xarr.xr0c1.q)
+    let rowq2 = v(xcore.xarr.xr0c2.q)
+    let rowq3 = v(xcore.xarr.xr0c3.q)
+    let rowq4 = v(xcore.xarr.xr0c4.q)
+    let rowq5 = v(xcore.xarr.xr0c5.q)
+    let rowq6 = v(xcore.xarr.xr0c6.q)
+    let rowq7 = v(xcore.xarr.xr0c7.q)
+    let rowq8 = v(xcore.xarr.xr0c8.q)
+    let rowq9 = v(xcore.xarr.xr0c9.q)
+    let rowq10 = v(xcore.xarr.xr0c10.q)
+    let rowq11 = v(xcore.xarr.xr0c11.q)
+    let rowq12 = v(xcore.xarr.xr0c12.q)
+    let rowq13 = v(xcore.xarr.xr0c13.q)
+    let rowq14 = v(xcore.xarr.xr0c14.q)
+    let rowq15 = v(xcore.xarr.xr0c15.q)
+  end
+  if read eq 2
+    let rowq0 = v(xcore.xarr.xr5c0.q)
+    let rowq1 = v(xcore.xarr.xr5c1.q)
+    let rowq2 = v(xcore.xarr.xr5c2.q)
+    let rowq3 = v(xcore.xarr.xr5c3.q)
+    let rowq4 = v(xcore.xarr.xr5c4.q)
+    let rowq5 = v(xcore.xarr.xr5c5.q)
+    let rowq6 = v(xcore.xarr.xr5c6.q)
+    let rowq7 = v(xcore.xarr.xr5c7.q)
+    let rowq8 = v(xcore.xarr.xr5c8.q)
+    let rowq9 = v(xcore.xarr.xr5c9.q)
+    let rowq10 = v(xcore.xarr.xr5c10.q)
+    let rowq11 = v(xcore.xarr.xr5c11.q)
+    let rowq12 = v(xcore.xarr.xr5c12.q)
+    let rowq13 = v(xcore.xarr.xr5c13.q)
+    let rowq14 = v(xcore.xarr.xr5c14.q)
+    let rowq15 = v(xcore.xarr.xr5c15.q)
+  end
+  if read eq 3
+    let rowq0 = v(xcore.xarr.xr10c0.q)
+    let rowq1 = v(xcore.xarr.xr10c1.q)
+    let rowq2 = v(xcore.xarr.xr10c2.q)
+    let rowq3 = v(xcore.xarr.xr10c3.q)
+    let rowq4 = v(xcore.xarr.xr10c4.q)
+    let rowq5 = v(xcore.xarr.xr10c5.q)
+    let rowq6 = v(xcore.xarr.xr10c6.q)
+    let rowq7 = v(xcore.xarr.xr10c7.q)
+    let rowq8 = v(xcore.xarr.xr10c8.q)
+    let rowq9 = v(xcore.xarr.xr10c9.q)
+    let rowq10 = v(xcore.xarr.xr10c10.q)
+    let rowq11 = v(xcore.xarr.xr10c11.q)
+    let rowq12 = v(xcore.xarr.xr10c12.q)
+    let rowq13 = v(xcore.xarr.xr10c13.q)
+    let rowq14 = v(xcore.xarr.xr10c14.q)
+    let rowq15 = v(xcore.xarr.xr10c15.q)
+  end
+  let bit = 0
+  while bit lt 16
+    * A stored one reads with RBL below RBLB, so a pair that splits the wrong way is negative.
+    meas tran cell_level find rowq$&bit at=$&t_sae
+    meas tran rbl_level find v(xcore.rbl$&bit) at=$&t_sae
+    meas tran rblb_level find v(xcore.rblb$&bit) at=$&t_sae
+    let split = rblb_level - rbl_level
+    if cell_level lt vmid
+      let split = rbl_level - rblb_level
+    end
+    if split lt split_min
+      let split_min = split
+    end
+    if split gt split_max
+      let split_max = split
+    end
+    let bit = bit + 1
+  end
+  let read = read + 1
+end
+let split_min_mv = split_min * 1e3
+let split_max_mv = split_max * 1e3
+let sae_delay_ns = sae_delay * 1e9
+echo "split_min_mv = $&split_min_mv"
+echo "split_max_mv = $&split_max_mv"
+echo "sae_delay_ns = $&sae_delay_ns"
+write read_split.raw
+.endc
+.end
