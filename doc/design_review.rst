@@ -100,3 +100,9 @@ met while building the first cut are added at the end.
      - costs the assist pulse
      - The long devices moved under the static ACODE lines
      - macro bench
+   * - 15
+     - SAE fired long after the read bitlines had split
+     - A read bitline falls at about 0.6 V/ns at tt, the detector inverter cannot trip above VDD less the PMOS threshold, and the SAE buffer took 0.47 ns, so the least split at SAE was 640 to 789 mV against 170 mV designed
+     - costs access time and read energy
+     - Four replica stacks, a skewed detector and SAE driver, loads that match a column and a row, and the decoder's own rd_nand3 and rd_driver on the replica word line. The least split is 287 to 372 mV over the corners and 188 mV in the sf_cold mismatch samples
+     - read_split bench at five corners, own rows split_min (macro, every corner) and split_min_mismatch (read_split, two samples at sf_cold)

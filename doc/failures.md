@@ -46,3 +46,31 @@ Neither of the last two is adopted yet, because either one changes the time step
 ## Calibration fails in the sf_cold mismatch samples
 
 Both fixed-seed mismatch samples of the macro at sf_cold raised CAL_FAIL (READY at 762 ns, every code from 0 to 7 failing its first read-back), while the nominal sf_cold run kept code 1. The first sample still wrote and read the whole pattern without an error at code 7 with normal pulses. So at least one of row 0's sixteen mismatched cells is not written inside the stressed pulse (two delay stages of WEN and one of AEN) even at the strongest code, whose VDDC at sf_cold is only 0.65 V. The waveforms of these runs have not been read yet, so which cell, and whether the write or the read-back fails, is still open. The shape of the fix is a deeper code 7 at sf_cold or a stressed pulse that tracks the cell's write time, and the half-select rows must hold whichever is chosen.
+
+## Sense enable fired long after the read bitlines had split
+
+The first replica was designed for about 170 mV of split at SAE, and the macro bench measured 640 to 789 mV. The measurement was right. The read_split bench (schematic, tt, nominal) gave 677 to 682 mV over four reads, with every column agreeing. The waveforms showed three causes:
+- A read bitline falls at about 0.6 V/ns at tt, so every 100 ps between the word line and SAE adds about 60 mV.
+- The detector could not trip near VDD/2. Its PMOS only conducts once the replica bitline is below VDD less the PMOS threshold, about 0.3 V at tt, whatever the ratio. DET crossed VDD/2 with the replica at 0.12 V, so the replica had fallen 0.7 V, not 0.35 V.
+- The SAE buffer took 0.47 ns from DET to SAE, worth another 0.3 V on the bitlines. The replica also fell only about 1.45 times as fast as a read bitline with two stacks on. We put most of that on the dummy input, whose grounded source and drain gave it a full channel while a real input floats over its off tail.
+
+Fix, all in replica_bl:
+- Four replica stacks on instead of two.
+- Skewed detector, SAE predriver and SAE driver, with the final PMOS at 16 um. The SAE line also gets its 14.4 fF of wire.
+- The dummy input sits over an off copy of the tail, and the replica bitline carries one equaliser drain, as a column does.
+- The replica word line is driven by rd_nand3 and rd_driver, the decoder's own cells, and carries the 32 read access gates of a row.
+
+Eight stacks were tried first. They gave 198 mV at sf_cold nominal, but only 117 and 121 mV in the two sf_cold mismatch samples, where the split of one column spreads by about 18% of its mean (one sigma). With four stacks the mean less 4 sigma is 140 mV.
+
+| Corner | Least split (mV) | RWL to SAE (ns) |
+|---|---|---|
+| tt | 330 | 0.69 |
+| ss_cold | 317 | 1.34 |
+| ff_hot | 328 | 0.40 |
+| sf_cold | 287 | 0.81 |
+| fs_hot | 372 | 0.61 |
+| sf_cold, samples 1 and 2 | 188 to 207 | 0.79 to 0.82 |
+
+The figures are from read_split on the schematic, three reads (rows 0, 5 and 10, power-up data), nominal unless samples are named. Over the 96 column reads of the two sf_cold samples the split has a mean of 284 mV and a sigma of 36 mV. Those two figures were taken from the raw files by a script that is not part of the project.
+
+Still open: the split is larger than the plan's 100 mV to 170 mV, because the detector's late trip and the 0.4 to 1.3 ns of SAE path must be covered by the cell's current. A detector with a threshold nearer VDD would allow more stacks and a smaller split.
