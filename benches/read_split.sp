@@ -86,11 +86,9 @@ cq14 q14 0 10f
 cq15 q15 0 10f
 
 .options noinit klu reltol=1e-3 maxord=2
-.csparam vmid={vdd/2}
-.csparam tcycle={period}
 
 .control
-save clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.rwl5 xcore.rwl10
+save vdd clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.rwl5 xcore.rwl10
 + xcore.xarr.xr0c0.q xcore.xarr.xr0c1.q xcore.xarr.xr0c2.q xcore.xarr.xr0c3.q xcore.xarr.xr0c4.q xcore.xarr.xr0c5.q xcore.xarr.xr0c6.q xcore.xarr.xr0c7.q
 + xcore.xarr.xr0c8.q xcore.xarr.xr0c9.q xcore.xarr.xr0c10.q xcore.xarr.xr0c11.q xcore.xarr.xr0c12.q xcore.xarr.xr0c13.q xcore.xarr.xr0c14.q xcore.xarr.xr0c15.q
 + xcore.xarr.xr5c0.q xcore.xarr.xr5c1.q xcore.xarr.xr5c2.q xcore.xarr.xr5c3.q xcore.xarr.xr5c4.q xcore.xarr.xr5c5.q xcore.xarr.xr5c6.q xcore.xarr.xr5c7.q
@@ -104,101 +102,6 @@ save clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.
 set xtrtol=7
 tran 1n 115n uic
 rusage totaltime
-
-* SPLIT AT SAE
-let rwl_any = v(xcore.rwl0) + v(xcore.rwl5) + v(xcore.rwl10)
-let split_min = 1
-let split_max = 0
-let sae_delay = 0
-let read = 1
-while read le 3
-  let t_search = (read - 0.5) * tcycle
-  meas tran t_rwl when rwl_any=$&vmid rise=1 td=$&t_search
-  meas tran t_sae when v(xcore.sae)=$&vmid rise=1 td=$&t_search
-  if t_sae - t_rwl gt sae_delay
-    let sae_delay = t_sae - t_rwl
-  end
-  * STORED WORD
-  if read eq 1
-    let rowq0 = v(xcore.xarr.xr0c0.q)
-    let rowq1 = v(xcore.xarr.xr0c1.q)
-    let rowq2 = v(xcore.xarr.xr0c2.q)
-    let rowq3 = v(xcore.xarr.xr0c3.q)
-    let rowq4 = v(xcore.xarr.xr0c4.q)
-    let rowq5 = v(xcore.xarr.xr0c5.q)
-    let rowq6 = v(xcore.xarr.xr0c6.q)
-    let rowq7 = v(xcore.xarr.xr0c7.q)
-    let rowq8 = v(xcore.xarr.xr0c8.q)
-    let rowq9 = v(xcore.xarr.xr0c9.q)
-    let rowq10 = v(xcore.xarr.xr0c10.q)
-    let rowq11 = v(xcore.xarr.xr0c11.q)
-    let rowq12 = v(xcore.xarr.xr0c12.q)
-    let rowq13 = v(xcore.xarr.xr0c13.q)
-    let rowq14 = v(xcore.xarr.xr0c14.q)
-    let rowq15 = v(xcore.xarr.xr0c15.q)
-  end
-  if read eq 2
-    let rowq0 = v(xcore.xarr.xr5c0.q)
-    let rowq1 = v(xcore.xarr.xr5c1.q)
-    let rowq2 = v(xcore.xarr.xr5c2.q)
-    let rowq3 = v(xcore.xarr.xr5c3.q)
-    let rowq4 = v(xcore.xarr.xr5c4.q)
-    let rowq5 = v(xcore.xarr.xr5c5.q)
-    let rowq6 = v(xcore.xarr.xr5c6.q)
-    let rowq7 = v(xcore.xarr.xr5c7.q)
-    let rowq8 = v(xcore.xarr.xr5c8.q)
-    let rowq9 = v(xcore.xarr.xr5c9.q)
-    let rowq10 = v(xcore.xarr.xr5c10.q)
-    let rowq11 = v(xcore.xarr.xr5c11.q)
-    let rowq12 = v(xcore.xarr.xr5c12.q)
-    let rowq13 = v(xcore.xarr.xr5c13.q)
-    let rowq14 = v(xcore.xarr.xr5c14.q)
-    let rowq15 = v(xcore.xarr.xr5c15.q)
-  end
-  if read eq 3
-    let rowq0 = v(xcore.xarr.xr10c0.q)
-    let rowq1 = v(xcore.xarr.xr10c1.q)
-    let rowq2 = v(xcore.xarr.xr10c2.q)
-    let rowq3 = v(xcore.xarr.xr10c3.q)
-    let rowq4 = v(xcore.xarr.xr10c4.q)
-    let rowq5 = v(xcore.xarr.xr10c5.q)
-    let rowq6 = v(xcore.xarr.xr10c6.q)
-    let rowq7 = v(xcore.xarr.xr10c7.q)
-    let rowq8 = v(xcore.xarr.xr10c8.q)
-    let rowq9 = v(xcore.xarr.xr10c9.q)
-    let rowq10 = v(xcore.xarr.xr10c10.q)
-    let rowq11 = v(xcore.xarr.xr10c11.q)
-    let rowq12 = v(xcore.xarr.xr10c12.q)
-    let rowq13 = v(xcore.xarr.xr10c13.q)
-    let rowq14 = v(xcore.xarr.xr10c14.q)
-    let rowq15 = v(xcore.xarr.xr10c15.q)
-  end
-  let bit = 0
-  while bit lt 16
-    * A stored one reads with RBL below RBLB, so a pair that splits the wrong way is negative.
-    meas tran cell_level find rowq$&bit at=$&t_sae
-    meas tran rbl_level find v(xcore.rbl$&bit) at=$&t_sae
-    meas tran rblb_level find v(xcore.rblb$&bit) at=$&t_sae
-    let split = rblb_level - rbl_level
-    if cell_level lt vmid
-      let split = rbl_level - rblb_level
-    end
-    if split lt split_min
-      let split_min = split
-    end
-    if split gt split_max
-      let split_max = split
-    end
-    let bit = bit + 1
-  end
-  let read = read + 1
-end
-let split_min_mv = split_min * 1e3
-let split_max_mv = split_max * 1e3
-let sae_delay_ns = sae_delay * 1e9
-echo "split_min_mv = $&split_min_mv"
-echo "split_max_mv = $&split_max_mv"
-echo "sae_delay_ns = $&sae_delay_ns"
 write read_split.raw
 .endc
 .end
