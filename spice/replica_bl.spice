@@ -45,8 +45,8 @@ XW26 RRWL VSS VDD VSS rb_stack
 XW27 RRWL VSS VDD VSS rb_stack
 
 * REPLICA STACKS
-* Four stacks on, not more, because a cell's read current spreads by about 13% (one sigma) at
-* sf_cold, and the least split must still clear 100 mV for a cell 4 sigma weak.
+* Four stacks on, not more. A column's split spreads by about 13% (one sigma) at sf_cold, and
+* the least split must still clear 100 mV at 4 sigma.
 XS0 RRWL VDD RBLR VSS rb_stack
 XS1 RRWL VDD RBLR VSS rb_stack
 XS2 RRWL VDD RBLR VSS rb_stack
