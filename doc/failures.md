@@ -49,7 +49,7 @@ Both fixed-seed mismatch samples of the macro at sf_cold raised CAL_FAIL (READY 
 
 ## Sense enable fired long after the read bitlines had split
 
-The first replica was designed for about 170 mV of split at SAE, and the macro bench measured 640 to 789 mV. The measurement was right. The read_split bench (schematic, tt, nominal) gave 677 to 682 mV over four reads, with every column agreeing. The waveforms showed three causes:
+The first replica was designed for about 170 mV of split at SAE, and the macro bench measured 640 to 789 mV. The measurement was right. A first draft of the read_split bench (schematic, tt, nominal, four reads) gave 677 to 682 mV, taken from its raw file, with every column agreeing. The waveforms showed three causes:
 - A read bitline falls at about 0.6 V/ns at tt, so every 100 ps between the word line and SAE adds about 60 mV.
 - The detector could not trip near VDD/2. Its PMOS only conducts once the replica bitline is below VDD less the PMOS threshold, about 0.3 V at tt, whatever the ratio. DET crossed VDD/2 with the replica at 0.12 V, so the replica had fallen 0.7 V, not 0.35 V.
 - The SAE buffer took 0.47 ns from DET to SAE, worth another 0.3 V on the bitlines. The replica also fell only about 1.45 times as fast as a read bitline with two stacks on. We put most of that on the dummy input, whose grounded source and drain gave it a full channel while a real input floats over its off tail.
@@ -60,7 +60,7 @@ Fix, all in replica_bl:
 - The dummy input sits over an off copy of the tail, and the replica bitline carries one equaliser drain, as a column does.
 - The replica word line is driven by rd_nand3 and rd_driver, the decoder's own cells, and carries the 32 read access gates of a row.
 
-Eight stacks were tried first. They gave 198 mV at sf_cold nominal, but only 117 and 121 mV in the two sf_cold mismatch samples, where the split of one column spreads by about 18% of its mean (one sigma). With four stacks the mean less 4 sigma is 140 mV.
+Eight stacks were tried first. They gave 198 mV at sf_cold nominal, but only 117 and 121 mV in the two sf_cold mismatch samples, where the split of one column spread by about 18% of its mean (one sigma, taken from those runs' raw files by the method that the read_split post now uses).
 
 | Corner | Least split (mV) | RWL to SAE (ns) |
 |---|---|---|
@@ -71,6 +71,15 @@ Eight stacks were tried first. They gave 198 mV at sf_cold nominal, but only 117
 | fs_hot | 372 | 0.61 |
 | sf_cold, samples 1 and 2 | 188 to 207 | 0.79 to 0.82 |
 
-The figures are from read_split on the schematic, three reads (rows 0, 5 and 10, power-up data), nominal unless samples are named. Over the 96 column reads of the two sf_cold samples the split has a mean of 284 mV and a sigma of 36 mV. Those two figures were taken from the raw files by a script that is not part of the project.
+The figures are from read_split on the schematic, three reads (rows 0, 5 and 10, power-up data), nominal unless samples are named. Over the 48 column reads of each sf_cold sample the post gives a mean of 279 and 288 mV and a sigma of 36 mV, so the mean less 4 sigma is 137 and 146 mV.
+
+The whole macro was run once at tt and once at ss_cold (schematic, 0.8 V, nominal). Both read the pattern with 0 bit errors over 32 measured reads and kept code 1.
+
+| Corner | split_min_mv | t_access_ns | t_access_ns before |
+|---|---|---|---|
+| tt | 312 | 1.75 | 2.56 |
+| ss_cold | 310 | 2.95 | 4.44 |
+
+The macro's split is now signed by the expected bit, so a pair that splits the wrong way would show as a negative figure. The macro was not run at ff_hot, sf_cold or fs_hot, or with mismatch.
 
 Still open: the split is larger than the plan's 100 mV to 170 mV, because the detector's late trip and the 0.4 to 1.3 ns of SAE path must be covered by the cell's current. A detector with a threshold nearer VDD would allow more stacks and a smaller split.
