@@ -89,12 +89,12 @@ cq15 q15 0 10f
 
 .control
 save vdd clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.rwl5 xcore.rwl10
-+ xcore.xarr.xr0c0.q xcore.xarr.xr0c1.q xcore.xarr.xr0c2.q xcore.xarr.xr0c3.q xcore.xarr.xr0c4.q xcore.xarr.xr0c5.q xcore.xarr.xr0c6.q xcore.xarr.xr0c7.q
-+ xcore.xarr.xr0c8.q xcore.xarr.xr0c9.q xcore.xarr.xr0c10.q xcore.xarr.xr0c11.q xcore.xarr.xr0c12.q xcore.xarr.xr0c13.q xcore.xarr.xr0c14.q xcore.xarr.xr0c15.q
-+ xcore.xarr.xr5c0.q xcore.xarr.xr5c1.q xcore.xarr.xr5c2.q xcore.xarr.xr5c3.q xcore.xarr.xr5c4.q xcore.xarr.xr5c5.q xcore.xarr.xr5c6.q xcore.xarr.xr5c7.q
-+ xcore.xarr.xr5c8.q xcore.xarr.xr5c9.q xcore.xarr.xr5c10.q xcore.xarr.xr5c11.q xcore.xarr.xr5c12.q xcore.xarr.xr5c13.q xcore.xarr.xr5c14.q xcore.xarr.xr5c15.q
-+ xcore.xarr.xr10c0.q xcore.xarr.xr10c1.q xcore.xarr.xr10c2.q xcore.xarr.xr10c3.q xcore.xarr.xr10c4.q xcore.xarr.xr10c5.q xcore.xarr.xr10c6.q xcore.xarr.xr10c7.q
-+ xcore.xarr.xr10c8.q xcore.xarr.xr10c9.q xcore.xarr.xr10c10.q xcore.xarr.xr10c11.q xcore.xarr.xr10c12.q xcore.xarr.xr10c13.q xcore.xarr.xr10c14.q xcore.xarr.xr10c15.q
++ xcore.xarr.xr0c0_q xcore.xarr.xr0c1_q xcore.xarr.xr0c2_q xcore.xarr.xr0c3_q xcore.xarr.xr0c4_q xcore.xarr.xr0c5_q xcore.xarr.xr0c6_q xcore.xarr.xr0c7_q
++ xcore.xarr.xr0c8_q xcore.xarr.xr0c9_q xcore.xarr.xr0c10_q xcore.xarr.xr0c11_q xcore.xarr.xr0c12_q xcore.xarr.xr0c13_q xcore.xarr.xr0c14_q xcore.xarr.xr0c15_q
++ xcore.xarr.xr5c0_q xcore.xarr.xr5c1_q xcore.xarr.xr5c2_q xcore.xarr.xr5c3_q xcore.xarr.xr5c4_q xcore.xarr.xr5c5_q xcore.xarr.xr5c6_q xcore.xarr.xr5c7_q
++ xcore.xarr.xr5c8_q xcore.xarr.xr5c9_q xcore.xarr.xr5c10_q xcore.xarr.xr5c11_q xcore.xarr.xr5c12_q xcore.xarr.xr5c13_q xcore.xarr.xr5c14_q xcore.xarr.xr5c15_q
++ xcore.xarr.xr10c0_q xcore.xarr.xr10c1_q xcore.xarr.xr10c2_q xcore.xarr.xr10c3_q xcore.xarr.xr10c4_q xcore.xarr.xr10c5_q xcore.xarr.xr10c6_q xcore.xarr.xr10c7_q
++ xcore.xarr.xr10c8_q xcore.xarr.xr10c9_q xcore.xarr.xr10c10_q xcore.xarr.xr10c11_q xcore.xarr.xr10c12_q xcore.xarr.xr10c13_q xcore.xarr.xr10c14_q xcore.xarr.xr10c15_q
 + xcore.rbl0 xcore.rbl1 xcore.rbl2 xcore.rbl3 xcore.rbl4 xcore.rbl5 xcore.rbl6 xcore.rbl7
 + xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
 + xcore.rblb0 xcore.rblb1 xcore.rblb2 xcore.rblb3 xcore.rblb4 xcore.rblb5 xcore.rblb6 xcore.rblb7

@@ -26,7 +26,7 @@ def figures(plot):
         delays.append(sense - word_line)
         for column in range(COLUMNS):
             splits[f"row {row} column {column}"] = signed_split(
-                time, plot[f"v(xcore.xarr.xr{row}c{column}.q)"], plot[f"v(xcore.rbl{column})"],
+                time, plot[f"v(xcore.xarr.xr{row}c{column}_q)"], plot[f"v(xcore.rbl{column})"],
                 plot[f"v(xcore.rblb{column})"], sense, level)
     values = np.array(list(splits.values()))
     where, smallest = least(splits)

@@ -56,7 +56,7 @@ def synthetic(slow_row, slow_column):
             fall = np.where(window, VDD - rate * (time - edge - 1e-9), 0.0)
             target = rbl if stored_one else rblb
             target[column] = np.where(window, fall, target[column])
-            vectors[f"v(xcore.xarr.xr{row}c{column}.q)"] = np.full_like(time, VDD if stored_one else 0.0)
+            vectors[f"v(xcore.xarr.xr{row}c{column}_q)"] = np.full_like(time, VDD if stored_one else 0.0)
     for column in range(16):
         vectors[f"v(xcore.rbl{column})"] = rbl[column]
         vectors[f"v(xcore.rblb{column})"] = rblb[column]
