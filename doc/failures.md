@@ -26,7 +26,7 @@ With 2 um code devices the snm bench gave VDDC of about 250 mV at code 7 at ss_c
 
 ## Macro run at 0.7 V stops in the first write cycles
 
-The stretch run at 0.7 V and tt calibrated (READY at 362 ns, code 1) and then stopped at 524 ns, inside the write pulse of the fourth pattern cycle, with "timestep too small". The cause has not been found yet. The waveforms up to the stop have not been read, and the run has not been repeated with the tighter reltol of the configuration's default options. The row is a stretch row, so it is printed and gates nothing.
+The stretch run at 0.7 V and tt calibrated (READY at 362 ns, code 1) and then stopped at 524 ns, inside the write pulse of the fourth pattern cycle, with "timestep too small". The cause was the Newton iteration limit, as for sf_cold below, and the run finishes with itl4 of 40.
 
 ## Macro run at fs_hot lost its last read
 
@@ -41,7 +41,9 @@ Attempts, each on a copy of the sf_cold deck:
 - A 0.5 ns step cap in place of 1 ns: passes 450 ns (stopped there), 266 s.
 - reltol of 5e-4 in place of 1e-3: passes 450 ns (stopped there), 300 s.
 
-Neither of the last two is adopted yet, because either one changes the time steps of every macro run, and they have to be run again at every corner before the rows are judged on them. Until then the sf_cold rows, the second mismatch sample and the 0.7 V stretch row give no figure and are listed as open.
+We then read the time steps of the sf_cold deck from 410 ns to the stop, saved with every node. The last accepted steps were 21, 42 and 83 ps and growing, while the eight odd cells of row 0 and the third stage of the write delay line swung by 100 to 300 mV a step. The next point was then refused until the step was 1.25e-21 s. That is 83 ps cut by eight, twelve times over, which is ngspice's answer to a Newton iteration that does not converge within its limit (itl4, ten iterations a time point by default). A truncation-error rejection would shrink the step by the error ratio instead, and ngspice recorded no node. The cause is therefore the Newton limit at a point where many strongly coupled nodes switch at once. The step cap and the tighter reltol only moved the step sequence off that point, because the failing step of 83 ps was already under either cap.
+
+The same deck with itl4 raised to 40 and nothing else changed ran through 423.154 ns to 430 ns. Every macro bench (macro and addressing) now sets itl4=40 in benches/macro_body.spi and keeps the 1 ns step limit. With it, on the extracted array, the three runs that stopped before finish: sf_cold nominal and both mismatch samples (`signoff sim signoff/sram10t.toml macro --corner sf_cold --at vdd=0.8 --samples 2`, 0 bit errors in all three) and tt at 0.7 V (0 bit errors, access 5.25 ns). These runs were made before the replica and assist changes below, and every corner runs again in CI.
 
 ## Calibration fails in the sf_cold mismatch samples
 
