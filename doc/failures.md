@@ -41,7 +41,7 @@ Attempts, each on a copy of the sf_cold deck:
 - A 0.5 ns step cap in place of 1 ns: passes 450 ns (stopped there), 266 s.
 - reltol of 5e-4 in place of 1e-3: passes 450 ns (stopped there), 300 s.
 
-We then read the time steps of the sf_cold deck from 410 ns to the stop, saved with every node. The last accepted steps were 21, 42 and 83 ps and growing, while the eight odd cells of row 0 and the third stage of the write delay line swung by 100 to 300 mV a step. The next point was then refused until the step was 1.25e-21 s. That is 83 ps cut by eight, twelve times over, which is ngspice's answer to a Newton iteration that does not converge within its limit (itl4, ten iterations a time point by default). A truncation-error rejection would shrink the step by the error ratio instead, and ngspice recorded no node. The cause is therefore the Newton limit at a point where many strongly coupled nodes switch at once. The step cap and the tighter reltol only moved the step sequence off that point, because the failing step of 83 ps was already under either cap.
+We then read the time steps of the sf_cold deck from 410 ns to the stop, saved with every node. The last accepted steps were 21, 42 and 83 ps and growing, while the eight odd cells of row 0 and the third stage of the write delay line swung by 100 to 300 mV a step. The next point was then refused again and again, the step falling from 83 ps to ngspice's floor of 1e-20 s and once more to 1.25e-21 s. Cuts by eight down to the floor are ngspice's answer to a Newton iteration that does not converge within its limit (itl4, ten iterations a time point by default). A truncation-error rejection would shrink the step by the error ratio instead, and ngspice recorded no node. The cause is therefore the Newton limit at a point where many strongly coupled nodes switch at once. The step cap and the tighter reltol only moved the step sequence off that point, because the failing step of 83 ps was already under either cap.
 
 The same deck with itl4 raised to 40 and nothing else changed ran through 423.154 ns to 430 ns. Every macro bench (macro and addressing) now sets itl4=40 in benches/macro_body.spi and keeps the 1 ns step limit. With it, on the extracted array, the three runs that stopped before finish: sf_cold nominal and both mismatch samples (`signoff sim signoff/sram10t.toml macro --corner sf_cold --at vdd=0.8 --samples 2`, 0 bit errors in all three) and tt at 0.7 V (0 bit errors, access 5.25 ns). These runs were made before the replica and assist changes below, and every corner runs again in CI.
 
