@@ -1,24 +1,46 @@
-write margin at the calibrated assist code, on row 0 of sixteen columns and a seventeenth cell
+write margin at the calibrated assist code, row 0 of a full array written through ctrl_timing
 
 .csparam vdd = {vdd}
 
-* STRESSED WRITE TIMING
-* wwl_cal_ns and aen_cal_ns stand for the calibration pulses of ctrl_timing until those are measured.
-* Each cycle ends with the precharge block's own budget at ss_cold (8 ns), so every write
-* starts from bitlines at VDD as in the macro's long low phase.
-.param wwl_cal_ns = 1.5
-.param aen_cal_ns = 1.0
-.param edge = 100p
-.param lead_ns = 0.3
-.param precharge_ns = 8
-.param cycle_ns = {lead_ns + wwl_cal_ns + 0.1 + precharge_ns}
-.csparam wwl_cal_ns = {wwl_cal_ns}
-.csparam aen_cal_ns = {aen_cal_ns}
-.csparam cycle_ns = {cycle_ns}
+* TIMING
+* The clock runs at 50 MHz, because every pulse is timed from CLK rise and the 10 ns low phase
+* still holds the precharge budget at ss_cold. Inputs change at CLK fall, as the controller's do.
+.param period = 20n
+.param edge = 200p
+.csparam period = {period}
 
 * SUPPLY
+* The seventeenth column has a supply of its own, so the array's idle cells, which have no
+* state in the butterfly's operating points, cannot move it.
 VSUP vsup 0 {vdd}
 RSUP vsup VDD 1
+VSUP16 vsup16 0 {vdd}
+RSUP16 vsup16 VDD16 1
+
+* CLOCK
+VCLK clk_src 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+RCLK clk_src clk_in 100
+XBCLK CLK clk_in VDD 0 sg13g2_buf_4
+
+* COMMAND
+* Every cycle writes row 0. CAL is high through the calibration and low for the normal write.
+VCE ce_src 0 {vdd}
+RCE ce_src CE 1k
+VWE we_src 0 {vdd}
+RWE we_src WE 1k
+VCAL cal_src 0 {vdd}
+RCAL cal_src CAL 1k
+VADDR addr_src 0 0
+RADDR addr_src ADDR 1k
+VSAE sae_src 0 0
+RSAE sae_src SAE 1k
+
+* ROW 0 DATA
+* 0xAAAA, 0x5555 and 0xAAAA: odd columns take 1, 0, 1 and even columns 0, 1, 0.
+VDODD dodd_src 0 pwl(0 {vdd} {period} {vdd} {period + edge} 0 {2 * period} 0 {2 * period + edge} {vdd})
+RDODD dodd_src DODD 1k
+VDEVEN deven_src 0 pwl(0 0 {period} 0 {period + edge} {vdd} {2 * period} {vdd} {2 * period + edge} 0)
+RDEVEN deven_src DEVEN 1k
 
 * CODE LINES
 * One code bus for every column, as in the macro. The search sets each bit with alter,
@@ -30,233 +52,203 @@ RCODE1 code1_src ACODE1 1k
 VCODE2 code2_src 0 0
 RCODE2 code2_src ACODE2 1k
 
-* ROW 0 STROBES
-* Precharge is released 200 ps before the write and restored 100 ps after it. WEN, WWL and
-* AEN rise together, AEN falls first, so the written cells regenerate at the full supply.
-VPRE pre_src 0 pulse(0 {vdd} 0.1n {edge} {edge} {(lead_ns + wwl_cal_ns) * 1n - edge} {cycle_ns * 1n})
-RPRE pre_src PRE_WN 1k
-VWEN wen_src 0 pulse(0 {vdd} {lead_ns * 1n} {edge} {edge} {wwl_cal_ns * 1n - edge} {cycle_ns * 1n})
-RWEN wen_src WEN 1k
-VWWL wwl_src 0 pulse(0 {vdd} {lead_ns * 1n} {edge} {edge} {wwl_cal_ns * 1n - edge} {cycle_ns * 1n})
-RWWL wwl_src WWL0 1k
-XCWWL WWL0 0 cparasitic c=14.4f
-VAEN aen_src 0 pulse(0 {vdd} {lead_ns * 1n} {edge} {edge} {aen_cal_ns * 1n - edge} {cycle_ns * 1n})
-RAEN aen_src AEN 1k
+* CONTROL AND ROWS
+XCT CLK CE WE CAL ADDR ADDR ADDR ADDR
++ DEVEN DODD DEVEN DODD DEVEN DODD DEVEN DODD
++ DEVEN DODD DEVEN DODD DEVEN DODD DEVEN DODD SAE
++ AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ REN WEN AEN STRESS PRE_RN PRE_WN VDD 0 ctrl_timing
+XRD AL0 AL1 AL2 AL3 REN WEN
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ VDD 0 row_decoder
 
-* ROW 0 DATA
-* 0xAAAA, 0x5555 and 0xAAAA: odd columns take 1, 0, 1 and even columns 0, 1, 0.
-* Data changes as the precharge is released, with WEN still low, to share its breakpoints.
-VDODD dodd_src 0 pwl(0 {vdd} {cycle_ns * 1n + 0.1n} {vdd} {cycle_ns * 1n + 0.1n + edge} 0
-+ {2 * cycle_ns * 1n + 0.1n} 0 {2 * cycle_ns * 1n + 0.1n + edge} {vdd})
-RDODD dodd_src DODD 1k
-VDEVEN deven_src 0 pwl(0 0 {cycle_ns * 1n + 0.1n} 0 {cycle_ns * 1n + 0.1n + edge} {vdd}
-+ {2 * cycle_ns * 1n + 0.1n} {vdd} {2 * cycle_ns * 1n + 0.1n + edge} 0)
-RDEVEN deven_src DEVEN 1k
+* ARRAY
+* Every VDDC and write bitline carries its full column of sixteen cells and its wire.
+XARR
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
++ RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 RBLB8 RBLB9 RBLB10 RBLB11 RBLB12 RBLB13 RBLB14 RBLB15
++ WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
++ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
++ VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
++ VDD 0 sram_array
+.include $ROOT/benches/powerup_array.spi
 
-* ROW 0
-* Each column has its own cell, driver, assist and precharge. The read side is idle and
-* precharged. A column line carries its wire plus the junctions of fifteen idle cells.
-XC0 WWL0 0 WBL0 WBLB0 VDD VDD VDDC0 VDD 0 sram_cell10t
-XD0 DEVEN WEN WBL0 WBLB0 VDD 0 write_driver
-XA0 AEN ACODE0 ACODE1 ACODE2 VDDC0 VDD 0 write_assist
-XP0 VDD PRE_WN VDD VDD WBL0 WBLB0 VDD precharge
-XCWBL0 WBL0 0 cparasitic c=10f
-XCWBLB0 WBLB0 0 cparasitic c=10f
-XCVDDC0 VDDC0 0 cparasitic c=12f
+* COLUMNS
+XPC0 PRE_RN PRE_WN RBL0 RBLB0 WBL0 WBLB0 VDD precharge
+XWD0 DL0 WEN STRESS WBL0 WBLB0 VDD 0 write_driver
+XWA0 AEN ACODE0 ACODE1 ACODE2 VDDC0 VDD 0 write_assist
+XPC1 PRE_RN PRE_WN RBL1 RBLB1 WBL1 WBLB1 VDD precharge
+XWD1 DL1 WEN STRESS WBL1 WBLB1 VDD 0 write_driver
+XWA1 AEN ACODE0 ACODE1 ACODE2 VDDC1 VDD 0 write_assist
+XPC2 PRE_RN PRE_WN RBL2 RBLB2 WBL2 WBLB2 VDD precharge
+XWD2 DL2 WEN STRESS WBL2 WBLB2 VDD 0 write_driver
+XWA2 AEN ACODE0 ACODE1 ACODE2 VDDC2 VDD 0 write_assist
+XPC3 PRE_RN PRE_WN RBL3 RBLB3 WBL3 WBLB3 VDD precharge
+XWD3 DL3 WEN STRESS WBL3 WBLB3 VDD 0 write_driver
+XWA3 AEN ACODE0 ACODE1 ACODE2 VDDC3 VDD 0 write_assist
+XPC4 PRE_RN PRE_WN RBL4 RBLB4 WBL4 WBLB4 VDD precharge
+XWD4 DL4 WEN STRESS WBL4 WBLB4 VDD 0 write_driver
+XWA4 AEN ACODE0 ACODE1 ACODE2 VDDC4 VDD 0 write_assist
+XPC5 PRE_RN PRE_WN RBL5 RBLB5 WBL5 WBLB5 VDD precharge
+XWD5 DL5 WEN STRESS WBL5 WBLB5 VDD 0 write_driver
+XWA5 AEN ACODE0 ACODE1 ACODE2 VDDC5 VDD 0 write_assist
+XPC6 PRE_RN PRE_WN RBL6 RBLB6 WBL6 WBLB6 VDD precharge
+XWD6 DL6 WEN STRESS WBL6 WBLB6 VDD 0 write_driver
+XWA6 AEN ACODE0 ACODE1 ACODE2 VDDC6 VDD 0 write_assist
+XPC7 PRE_RN PRE_WN RBL7 RBLB7 WBL7 WBLB7 VDD precharge
+XWD7 DL7 WEN STRESS WBL7 WBLB7 VDD 0 write_driver
+XWA7 AEN ACODE0 ACODE1 ACODE2 VDDC7 VDD 0 write_assist
+XPC8 PRE_RN PRE_WN RBL8 RBLB8 WBL8 WBLB8 VDD precharge
+XWD8 DL8 WEN STRESS WBL8 WBLB8 VDD 0 write_driver
+XWA8 AEN ACODE0 ACODE1 ACODE2 VDDC8 VDD 0 write_assist
+XPC9 PRE_RN PRE_WN RBL9 RBLB9 WBL9 WBLB9 VDD precharge
+XWD9 DL9 WEN STRESS WBL9 WBLB9 VDD 0 write_driver
+XWA9 AEN ACODE0 ACODE1 ACODE2 VDDC9 VDD 0 write_assist
+XPC10 PRE_RN PRE_WN RBL10 RBLB10 WBL10 WBLB10 VDD precharge
+XWD10 DL10 WEN STRESS WBL10 WBLB10 VDD 0 write_driver
+XWA10 AEN ACODE0 ACODE1 ACODE2 VDDC10 VDD 0 write_assist
+XPC11 PRE_RN PRE_WN RBL11 RBLB11 WBL11 WBLB11 VDD precharge
+XWD11 DL11 WEN STRESS WBL11 WBLB11 VDD 0 write_driver
+XWA11 AEN ACODE0 ACODE1 ACODE2 VDDC11 VDD 0 write_assist
+XPC12 PRE_RN PRE_WN RBL12 RBLB12 WBL12 WBLB12 VDD precharge
+XWD12 DL12 WEN STRESS WBL12 WBLB12 VDD 0 write_driver
+XWA12 AEN ACODE0 ACODE1 ACODE2 VDDC12 VDD 0 write_assist
+XPC13 PRE_RN PRE_WN RBL13 RBLB13 WBL13 WBLB13 VDD precharge
+XWD13 DL13 WEN STRESS WBL13 WBLB13 VDD 0 write_driver
+XWA13 AEN ACODE0 ACODE1 ACODE2 VDDC13 VDD 0 write_assist
+XPC14 PRE_RN PRE_WN RBL14 RBLB14 WBL14 WBLB14 VDD precharge
+XWD14 DL14 WEN STRESS WBL14 WBLB14 VDD 0 write_driver
+XWA14 AEN ACODE0 ACODE1 ACODE2 VDDC14 VDD 0 write_assist
+XPC15 PRE_RN PRE_WN RBL15 RBLB15 WBL15 WBLB15 VDD precharge
+XWD15 DL15 WEN STRESS WBL15 WBLB15 VDD 0 write_driver
+XWA15 AEN ACODE0 ACODE1 ACODE2 VDDC15 VDD 0 write_assist
 
-XC1 WWL0 0 WBL1 WBLB1 VDD VDD VDDC1 VDD 0 sram_cell10t
-XD1 DODD WEN WBL1 WBLB1 VDD 0 write_driver
-XA1 AEN ACODE0 ACODE1 ACODE2 VDDC1 VDD 0 write_assist
-XP1 VDD PRE_WN VDD VDD WBL1 WBLB1 VDD precharge
-XCWBL1 WBL1 0 cparasitic c=10f
-XCWBLB1 WBLB1 0 cparasitic c=10f
-XCVDDC1 VDDC1 0 cparasitic c=12f
-
-XC2 WWL0 0 WBL2 WBLB2 VDD VDD VDDC2 VDD 0 sram_cell10t
-XD2 DEVEN WEN WBL2 WBLB2 VDD 0 write_driver
-XA2 AEN ACODE0 ACODE1 ACODE2 VDDC2 VDD 0 write_assist
-XP2 VDD PRE_WN VDD VDD WBL2 WBLB2 VDD precharge
-XCWBL2 WBL2 0 cparasitic c=10f
-XCWBLB2 WBLB2 0 cparasitic c=10f
-XCVDDC2 VDDC2 0 cparasitic c=12f
-
-XC3 WWL0 0 WBL3 WBLB3 VDD VDD VDDC3 VDD 0 sram_cell10t
-XD3 DODD WEN WBL3 WBLB3 VDD 0 write_driver
-XA3 AEN ACODE0 ACODE1 ACODE2 VDDC3 VDD 0 write_assist
-XP3 VDD PRE_WN VDD VDD WBL3 WBLB3 VDD precharge
-XCWBL3 WBL3 0 cparasitic c=10f
-XCWBLB3 WBLB3 0 cparasitic c=10f
-XCVDDC3 VDDC3 0 cparasitic c=12f
-
-XC4 WWL0 0 WBL4 WBLB4 VDD VDD VDDC4 VDD 0 sram_cell10t
-XD4 DEVEN WEN WBL4 WBLB4 VDD 0 write_driver
-XA4 AEN ACODE0 ACODE1 ACODE2 VDDC4 VDD 0 write_assist
-XP4 VDD PRE_WN VDD VDD WBL4 WBLB4 VDD precharge
-XCWBL4 WBL4 0 cparasitic c=10f
-XCWBLB4 WBLB4 0 cparasitic c=10f
-XCVDDC4 VDDC4 0 cparasitic c=12f
-
-XC5 WWL0 0 WBL5 WBLB5 VDD VDD VDDC5 VDD 0 sram_cell10t
-XD5 DODD WEN WBL5 WBLB5 VDD 0 write_driver
-XA5 AEN ACODE0 ACODE1 ACODE2 VDDC5 VDD 0 write_assist
-XP5 VDD PRE_WN VDD VDD WBL5 WBLB5 VDD precharge
-XCWBL5 WBL5 0 cparasitic c=10f
-XCWBLB5 WBLB5 0 cparasitic c=10f
-XCVDDC5 VDDC5 0 cparasitic c=12f
-
-XC6 WWL0 0 WBL6 WBLB6 VDD VDD VDDC6 VDD 0 sram_cell10t
-XD6 DEVEN WEN WBL6 WBLB6 VDD 0 write_driver
-XA6 AEN ACODE0 ACODE1 ACODE2 VDDC6 VDD 0 write_assist
-XP6 VDD PRE_WN VDD VDD WBL6 WBLB6 VDD precharge
-XCWBL6 WBL6 0 cparasitic c=10f
-XCWBLB6 WBLB6 0 cparasitic c=10f
-XCVDDC6 VDDC6 0 cparasitic c=12f
-
-XC7 WWL0 0 WBL7 WBLB7 VDD VDD VDDC7 VDD 0 sram_cell10t
-XD7 DODD WEN WBL7 WBLB7 VDD 0 write_driver
-XA7 AEN ACODE0 ACODE1 ACODE2 VDDC7 VDD 0 write_assist
-XP7 VDD PRE_WN VDD VDD WBL7 WBLB7 VDD precharge
-XCWBL7 WBL7 0 cparasitic c=10f
-XCWBLB7 WBLB7 0 cparasitic c=10f
-XCVDDC7 VDDC7 0 cparasitic c=12f
-
-XC8 WWL0 0 WBL8 WBLB8 VDD VDD VDDC8 VDD 0 sram_cell10t
-XD8 DEVEN WEN WBL8 WBLB8 VDD 0 write_driver
-XA8 AEN ACODE0 ACODE1 ACODE2 VDDC8 VDD 0 write_assist
-XP8 VDD PRE_WN VDD VDD WBL8 WBLB8 VDD precharge
-XCWBL8 WBL8 0 cparasitic c=10f
-XCWBLB8 WBLB8 0 cparasitic c=10f
-XCVDDC8 VDDC8 0 cparasitic c=12f
-
-XC9 WWL0 0 WBL9 WBLB9 VDD VDD VDDC9 VDD 0 sram_cell10t
-XD9 DODD WEN WBL9 WBLB9 VDD 0 write_driver
-XA9 AEN ACODE0 ACODE1 ACODE2 VDDC9 VDD 0 write_assist
-XP9 VDD PRE_WN VDD VDD WBL9 WBLB9 VDD precharge
-XCWBL9 WBL9 0 cparasitic c=10f
-XCWBLB9 WBLB9 0 cparasitic c=10f
-XCVDDC9 VDDC9 0 cparasitic c=12f
-
-XC10 WWL0 0 WBL10 WBLB10 VDD VDD VDDC10 VDD 0 sram_cell10t
-XD10 DEVEN WEN WBL10 WBLB10 VDD 0 write_driver
-XA10 AEN ACODE0 ACODE1 ACODE2 VDDC10 VDD 0 write_assist
-XP10 VDD PRE_WN VDD VDD WBL10 WBLB10 VDD precharge
-XCWBL10 WBL10 0 cparasitic c=10f
-XCWBLB10 WBLB10 0 cparasitic c=10f
-XCVDDC10 VDDC10 0 cparasitic c=12f
-
-XC11 WWL0 0 WBL11 WBLB11 VDD VDD VDDC11 VDD 0 sram_cell10t
-XD11 DODD WEN WBL11 WBLB11 VDD 0 write_driver
-XA11 AEN ACODE0 ACODE1 ACODE2 VDDC11 VDD 0 write_assist
-XP11 VDD PRE_WN VDD VDD WBL11 WBLB11 VDD precharge
-XCWBL11 WBL11 0 cparasitic c=10f
-XCWBLB11 WBLB11 0 cparasitic c=10f
-XCVDDC11 VDDC11 0 cparasitic c=12f
-
-XC12 WWL0 0 WBL12 WBLB12 VDD VDD VDDC12 VDD 0 sram_cell10t
-XD12 DEVEN WEN WBL12 WBLB12 VDD 0 write_driver
-XA12 AEN ACODE0 ACODE1 ACODE2 VDDC12 VDD 0 write_assist
-XP12 VDD PRE_WN VDD VDD WBL12 WBLB12 VDD precharge
-XCWBL12 WBL12 0 cparasitic c=10f
-XCWBLB12 WBLB12 0 cparasitic c=10f
-XCVDDC12 VDDC12 0 cparasitic c=12f
-
-XC13 WWL0 0 WBL13 WBLB13 VDD VDD VDDC13 VDD 0 sram_cell10t
-XD13 DODD WEN WBL13 WBLB13 VDD 0 write_driver
-XA13 AEN ACODE0 ACODE1 ACODE2 VDDC13 VDD 0 write_assist
-XP13 VDD PRE_WN VDD VDD WBL13 WBLB13 VDD precharge
-XCWBL13 WBL13 0 cparasitic c=10f
-XCWBLB13 WBLB13 0 cparasitic c=10f
-XCVDDC13 VDDC13 0 cparasitic c=12f
-
-XC14 WWL0 0 WBL14 WBLB14 VDD VDD VDDC14 VDD 0 sram_cell10t
-XD14 DEVEN WEN WBL14 WBLB14 VDD 0 write_driver
-XA14 AEN ACODE0 ACODE1 ACODE2 VDDC14 VDD 0 write_assist
-XP14 VDD PRE_WN VDD VDD WBL14 WBLB14 VDD precharge
-XCWBL14 WBL14 0 cparasitic c=10f
-XCWBLB14 WBLB14 0 cparasitic c=10f
-XCVDDC14 VDDC14 0 cparasitic c=12f
-
-XC15 WWL0 0 WBL15 WBLB15 VDD VDD VDDC15 VDD 0 sram_cell10t
-XD15 DODD WEN WBL15 WBLB15 VDD 0 write_driver
-XA15 AEN ACODE0 ACODE1 ACODE2 VDDC15 VDD 0 write_assist
-XP15 VDD PRE_WN VDD VDD WBL15 WBLB15 VDD precharge
-XCWBL15 WBL15 0 cparasitic c=10f
-XCWBLB15 WBLB15 0 cparasitic c=10f
-XCVDDC15 VDDC15 0 cparasitic c=12f
-
-* A fixed, mixed power-up state (0x35C6), so that the first write flips some cells and not others.
-.ic v(xc0.q)=0 v(xc0.qb)={vdd} v(xc1.q)={vdd} v(xc1.qb)=0 v(xc2.q)={vdd} v(xc2.qb)=0 v(xc3.q)=0 v(xc3.qb)={vdd}
-.ic v(xc4.q)=0 v(xc4.qb)={vdd} v(xc5.q)=0 v(xc5.qb)={vdd} v(xc6.q)={vdd} v(xc6.qb)=0 v(xc7.q)={vdd} v(xc7.qb)=0
-.ic v(xc8.q)={vdd} v(xc8.qb)=0 v(xc9.q)=0 v(xc9.qb)={vdd} v(xc10.q)={vdd} v(xc10.qb)=0 v(xc11.q)=0 v(xc11.qb)={vdd}
-.ic v(xc12.q)={vdd} v(xc12.qb)=0 v(xc13.q)={vdd} v(xc13.qb)=0 v(xc14.q)=0 v(xc14.qb)={vdd} v(xc15.q)=0 v(xc15.qb)={vdd}
-
-* The same state holds row 0 in the butterfly's operating points.
-.nodeset v(xc0.q)=0 v(xc1.qb)=0 v(xc2.qb)=0 v(xc3.q)=0 v(xc4.q)=0 v(xc5.q)=0 v(xc6.qb)=0 v(xc7.qb)=0
-.nodeset v(xc8.qb)=0 v(xc9.q)=0 v(xc10.qb)=0 v(xc11.q)=0 v(xc12.qb)=0 v(xc13.qb)=0 v(xc14.q)=0 v(xc15.q)=0
-
-* SEVENTEENTH CELL
-* It stays idle and precharged through the calibration. For its butterfly the word line and
-* the driver write Q = 0 while WBLB is held at VDD, and its assist sits at the kept code.
+* SEVENTEENTH COLUMN
+* Its assist follows AEN with the others, so VDDC16 shows the level that a normal write reaches.
+* Its cell stays idle until the butterfly, which writes Q = 0 with WBLB held at VDD.
 VWWL16 wwl16_src 0 0
 RWWL16 wwl16_src WWL16 1k
 VWEN16 wen16_src 0 0
 RWEN16 wen16_src WEN16 1k
 VD16 d16_src 0 0
 RD16 d16_src D16 1k
-VAEN16 aen16_src 0 0
-RAEN16 aen16_src AEN16 1k
 VPRE16 pre16_src 0 0
 RPRE16 pre16_src PRE_WN16 1k
 VWBLB16 wblb16_src 0 {vdd}
 RWBLB16 wblb16_src WBLB16 1k
-XC16 WWL16 0 WBL16 WBLB16 VDD VDD VDDC16 VDD 0 sram_cell10t
-XD16 D16 WEN16 WBL16 WBLB16 VDD 0 write_driver
-XA16 AEN16 ACODE0 ACODE1 ACODE2 VDDC16 VDD 0 write_assist
-XP16 VDD PRE_WN16 VDD VDD WBL16 WBLB16 VDD precharge
-XCWBL16 WBL16 0 cparasitic c=10f
-XCWBLB16 WBLB16 0 cparasitic c=10f
-XCVDDC16 VDDC16 0 cparasitic c=12f
-* It starts from Q = 1. Only its low node is set, because VDDC sits below vdd at the kept code.
+XC16 WWL16 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XD16 D16 WEN16 0 WBL16 WBLB16 VDD16 0 write_driver
+XA16 AEN ACODE0 ACODE1 ACODE2 VDDC16 VDD16 0 write_assist
+XP16 VDD16 PRE_WN16 VDD16 VDD16 WBL16 WBLB16 VDD16 precharge
+XCWBL16 WBL16 0 cparasitic c=7.68f
+XCWBLB16 WBLB16 0 cparasitic c=7.68f
+XCVDDC16 VDDC16 0 cparasitic c=7.68f
+XI1 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI2 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI3 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI4 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI5 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI6 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI7 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI8 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI9 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI10 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI11 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI12 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI13 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI14 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XI15 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+.ic v(xc16.q)={vdd} v(xc16.qb)=0
+.ic v(xi1.qb)={vdd} v(xi1.q)=0 v(xi2.q)={vdd} v(xi2.qb)=0 v(xi3.qb)={vdd} v(xi3.q)=0 v(xi4.q)={vdd} v(xi4.qb)=0 v(xi5.qb)={vdd} v(xi5.q)=0
+.ic v(xi6.q)={vdd} v(xi6.qb)=0 v(xi7.qb)={vdd} v(xi7.q)=0 v(xi8.q)={vdd} v(xi8.qb)=0 v(xi9.qb)={vdd} v(xi9.q)=0 v(xi10.q)={vdd} v(xi10.qb)=0
+.ic v(xi11.qb)={vdd} v(xi11.q)=0 v(xi12.q)={vdd} v(xi12.qb)=0 v(xi13.qb)={vdd} v(xi13.q)=0 v(xi14.q)={vdd} v(xi14.qb)=0 v(xi15.qb)={vdd} v(xi15.q)=0
 .nodeset v(xc16.qb)=0
+.nodeset v(xi1.q)=0 v(xi2.qb)=0 v(xi3.q)=0 v(xi4.qb)=0 v(xi5.q)=0 v(xi6.qb)=0 v(xi7.q)=0
+.nodeset v(xi8.qb)=0 v(xi9.q)=0 v(xi10.qb)=0 v(xi11.q)=0 v(xi12.qb)=0 v(xi13.q)=0 v(xi14.qb)=0 v(xi15.q)=0
+
+* The DC analyses of the butterfly need a state in every latch, or the operating point crawls
+* through gmin steps. The array holds 0 in them. The transients start from the power-up state
+* without an operating point (uic).
+.nodeset v(xarr.xr0c0.q)=0 v(xarr.xr0c1.q)=0 v(xarr.xr0c2.q)=0 v(xarr.xr0c3.q)=0 v(xarr.xr0c4.q)=0 v(xarr.xr0c5.q)=0 v(xarr.xr0c6.q)=0 v(xarr.xr0c7.q)=0
+.nodeset v(xarr.xr0c8.q)=0 v(xarr.xr0c9.q)=0 v(xarr.xr0c10.q)=0 v(xarr.xr0c11.q)=0 v(xarr.xr0c12.q)=0 v(xarr.xr0c13.q)=0 v(xarr.xr0c14.q)=0 v(xarr.xr0c15.q)=0
+.nodeset v(xarr.xr1c0.q)=0 v(xarr.xr1c1.q)=0 v(xarr.xr1c2.q)=0 v(xarr.xr1c3.q)=0 v(xarr.xr1c4.q)=0 v(xarr.xr1c5.q)=0 v(xarr.xr1c6.q)=0 v(xarr.xr1c7.q)=0
+.nodeset v(xarr.xr1c8.q)=0 v(xarr.xr1c9.q)=0 v(xarr.xr1c10.q)=0 v(xarr.xr1c11.q)=0 v(xarr.xr1c12.q)=0 v(xarr.xr1c13.q)=0 v(xarr.xr1c14.q)=0 v(xarr.xr1c15.q)=0
+.nodeset v(xarr.xr2c0.q)=0 v(xarr.xr2c1.q)=0 v(xarr.xr2c2.q)=0 v(xarr.xr2c3.q)=0 v(xarr.xr2c4.q)=0 v(xarr.xr2c5.q)=0 v(xarr.xr2c6.q)=0 v(xarr.xr2c7.q)=0
+.nodeset v(xarr.xr2c8.q)=0 v(xarr.xr2c9.q)=0 v(xarr.xr2c10.q)=0 v(xarr.xr2c11.q)=0 v(xarr.xr2c12.q)=0 v(xarr.xr2c13.q)=0 v(xarr.xr2c14.q)=0 v(xarr.xr2c15.q)=0
+.nodeset v(xarr.xr3c0.q)=0 v(xarr.xr3c1.q)=0 v(xarr.xr3c2.q)=0 v(xarr.xr3c3.q)=0 v(xarr.xr3c4.q)=0 v(xarr.xr3c5.q)=0 v(xarr.xr3c6.q)=0 v(xarr.xr3c7.q)=0
+.nodeset v(xarr.xr3c8.q)=0 v(xarr.xr3c9.q)=0 v(xarr.xr3c10.q)=0 v(xarr.xr3c11.q)=0 v(xarr.xr3c12.q)=0 v(xarr.xr3c13.q)=0 v(xarr.xr3c14.q)=0 v(xarr.xr3c15.q)=0
+.nodeset v(xarr.xr4c0.q)=0 v(xarr.xr4c1.q)=0 v(xarr.xr4c2.q)=0 v(xarr.xr4c3.q)=0 v(xarr.xr4c4.q)=0 v(xarr.xr4c5.q)=0 v(xarr.xr4c6.q)=0 v(xarr.xr4c7.q)=0
+.nodeset v(xarr.xr4c8.q)=0 v(xarr.xr4c9.q)=0 v(xarr.xr4c10.q)=0 v(xarr.xr4c11.q)=0 v(xarr.xr4c12.q)=0 v(xarr.xr4c13.q)=0 v(xarr.xr4c14.q)=0 v(xarr.xr4c15.q)=0
+.nodeset v(xarr.xr5c0.q)=0 v(xarr.xr5c1.q)=0 v(xarr.xr5c2.q)=0 v(xarr.xr5c3.q)=0 v(xarr.xr5c4.q)=0 v(xarr.xr5c5.q)=0 v(xarr.xr5c6.q)=0 v(xarr.xr5c7.q)=0
+.nodeset v(xarr.xr5c8.q)=0 v(xarr.xr5c9.q)=0 v(xarr.xr5c10.q)=0 v(xarr.xr5c11.q)=0 v(xarr.xr5c12.q)=0 v(xarr.xr5c13.q)=0 v(xarr.xr5c14.q)=0 v(xarr.xr5c15.q)=0
+.nodeset v(xarr.xr6c0.q)=0 v(xarr.xr6c1.q)=0 v(xarr.xr6c2.q)=0 v(xarr.xr6c3.q)=0 v(xarr.xr6c4.q)=0 v(xarr.xr6c5.q)=0 v(xarr.xr6c6.q)=0 v(xarr.xr6c7.q)=0
+.nodeset v(xarr.xr6c8.q)=0 v(xarr.xr6c9.q)=0 v(xarr.xr6c10.q)=0 v(xarr.xr6c11.q)=0 v(xarr.xr6c12.q)=0 v(xarr.xr6c13.q)=0 v(xarr.xr6c14.q)=0 v(xarr.xr6c15.q)=0
+.nodeset v(xarr.xr7c0.q)=0 v(xarr.xr7c1.q)=0 v(xarr.xr7c2.q)=0 v(xarr.xr7c3.q)=0 v(xarr.xr7c4.q)=0 v(xarr.xr7c5.q)=0 v(xarr.xr7c6.q)=0 v(xarr.xr7c7.q)=0
+.nodeset v(xarr.xr7c8.q)=0 v(xarr.xr7c9.q)=0 v(xarr.xr7c10.q)=0 v(xarr.xr7c11.q)=0 v(xarr.xr7c12.q)=0 v(xarr.xr7c13.q)=0 v(xarr.xr7c14.q)=0 v(xarr.xr7c15.q)=0
+.nodeset v(xarr.xr8c0.q)=0 v(xarr.xr8c1.q)=0 v(xarr.xr8c2.q)=0 v(xarr.xr8c3.q)=0 v(xarr.xr8c4.q)=0 v(xarr.xr8c5.q)=0 v(xarr.xr8c6.q)=0 v(xarr.xr8c7.q)=0
+.nodeset v(xarr.xr8c8.q)=0 v(xarr.xr8c9.q)=0 v(xarr.xr8c10.q)=0 v(xarr.xr8c11.q)=0 v(xarr.xr8c12.q)=0 v(xarr.xr8c13.q)=0 v(xarr.xr8c14.q)=0 v(xarr.xr8c15.q)=0
+.nodeset v(xarr.xr9c0.q)=0 v(xarr.xr9c1.q)=0 v(xarr.xr9c2.q)=0 v(xarr.xr9c3.q)=0 v(xarr.xr9c4.q)=0 v(xarr.xr9c5.q)=0 v(xarr.xr9c6.q)=0 v(xarr.xr9c7.q)=0
+.nodeset v(xarr.xr9c8.q)=0 v(xarr.xr9c9.q)=0 v(xarr.xr9c10.q)=0 v(xarr.xr9c11.q)=0 v(xarr.xr9c12.q)=0 v(xarr.xr9c13.q)=0 v(xarr.xr9c14.q)=0 v(xarr.xr9c15.q)=0
+.nodeset v(xarr.xr10c0.q)=0 v(xarr.xr10c1.q)=0 v(xarr.xr10c2.q)=0 v(xarr.xr10c3.q)=0 v(xarr.xr10c4.q)=0 v(xarr.xr10c5.q)=0 v(xarr.xr10c6.q)=0 v(xarr.xr10c7.q)=0
+.nodeset v(xarr.xr10c8.q)=0 v(xarr.xr10c9.q)=0 v(xarr.xr10c10.q)=0 v(xarr.xr10c11.q)=0 v(xarr.xr10c12.q)=0 v(xarr.xr10c13.q)=0 v(xarr.xr10c14.q)=0 v(xarr.xr10c15.q)=0
+.nodeset v(xarr.xr11c0.q)=0 v(xarr.xr11c1.q)=0 v(xarr.xr11c2.q)=0 v(xarr.xr11c3.q)=0 v(xarr.xr11c4.q)=0 v(xarr.xr11c5.q)=0 v(xarr.xr11c6.q)=0 v(xarr.xr11c7.q)=0
+.nodeset v(xarr.xr11c8.q)=0 v(xarr.xr11c9.q)=0 v(xarr.xr11c10.q)=0 v(xarr.xr11c11.q)=0 v(xarr.xr11c12.q)=0 v(xarr.xr11c13.q)=0 v(xarr.xr11c14.q)=0 v(xarr.xr11c15.q)=0
+.nodeset v(xarr.xr12c0.q)=0 v(xarr.xr12c1.q)=0 v(xarr.xr12c2.q)=0 v(xarr.xr12c3.q)=0 v(xarr.xr12c4.q)=0 v(xarr.xr12c5.q)=0 v(xarr.xr12c6.q)=0 v(xarr.xr12c7.q)=0
+.nodeset v(xarr.xr12c8.q)=0 v(xarr.xr12c9.q)=0 v(xarr.xr12c10.q)=0 v(xarr.xr12c11.q)=0 v(xarr.xr12c12.q)=0 v(xarr.xr12c13.q)=0 v(xarr.xr12c14.q)=0 v(xarr.xr12c15.q)=0
+.nodeset v(xarr.xr13c0.q)=0 v(xarr.xr13c1.q)=0 v(xarr.xr13c2.q)=0 v(xarr.xr13c3.q)=0 v(xarr.xr13c4.q)=0 v(xarr.xr13c5.q)=0 v(xarr.xr13c6.q)=0 v(xarr.xr13c7.q)=0
+.nodeset v(xarr.xr13c8.q)=0 v(xarr.xr13c9.q)=0 v(xarr.xr13c10.q)=0 v(xarr.xr13c11.q)=0 v(xarr.xr13c12.q)=0 v(xarr.xr13c13.q)=0 v(xarr.xr13c14.q)=0 v(xarr.xr13c15.q)=0
+.nodeset v(xarr.xr14c0.q)=0 v(xarr.xr14c1.q)=0 v(xarr.xr14c2.q)=0 v(xarr.xr14c3.q)=0 v(xarr.xr14c4.q)=0 v(xarr.xr14c5.q)=0 v(xarr.xr14c6.q)=0 v(xarr.xr14c7.q)=0
+.nodeset v(xarr.xr14c8.q)=0 v(xarr.xr14c9.q)=0 v(xarr.xr14c10.q)=0 v(xarr.xr14c11.q)=0 v(xarr.xr14c12.q)=0 v(xarr.xr14c13.q)=0 v(xarr.xr14c14.q)=0 v(xarr.xr14c15.q)=0
+.nodeset v(xarr.xr15c0.q)=0 v(xarr.xr15c1.q)=0 v(xarr.xr15c2.q)=0 v(xarr.xr15c3.q)=0 v(xarr.xr15c4.q)=0 v(xarr.xr15c5.q)=0 v(xarr.xr15c6.q)=0 v(xarr.xr15c7.q)=0
+.nodeset v(xarr.xr15c8.q)=0 v(xarr.xr15c9.q)=0 v(xarr.xr15c10.q)=0 v(xarr.xr15c11.q)=0 v(xarr.xr15c12.q)=0 v(xarr.xr15c13.q)=0 v(xarr.xr15c14.q)=0 v(xarr.xr15c15.q)=0
+.options klu reltol=1e-3 maxord=2
 
 * FORCING SOURCES
-* Disconnected through 1 Tohm until the butterfly, where each in turn forces its node through 10 ohm.
+* Disconnected through 1 Tohm until the butterfly. VDDC16 is then held at the level of the
+* normal write, and each latch node in turn is forced through 10 ohm.
+VFV fv 0 {vdd}
+RFV fv VDDC16 1e12
 VFQ fq 0 0
 RFQ fq xc16.q 1e12
 VFQB fqb 0 0
 RFQB fqb xc16.qb 1e12
 
 .control
-save v(xc0.q) v(xc1.q) v(xc2.q) v(xc3.q) v(xc4.q) v(xc5.q) v(xc6.q) v(xc7.q)
-+ v(xc8.q) v(xc9.q) v(xc10.q) v(xc11.q) v(xc12.q) v(xc13.q) v(xc14.q) v(xc15.q)
+save v(xarr.xr0c0.q) v(xarr.xr0c1.q) v(xarr.xr0c2.q) v(xarr.xr0c3.q) v(xarr.xr0c4.q) v(xarr.xr0c5.q) v(xarr.xr0c6.q) v(xarr.xr0c7.q)
++ v(xarr.xr0c8.q) v(xarr.xr0c9.q) v(xarr.xr0c10.q) v(xarr.xr0c11.q) v(xarr.xr0c12.q) v(xarr.xr0c13.q) v(xarr.xr0c14.q) v(xarr.xr0c15.q)
 let half = vdd / 2
 * A copy of vdd under another name, because a plot that holds every node has a vector vdd.
 let supply = vdd
-let cycle = cycle_ns * 1e-9
-let first_end = cycle
-let second_end = 2 * cycle
-let third_end = 3 * cycle
-let errors = 0
-let phase = 0
-let first = 8
+let first_end = period
+let second_end = 2 * period
+let third_end = 3 * period
 stop when time = $&first_end
 stop when time = $&second_end
 
 * CALIBRATION
-* The controller's sequence from code 0 upward, bounded by the eight codes. Each trial
-* halts at the end of every write cycle to read back, and is dropped at the first failed
-* write. The halts are set once, because delete would drop the save list too.
-let code = 0
-while code < 8
+* The first passing code is found by bisection, because the pass rises with the code. The
+* search always ends with the code below the first pass tried and failed, except at code 0.
+* Each trial writes 0xAAAA, 0x5555 and 0xAAAA from the power-up state, halts after each write
+* to check row 0, and is dropped at the first wrong bit. The halts are set once, because
+* delete would drop the save list too.
+let low = 0
+let high = 8
+let trials = 0
+while low < high
+  let code = floor((low + high) / 2)
   let bit0 = supply * (code - 2 * floor(code / 2))
   let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
   let bit2 = supply * floor(code / 4)
   alter vcode0 dc = $&bit0
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
-  tran 100p $&third_end 0 1n
+  tran 50p $&third_end 0 1n uic
+  let trials = trials + 1
 
-  * READ BACK
+  * ROW 0 CHECK
   * Q of every cell against 1, 0, 1 (odd columns) and 0, 1, 0 (even columns).
   let errors = 0
   let phase = 1
@@ -267,34 +259,33 @@ while code < 8
     let last = length(time) - 1
     let odd_bit = phase - 2 * floor(phase / 2)
     foreach cell 1 3 5 7 9 11 13 15
-      let errors = errors + ((v(xc{$cell}.q)[last] gt half) ne odd_bit)
+      let errors = errors + ((v(xarr.xr0c{$cell}.q)[last] gt half) ne odd_bit)
     end
     foreach cell 0 2 4 6 8 10 12 14
-      let errors = errors + ((v(xc{$cell}.q)[last] gt half) eq odd_bit)
+      let errors = errors + ((v(xarr.xr0c{$cell}.q)[last] gt half) eq odd_bit)
     end
-    echo code $&code write $&phase: $&errors failed reads
+    echo code $&code write $&phase: $&errors wrong bits
     if errors > 0
       break
     end
     let phase = phase + 1
   end
   if errors = 0
-    let first = code
-    break
+    let high = code
+  else
+    let low = code + 1
   end
-  let code = code + 1
 end
 
 * KEPT CODE
 * The halts on time would be errors in the DC analyses, so they go, and the save list with them.
 delete all
-save v(vddc16) v(xc16.q) v(xc16.qb)
-let cal_fail = first gt 7
-let code = first + 1
+let cal_fail = low gt 7
+let code = low + 1
 if code > 7
   let code = 7
 end
-print code cal_fail
+print code cal_fail trials
 let bit0 = supply * (code - 2 * floor(code / 2))
 let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
 let bit2 = supply * floor(code / 4)
@@ -302,18 +293,30 @@ alter vcode0 dc = $&bit0
 alter vcode1 dc = $&bit1
 alter vcode2 dc = $&bit2
 
+* NORMAL WRITE
+* VDDC16 is taken at its lowest while WWL0 is up in one normal write at the kept code.
+alter vcal dc = 0
+save v(vddc16) v(wwl0)
+tran 50p $&first_end 0 1n uic
+meas tran wwl_rise when v(wwl0)=$&half rise=1
+meas tran wwl_fall when v(wwl0)=$&half fall=1
+meas tran vddc_low min v(vddc16) from=$&wwl_rise to=$&wwl_fall
+meas tran vddc_at_wwl find v(vddc16) at=$&wwl_rise
+let vddc_mv = vddc_low * 1000
+let vddc_wwl_mv = vddc_at_wwl * 1000
+print vddc_mv vddc_wwl_mv
+
 * WRITE BUTTERFLY
 * The first write starts the raw file afresh, and the sweeps are appended to it.
+delete all
+save v(vddc16) v(xc16.q) v(xc16.qb)
+alter vfv dc = $&vddc_low
+alter rfv = 1
 alter vwwl16 dc = $&supply
 alter vwen16 dc = $&supply
-alter vaen16 dc = $&supply
 alter vpre16 dc = $&supply
 op
-let vddc_mv = v(vddc16) * 1000
-print vddc_mv
-let wwl_pulse_ns = wwl_cal_ns
-let aen_pulse_ns = aen_cal_ns
-write wm.raw v(vddc16) wwl_pulse_ns aen_pulse_ns
+write wm.raw v(vddc16)
 set appendwrite
 
 * Steps of 20 mV move the margin by less than 0.5 mV against 10 mV, for half the time.

@@ -23,8 +23,8 @@ def main():
     if len(points) != 1:
         raise rawfile.RawFileError(f"{path} holds {len(points)} operating points, not the one at the kept code")
     point = points[0]
-    print(f"note: calibration writes used WWL and AEN pulses of {point['wwl_pulse_ns'][0]:g} ns and "
-          f"{point['aen_pulse_ns'][0]:g} ns, which stand in until the stressed pulses of ctrl_timing are measured")
+    print(f"note: the butterfly holds VDDC at {point['v(vddc16)'][0] * 1e3:.0f} mV, its lowest while WWL is up "
+          f"in a normal write at the kept code")
 
 
 if __name__ == "__main__":

@@ -25,7 +25,7 @@ def netlist():
         "XCT CLK CE WE CAL A0 A1 A2 A3",
         f"+ {numbered('D', COLUMNS)} SAE",
         f"+ AL0 AL1 AL2 AL3 {numbered('DL', COLUMNS)}",
-        "+ REN WEN AEN PRE_RN PRE_WN VDD VSS ctrl_timing",
+        "+ REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS ctrl_timing",
         "XRB REN PRE_RN SAE VDD VSS replica_bl",
         "",
         "* ROWS",
@@ -47,7 +47,7 @@ def netlist():
     for column in range(COLUMNS):
         lines += [
             f"XPC{column} PRE_RN PRE_WN RBL{column} RBLB{column} WBL{column} WBLB{column} VDD precharge",
-            f"XWD{column} DL{column} WEN WBL{column} WBLB{column} VDD VSS write_driver",
+            f"XWD{column} DL{column} WEN STRESS WBL{column} WBLB{column} VDD VSS write_driver",
             f"XWA{column} AEN ACODE0 ACODE1 ACODE2 VDDC{column} VDD VSS write_assist",
             f"XSA{column} SAE RBL{column} RBLB{column} SQ{column} SQB{column} VDD VSS sense_amp",
             f"XQB{column} Q{column} SQ{column} VDD VSS sg13g2_buf_2",

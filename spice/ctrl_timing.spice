@@ -2,7 +2,7 @@
 .subckt ctrl_timing CLK CE WE CAL A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ REN WEN AEN PRE_RN PRE_WN VDD VSS
++ REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS
 
 * CLOCK PHASES
 * The latches are open while CLK is low and close at its rise. Inputs launched at CLK fall
@@ -55,17 +55,24 @@ XDL1 TAP1 CLKD VDD VSS sg13g2_dlygate4sd3_1
 XDL2 TAP2 TAP1 VDD VSS sg13g2_dlygate4sd3_1
 XDL3 TAP3 TAP2 VDD VSS sg13g2_dlygate4sd3_1
 XDL4 TAP4 TAP3 VDD VSS sg13g2_dlygate4sd3_1
+XDL5 TAP5 TAP4 VDD VSS sg13g2_dlygate4sd3_1
+XDL6 TAP6 TAP5 VDD VSS sg13g2_dlygate4sd3_1
 
-* PULSE ENDS
-* A calibration write ends both pulses two stages early. The stressed write must pass
-* with margin to spare, so that a normal write at the kept code is certified.
-XMXW WEND TAP4 TAP2 CALL VDD VSS sg13g2_mux2_1
-XMXA AEND TAP3 TAP1 CALL VDD VSS sg13g2_mux2_1
-
-* WRITE AND ASSIST PULSES
-XWEN WENN WEND CLKD WR VDD VSS sg13g2_nand3b_1
-XWENB WEN WENN VDD VSS sg13g2_inv_8
-XAEN AENN AEND CLKD WR VDD VSS sg13g2_nand3b_1
+* ASSIST PULSE
+* AEN starts at CLK rise, three taps ahead of the word line, because VDDC settles with a time
+* constant of about 1.6 ns at sf_cold. It ends one tap before WEN, so the header restores VDDC
+* and the written cell regenerates at the full supply before WWL falls.
+XAEN AENN TAP5 CLK WR VDD VSS sg13g2_nand3b_1
 XAENB AEN AENN VDD VSS sg13g2_inv_4
+
+* WRITE PULSE
+XWEN WENN TAP6 TAP3 WR VDD VSS sg13g2_nand3b_1
+XWENB WEN WENN VDD VSS sg13g2_inv_8
+
+* CALIBRATION STRESS
+* STRESS spans the whole write and holds the low write bitline above ground, so a calibration
+* write is the same pulse as a normal one and only the assist level decides it.
+XSTR STRESSN CLK WR CALL VDD VSS sg13g2_nand3_1
+XSTRB STRESS STRESSN VDD VSS sg13g2_inv_4
 
 .ends ctrl_timing

@@ -10,7 +10,7 @@
 XCT CLK CE WE CAL A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ REN WEN AEN PRE_RN PRE_WN VDD VSS ctrl_timing
++ REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS ctrl_timing
 XRB REN PRE_RN SAE VDD VSS replica_bl
 
 * ROWS
@@ -32,82 +32,82 @@ XARR
 
 * COLUMNS
 XPC0 PRE_RN PRE_WN RBL0 RBLB0 WBL0 WBLB0 VDD precharge
-XWD0 DL0 WEN WBL0 WBLB0 VDD VSS write_driver
+XWD0 DL0 WEN STRESS WBL0 WBLB0 VDD VSS write_driver
 XWA0 AEN ACODE0 ACODE1 ACODE2 VDDC0 VDD VSS write_assist
 XSA0 SAE RBL0 RBLB0 SQ0 SQB0 VDD VSS sense_amp
 XQB0 Q0 SQ0 VDD VSS sg13g2_buf_2
 XPC1 PRE_RN PRE_WN RBL1 RBLB1 WBL1 WBLB1 VDD precharge
-XWD1 DL1 WEN WBL1 WBLB1 VDD VSS write_driver
+XWD1 DL1 WEN STRESS WBL1 WBLB1 VDD VSS write_driver
 XWA1 AEN ACODE0 ACODE1 ACODE2 VDDC1 VDD VSS write_assist
 XSA1 SAE RBL1 RBLB1 SQ1 SQB1 VDD VSS sense_amp
 XQB1 Q1 SQ1 VDD VSS sg13g2_buf_2
 XPC2 PRE_RN PRE_WN RBL2 RBLB2 WBL2 WBLB2 VDD precharge
-XWD2 DL2 WEN WBL2 WBLB2 VDD VSS write_driver
+XWD2 DL2 WEN STRESS WBL2 WBLB2 VDD VSS write_driver
 XWA2 AEN ACODE0 ACODE1 ACODE2 VDDC2 VDD VSS write_assist
 XSA2 SAE RBL2 RBLB2 SQ2 SQB2 VDD VSS sense_amp
 XQB2 Q2 SQ2 VDD VSS sg13g2_buf_2
 XPC3 PRE_RN PRE_WN RBL3 RBLB3 WBL3 WBLB3 VDD precharge
-XWD3 DL3 WEN WBL3 WBLB3 VDD VSS write_driver
+XWD3 DL3 WEN STRESS WBL3 WBLB3 VDD VSS write_driver
 XWA3 AEN ACODE0 ACODE1 ACODE2 VDDC3 VDD VSS write_assist
 XSA3 SAE RBL3 RBLB3 SQ3 SQB3 VDD VSS sense_amp
 XQB3 Q3 SQ3 VDD VSS sg13g2_buf_2
 XPC4 PRE_RN PRE_WN RBL4 RBLB4 WBL4 WBLB4 VDD precharge
-XWD4 DL4 WEN WBL4 WBLB4 VDD VSS write_driver
+XWD4 DL4 WEN STRESS WBL4 WBLB4 VDD VSS write_driver
 XWA4 AEN ACODE0 ACODE1 ACODE2 VDDC4 VDD VSS write_assist
 XSA4 SAE RBL4 RBLB4 SQ4 SQB4 VDD VSS sense_amp
 XQB4 Q4 SQ4 VDD VSS sg13g2_buf_2
 XPC5 PRE_RN PRE_WN RBL5 RBLB5 WBL5 WBLB5 VDD precharge
-XWD5 DL5 WEN WBL5 WBLB5 VDD VSS write_driver
+XWD5 DL5 WEN STRESS WBL5 WBLB5 VDD VSS write_driver
 XWA5 AEN ACODE0 ACODE1 ACODE2 VDDC5 VDD VSS write_assist
 XSA5 SAE RBL5 RBLB5 SQ5 SQB5 VDD VSS sense_amp
 XQB5 Q5 SQ5 VDD VSS sg13g2_buf_2
 XPC6 PRE_RN PRE_WN RBL6 RBLB6 WBL6 WBLB6 VDD precharge
-XWD6 DL6 WEN WBL6 WBLB6 VDD VSS write_driver
+XWD6 DL6 WEN STRESS WBL6 WBLB6 VDD VSS write_driver
 XWA6 AEN ACODE0 ACODE1 ACODE2 VDDC6 VDD VSS write_assist
 XSA6 SAE RBL6 RBLB6 SQ6 SQB6 VDD VSS sense_amp
 XQB6 Q6 SQ6 VDD VSS sg13g2_buf_2
 XPC7 PRE_RN PRE_WN RBL7 RBLB7 WBL7 WBLB7 VDD precharge
-XWD7 DL7 WEN WBL7 WBLB7 VDD VSS write_driver
+XWD7 DL7 WEN STRESS WBL7 WBLB7 VDD VSS write_driver
 XWA7 AEN ACODE0 ACODE1 ACODE2 VDDC7 VDD VSS write_assist
 XSA7 SAE RBL7 RBLB7 SQ7 SQB7 VDD VSS sense_amp
 XQB7 Q7 SQ7 VDD VSS sg13g2_buf_2
 XPC8 PRE_RN PRE_WN RBL8 RBLB8 WBL8 WBLB8 VDD precharge
-XWD8 DL8 WEN WBL8 WBLB8 VDD VSS write_driver
+XWD8 DL8 WEN STRESS WBL8 WBLB8 VDD VSS write_driver
 XWA8 AEN ACODE0 ACODE1 ACODE2 VDDC8 VDD VSS write_assist
 XSA8 SAE RBL8 RBLB8 SQ8 SQB8 VDD VSS sense_amp
 XQB8 Q8 SQ8 VDD VSS sg13g2_buf_2
 XPC9 PRE_RN PRE_WN RBL9 RBLB9 WBL9 WBLB9 VDD precharge
-XWD9 DL9 WEN WBL9 WBLB9 VDD VSS write_driver
+XWD9 DL9 WEN STRESS WBL9 WBLB9 VDD VSS write_driver
 XWA9 AEN ACODE0 ACODE1 ACODE2 VDDC9 VDD VSS write_assist
 XSA9 SAE RBL9 RBLB9 SQ9 SQB9 VDD VSS sense_amp
 XQB9 Q9 SQ9 VDD VSS sg13g2_buf_2
 XPC10 PRE_RN PRE_WN RBL10 RBLB10 WBL10 WBLB10 VDD precharge
-XWD10 DL10 WEN WBL10 WBLB10 VDD VSS write_driver
+XWD10 DL10 WEN STRESS WBL10 WBLB10 VDD VSS write_driver
 XWA10 AEN ACODE0 ACODE1 ACODE2 VDDC10 VDD VSS write_assist
 XSA10 SAE RBL10 RBLB10 SQ10 SQB10 VDD VSS sense_amp
 XQB10 Q10 SQ10 VDD VSS sg13g2_buf_2
 XPC11 PRE_RN PRE_WN RBL11 RBLB11 WBL11 WBLB11 VDD precharge
-XWD11 DL11 WEN WBL11 WBLB11 VDD VSS write_driver
+XWD11 DL11 WEN STRESS WBL11 WBLB11 VDD VSS write_driver
 XWA11 AEN ACODE0 ACODE1 ACODE2 VDDC11 VDD VSS write_assist
 XSA11 SAE RBL11 RBLB11 SQ11 SQB11 VDD VSS sense_amp
 XQB11 Q11 SQ11 VDD VSS sg13g2_buf_2
 XPC12 PRE_RN PRE_WN RBL12 RBLB12 WBL12 WBLB12 VDD precharge
-XWD12 DL12 WEN WBL12 WBLB12 VDD VSS write_driver
+XWD12 DL12 WEN STRESS WBL12 WBLB12 VDD VSS write_driver
 XWA12 AEN ACODE0 ACODE1 ACODE2 VDDC12 VDD VSS write_assist
 XSA12 SAE RBL12 RBLB12 SQ12 SQB12 VDD VSS sense_amp
 XQB12 Q12 SQ12 VDD VSS sg13g2_buf_2
 XPC13 PRE_RN PRE_WN RBL13 RBLB13 WBL13 WBLB13 VDD precharge
-XWD13 DL13 WEN WBL13 WBLB13 VDD VSS write_driver
+XWD13 DL13 WEN STRESS WBL13 WBLB13 VDD VSS write_driver
 XWA13 AEN ACODE0 ACODE1 ACODE2 VDDC13 VDD VSS write_assist
 XSA13 SAE RBL13 RBLB13 SQ13 SQB13 VDD VSS sense_amp
 XQB13 Q13 SQ13 VDD VSS sg13g2_buf_2
 XPC14 PRE_RN PRE_WN RBL14 RBLB14 WBL14 WBLB14 VDD precharge
-XWD14 DL14 WEN WBL14 WBLB14 VDD VSS write_driver
+XWD14 DL14 WEN STRESS WBL14 WBLB14 VDD VSS write_driver
 XWA14 AEN ACODE0 ACODE1 ACODE2 VDDC14 VDD VSS write_assist
 XSA14 SAE RBL14 RBLB14 SQ14 SQB14 VDD VSS sense_amp
 XQB14 Q14 SQ14 VDD VSS sg13g2_buf_2
 XPC15 PRE_RN PRE_WN RBL15 RBLB15 WBL15 WBLB15 VDD precharge
-XWD15 DL15 WEN WBL15 WBLB15 VDD VSS write_driver
+XWD15 DL15 WEN STRESS WBL15 WBLB15 VDD VSS write_driver
 XWA15 AEN ACODE0 ACODE1 ACODE2 VDDC15 VDD VSS write_assist
 XSA15 SAE RBL15 RBLB15 SQ15 SQB15 VDD VSS sense_amp
 XQB15 Q15 SQ15 VDD VSS sg13g2_buf_2

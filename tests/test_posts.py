@@ -69,13 +69,13 @@ def test_snm_post(tmp_path, monkeypatch, capsys, worst):
 
 @pytest.mark.parametrize("case, written, margin", [item for item in write_cases() if item[1] == 0], ids=["passes", "fails"])
 def test_wm_post(tmp_path, monkeypatch, capsys, case, written, margin):
-    point = ("Operating Point", {"v(xc0.q)": [0.0], "v(vddc16)": [0.6], "wwl_pulse_ns": [1.5], "aen_pulse_ns": [1.0]})
+    point = ("Operating Point", {"v(xc16.q)": [0.0], "v(vddc16)": [0.6]})
     (tmp_path / "wm.raw").write_text(ascii_raw([point] + sweeps("write", case)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post("wm_post").main()
     output = capsys.readouterr().out
     assert figures(output)["wm_mv"] == pytest.approx(margin * 1e3, abs=1)
-    assert re.search(r"(?m)^note: .*1\.5 ns", output) and "=" not in output.split("note:")[1]
+    assert re.search(r"(?m)^note: .* 600 mV", output) and "=" not in output.split("note:")[1]
 
 
 @pytest.mark.parametrize("name, raw", [("snm_post", "snm.raw"), ("wm_post", "wm.raw")])

@@ -46,3 +46,13 @@ Neither of the last two is adopted yet, because either one changes the time step
 ## Calibration fails in the sf_cold mismatch samples
 
 Both fixed-seed mismatch samples of the macro at sf_cold raised CAL_FAIL (READY at 762 ns, every code from 0 to 7 failing its first read-back), while the nominal sf_cold run kept code 1. The first sample still wrote and read the whole pattern without an error at code 7 with normal pulses. So at least one of row 0's sixteen mismatched cells is not written inside the stressed pulse (two delay stages of WEN and one of AEN) even at the strongest code, whose VDDC at sf_cold is only 0.65 V. The waveforms of these runs have not been read yet, so which cell, and whether the write or the read-back fails, is still open. The shape of the fix is a deeper code 7 at sf_cold or a stressed pulse that tracks the cell's write time, and the half-select rows must hold whichever is chosen.
+
+## Stressed calibration write failed at every code in the sf_cold mismatch samples
+
+We read the calibration window (0 to 820 ns) of both fixed-seed mismatch samples at sf_cold and 0.8 V with row 0's latch nodes, VDDC, WEN, AEN and WWL0 saved (schematic, a copy of the macro deck that stops after READY). The failing cells are written, not read, wrong. In sample 1 column 7 and in sample 2 columns 3 and 7 hold 0 after every write of 0xAAAA, at every code from 0 to 7, and the read-back reports exactly these bits. Every other cell of row 0 is written at code 0.
+
+The cause is the cut timing, not the level of the code. WWL0 rises 0.6 ns after WEN, and the cut AEN (CLKD to TAP1) falls at that moment (702.68 ns against 702.63 ns at code 7 in sample 1). VDDC7 reaches its lowest, 0.681 V, before the word line is up, and it is back at 0.77 to 0.79 V while WWL0 is high. The cut WEN (CLKD to TAP2) then releases WBLB7 0.6 ns after WWL0 reaches the supply, so the bitline floats back from 0.05 to 0.15 V while WWL0 stays up for another 0.8 ns. Q of column 7 rises to 0.17 V and falls back. With the assist gone before the write starts, code 7 and code 0 give the same write, so no code can pass.
+
+Fix:
+- AEN now rises at CLK and falls at TAP5, while WEN runs from TAP3 to TAP6, so VDDC has three taps to settle before WWL rises and the header restores it one tap before WWL falls.
+- A calibration write has the same pulses as a normal one. CAL instead raises STRESS for the whole write, and a 0.4/0.13 NMOS follower in each write driver holds the low write bitline at 85 mV (sf_cold) to 116 mV (fs_hot). A DC ramp of WWL on one cell (schematic, nominal) shows what this costs. The word line must reach 760 mV at code 0 and 665 mV at code 7 at sf_cold to write with the stress, against 675 mV at code 0 without it. At fs_hot the same figures are 640 and 450 mV. The stress is a static weakening, so the code decides the stressed write.
