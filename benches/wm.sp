@@ -10,12 +10,11 @@ write margin at the calibrated assist code, row 0 of a full array written throug
 .csparam period = {period}
 
 * SUPPLY
-* The seventeenth column has a supply of its own, so the array's idle cells, which have no
-* state in the butterfly's operating points, cannot move it.
-VSUP vsup 0 {vdd}
-RSUP vsup VDD 1
-VSUP16 vsup16 0 {vdd}
-RSUP16 vsup16 VDD16 1
+* The seventeenth column has a supply of its own, so that nothing in the array moves it during
+* the butterfly. A series resistor on the supply stopped the transient at sf_cold with
+* 'timestep too small' when the sixteen headers turned on together.
+VSUP VDD 0 {vdd}
+VSUP16 VDD16 0 {vdd}
 
 * CLOCK
 VCLK clk_src 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
@@ -172,38 +171,38 @@ XI15 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
 * The DC analyses of the butterfly need a state in every latch, or the operating point crawls
 * through gmin steps. The array holds 0 in them. The transients start from the power-up state
 * without an operating point (uic).
-.nodeset v(xarr.xr0c0.q)=0 v(xarr.xr0c1.q)=0 v(xarr.xr0c2.q)=0 v(xarr.xr0c3.q)=0 v(xarr.xr0c4.q)=0 v(xarr.xr0c5.q)=0 v(xarr.xr0c6.q)=0 v(xarr.xr0c7.q)=0
-.nodeset v(xarr.xr0c8.q)=0 v(xarr.xr0c9.q)=0 v(xarr.xr0c10.q)=0 v(xarr.xr0c11.q)=0 v(xarr.xr0c12.q)=0 v(xarr.xr0c13.q)=0 v(xarr.xr0c14.q)=0 v(xarr.xr0c15.q)=0
-.nodeset v(xarr.xr1c0.q)=0 v(xarr.xr1c1.q)=0 v(xarr.xr1c2.q)=0 v(xarr.xr1c3.q)=0 v(xarr.xr1c4.q)=0 v(xarr.xr1c5.q)=0 v(xarr.xr1c6.q)=0 v(xarr.xr1c7.q)=0
-.nodeset v(xarr.xr1c8.q)=0 v(xarr.xr1c9.q)=0 v(xarr.xr1c10.q)=0 v(xarr.xr1c11.q)=0 v(xarr.xr1c12.q)=0 v(xarr.xr1c13.q)=0 v(xarr.xr1c14.q)=0 v(xarr.xr1c15.q)=0
-.nodeset v(xarr.xr2c0.q)=0 v(xarr.xr2c1.q)=0 v(xarr.xr2c2.q)=0 v(xarr.xr2c3.q)=0 v(xarr.xr2c4.q)=0 v(xarr.xr2c5.q)=0 v(xarr.xr2c6.q)=0 v(xarr.xr2c7.q)=0
-.nodeset v(xarr.xr2c8.q)=0 v(xarr.xr2c9.q)=0 v(xarr.xr2c10.q)=0 v(xarr.xr2c11.q)=0 v(xarr.xr2c12.q)=0 v(xarr.xr2c13.q)=0 v(xarr.xr2c14.q)=0 v(xarr.xr2c15.q)=0
-.nodeset v(xarr.xr3c0.q)=0 v(xarr.xr3c1.q)=0 v(xarr.xr3c2.q)=0 v(xarr.xr3c3.q)=0 v(xarr.xr3c4.q)=0 v(xarr.xr3c5.q)=0 v(xarr.xr3c6.q)=0 v(xarr.xr3c7.q)=0
-.nodeset v(xarr.xr3c8.q)=0 v(xarr.xr3c9.q)=0 v(xarr.xr3c10.q)=0 v(xarr.xr3c11.q)=0 v(xarr.xr3c12.q)=0 v(xarr.xr3c13.q)=0 v(xarr.xr3c14.q)=0 v(xarr.xr3c15.q)=0
-.nodeset v(xarr.xr4c0.q)=0 v(xarr.xr4c1.q)=0 v(xarr.xr4c2.q)=0 v(xarr.xr4c3.q)=0 v(xarr.xr4c4.q)=0 v(xarr.xr4c5.q)=0 v(xarr.xr4c6.q)=0 v(xarr.xr4c7.q)=0
-.nodeset v(xarr.xr4c8.q)=0 v(xarr.xr4c9.q)=0 v(xarr.xr4c10.q)=0 v(xarr.xr4c11.q)=0 v(xarr.xr4c12.q)=0 v(xarr.xr4c13.q)=0 v(xarr.xr4c14.q)=0 v(xarr.xr4c15.q)=0
-.nodeset v(xarr.xr5c0.q)=0 v(xarr.xr5c1.q)=0 v(xarr.xr5c2.q)=0 v(xarr.xr5c3.q)=0 v(xarr.xr5c4.q)=0 v(xarr.xr5c5.q)=0 v(xarr.xr5c6.q)=0 v(xarr.xr5c7.q)=0
-.nodeset v(xarr.xr5c8.q)=0 v(xarr.xr5c9.q)=0 v(xarr.xr5c10.q)=0 v(xarr.xr5c11.q)=0 v(xarr.xr5c12.q)=0 v(xarr.xr5c13.q)=0 v(xarr.xr5c14.q)=0 v(xarr.xr5c15.q)=0
-.nodeset v(xarr.xr6c0.q)=0 v(xarr.xr6c1.q)=0 v(xarr.xr6c2.q)=0 v(xarr.xr6c3.q)=0 v(xarr.xr6c4.q)=0 v(xarr.xr6c5.q)=0 v(xarr.xr6c6.q)=0 v(xarr.xr6c7.q)=0
-.nodeset v(xarr.xr6c8.q)=0 v(xarr.xr6c9.q)=0 v(xarr.xr6c10.q)=0 v(xarr.xr6c11.q)=0 v(xarr.xr6c12.q)=0 v(xarr.xr6c13.q)=0 v(xarr.xr6c14.q)=0 v(xarr.xr6c15.q)=0
-.nodeset v(xarr.xr7c0.q)=0 v(xarr.xr7c1.q)=0 v(xarr.xr7c2.q)=0 v(xarr.xr7c3.q)=0 v(xarr.xr7c4.q)=0 v(xarr.xr7c5.q)=0 v(xarr.xr7c6.q)=0 v(xarr.xr7c7.q)=0
-.nodeset v(xarr.xr7c8.q)=0 v(xarr.xr7c9.q)=0 v(xarr.xr7c10.q)=0 v(xarr.xr7c11.q)=0 v(xarr.xr7c12.q)=0 v(xarr.xr7c13.q)=0 v(xarr.xr7c14.q)=0 v(xarr.xr7c15.q)=0
-.nodeset v(xarr.xr8c0.q)=0 v(xarr.xr8c1.q)=0 v(xarr.xr8c2.q)=0 v(xarr.xr8c3.q)=0 v(xarr.xr8c4.q)=0 v(xarr.xr8c5.q)=0 v(xarr.xr8c6.q)=0 v(xarr.xr8c7.q)=0
-.nodeset v(xarr.xr8c8.q)=0 v(xarr.xr8c9.q)=0 v(xarr.xr8c10.q)=0 v(xarr.xr8c11.q)=0 v(xarr.xr8c12.q)=0 v(xarr.xr8c13.q)=0 v(xarr.xr8c14.q)=0 v(xarr.xr8c15.q)=0
-.nodeset v(xarr.xr9c0.q)=0 v(xarr.xr9c1.q)=0 v(xarr.xr9c2.q)=0 v(xarr.xr9c3.q)=0 v(xarr.xr9c4.q)=0 v(xarr.xr9c5.q)=0 v(xarr.xr9c6.q)=0 v(xarr.xr9c7.q)=0
-.nodeset v(xarr.xr9c8.q)=0 v(xarr.xr9c9.q)=0 v(xarr.xr9c10.q)=0 v(xarr.xr9c11.q)=0 v(xarr.xr9c12.q)=0 v(xarr.xr9c13.q)=0 v(xarr.xr9c14.q)=0 v(xarr.xr9c15.q)=0
-.nodeset v(xarr.xr10c0.q)=0 v(xarr.xr10c1.q)=0 v(xarr.xr10c2.q)=0 v(xarr.xr10c3.q)=0 v(xarr.xr10c4.q)=0 v(xarr.xr10c5.q)=0 v(xarr.xr10c6.q)=0 v(xarr.xr10c7.q)=0
-.nodeset v(xarr.xr10c8.q)=0 v(xarr.xr10c9.q)=0 v(xarr.xr10c10.q)=0 v(xarr.xr10c11.q)=0 v(xarr.xr10c12.q)=0 v(xarr.xr10c13.q)=0 v(xarr.xr10c14.q)=0 v(xarr.xr10c15.q)=0
-.nodeset v(xarr.xr11c0.q)=0 v(xarr.xr11c1.q)=0 v(xarr.xr11c2.q)=0 v(xarr.xr11c3.q)=0 v(xarr.xr11c4.q)=0 v(xarr.xr11c5.q)=0 v(xarr.xr11c6.q)=0 v(xarr.xr11c7.q)=0
-.nodeset v(xarr.xr11c8.q)=0 v(xarr.xr11c9.q)=0 v(xarr.xr11c10.q)=0 v(xarr.xr11c11.q)=0 v(xarr.xr11c12.q)=0 v(xarr.xr11c13.q)=0 v(xarr.xr11c14.q)=0 v(xarr.xr11c15.q)=0
-.nodeset v(xarr.xr12c0.q)=0 v(xarr.xr12c1.q)=0 v(xarr.xr12c2.q)=0 v(xarr.xr12c3.q)=0 v(xarr.xr12c4.q)=0 v(xarr.xr12c5.q)=0 v(xarr.xr12c6.q)=0 v(xarr.xr12c7.q)=0
-.nodeset v(xarr.xr12c8.q)=0 v(xarr.xr12c9.q)=0 v(xarr.xr12c10.q)=0 v(xarr.xr12c11.q)=0 v(xarr.xr12c12.q)=0 v(xarr.xr12c13.q)=0 v(xarr.xr12c14.q)=0 v(xarr.xr12c15.q)=0
-.nodeset v(xarr.xr13c0.q)=0 v(xarr.xr13c1.q)=0 v(xarr.xr13c2.q)=0 v(xarr.xr13c3.q)=0 v(xarr.xr13c4.q)=0 v(xarr.xr13c5.q)=0 v(xarr.xr13c6.q)=0 v(xarr.xr13c7.q)=0
-.nodeset v(xarr.xr13c8.q)=0 v(xarr.xr13c9.q)=0 v(xarr.xr13c10.q)=0 v(xarr.xr13c11.q)=0 v(xarr.xr13c12.q)=0 v(xarr.xr13c13.q)=0 v(xarr.xr13c14.q)=0 v(xarr.xr13c15.q)=0
-.nodeset v(xarr.xr14c0.q)=0 v(xarr.xr14c1.q)=0 v(xarr.xr14c2.q)=0 v(xarr.xr14c3.q)=0 v(xarr.xr14c4.q)=0 v(xarr.xr14c5.q)=0 v(xarr.xr14c6.q)=0 v(xarr.xr14c7.q)=0
-.nodeset v(xarr.xr14c8.q)=0 v(xarr.xr14c9.q)=0 v(xarr.xr14c10.q)=0 v(xarr.xr14c11.q)=0 v(xarr.xr14c12.q)=0 v(xarr.xr14c13.q)=0 v(xarr.xr14c14.q)=0 v(xarr.xr14c15.q)=0
-.nodeset v(xarr.xr15c0.q)=0 v(xarr.xr15c1.q)=0 v(xarr.xr15c2.q)=0 v(xarr.xr15c3.q)=0 v(xarr.xr15c4.q)=0 v(xarr.xr15c5.q)=0 v(xarr.xr15c6.q)=0 v(xarr.xr15c7.q)=0
-.nodeset v(xarr.xr15c8.q)=0 v(xarr.xr15c9.q)=0 v(xarr.xr15c10.q)=0 v(xarr.xr15c11.q)=0 v(xarr.xr15c12.q)=0 v(xarr.xr15c13.q)=0 v(xarr.xr15c14.q)=0 v(xarr.xr15c15.q)=0
+.nodeset v(xarr.xr0c0_q)=0 v(xarr.xr0c1_q)=0 v(xarr.xr0c2_q)=0 v(xarr.xr0c3_q)=0 v(xarr.xr0c4_q)=0 v(xarr.xr0c5_q)=0 v(xarr.xr0c6_q)=0 v(xarr.xr0c7_q)=0
+.nodeset v(xarr.xr0c8_q)=0 v(xarr.xr0c9_q)=0 v(xarr.xr0c10_q)=0 v(xarr.xr0c11_q)=0 v(xarr.xr0c12_q)=0 v(xarr.xr0c13_q)=0 v(xarr.xr0c14_q)=0 v(xarr.xr0c15_q)=0
+.nodeset v(xarr.xr1c0_q)=0 v(xarr.xr1c1_q)=0 v(xarr.xr1c2_q)=0 v(xarr.xr1c3_q)=0 v(xarr.xr1c4_q)=0 v(xarr.xr1c5_q)=0 v(xarr.xr1c6_q)=0 v(xarr.xr1c7_q)=0
+.nodeset v(xarr.xr1c8_q)=0 v(xarr.xr1c9_q)=0 v(xarr.xr1c10_q)=0 v(xarr.xr1c11_q)=0 v(xarr.xr1c12_q)=0 v(xarr.xr1c13_q)=0 v(xarr.xr1c14_q)=0 v(xarr.xr1c15_q)=0
+.nodeset v(xarr.xr2c0_q)=0 v(xarr.xr2c1_q)=0 v(xarr.xr2c2_q)=0 v(xarr.xr2c3_q)=0 v(xarr.xr2c4_q)=0 v(xarr.xr2c5_q)=0 v(xarr.xr2c6_q)=0 v(xarr.xr2c7_q)=0
+.nodeset v(xarr.xr2c8_q)=0 v(xarr.xr2c9_q)=0 v(xarr.xr2c10_q)=0 v(xarr.xr2c11_q)=0 v(xarr.xr2c12_q)=0 v(xarr.xr2c13_q)=0 v(xarr.xr2c14_q)=0 v(xarr.xr2c15_q)=0
+.nodeset v(xarr.xr3c0_q)=0 v(xarr.xr3c1_q)=0 v(xarr.xr3c2_q)=0 v(xarr.xr3c3_q)=0 v(xarr.xr3c4_q)=0 v(xarr.xr3c5_q)=0 v(xarr.xr3c6_q)=0 v(xarr.xr3c7_q)=0
+.nodeset v(xarr.xr3c8_q)=0 v(xarr.xr3c9_q)=0 v(xarr.xr3c10_q)=0 v(xarr.xr3c11_q)=0 v(xarr.xr3c12_q)=0 v(xarr.xr3c13_q)=0 v(xarr.xr3c14_q)=0 v(xarr.xr3c15_q)=0
+.nodeset v(xarr.xr4c0_q)=0 v(xarr.xr4c1_q)=0 v(xarr.xr4c2_q)=0 v(xarr.xr4c3_q)=0 v(xarr.xr4c4_q)=0 v(xarr.xr4c5_q)=0 v(xarr.xr4c6_q)=0 v(xarr.xr4c7_q)=0
+.nodeset v(xarr.xr4c8_q)=0 v(xarr.xr4c9_q)=0 v(xarr.xr4c10_q)=0 v(xarr.xr4c11_q)=0 v(xarr.xr4c12_q)=0 v(xarr.xr4c13_q)=0 v(xarr.xr4c14_q)=0 v(xarr.xr4c15_q)=0
+.nodeset v(xarr.xr5c0_q)=0 v(xarr.xr5c1_q)=0 v(xarr.xr5c2_q)=0 v(xarr.xr5c3_q)=0 v(xarr.xr5c4_q)=0 v(xarr.xr5c5_q)=0 v(xarr.xr5c6_q)=0 v(xarr.xr5c7_q)=0
+.nodeset v(xarr.xr5c8_q)=0 v(xarr.xr5c9_q)=0 v(xarr.xr5c10_q)=0 v(xarr.xr5c11_q)=0 v(xarr.xr5c12_q)=0 v(xarr.xr5c13_q)=0 v(xarr.xr5c14_q)=0 v(xarr.xr5c15_q)=0
+.nodeset v(xarr.xr6c0_q)=0 v(xarr.xr6c1_q)=0 v(xarr.xr6c2_q)=0 v(xarr.xr6c3_q)=0 v(xarr.xr6c4_q)=0 v(xarr.xr6c5_q)=0 v(xarr.xr6c6_q)=0 v(xarr.xr6c7_q)=0
+.nodeset v(xarr.xr6c8_q)=0 v(xarr.xr6c9_q)=0 v(xarr.xr6c10_q)=0 v(xarr.xr6c11_q)=0 v(xarr.xr6c12_q)=0 v(xarr.xr6c13_q)=0 v(xarr.xr6c14_q)=0 v(xarr.xr6c15_q)=0
+.nodeset v(xarr.xr7c0_q)=0 v(xarr.xr7c1_q)=0 v(xarr.xr7c2_q)=0 v(xarr.xr7c3_q)=0 v(xarr.xr7c4_q)=0 v(xarr.xr7c5_q)=0 v(xarr.xr7c6_q)=0 v(xarr.xr7c7_q)=0
+.nodeset v(xarr.xr7c8_q)=0 v(xarr.xr7c9_q)=0 v(xarr.xr7c10_q)=0 v(xarr.xr7c11_q)=0 v(xarr.xr7c12_q)=0 v(xarr.xr7c13_q)=0 v(xarr.xr7c14_q)=0 v(xarr.xr7c15_q)=0
+.nodeset v(xarr.xr8c0_q)=0 v(xarr.xr8c1_q)=0 v(xarr.xr8c2_q)=0 v(xarr.xr8c3_q)=0 v(xarr.xr8c4_q)=0 v(xarr.xr8c5_q)=0 v(xarr.xr8c6_q)=0 v(xarr.xr8c7_q)=0
+.nodeset v(xarr.xr8c8_q)=0 v(xarr.xr8c9_q)=0 v(xarr.xr8c10_q)=0 v(xarr.xr8c11_q)=0 v(xarr.xr8c12_q)=0 v(xarr.xr8c13_q)=0 v(xarr.xr8c14_q)=0 v(xarr.xr8c15_q)=0
+.nodeset v(xarr.xr9c0_q)=0 v(xarr.xr9c1_q)=0 v(xarr.xr9c2_q)=0 v(xarr.xr9c3_q)=0 v(xarr.xr9c4_q)=0 v(xarr.xr9c5_q)=0 v(xarr.xr9c6_q)=0 v(xarr.xr9c7_q)=0
+.nodeset v(xarr.xr9c8_q)=0 v(xarr.xr9c9_q)=0 v(xarr.xr9c10_q)=0 v(xarr.xr9c11_q)=0 v(xarr.xr9c12_q)=0 v(xarr.xr9c13_q)=0 v(xarr.xr9c14_q)=0 v(xarr.xr9c15_q)=0
+.nodeset v(xarr.xr10c0_q)=0 v(xarr.xr10c1_q)=0 v(xarr.xr10c2_q)=0 v(xarr.xr10c3_q)=0 v(xarr.xr10c4_q)=0 v(xarr.xr10c5_q)=0 v(xarr.xr10c6_q)=0 v(xarr.xr10c7_q)=0
+.nodeset v(xarr.xr10c8_q)=0 v(xarr.xr10c9_q)=0 v(xarr.xr10c10_q)=0 v(xarr.xr10c11_q)=0 v(xarr.xr10c12_q)=0 v(xarr.xr10c13_q)=0 v(xarr.xr10c14_q)=0 v(xarr.xr10c15_q)=0
+.nodeset v(xarr.xr11c0_q)=0 v(xarr.xr11c1_q)=0 v(xarr.xr11c2_q)=0 v(xarr.xr11c3_q)=0 v(xarr.xr11c4_q)=0 v(xarr.xr11c5_q)=0 v(xarr.xr11c6_q)=0 v(xarr.xr11c7_q)=0
+.nodeset v(xarr.xr11c8_q)=0 v(xarr.xr11c9_q)=0 v(xarr.xr11c10_q)=0 v(xarr.xr11c11_q)=0 v(xarr.xr11c12_q)=0 v(xarr.xr11c13_q)=0 v(xarr.xr11c14_q)=0 v(xarr.xr11c15_q)=0
+.nodeset v(xarr.xr12c0_q)=0 v(xarr.xr12c1_q)=0 v(xarr.xr12c2_q)=0 v(xarr.xr12c3_q)=0 v(xarr.xr12c4_q)=0 v(xarr.xr12c5_q)=0 v(xarr.xr12c6_q)=0 v(xarr.xr12c7_q)=0
+.nodeset v(xarr.xr12c8_q)=0 v(xarr.xr12c9_q)=0 v(xarr.xr12c10_q)=0 v(xarr.xr12c11_q)=0 v(xarr.xr12c12_q)=0 v(xarr.xr12c13_q)=0 v(xarr.xr12c14_q)=0 v(xarr.xr12c15_q)=0
+.nodeset v(xarr.xr13c0_q)=0 v(xarr.xr13c1_q)=0 v(xarr.xr13c2_q)=0 v(xarr.xr13c3_q)=0 v(xarr.xr13c4_q)=0 v(xarr.xr13c5_q)=0 v(xarr.xr13c6_q)=0 v(xarr.xr13c7_q)=0
+.nodeset v(xarr.xr13c8_q)=0 v(xarr.xr13c9_q)=0 v(xarr.xr13c10_q)=0 v(xarr.xr13c11_q)=0 v(xarr.xr13c12_q)=0 v(xarr.xr13c13_q)=0 v(xarr.xr13c14_q)=0 v(xarr.xr13c15_q)=0
+.nodeset v(xarr.xr14c0_q)=0 v(xarr.xr14c1_q)=0 v(xarr.xr14c2_q)=0 v(xarr.xr14c3_q)=0 v(xarr.xr14c4_q)=0 v(xarr.xr14c5_q)=0 v(xarr.xr14c6_q)=0 v(xarr.xr14c7_q)=0
+.nodeset v(xarr.xr14c8_q)=0 v(xarr.xr14c9_q)=0 v(xarr.xr14c10_q)=0 v(xarr.xr14c11_q)=0 v(xarr.xr14c12_q)=0 v(xarr.xr14c13_q)=0 v(xarr.xr14c14_q)=0 v(xarr.xr14c15_q)=0
+.nodeset v(xarr.xr15c0_q)=0 v(xarr.xr15c1_q)=0 v(xarr.xr15c2_q)=0 v(xarr.xr15c3_q)=0 v(xarr.xr15c4_q)=0 v(xarr.xr15c5_q)=0 v(xarr.xr15c6_q)=0 v(xarr.xr15c7_q)=0
+.nodeset v(xarr.xr15c8_q)=0 v(xarr.xr15c9_q)=0 v(xarr.xr15c10_q)=0 v(xarr.xr15c11_q)=0 v(xarr.xr15c12_q)=0 v(xarr.xr15c13_q)=0 v(xarr.xr15c14_q)=0 v(xarr.xr15c15_q)=0
 .options klu reltol=1e-3 maxord=2
 
 * FORCING SOURCES
@@ -217,8 +216,8 @@ VFQB fqb 0 0
 RFQB fqb xc16.qb 1e12
 
 .control
-save v(xarr.xr0c0.q) v(xarr.xr0c1.q) v(xarr.xr0c2.q) v(xarr.xr0c3.q) v(xarr.xr0c4.q) v(xarr.xr0c5.q) v(xarr.xr0c6.q) v(xarr.xr0c7.q)
-+ v(xarr.xr0c8.q) v(xarr.xr0c9.q) v(xarr.xr0c10.q) v(xarr.xr0c11.q) v(xarr.xr0c12.q) v(xarr.xr0c13.q) v(xarr.xr0c14.q) v(xarr.xr0c15.q)
+save v(xarr.xr0c0_q) v(xarr.xr0c1_q) v(xarr.xr0c2_q) v(xarr.xr0c3_q) v(xarr.xr0c4_q) v(xarr.xr0c5_q) v(xarr.xr0c6_q) v(xarr.xr0c7_q)
++ v(xarr.xr0c8_q) v(xarr.xr0c9_q) v(xarr.xr0c10_q) v(xarr.xr0c11_q) v(xarr.xr0c12_q) v(xarr.xr0c13_q) v(xarr.xr0c14_q) v(xarr.xr0c15_q)
 let half = vdd / 2
 * A copy of vdd under another name, because a plot that holds every node has a vector vdd.
 let supply = vdd
@@ -245,7 +244,7 @@ while low < high
   alter vcode0 dc = $&bit0
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
-  tran 50p $&third_end 0 1n uic
+  tran 50p $&third_end 0 0.5n uic
   let trials = trials + 1
 
   * ROW 0 CHECK
@@ -257,12 +256,16 @@ while low < high
       resume
     end
     let last = length(time) - 1
+    if time[last] < phase * period - 1e-12
+      echo the transient at code $&code stopped early, at $&time[last] s
+      quit
+    end
     let odd_bit = phase - 2 * floor(phase / 2)
     foreach cell 1 3 5 7 9 11 13 15
-      let errors = errors + ((v(xarr.xr0c{$cell}.q)[last] gt half) ne odd_bit)
+      let errors = errors + ((v(xarr.xr0c{$cell}_q)[last] gt half) ne odd_bit)
     end
     foreach cell 0 2 4 6 8 10 12 14
-      let errors = errors + ((v(xarr.xr0c{$cell}.q)[last] gt half) eq odd_bit)
+      let errors = errors + ((v(xarr.xr0c{$cell}_q)[last] gt half) eq odd_bit)
     end
     echo code $&code write $&phase: $&errors wrong bits
     if errors > 0
@@ -297,7 +300,7 @@ alter vcode2 dc = $&bit2
 * VDDC16 is taken at its lowest while WWL0 is up in one normal write at the kept code.
 alter vcal dc = 0
 save v(vddc16) v(wwl0)
-tran 50p $&first_end 0 1n uic
+tran 50p $&first_end 0 0.5n uic
 meas tran wwl_rise when v(wwl0)=$&half rise=1
 meas tran wwl_fall when v(wwl0)=$&half fall=1
 meas tran vddc_low min v(vddc16) from=$&wwl_rise to=$&wwl_fall

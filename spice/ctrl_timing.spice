@@ -59,20 +59,22 @@ XDL5 TAP5 TAP4 VDD VSS sg13g2_dlygate4sd3_1
 XDL6 TAP6 TAP5 VDD VSS sg13g2_dlygate4sd3_1
 
 * ASSIST PULSE
-* AEN starts at CLK rise, three taps ahead of the word line, because VDDC settles with a time
-* constant of about 1.6 ns at sf_cold. It ends one tap before WEN, so the header restores VDDC
-* and the written cell regenerates at the full supply before WWL falls.
+* AEN starts at CLK rise, two taps ahead of WEN, because VDDC must settle before the word line
+* rises and WEN reaches WWL only about 1.6 ns after its tap at sf_cold. It ends one tap before
+* WEN, so the header restores VDDC and the written cell regenerates at the full supply.
 XAEN AENN TAP5 CLK WR VDD VSS sg13g2_nand3b_1
 XAENB AEN AENN VDD VSS sg13g2_inv_4
 
 * WRITE PULSE
-XWEN WENN TAP6 TAP3 WR VDD VSS sg13g2_nand3b_1
+XWEN WENN TAP6 TAP2 WR VDD VSS sg13g2_nand3b_1
 XWENB WEN WENN VDD VSS sg13g2_inv_8
 
 * CALIBRATION STRESS
-* STRESS spans the whole write and holds the low write bitline above ground, so a calibration
-* write is the same pulse as a normal one and only the assist level decides it.
-XSTR STRESSN CLK WR CALL VDD VSS sg13g2_nand3_1
-XSTRB STRESS STRESSN VDD VSS sg13g2_inv_4
+* STRESS holds the low write bitline above ground in a calibration write, so that only the
+* assist level decides it. It rises at CLK, ahead of WEN, so the bitline never dips to 0 V, and
+* it falls with WEN, so the follower cannot pull the bitline up while WWL is still high.
+XSTR STRESSW TAP6 CLK WR VDD VSS sg13g2_nand3b_1
+XSTRC STRESSC STRESSW CALL VDD VSS sg13g2_nor2b_1
+XSTRB STRESS STRESSC VDD VSS sg13g2_buf_4
 
 .ends ctrl_timing
