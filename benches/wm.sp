@@ -11,8 +11,7 @@ write margin at the calibrated assist code, row 0 of a full array written throug
 
 * SUPPLY
 * The seventeenth column has a supply of its own, so that nothing in the array moves it during
-* the butterfly. A series resistor on the supply stopped the transient at sf_cold with
-* 'timestep too small' when the sixteen headers turned on together.
+* the butterfly.
 VSUP VDD 0 {vdd}
 VSUP16 VDD16 0 {vdd}
 
@@ -203,7 +202,7 @@ XI15 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
 .nodeset v(xarr.xr14c8_q)=0 v(xarr.xr14c9_q)=0 v(xarr.xr14c10_q)=0 v(xarr.xr14c11_q)=0 v(xarr.xr14c12_q)=0 v(xarr.xr14c13_q)=0 v(xarr.xr14c14_q)=0 v(xarr.xr14c15_q)=0
 .nodeset v(xarr.xr15c0_q)=0 v(xarr.xr15c1_q)=0 v(xarr.xr15c2_q)=0 v(xarr.xr15c3_q)=0 v(xarr.xr15c4_q)=0 v(xarr.xr15c5_q)=0 v(xarr.xr15c6_q)=0 v(xarr.xr15c7_q)=0
 .nodeset v(xarr.xr15c8_q)=0 v(xarr.xr15c9_q)=0 v(xarr.xr15c10_q)=0 v(xarr.xr15c11_q)=0 v(xarr.xr15c12_q)=0 v(xarr.xr15c13_q)=0 v(xarr.xr15c14_q)=0 v(xarr.xr15c15_q)=0
-.options klu reltol=1e-3 maxord=2
+.options klu
 
 * FORCING SOURCES
 * Disconnected through 1 Tohm until the butterfly. VDDC16 is then held at the level of the
@@ -257,7 +256,8 @@ while low < high
     end
     let last = length(time) - 1
     if time[last] < phase * period - 1e-12
-      echo the transient at code $&code stopped early, at $&time[last] s
+      let stopped_ns = time[last] * 1e9
+      echo the transient at code $&code stopped early, at $&stopped_ns ns
       quit
     end
     let odd_bit = phase - 2 * floor(phase / 2)

@@ -100,3 +100,21 @@ met while building the first cut are added at the end.
      - costs the assist pulse
      - The long devices moved under the static ACODE lines
      - macro bench
+   * - 15
+     - The stressed calibration write was decided by its cut pulses, not by the code
+     - In both fixed-seed mismatch samples at sf_cold, column 7 (and column 3 in the second) stays unwritten at every code. The cut AEN falls as WWL0 rises, so VDDC is back at 0.77 to 0.79 V during the write whatever the code
+     - blocks release
+     - AEN from CLK rise to TAP6, WEN from TAP2 to TAP7, and a calibration write with the normal pulses whose low write bitline is held about 60 mV above ground by an NMOS follower in each driver (STRESS, high from CLK rise to TAP7 when CAL is high)
+     - wm bench, which prints each trial's code and wrong bits; macro bench in the two sf_cold mismatch samples
+   * - 16
+     - The wm bench now runs the macro's own pulses and loads
+     - Row 11
+     - costs wm rows
+     - The bench instantiates ctrl_timing, the row decoder and the array, clocks them with CAL high, and searches the code by bisection. Every VDDC and write bitline is a full column of sixteen cells and its wire, and the butterfly holds VDDC at its lowest while WWL is up in a normal write at the kept code
+     - wm bench
+   * - 17
+     - Half-selected cells see the collapse for longer once AEN leads WWL
+     - AEN now lasts from CLK rise to TAP6 in every write, about three times as long as before
+     - none
+     - No change. hs_snm_mv is taken at code 7's DC level, which is the limit of any collapse time
+     - snm bench

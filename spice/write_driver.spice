@@ -13,10 +13,10 @@ XMEN1 WBLB WEN N1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMD1 N1 D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * CALIBRATION STRESS
-* While STRESS is high an NMOS follower holds the low bitline near 0.1 V against the stack
-* (85 mV at sf_cold, 116 mV at fs_hot). The level is a ratio of two NMOS, so it moves little
-* with the skewed corners. On the precharged high bitline the follower is off.
-XMST0 VDD STRESS WBL VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
-XMST1 VDD STRESS WBLB VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+* While STRESS is high a minimum NMOS follower holds the low bitline about 60 mV above ground
+* against the stack. The level is a ratio of two NMOS, so it moves little with the skewed
+* corners. On the precharged high bitline the follower is off.
+XMST0 VDD STRESS WBL VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+XMST1 VDD STRESS WBLB VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
 
 .ends write_driver

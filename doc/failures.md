@@ -58,5 +58,8 @@ We read the calibration window (0 to 820 ns) of both fixed-seed mismatch samples
 The cause is the cut timing, not the level of the code. WWL0 rises 0.6 ns after WEN, and the cut AEN (CLKD to TAP1) falls at that moment (702.68 ns against 702.63 ns at code 7 in sample 1). VDDC7 reaches its lowest, 0.681 V, before the word line is up, and it is back at 0.77 to 0.79 V while WWL0 is high. The cut WEN (CLKD to TAP2) then releases WBLB7 0.6 ns after WWL0 reaches the supply, so the bitline floats back from 0.05 to 0.15 V while WWL0 stays up for another 0.8 ns. Q of column 7 rises to 0.17 V and falls back. With the assist gone before the write starts, code 7 and code 0 give the same write, so no code can pass.
 
 Fix:
-- AEN now rises at CLK and falls at TAP5, while WEN runs from TAP3 to TAP6, so VDDC has three taps to settle before WWL rises and the header restores it one tap before WWL falls.
-- A calibration write has the same pulses as a normal one. CAL instead raises STRESS for the whole write, and a 0.4/0.13 NMOS follower in each write driver holds the low write bitline at 85 mV (sf_cold) to 116 mV (fs_hot). A DC ramp of WWL on one cell (schematic, nominal) shows what this costs. The word line must reach 760 mV at code 0 and 665 mV at code 7 at sf_cold to write with the stress, against 675 mV at code 0 without it. At fs_hot the same figures are 640 and 450 mV. The stress is a static weakening, so the code decides the stressed write.
+- AEN now rises at CLK and falls at TAP6, and WEN runs from TAP2 to TAP7. WEN reaches WWL0 about 1.6 ns after its tap at sf_cold, so VDDC has settled (0.72 V at code 4, 1.6 ns after AEN) before the word line rises, and the header restores it one tap before WWL falls.
+- A calibration write has the same pulses as a normal one. CAL instead raises STRESS from CLK rise to TAP7, and a 0.2/0.13 NMOS follower in each write driver holds the low write bitline about 60 mV above ground. STRESS falls with WEN, because a follower still on after the driver lets go pulls the floating bitline up to 0.3 V while WWL is high.
+- A DC ramp of WWL on one cell on its assist (schematic, nominal, sf_cold) gives what the stress costs. The word line must reach 675 mV at code 0 and 575 mV at code 7 to write without the stress, and 735 and 640 mV with it. The stress is a static weakening, so the code decides the stressed write.
+
+A first stress of 0.4/0.13 (85 mV on the bitline, 760 mV of WWL at code 0) was too strong. With it the nominal sf_cold wm run failed the stressed write at code 2 and passed at code 3, so a row 0 cell about 2 sigma weak would have needed a code above 7. The transient write also needs about 70 mV more than the DC ramp, because WWL overlaps the collapsed VDDC for only 1.3 ns at sf_cold with AEN ending at TAP5. The pulse ends moved one tap later for that reason.
