@@ -63,3 +63,7 @@ Fix:
 - A DC ramp of WWL on one cell on its assist (schematic, nominal, sf_cold) gives what the stress costs. The word line must reach 675 mV at code 0 and 575 mV at code 7 to write without the stress, and 735 and 640 mV with it. The stress is a static weakening, so the code decides the stressed write.
 
 A first stress of 0.4/0.13 (85 mV on the bitline, 760 mV of WWL at code 0) was too strong. With it the nominal sf_cold wm run failed the stressed write at code 2 and passed at code 3, so a row 0 cell about 2 sigma weak would have needed a code above 7. The transient write also needs about 70 mV more than the DC ramp, because WWL overlaps the collapsed VDDC for only 1.3 ns at sf_cold with AEN ending at TAP5. The pulse ends moved one tap later for that reason.
+
+## wm bench stopped with timestep too small at sf_cold
+
+The wm bench on ctrl_timing and the full array stopped twice at sf_cold with "timestep too small", both times about 5 to 6 ns after a CLK rise, where AEN falls and the sixteen headers turn on. The first stop (35.97 ns, node vdd) came with a 1 Ω supply resistor, reltol 1e-3 and a 1 ns step cap. The second (55.27 ns, node clk_in, mismatch sample 2) came with the supply tied to its source and a 0.5 ns step cap. After a stop, ngspice's resume starts the transient again from zero, so the first stop was scored as 16 wrong bits at code 4. The check of each write now ends the run when the transient ends early, so a stop can no longer pass or fail a code. The deck now runs at the configuration's default tolerances (gear, reltol 1e-4). It has not been run since that change, so whether this cures the stop is still open.
