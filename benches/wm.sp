@@ -3,9 +3,9 @@ write margin at the calibrated assist code, row 0 of a full array written throug
 .csparam vdd = {vdd}
 
 * TIMING
-* The clock runs at 50 MHz, because every pulse is timed from CLK rise and the 10 ns low phase
-* still holds the precharge budget at ss_cold. Inputs change at CLK fall, as the controller's do.
-.param period = 20n
+* The macro's 25 MHz clock at 0.8 V. The write pulse ends about 10 ns after CLK rise at ss_cold.
+* Inputs change at CLK fall, as the controller's do.
+.param period = 40n
 .param edge = 200p
 .csparam period = {period}
 
