@@ -67,3 +67,7 @@ A first stress of 0.4/0.13 (85 mV on the bitline, 760 mV of WWL at code 0) was t
 ## wm bench stopped with timestep too small at sf_cold
 
 The wm bench on ctrl_timing and the full array stopped twice at sf_cold with "timestep too small", both times 5 to 6 ns after a CLK rise, near the end of the assist pulse. The first stop (35.97 ns, node vdd) came with a 1 Ω supply resistor, reltol 1e-3 and a 1 ns step cap. The second (55.27 ns, node clk_in, mismatch sample 2) came with the supply tied to its source and a 0.5 ns step cap. After a stop, ngspice's resume starts the transient again from zero, so the first stop was scored as 16 wrong bits at code 4. The check of each write now ends the run when the transient ends early, so a stop can no longer pass or fail a code. The deck now runs at the configuration's default tolerances (gear, reltol 1e-4). It has not been run since that change, so whether this cures the stop is still open.
+
+## Macro runs at sf_cold after the assist and stress change
+
+Both fixed-seed mismatch samples of the macro were run at sf_cold and 0.8 V with the new assist timing and the 0.2/0.13 stress follower (extracted array, the bench's 0.5 ns step cap). Sample 2 stopped with "timestep too small" at 145.3 ns, 5.3 ns after the CLK rise of the first calibration write, so it gives no figure. This is the same numerical stop as in the earlier sf_cold runs and the wm bench, each time in a write near the end of the assist pulse, where the sixteen headers turn on. Its cause has not been found. The waveforms up to the stop have not been read.
