@@ -72,4 +72,4 @@ The wm bench on ctrl_timing and the full array stopped twice at sf_cold with "ti
 
 Both fixed-seed mismatch samples of the macro were run at sf_cold and 0.8 V with the new assist timing and the 0.2/0.13 stress follower (extracted array, the bench's 0.5 ns step cap). Sample 2 stopped with "timestep too small" at 145.3 ns, 5.3 ns after the CLK rise of the first calibration write, so it gives no figure. This is the same numerical stop as in the earlier sf_cold runs and the wm bench, each time in a write near the end of the assist pulse, where the sixteen headers turn on. Its cause has not been found. The waveforms up to the stop have not been read.
 
-Sample 1 completed: cal_fail = 0, cal_code = 7, READY at 1241.6 ns, 0 bit errors over 32 reads, t_access 3.90 ns, least bitline split 296 mV. CAL_FAIL is gone in that sample, but the kept code is the strongest, so its first passing code was 6 and the guard step is saturated. The nominal sf_cold wm run with the final bench keeps code 2 (code 0 fails one bit, code 1 passes), so row 0 of this sample holds a cell about five codes weaker than nominal.
+Sample 1 completed: cal_fail = 0, cal_code = 7, READY at 1241.6 ns, 0 bit errors over 32 reads, t_access 3.90 ns, least bitline split 296 mV. CAL_FAIL is gone in that sample, but the kept code is the strongest, so its first passing code was 6 or 7 and the guard step is used up or saturated. The nominal sf_cold wm run with the final bench keeps code 2 (code 0 fails one bit, code 1 passes), so row 0 of this sample holds a cell five or six codes weaker than nominal.
