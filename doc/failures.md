@@ -89,3 +89,26 @@ The whole macro was run once at tt and once at ss_cold (schematic, 0.8 V, nomina
 The macro's split is now signed by the expected bit, so a pair that splits the wrong way would show as a negative figure. The macro was not run at ff_hot, sf_cold or fs_hot, or with mismatch.
 
 Still open: the split is larger than the plan's 100 mV to 170 mV, because the detector's late trip and the 0.4 to 1.3 ns of SAE path must be covered by the cell's current. A detector with a threshold nearer VDD would allow more stacks and a smaller split.
+
+## Stressed calibration write failed at every code in the sf_cold mismatch samples
+
+We read the calibration window (0 to 820 ns) of both fixed-seed mismatch samples at sf_cold and 0.8 V with row 0's latch nodes, VDDC, WEN, AEN and WWL0 saved (schematic, a copy of the macro deck that stops after READY). The failing cells are written, not read, wrong. In sample 1 column 7 and in sample 2 columns 3 and 7 hold 0 after every write of 0xAAAA, at every code from 0 to 7, and the read-back reports exactly these bits. Every other cell of row 0 is written at code 0.
+
+The cause is the cut timing, not the level of the code. WWL0 rises 0.6 ns after WEN, and the cut AEN (CLKD to TAP1) falls at that moment (702.68 ns against 702.63 ns at code 7 in sample 1). VDDC7 reaches its lowest, 0.681 V, before the word line is up, and it is back at 0.77 to 0.79 V while WWL0 is high. The cut WEN (CLKD to TAP2) then releases WBLB7 0.6 ns after WWL0 reaches the supply, so the bitline floats back from 0.05 to 0.15 V while WWL0 stays up for another 0.8 ns. Q of column 7 rises to 0.17 V and falls back. With the assist gone before the write starts, code 7 and code 0 give the same write, so no code can pass.
+
+Fix:
+- AEN now rises at CLK and falls at TAP6, and WEN runs from TAP2 to TAP7. WEN reaches WWL0 about 1.6 ns after its tap at sf_cold, so VDDC has settled (0.72 V at code 4, 1.6 ns after AEN) before the word line rises, and the header restores it one tap before WWL falls.
+- A calibration write has the same pulses as a normal one. CAL instead raises STRESS from CLK rise to TAP7, and a 0.2/0.13 NMOS follower in each write driver holds the low write bitline about 60 mV above ground. STRESS falls with WEN, because a follower still on after the driver lets go pulls the floating bitline up to 0.3 V while WWL is high.
+- A DC ramp of WWL on one cell on its assist (schematic, nominal, sf_cold) gives what the stress costs. The word line must reach 675 mV at code 0 and 575 mV at code 7 to write without the stress, and 735 and 640 mV with it. The stress is a static weakening, so the code decides the stressed write.
+
+A first stress of 0.4/0.13 (85 mV on the bitline, 760 mV of WWL at code 0) was too strong. With it the nominal sf_cold wm run failed the stressed write at code 2 and passed at code 3, so a row 0 cell about 2 sigma weak would have needed a code above 7. The transient write also needs about 70 mV more than the DC ramp, because WWL overlaps the collapsed VDDC for only 1.3 ns at sf_cold with AEN ending at TAP5. The pulse ends moved one tap later for that reason.
+
+## wm bench stopped with timestep too small at sf_cold
+
+The wm bench on ctrl_timing and the full array stopped twice at sf_cold with "timestep too small", both times 5 to 6 ns after a CLK rise, near the end of the assist pulse. The first stop (35.97 ns, node vdd) came with a 1 Ω supply resistor, reltol 1e-3 and a 1 ns step cap. The second (55.27 ns, node clk_in, mismatch sample 2) came with the supply tied to its source and a 0.5 ns step cap. After a stop, ngspice's resume starts the transient again from zero, so the first stop was scored as 16 wrong bits at code 4. The check of each write now ends the run when the transient ends early, so a stop can no longer pass or fail a code. The deck now runs at the configuration's default tolerances (gear, reltol 1e-4). It has not been run since that change, so whether this cures the stop is still open.
+
+## Macro runs at sf_cold after the assist and stress change
+
+Both fixed-seed mismatch samples of the macro were run at sf_cold and 0.8 V with the new assist timing and the 0.2/0.13 stress follower (extracted array, the bench's 0.5 ns step cap). Sample 2 stopped with "timestep too small" at 145.3 ns, 5.3 ns after the CLK rise of the first calibration write, so it gives no figure. This is the same numerical stop as in the earlier sf_cold runs and the wm bench, each time in a write near the end of the assist pulse, where the sixteen headers turn on. Its cause has not been found. The waveforms up to the stop have not been read.
+
+Sample 1 completed: cal_fail = 0, cal_code = 7, READY at 1241.6 ns, 0 bit errors over 32 reads, t_access 3.90 ns, least bitline split 296 mV. CAL_FAIL is gone in that sample, but the kept code is the strongest, so its first passing code was 6 or 7 and the guard step is used up or saturated. The nominal sf_cold wm run with the final bench keeps code 2 (code 0 fails one bit, code 1 passes), so row 0 of this sample holds a cell five or six codes weaker than nominal.
