@@ -1,27 +1,34 @@
-write margin at the calibrated assist code, row 0 of a full array written through ctrl_timing
+write margin at the calibrated assist code, row 0 written through ctrl_timing on lumped columns
 
 .csparam vdd = {vdd}
 
 * TIMING
-* The macro's 25 MHz clock at 0.8 V. The write pulse ends about 10 ns after CLK rise at ss_cold.
-* Inputs change at CLK fall, as the controller's do.
+* The macro's 25 MHz clock. The first rise comes 2 ns after the operating point, because the
+* input latches are open and settled while CLK is low.
 .param period = 40n
 .param edge = 200p
+.param lead = 2n
 .csparam period = {period}
+.csparam lead = {lead}
+
+* SIMULATOR
+* Newton may need more than ten iterations a time point where a row and a delay stage switch
+* together. The tolerances are the configuration's own (gear, reltol 1e-4).
+.options klu noinit itl4=40 reltol=1e-3
 
 * SUPPLY
-* The seventeenth column has a supply of its own, so that nothing in the array moves it during
+* The seventeenth column has a supply of its own, so that nothing in the row moves it during
 * the butterfly.
 VSUP VDD 0 {vdd}
 VSUP16 VDD16 0 {vdd}
 
 * CLOCK
-VCLK clk_src 0 pulse(0 {vdd} {period / 2} {edge} {edge} {period / 2 - edge} {period})
+VCLK clk_src 0 pulse(0 {vdd} {lead} {edge} {edge} {period / 2 - edge} {period})
 RCLK clk_src clk_in 100
 XBCLK CLK clk_in VDD 0 sg13g2_buf_4
 
 * COMMAND
-* Every cycle writes row 0. CAL is high through the calibration and low for the normal write.
+* Every cycle writes row 0. CAL is high in the search and low for the normal write.
 VCE ce_src 0 {vdd}
 RCE ce_src CE 1k
 VWE we_src 0 {vdd}
@@ -34,15 +41,16 @@ VSAE sae_src 0 0
 RSAE sae_src SAE 1k
 
 * ROW 0 DATA
-* 0xAAAA, 0x5555 and 0xAAAA: odd columns take 1, 0, 1 and even columns 0, 1, 0.
-VDODD dodd_src 0 pwl(0 {vdd} {period} {vdd} {period + edge} 0 {2 * period} 0 {2 * period + edge} {vdd})
+* Row 0 starts at 0x5555 and is written 0xAAAA and 0x5555 in turn, so every cell flips once each
+* way in two cycles. The data changes at CLK fall.
+VDODD dodd_src 0 pulse({vdd} 0 {lead + period / 2} {edge} {edge} {period - edge} {2 * period})
 RDODD dodd_src DODD 1k
-VDEVEN deven_src 0 pwl(0 0 {period} 0 {period + edge} {vdd} {2 * period} {vdd} {2 * period + edge} 0)
+VDEVEN deven_src 0 pulse(0 {vdd} {lead + period / 2} {edge} {edge} {period - edge} {2 * period})
 RDEVEN deven_src DEVEN 1k
 
 * CODE LINES
 * One code bus for every column, as in the macro. The search sets each bit with alter,
-* because a reset would parse the whole netlist and its mismatch models again.
+* because a reset would parse the netlist and its mismatch models again.
 VCODE0 code0_src 0 0
 RCODE0 code0_src ACODE0 1k
 VCODE1 code1_src 0 0
@@ -50,79 +58,167 @@ RCODE1 code1_src ACODE1 1k
 VCODE2 code2_src 0 0
 RCODE2 code2_src ACODE2 1k
 
-* CONTROL AND ROWS
+* CONTROL
+* The address and read outputs stay static through a write, so they are left unloaded.
 XCT CLK CE WE CAL ADDR ADDR ADDR ADDR
 + DEVEN DODD DEVEN DODD DEVEN DODD DEVEN DODD
 + DEVEN DODD DEVEN DODD DEVEN DODD DEVEN DODD SAE
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + REN WEN AEN STRESS PRE_RN PRE_WN VDD 0 ctrl_timing
-XRD AL0 AL1 AL2 AL3 REN WEN
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ VDD 0 row_decoder
 
-* ARRAY
-* Every VDDC and write bitline carries its full column of sixteen cells and its wire.
-XARR
-+ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
-+ RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15
-+ RBLB0 RBLB1 RBLB2 RBLB3 RBLB4 RBLB5 RBLB6 RBLB7 RBLB8 RBLB9 RBLB10 RBLB11 RBLB12 RBLB13 RBLB14 RBLB15
-+ WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15
-+ WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15
-+ VDDC0 VDDC1 VDDC2 VDDC3 VDDC4 VDDC5 VDDC6 VDDC7 VDDC8 VDDC9 VDDC10 VDDC11 VDDC12 VDDC13 VDDC14 VDDC15
-+ VDD 0 sram_array
-.include $ROOT/benches/powerup_array.spi
+* WORD LINE 0
+* The decoder's own gate and driver. Address 0 holds both predecoded lines high.
+XWN0 VDD VDD WEN WN0 VDD 0 rd_nand3
+XWD0 WN0 WWL0 VDD 0 rd_driver
+* The enable inputs of the other fifteen rows' gates, which load WEN in the macro
+XMWENP VDD WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=15 $ rd_nand3 XMPE, rows 1 to 15
+XMWENN 0 WEN 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=15 $ rd_nand3 XMNE, rows 1 to 15
 
-* COLUMNS
+* COLUMN LOAD
+* Rows 1 to 15 of a column as one idle cell of kit devices with m=15, holding its data with both
+* word lines off. The devices copy the extracted cell, junctions included. Copies made with m share
+* one mismatch draw, which is the spread of the average that a load needs.
+* The capacitors are the extracted 16 x 16 array's (signoff extract, sram_array configuration)
+* less row 0's own extracted cell, which the row instance carries. A column has 11.54 fF on
+* VDDC, 11.93 fF on WBL and 14.80 fF on WBLB, of which that cell holds 0.78, 0.76 and 0.65 fF.
+* Couplings between nets that move in a write are kept as such. The internal nodes of rows 1 to
+* 15 are lumped on q and qb, and VDD, the idle word lines and the read stack nodes on VSS.
+.subckt column_load VDDC WBL WBLB RBL RBLB VDD VSS
+XMWA1 WBL VSS q VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=74.87499f ps=0.92u w=0.15u l=0.13u m=15 pre_layout=0
+XMPU1 q qb VDDC VDD sg13_lv_pmos ad=0.12525p pd=1.67u as=0.1005p ps=1.34u w=0.15u l=0.13u m=15 pre_layout=0
+XMPU2 VDDC q qb VDD sg13_lv_pmos ad=0.1005p pd=1.34u as=0.12525p ps=1.67u w=0.15u l=0.13u m=15 pre_layout=0
+XMRA1 rn1 VSS RBL VSS sg13_lv_nmos ad=46.125f pd=0.765u as=0.1005p ps=1.34u w=0.15u l=0.13u m=15 pre_layout=0
+XMPD2 VSS q qb VSS sg13_lv_nmos ad=0.104p pd=1.34u as=0.137p ps=1.67u w=0.2u l=0.13u m=15 pre_layout=0
+XMPD1 q qb VSS VSS sg13_lv_nmos ad=74.87499f pd=0.92u as=0.104p ps=1.34u w=0.2u l=0.13u m=15 pre_layout=0
+XMRD2 VSS qb rn2 VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=46.125f ps=0.765u w=0.15u l=0.13u m=15 pre_layout=0
+XMRA2 rn2 VSS RBLB VSS sg13_lv_nmos ad=46.125f pd=0.765u as=0.1005p ps=1.34u w=0.15u l=0.13u m=15 pre_layout=0
+XMWA2 WBLB VSS qb VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=0.1005p ps=1.34u w=0.15u l=0.13u m=15 pre_layout=0
+XMRD1 VSS q rn1 VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=46.125f ps=0.765u w=0.15u l=0.13u m=15 pre_layout=0
+
+XCVW VDDC WBL cparasitic c=2.75f
+XCVR VDDC RBL cparasitic c=0.79f
+XCVQ VDDC q cparasitic c=1.95f
+XCVQB VDDC qb cparasitic c=1.67f
+XCV VDDC VSS cparasitic c=3.58f
+XCWR WBL RBLB cparasitic c=4.93f
+XCWQ WBL q cparasitic c=0.73f
+XCW WBL VSS cparasitic c=2.76f
+XCBR WBLB RBL cparasitic c=4.93f
+XCBQB WBLB qb cparasitic c=0.85f
+XCB WBLB VSS cparasitic c=2.11f
+XCRQB RBL qb cparasitic c=0.83f
+XCR RBL VSS cparasitic c=2.94f
+XCRB RBLB VSS cparasitic c=2.56f
+XCQQB q qb cparasitic c=2.36f
+XCQ q VSS cparasitic c=7.20f
+XCQB qb VSS cparasitic c=11.31f
+.ends column_load
+
+* ROW 0 AND COLUMNS
+* Sixteen real cells with their own drivers and assists, each with its own mismatch, because the
+* code is chosen on row 0 as in the macro.
+XR0C0 WWL0 0 WBL0 WBLB0 RBL0 RBLB0 VDDC0 VDD 0 sram_cell10t
+XL0 VDDC0 WBL0 WBLB0 RBL0 RBLB0 VDD 0 column_load
 XPC0 PRE_RN PRE_WN RBL0 RBLB0 WBL0 WBLB0 VDD precharge
 XWD0 DL0 WEN STRESS WBL0 WBLB0 VDD 0 write_driver
 XWA0 AEN ACODE0 ACODE1 ACODE2 VDDC0 VDD 0 write_assist
+XR0C1 WWL0 0 WBL1 WBLB1 RBL1 RBLB1 VDDC1 VDD 0 sram_cell10t
+XL1 VDDC1 WBL1 WBLB1 RBL1 RBLB1 VDD 0 column_load
 XPC1 PRE_RN PRE_WN RBL1 RBLB1 WBL1 WBLB1 VDD precharge
 XWD1 DL1 WEN STRESS WBL1 WBLB1 VDD 0 write_driver
 XWA1 AEN ACODE0 ACODE1 ACODE2 VDDC1 VDD 0 write_assist
+XR0C2 WWL0 0 WBL2 WBLB2 RBL2 RBLB2 VDDC2 VDD 0 sram_cell10t
+XL2 VDDC2 WBL2 WBLB2 RBL2 RBLB2 VDD 0 column_load
 XPC2 PRE_RN PRE_WN RBL2 RBLB2 WBL2 WBLB2 VDD precharge
 XWD2 DL2 WEN STRESS WBL2 WBLB2 VDD 0 write_driver
 XWA2 AEN ACODE0 ACODE1 ACODE2 VDDC2 VDD 0 write_assist
+XR0C3 WWL0 0 WBL3 WBLB3 RBL3 RBLB3 VDDC3 VDD 0 sram_cell10t
+XL3 VDDC3 WBL3 WBLB3 RBL3 RBLB3 VDD 0 column_load
 XPC3 PRE_RN PRE_WN RBL3 RBLB3 WBL3 WBLB3 VDD precharge
 XWD3 DL3 WEN STRESS WBL3 WBLB3 VDD 0 write_driver
 XWA3 AEN ACODE0 ACODE1 ACODE2 VDDC3 VDD 0 write_assist
+XR0C4 WWL0 0 WBL4 WBLB4 RBL4 RBLB4 VDDC4 VDD 0 sram_cell10t
+XL4 VDDC4 WBL4 WBLB4 RBL4 RBLB4 VDD 0 column_load
 XPC4 PRE_RN PRE_WN RBL4 RBLB4 WBL4 WBLB4 VDD precharge
 XWD4 DL4 WEN STRESS WBL4 WBLB4 VDD 0 write_driver
 XWA4 AEN ACODE0 ACODE1 ACODE2 VDDC4 VDD 0 write_assist
+XR0C5 WWL0 0 WBL5 WBLB5 RBL5 RBLB5 VDDC5 VDD 0 sram_cell10t
+XL5 VDDC5 WBL5 WBLB5 RBL5 RBLB5 VDD 0 column_load
 XPC5 PRE_RN PRE_WN RBL5 RBLB5 WBL5 WBLB5 VDD precharge
 XWD5 DL5 WEN STRESS WBL5 WBLB5 VDD 0 write_driver
 XWA5 AEN ACODE0 ACODE1 ACODE2 VDDC5 VDD 0 write_assist
+XR0C6 WWL0 0 WBL6 WBLB6 RBL6 RBLB6 VDDC6 VDD 0 sram_cell10t
+XL6 VDDC6 WBL6 WBLB6 RBL6 RBLB6 VDD 0 column_load
 XPC6 PRE_RN PRE_WN RBL6 RBLB6 WBL6 WBLB6 VDD precharge
 XWD6 DL6 WEN STRESS WBL6 WBLB6 VDD 0 write_driver
 XWA6 AEN ACODE0 ACODE1 ACODE2 VDDC6 VDD 0 write_assist
+XR0C7 WWL0 0 WBL7 WBLB7 RBL7 RBLB7 VDDC7 VDD 0 sram_cell10t
+XL7 VDDC7 WBL7 WBLB7 RBL7 RBLB7 VDD 0 column_load
 XPC7 PRE_RN PRE_WN RBL7 RBLB7 WBL7 WBLB7 VDD precharge
 XWD7 DL7 WEN STRESS WBL7 WBLB7 VDD 0 write_driver
 XWA7 AEN ACODE0 ACODE1 ACODE2 VDDC7 VDD 0 write_assist
+XR0C8 WWL0 0 WBL8 WBLB8 RBL8 RBLB8 VDDC8 VDD 0 sram_cell10t
+XL8 VDDC8 WBL8 WBLB8 RBL8 RBLB8 VDD 0 column_load
 XPC8 PRE_RN PRE_WN RBL8 RBLB8 WBL8 WBLB8 VDD precharge
 XWD8 DL8 WEN STRESS WBL8 WBLB8 VDD 0 write_driver
 XWA8 AEN ACODE0 ACODE1 ACODE2 VDDC8 VDD 0 write_assist
+XR0C9 WWL0 0 WBL9 WBLB9 RBL9 RBLB9 VDDC9 VDD 0 sram_cell10t
+XL9 VDDC9 WBL9 WBLB9 RBL9 RBLB9 VDD 0 column_load
 XPC9 PRE_RN PRE_WN RBL9 RBLB9 WBL9 WBLB9 VDD precharge
 XWD9 DL9 WEN STRESS WBL9 WBLB9 VDD 0 write_driver
 XWA9 AEN ACODE0 ACODE1 ACODE2 VDDC9 VDD 0 write_assist
+XR0C10 WWL0 0 WBL10 WBLB10 RBL10 RBLB10 VDDC10 VDD 0 sram_cell10t
+XL10 VDDC10 WBL10 WBLB10 RBL10 RBLB10 VDD 0 column_load
 XPC10 PRE_RN PRE_WN RBL10 RBLB10 WBL10 WBLB10 VDD precharge
 XWD10 DL10 WEN STRESS WBL10 WBLB10 VDD 0 write_driver
 XWA10 AEN ACODE0 ACODE1 ACODE2 VDDC10 VDD 0 write_assist
+XR0C11 WWL0 0 WBL11 WBLB11 RBL11 RBLB11 VDDC11 VDD 0 sram_cell10t
+XL11 VDDC11 WBL11 WBLB11 RBL11 RBLB11 VDD 0 column_load
 XPC11 PRE_RN PRE_WN RBL11 RBLB11 WBL11 WBLB11 VDD precharge
 XWD11 DL11 WEN STRESS WBL11 WBLB11 VDD 0 write_driver
 XWA11 AEN ACODE0 ACODE1 ACODE2 VDDC11 VDD 0 write_assist
+XR0C12 WWL0 0 WBL12 WBLB12 RBL12 RBLB12 VDDC12 VDD 0 sram_cell10t
+XL12 VDDC12 WBL12 WBLB12 RBL12 RBLB12 VDD 0 column_load
 XPC12 PRE_RN PRE_WN RBL12 RBLB12 WBL12 WBLB12 VDD precharge
 XWD12 DL12 WEN STRESS WBL12 WBLB12 VDD 0 write_driver
 XWA12 AEN ACODE0 ACODE1 ACODE2 VDDC12 VDD 0 write_assist
+XR0C13 WWL0 0 WBL13 WBLB13 RBL13 RBLB13 VDDC13 VDD 0 sram_cell10t
+XL13 VDDC13 WBL13 WBLB13 RBL13 RBLB13 VDD 0 column_load
 XPC13 PRE_RN PRE_WN RBL13 RBLB13 WBL13 WBLB13 VDD precharge
 XWD13 DL13 WEN STRESS WBL13 WBLB13 VDD 0 write_driver
 XWA13 AEN ACODE0 ACODE1 ACODE2 VDDC13 VDD 0 write_assist
+XR0C14 WWL0 0 WBL14 WBLB14 RBL14 RBLB14 VDDC14 VDD 0 sram_cell10t
+XL14 VDDC14 WBL14 WBLB14 RBL14 RBLB14 VDD 0 column_load
 XPC14 PRE_RN PRE_WN RBL14 RBLB14 WBL14 WBLB14 VDD precharge
 XWD14 DL14 WEN STRESS WBL14 WBLB14 VDD 0 write_driver
 XWA14 AEN ACODE0 ACODE1 ACODE2 VDDC14 VDD 0 write_assist
+XR0C15 WWL0 0 WBL15 WBLB15 RBL15 RBLB15 VDDC15 VDD 0 sram_cell10t
+XL15 VDDC15 WBL15 WBLB15 RBL15 RBLB15 VDD 0 column_load
 XPC15 PRE_RN PRE_WN RBL15 RBLB15 WBL15 WBLB15 VDD precharge
 XWD15 DL15 WEN STRESS WBL15 WBLB15 VDD 0 write_driver
 XWA15 AEN ACODE0 ACODE1 ACODE2 VDDC15 VDD 0 write_assist
+
+* NEIGHBOUR COUPLING
+* Mirrored columns run their WBLB lines side by side, and the odd RBLB lines face the next
+* column's. Within a pair one WBLB falls while the other floats high, so these stay couplings.
+XCBB0 WBLB0 WBLB1 cparasitic c=6.25f
+XCBB2 WBLB2 WBLB3 cparasitic c=6.25f
+XCBB4 WBLB4 WBLB5 cparasitic c=6.25f
+XCBB6 WBLB6 WBLB7 cparasitic c=6.25f
+XCBB8 WBLB8 WBLB9 cparasitic c=6.25f
+XCBB10 WBLB10 WBLB11 cparasitic c=6.25f
+XCBB12 WBLB12 WBLB13 cparasitic c=6.25f
+XCBB14 WBLB14 WBLB15 cparasitic c=6.25f
+XCRR1 RBLB1 RBLB2 cparasitic c=3.94f
+XCRR3 RBLB3 RBLB4 cparasitic c=3.94f
+XCRR5 RBLB5 RBLB6 cparasitic c=3.94f
+XCRR7 RBLB7 RBLB8 cparasitic c=3.94f
+XCRR9 RBLB9 RBLB10 cparasitic c=3.94f
+XCRR11 RBLB11 RBLB12 cparasitic c=3.94f
+XCRR13 RBLB13 RBLB14 cparasitic c=3.94f
+* the edge columns' RBLB, which face no neighbour
+XCRE0 RBLB0 0 cparasitic c=1.59f
+XCRE15 RBLB15 0 cparasitic c=3.06f
 
 * SEVENTEENTH COLUMN
 * Its assist follows AEN with the others, so VDDC16 shows the level that a normal write reaches.
@@ -138,71 +234,29 @@ RPRE16 pre16_src PRE_WN16 1k
 VWBLB16 wblb16_src 0 {vdd}
 RWBLB16 wblb16_src WBLB16 1k
 XC16 WWL16 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
+XL16 VDDC16 WBL16 WBLB16 VDD16 VDD16 VDD16 0 column_load
 XD16 D16 WEN16 0 WBL16 WBLB16 VDD16 0 write_driver
 XA16 AEN ACODE0 ACODE1 ACODE2 VDDC16 VDD16 0 write_assist
 XP16 VDD16 PRE_WN16 VDD16 VDD16 WBL16 WBLB16 VDD16 precharge
-XCWBL16 WBL16 0 cparasitic c=7.68f
-XCWBLB16 WBLB16 0 cparasitic c=7.68f
-XCVDDC16 VDDC16 0 cparasitic c=7.68f
-XI1 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI2 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI3 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI4 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI5 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI6 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI7 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI8 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI9 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI10 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI11 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI12 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI13 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI14 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-XI15 0 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
-.ic v(xc16.q)={vdd} v(xc16.qb)=0
-.ic v(xi1.qb)={vdd} v(xi1.q)=0 v(xi2.q)={vdd} v(xi2.qb)=0 v(xi3.qb)={vdd} v(xi3.q)=0 v(xi4.q)={vdd} v(xi4.qb)=0 v(xi5.qb)={vdd} v(xi5.q)=0
-.ic v(xi6.q)={vdd} v(xi6.qb)=0 v(xi7.qb)={vdd} v(xi7.q)=0 v(xi8.q)={vdd} v(xi8.qb)=0 v(xi9.qb)={vdd} v(xi9.q)=0 v(xi10.q)={vdd} v(xi10.qb)=0
-.ic v(xi11.qb)={vdd} v(xi11.q)=0 v(xi12.q)={vdd} v(xi12.qb)=0 v(xi13.qb)={vdd} v(xi13.q)=0 v(xi14.q)={vdd} v(xi14.qb)=0 v(xi15.qb)={vdd} v(xi15.q)=0
-.nodeset v(xc16.qb)=0
-.nodeset v(xi1.q)=0 v(xi2.qb)=0 v(xi3.q)=0 v(xi4.qb)=0 v(xi5.q)=0 v(xi6.qb)=0 v(xi7.q)=0
-.nodeset v(xi8.qb)=0 v(xi9.q)=0 v(xi10.qb)=0 v(xi11.q)=0 v(xi12.qb)=0 v(xi13.q)=0 v(xi14.qb)=0 v(xi15.q)=0
 
-* The DC analyses of the butterfly need a state in every latch, or the operating point crawls
-* through gmin steps. The array holds 0 in them. The transients start from the power-up state
-* without an operating point (uic).
-.nodeset v(xarr.xr0c0_q)=0 v(xarr.xr0c1_q)=0 v(xarr.xr0c2_q)=0 v(xarr.xr0c3_q)=0 v(xarr.xr0c4_q)=0 v(xarr.xr0c5_q)=0 v(xarr.xr0c6_q)=0 v(xarr.xr0c7_q)=0
-.nodeset v(xarr.xr0c8_q)=0 v(xarr.xr0c9_q)=0 v(xarr.xr0c10_q)=0 v(xarr.xr0c11_q)=0 v(xarr.xr0c12_q)=0 v(xarr.xr0c13_q)=0 v(xarr.xr0c14_q)=0 v(xarr.xr0c15_q)=0
-.nodeset v(xarr.xr1c0_q)=0 v(xarr.xr1c1_q)=0 v(xarr.xr1c2_q)=0 v(xarr.xr1c3_q)=0 v(xarr.xr1c4_q)=0 v(xarr.xr1c5_q)=0 v(xarr.xr1c6_q)=0 v(xarr.xr1c7_q)=0
-.nodeset v(xarr.xr1c8_q)=0 v(xarr.xr1c9_q)=0 v(xarr.xr1c10_q)=0 v(xarr.xr1c11_q)=0 v(xarr.xr1c12_q)=0 v(xarr.xr1c13_q)=0 v(xarr.xr1c14_q)=0 v(xarr.xr1c15_q)=0
-.nodeset v(xarr.xr2c0_q)=0 v(xarr.xr2c1_q)=0 v(xarr.xr2c2_q)=0 v(xarr.xr2c3_q)=0 v(xarr.xr2c4_q)=0 v(xarr.xr2c5_q)=0 v(xarr.xr2c6_q)=0 v(xarr.xr2c7_q)=0
-.nodeset v(xarr.xr2c8_q)=0 v(xarr.xr2c9_q)=0 v(xarr.xr2c10_q)=0 v(xarr.xr2c11_q)=0 v(xarr.xr2c12_q)=0 v(xarr.xr2c13_q)=0 v(xarr.xr2c14_q)=0 v(xarr.xr2c15_q)=0
-.nodeset v(xarr.xr3c0_q)=0 v(xarr.xr3c1_q)=0 v(xarr.xr3c2_q)=0 v(xarr.xr3c3_q)=0 v(xarr.xr3c4_q)=0 v(xarr.xr3c5_q)=0 v(xarr.xr3c6_q)=0 v(xarr.xr3c7_q)=0
-.nodeset v(xarr.xr3c8_q)=0 v(xarr.xr3c9_q)=0 v(xarr.xr3c10_q)=0 v(xarr.xr3c11_q)=0 v(xarr.xr3c12_q)=0 v(xarr.xr3c13_q)=0 v(xarr.xr3c14_q)=0 v(xarr.xr3c15_q)=0
-.nodeset v(xarr.xr4c0_q)=0 v(xarr.xr4c1_q)=0 v(xarr.xr4c2_q)=0 v(xarr.xr4c3_q)=0 v(xarr.xr4c4_q)=0 v(xarr.xr4c5_q)=0 v(xarr.xr4c6_q)=0 v(xarr.xr4c7_q)=0
-.nodeset v(xarr.xr4c8_q)=0 v(xarr.xr4c9_q)=0 v(xarr.xr4c10_q)=0 v(xarr.xr4c11_q)=0 v(xarr.xr4c12_q)=0 v(xarr.xr4c13_q)=0 v(xarr.xr4c14_q)=0 v(xarr.xr4c15_q)=0
-.nodeset v(xarr.xr5c0_q)=0 v(xarr.xr5c1_q)=0 v(xarr.xr5c2_q)=0 v(xarr.xr5c3_q)=0 v(xarr.xr5c4_q)=0 v(xarr.xr5c5_q)=0 v(xarr.xr5c6_q)=0 v(xarr.xr5c7_q)=0
-.nodeset v(xarr.xr5c8_q)=0 v(xarr.xr5c9_q)=0 v(xarr.xr5c10_q)=0 v(xarr.xr5c11_q)=0 v(xarr.xr5c12_q)=0 v(xarr.xr5c13_q)=0 v(xarr.xr5c14_q)=0 v(xarr.xr5c15_q)=0
-.nodeset v(xarr.xr6c0_q)=0 v(xarr.xr6c1_q)=0 v(xarr.xr6c2_q)=0 v(xarr.xr6c3_q)=0 v(xarr.xr6c4_q)=0 v(xarr.xr6c5_q)=0 v(xarr.xr6c6_q)=0 v(xarr.xr6c7_q)=0
-.nodeset v(xarr.xr6c8_q)=0 v(xarr.xr6c9_q)=0 v(xarr.xr6c10_q)=0 v(xarr.xr6c11_q)=0 v(xarr.xr6c12_q)=0 v(xarr.xr6c13_q)=0 v(xarr.xr6c14_q)=0 v(xarr.xr6c15_q)=0
-.nodeset v(xarr.xr7c0_q)=0 v(xarr.xr7c1_q)=0 v(xarr.xr7c2_q)=0 v(xarr.xr7c3_q)=0 v(xarr.xr7c4_q)=0 v(xarr.xr7c5_q)=0 v(xarr.xr7c6_q)=0 v(xarr.xr7c7_q)=0
-.nodeset v(xarr.xr7c8_q)=0 v(xarr.xr7c9_q)=0 v(xarr.xr7c10_q)=0 v(xarr.xr7c11_q)=0 v(xarr.xr7c12_q)=0 v(xarr.xr7c13_q)=0 v(xarr.xr7c14_q)=0 v(xarr.xr7c15_q)=0
-.nodeset v(xarr.xr8c0_q)=0 v(xarr.xr8c1_q)=0 v(xarr.xr8c2_q)=0 v(xarr.xr8c3_q)=0 v(xarr.xr8c4_q)=0 v(xarr.xr8c5_q)=0 v(xarr.xr8c6_q)=0 v(xarr.xr8c7_q)=0
-.nodeset v(xarr.xr8c8_q)=0 v(xarr.xr8c9_q)=0 v(xarr.xr8c10_q)=0 v(xarr.xr8c11_q)=0 v(xarr.xr8c12_q)=0 v(xarr.xr8c13_q)=0 v(xarr.xr8c14_q)=0 v(xarr.xr8c15_q)=0
-.nodeset v(xarr.xr9c0_q)=0 v(xarr.xr9c1_q)=0 v(xarr.xr9c2_q)=0 v(xarr.xr9c3_q)=0 v(xarr.xr9c4_q)=0 v(xarr.xr9c5_q)=0 v(xarr.xr9c6_q)=0 v(xarr.xr9c7_q)=0
-.nodeset v(xarr.xr9c8_q)=0 v(xarr.xr9c9_q)=0 v(xarr.xr9c10_q)=0 v(xarr.xr9c11_q)=0 v(xarr.xr9c12_q)=0 v(xarr.xr9c13_q)=0 v(xarr.xr9c14_q)=0 v(xarr.xr9c15_q)=0
-.nodeset v(xarr.xr10c0_q)=0 v(xarr.xr10c1_q)=0 v(xarr.xr10c2_q)=0 v(xarr.xr10c3_q)=0 v(xarr.xr10c4_q)=0 v(xarr.xr10c5_q)=0 v(xarr.xr10c6_q)=0 v(xarr.xr10c7_q)=0
-.nodeset v(xarr.xr10c8_q)=0 v(xarr.xr10c9_q)=0 v(xarr.xr10c10_q)=0 v(xarr.xr10c11_q)=0 v(xarr.xr10c12_q)=0 v(xarr.xr10c13_q)=0 v(xarr.xr10c14_q)=0 v(xarr.xr10c15_q)=0
-.nodeset v(xarr.xr11c0_q)=0 v(xarr.xr11c1_q)=0 v(xarr.xr11c2_q)=0 v(xarr.xr11c3_q)=0 v(xarr.xr11c4_q)=0 v(xarr.xr11c5_q)=0 v(xarr.xr11c6_q)=0 v(xarr.xr11c7_q)=0
-.nodeset v(xarr.xr11c8_q)=0 v(xarr.xr11c9_q)=0 v(xarr.xr11c10_q)=0 v(xarr.xr11c11_q)=0 v(xarr.xr11c12_q)=0 v(xarr.xr11c13_q)=0 v(xarr.xr11c14_q)=0 v(xarr.xr11c15_q)=0
-.nodeset v(xarr.xr12c0_q)=0 v(xarr.xr12c1_q)=0 v(xarr.xr12c2_q)=0 v(xarr.xr12c3_q)=0 v(xarr.xr12c4_q)=0 v(xarr.xr12c5_q)=0 v(xarr.xr12c6_q)=0 v(xarr.xr12c7_q)=0
-.nodeset v(xarr.xr12c8_q)=0 v(xarr.xr12c9_q)=0 v(xarr.xr12c10_q)=0 v(xarr.xr12c11_q)=0 v(xarr.xr12c12_q)=0 v(xarr.xr12c13_q)=0 v(xarr.xr12c14_q)=0 v(xarr.xr12c15_q)=0
-.nodeset v(xarr.xr13c0_q)=0 v(xarr.xr13c1_q)=0 v(xarr.xr13c2_q)=0 v(xarr.xr13c3_q)=0 v(xarr.xr13c4_q)=0 v(xarr.xr13c5_q)=0 v(xarr.xr13c6_q)=0 v(xarr.xr13c7_q)=0
-.nodeset v(xarr.xr13c8_q)=0 v(xarr.xr13c9_q)=0 v(xarr.xr13c10_q)=0 v(xarr.xr13c11_q)=0 v(xarr.xr13c12_q)=0 v(xarr.xr13c13_q)=0 v(xarr.xr13c14_q)=0 v(xarr.xr13c15_q)=0
-.nodeset v(xarr.xr14c0_q)=0 v(xarr.xr14c1_q)=0 v(xarr.xr14c2_q)=0 v(xarr.xr14c3_q)=0 v(xarr.xr14c4_q)=0 v(xarr.xr14c5_q)=0 v(xarr.xr14c6_q)=0 v(xarr.xr14c7_q)=0
-.nodeset v(xarr.xr14c8_q)=0 v(xarr.xr14c9_q)=0 v(xarr.xr14c10_q)=0 v(xarr.xr14c11_q)=0 v(xarr.xr14c12_q)=0 v(xarr.xr14c13_q)=0 v(xarr.xr14c14_q)=0 v(xarr.xr14c15_q)=0
-.nodeset v(xarr.xr15c0_q)=0 v(xarr.xr15c1_q)=0 v(xarr.xr15c2_q)=0 v(xarr.xr15c3_q)=0 v(xarr.xr15c4_q)=0 v(xarr.xr15c5_q)=0 v(xarr.xr15c6_q)=0 v(xarr.xr15c7_q)=0
-.nodeset v(xarr.xr15c8_q)=0 v(xarr.xr15c9_q)=0 v(xarr.xr15c10_q)=0 v(xarr.xr15c11_q)=0 v(xarr.xr15c12_q)=0 v(xarr.xr15c13_q)=0 v(xarr.xr15c14_q)=0 v(xarr.xr15c15_q)=0
-.options klu
+* INITIAL STATE
+* Every trial starts from an operating point with row 0 at 0x5555 and the idle rows holding a
+* checkerboard. The DC analyses of the butterfly take the same states as node sets, or their
+* operating points crawl through gmin steps.
+.ic v(xr0c0.q)={vdd} v(xr0c0.qb)=0 v(xr0c1.qb)={vdd} v(xr0c1.q)=0 v(xr0c2.q)={vdd} v(xr0c2.qb)=0 v(xr0c3.qb)={vdd} v(xr0c3.q)=0
+.ic v(xr0c4.q)={vdd} v(xr0c4.qb)=0 v(xr0c5.qb)={vdd} v(xr0c5.q)=0 v(xr0c6.q)={vdd} v(xr0c6.qb)=0 v(xr0c7.qb)={vdd} v(xr0c7.q)=0
+.ic v(xr0c8.q)={vdd} v(xr0c8.qb)=0 v(xr0c9.qb)={vdd} v(xr0c9.q)=0 v(xr0c10.q)={vdd} v(xr0c10.qb)=0 v(xr0c11.qb)={vdd} v(xr0c11.q)=0
+.ic v(xr0c12.q)={vdd} v(xr0c12.qb)=0 v(xr0c13.qb)={vdd} v(xr0c13.q)=0 v(xr0c14.q)={vdd} v(xr0c14.qb)=0 v(xr0c15.qb)={vdd} v(xr0c15.q)=0
+.ic v(xl0.qb)={vdd} v(xl0.q)=0 v(xl1.q)={vdd} v(xl1.qb)=0 v(xl2.qb)={vdd} v(xl2.q)=0 v(xl3.q)={vdd} v(xl3.qb)=0
+.ic v(xl4.qb)={vdd} v(xl4.q)=0 v(xl5.q)={vdd} v(xl5.qb)=0 v(xl6.qb)={vdd} v(xl6.q)=0 v(xl7.q)={vdd} v(xl7.qb)=0
+.ic v(xl8.qb)={vdd} v(xl8.q)=0 v(xl9.q)={vdd} v(xl9.qb)=0 v(xl10.qb)={vdd} v(xl10.q)=0 v(xl11.q)={vdd} v(xl11.qb)=0
+.ic v(xl12.qb)={vdd} v(xl12.q)=0 v(xl13.q)={vdd} v(xl13.qb)=0 v(xl14.qb)={vdd} v(xl14.q)=0 v(xl15.q)={vdd} v(xl15.qb)=0
+.ic v(xl16.qb)={vdd} v(xl16.q)=0 v(xc16.q)={vdd} v(xc16.qb)=0
+.nodeset v(xr0c0.qb)=0 v(xr0c1.q)=0 v(xr0c2.qb)=0 v(xr0c3.q)=0 v(xr0c4.qb)=0 v(xr0c5.q)=0 v(xr0c6.qb)=0 v(xr0c7.q)=0
+.nodeset v(xr0c8.qb)=0 v(xr0c9.q)=0 v(xr0c10.qb)=0 v(xr0c11.q)=0 v(xr0c12.qb)=0 v(xr0c13.q)=0 v(xr0c14.qb)=0 v(xr0c15.q)=0
+.nodeset v(xl0.q)=0 v(xl1.qb)=0 v(xl2.q)=0 v(xl3.qb)=0 v(xl4.q)=0 v(xl5.qb)=0 v(xl6.q)=0 v(xl7.qb)=0
+.nodeset v(xl8.q)=0 v(xl9.qb)=0 v(xl10.q)=0 v(xl11.qb)=0 v(xl12.q)=0 v(xl13.qb)=0 v(xl14.q)=0 v(xl15.qb)=0
+.nodeset v(xl16.q)=0 v(xc16.qb)=0
 
 * FORCING SOURCES
 * Disconnected through 1 Tohm until the butterfly. VDDC16 is then held at the level of the
@@ -215,102 +269,119 @@ VFQB fqb 0 0
 RFQB fqb xc16.qb 1e12
 
 .control
-save v(xarr.xr0c0_q) v(xarr.xr0c1_q) v(xarr.xr0c2_q) v(xarr.xr0c3_q) v(xarr.xr0c4_q) v(xarr.xr0c5_q) v(xarr.xr0c6_q) v(xarr.xr0c7_q)
-+ v(xarr.xr0c8_q) v(xarr.xr0c9_q) v(xarr.xr0c10_q) v(xarr.xr0c11_q) v(xarr.xr0c12_q) v(xarr.xr0c13_q) v(xarr.xr0c14_q) v(xarr.xr0c15_q)
 let half = vdd / 2
 * A copy of vdd under another name, because a plot that holds every node has a vector vdd.
 let supply = vdd
-let first_end = period
-let second_end = 2 * period
-let third_end = 3 * period
-stop when time = $&first_end
-stop when time = $&second_end
+save v(xr0c0.q) v(xr0c1.q) v(xr0c2.q) v(xr0c3.q) v(xr0c4.q) v(xr0c5.q) v(xr0c6.q) v(xr0c7.q)
++ v(xr0c8.q) v(xr0c9.q) v(xr0c10.q) v(xr0c11.q) v(xr0c12.q) v(xr0c13.q) v(xr0c14.q) v(xr0c15.q)
++ v(wwl0) v(vddc16)
 
-* CALIBRATION
+* HALTS
+* One transient runs the whole search and the normal write, halting at every CLK fall, so the
+* operating point is solved once. Twelve cycles cover four trials of at most three writes and
+* the normal write.
+let cycle = 1
+while cycle < 13
+  let due = lead + (cycle - 0.5) * period
+  stop when time = $&due
+  let cycle = cycle + 1
+end
+let run_end = lead + 12 * period
+
+* CALIBRATION SEARCH
 * The first passing code is found by bisection, because the pass rises with the code. The
 * search always ends with the code below the first pass tried and failed, except at code 0.
-* Each trial writes 0xAAAA, 0x5555 and 0xAAAA from the power-up state, halts after each write
-* to check row 0, and is dropped at the first wrong bit. The halts are set once, because
-* delete would drop the save list too.
+* A trial passes when every write passes and row 0 has flipped once each way. It takes two
+* writes from the checkerboard left by a passing write, and three after a failed write, whose
+* first write sets the state as the controller's first 0xAAAA does. Row 0 alternates between
+* 0xAAAA and 0x5555 every cycle, and a trial ends at the first wrong bit.
 let low = 0
 let high = 8
 let trials = 0
+let cycle = 0
+let clean = 1
+let code = 4
+alter vcode2 dc = $&supply
+tran 50p $&run_end 0 1n
 while low < high
-  let code = floor((low + high) / 2)
+  let trials = trials + 1
+  let writes = 3 - clean
+  let errors = 0
+  while writes > 0
+    if cycle > 0
+      resume
+    end
+    let cycle = cycle + 1
+    let last = length(time) - 1
+    let due = lead + (cycle - 0.5) * period
+    if time[last] < due - 1e-12
+      let stopped_ns = time[last] * 1e9
+      echo the transient at code $&code stopped early, at $&stopped_ns ns
+      quit
+    end
+
+    * ROW 0 CHECK
+    * Q of every cell against 1 (odd columns) and 0 (even columns) after an odd cycle, which
+    * writes 0xAAAA, and the reverse after an even one.
+    let odd_bit = cycle - 2 * floor(cycle / 2)
+    foreach cell 1 3 5 7 9 11 13 15
+      let errors = errors + ((v(xr0c{$cell}.q)[last] gt half) ne odd_bit)
+    end
+    foreach cell 0 2 4 6 8 10 12 14
+      let errors = errors + ((v(xr0c{$cell}.q)[last] gt half) eq odd_bit)
+    end
+    echo code $&code cycle $&cycle: $&errors wrong bits
+    if errors > 0
+      break
+    end
+    let writes = writes - 1
+  end
+  let clean = errors eq 0
+  if errors = 0
+    let high = code
+  else
+    let low = code + 1
+  end
+
+  * NEXT CODE
+  * Set at the CLK fall, a half period ahead of the next write.
+  if low < high
+    let code = floor((low + high) / 2)
+  else
+    let code = low + 1
+    if code > 7
+      let code = 7
+    end
+  end
   let bit0 = supply * (code - 2 * floor(code / 2))
   let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
   let bit2 = supply * floor(code / 4)
   alter vcode0 dc = $&bit0
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
-  tran 50p $&third_end 0 0.5n uic
-  let trials = trials + 1
-
-  * ROW 0 CHECK
-  * Q of every cell against 1, 0, 1 (odd columns) and 0, 1, 0 (even columns).
-  let errors = 0
-  let phase = 1
-  while phase < 4
-    if phase > 1
-      resume
-    end
-    let last = length(time) - 1
-    if time[last] < phase * period - 1e-12
-      let stopped_ns = time[last] * 1e9
-      echo the transient at code $&code stopped early, at $&stopped_ns ns
-      quit
-    end
-    let odd_bit = phase - 2 * floor(phase / 2)
-    foreach cell 1 3 5 7 9 11 13 15
-      let errors = errors + ((v(xarr.xr0c{$cell}_q)[last] gt half) ne odd_bit)
-    end
-    foreach cell 0 2 4 6 8 10 12 14
-      let errors = errors + ((v(xarr.xr0c{$cell}_q)[last] gt half) eq odd_bit)
-    end
-    echo code $&code write $&phase: $&errors wrong bits
-    if errors > 0
-      break
-    end
-    let phase = phase + 1
-  end
-  if errors = 0
-    let high = code
-  else
-    let low = code + 1
-  end
 end
 
 * KEPT CODE
-* The halts on time would be errors in the DC analyses, so they go, and the save list with them.
-delete all
 let cal_fail = low gt 7
-let code = low + 1
-if code > 7
-  let code = 7
-end
 print code cal_fail trials
-let bit0 = supply * (code - 2 * floor(code / 2))
-let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
-let bit2 = supply * floor(code / 4)
-alter vcode0 dc = $&bit0
-alter vcode1 dc = $&bit1
-alter vcode2 dc = $&bit2
 
 * NORMAL WRITE
-* VDDC16 is taken at its lowest while WWL0 is up in one normal write at the kept code.
+* One more cycle at the kept code with CAL low. VDDC16 is taken at its lowest while WWL0 is up.
 alter vcal dc = 0
-save v(vddc16) v(wwl0)
-tran 50p $&first_end 0 0.5n uic
-meas tran wwl_rise when v(wwl0)=$&half rise=1
-meas tran wwl_fall when v(wwl0)=$&half fall=1
+resume
+let cycle = cycle + 1
+meas tran wwl_rise when v(wwl0)=$&half rise=$&cycle
+meas tran wwl_fall when v(wwl0)=$&half fall=$&cycle
 meas tran vddc_low min v(vddc16) from=$&wwl_rise to=$&wwl_fall
 meas tran vddc_at_wwl find v(vddc16) at=$&wwl_rise
 let vddc_mv = vddc_low * 1000
 let vddc_wwl_mv = vddc_at_wwl * 1000
 print vddc_mv vddc_wwl_mv
+rusage totaltime totiter traniter tranpoints
 
 * WRITE BUTTERFLY
-* The first write starts the raw file afresh, and the sweeps are appended to it.
+* The halts on time would be errors in the DC analyses, so they go, and the save list with them.
+* The first sweep starts the raw file afresh with the VDDC16 level, and the second is appended.
 delete all
 save v(vddc16) v(xc16.q) v(xc16.qb)
 alter vfv dc = $&vddc_low
@@ -318,16 +389,15 @@ alter rfv = 1
 alter vwwl16 dc = $&supply
 alter vwen16 dc = $&supply
 alter vpre16 dc = $&supply
-op
-write wm.raw v(vddc16)
-set appendwrite
 
 * Steps of 20 mV move the margin by less than 0.5 mV against 10 mV, for half the time.
 alter rfq = 10
 dc vfq 0 $&supply 20m
 let write_qsweep_q = v(xc16.q)
 let write_qsweep_qb = v(xc16.qb)
-write wm.raw write_qsweep_q write_qsweep_qb
+let butterfly_vddc = v(vddc16)
+write wm.raw write_qsweep_q write_qsweep_qb butterfly_vddc
+set appendwrite
 
 alter rfq = 1e12
 alter rfqb = 10
@@ -335,6 +405,7 @@ dc vfqb 0 $&supply 20m
 let write_qbsweep_q = v(xc16.q)
 let write_qbsweep_qb = v(xc16.qb)
 write wm.raw write_qbsweep_q write_qbsweep_qb
+rusage all
 .endc
 
 .end

@@ -19,13 +19,8 @@ def main():
                                       by_qb["v(write_qbsweep_qb)"], by_qb["v(write_qbsweep_q)"])
     print(f"wm_mv = {write_margin(butterfly, 0) * 1e3:.2f}")
 
-    points = [plot for plot in plots if plot.name == "Operating Point"]
-    if len(points) != 1:
-        raise rawfile.RawFileError(f"{path} holds {len(points)} operating points, not the one at the kept code")
-    point = points[0]
-    print(f"note: the butterfly holds VDDC at {point['v(vddc16)'][0] * 1e3:.0f} mV, its lowest while WWL is up "
+    print(f"note: the butterfly holds VDDC at {by_q['v(butterfly_vddc)'][0] * 1e3:.0f} mV, its lowest while WWL is up "
           f"in a normal write at the kept code")
-
 
 if __name__ == "__main__":
     main()
