@@ -377,7 +377,6 @@ meas tran vddc_at_wwl find v(vddc16) at=$&wwl_rise
 let vddc_mv = vddc_low * 1000
 let vddc_wwl_mv = vddc_at_wwl * 1000
 print vddc_mv vddc_wwl_mv
-rusage totaltime totiter traniter tranpoints
 
 * WRITE BUTTERFLY
 * The halts on time would be errors in the DC analyses, so they go, and the save list with them.
@@ -405,7 +404,6 @@ dc vfqb 0 $&supply 20m
 let write_qbsweep_q = v(xc16.q)
 let write_qbsweep_qb = v(xc16.qb)
 write wm.raw write_qbsweep_q write_qbsweep_qb
-rusage all
 .endc
 
 .end
