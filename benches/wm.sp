@@ -13,7 +13,8 @@ write margin at the calibrated assist code, row 0 written through ctrl_timing on
 
 * SIMULATOR
 * Newton may need more than ten iterations a time point where a row and a delay stage switch
-* together. The tolerances are the configuration's own (gear, reltol 1e-4).
+* together. reltol is 1e-3 in place of the configuration's 1e-4, which more than halves the run
+* time and lowers the margin by a few mV.
 .options klu noinit itl4=40 reltol=1e-3
 
 * SUPPLY
@@ -78,7 +79,7 @@ XMWENN 0 WEN 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=15 $ rd_nand3 XMNE, rows 1 t
 * Rows 1 to 15 of a column as one idle cell of kit devices with m=15, holding its data with both
 * word lines off. The devices copy the extracted cell, junctions included. Copies made with m share
 * one mismatch draw, which is the spread of the average that a load needs.
-* The capacitors are the extracted 16 x 16 array's (signoff extract, sram_array configuration)
+* The capacitors are those of the extracted 16 x 16 array layout (capacitance only)
 * less row 0's own extracted cell, which the row instance carries. A column has 11.54 fF on
 * VDDC, 11.93 fF on WBL and 14.80 fF on WBLB, of which that cell holds 0.78, 0.76 and 0.65 fF.
 * Couplings between nets that move in a write are kept as such. The internal nodes of rows 1 to

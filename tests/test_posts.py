@@ -67,15 +67,37 @@ def test_snm_post(tmp_path, monkeypatch, capsys, worst):
     assert min(found[f"hs_{condition}_mv"] for condition in ("precharged", "wbl_low", "wblb_low") if condition != worst) > 200
 
 
+def wm_plots(case, vddc=0.6):
+    """The two write sweeps, the first carrying the VDDC16 level as the deck writes it."""
+    plots = sweeps("write", case)
+    if vddc is not None:
+        first = plots[0][1]
+        first["v(butterfly_vddc)"] = [vddc] * len(first["v(v-sweep)"])
+    return plots
+
+
 @pytest.mark.parametrize("case, written, margin", [item for item in write_cases() if item[1] == 0], ids=["passes", "fails"])
 def test_wm_post(tmp_path, monkeypatch, capsys, case, written, margin):
-    point = ("Operating Point", {"v(xc16.q)": [0.0], "v(vddc16)": [0.6]})
-    (tmp_path / "wm.raw").write_text(ascii_raw([point] + sweeps("write", case)))
+    (tmp_path / "wm.raw").write_text(ascii_raw(wm_plots(case)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post("wm_post").main()
     output = capsys.readouterr().out
     assert figures(output)["wm_mv"] == pytest.approx(margin * 1e3, abs=1)
     assert re.search(r"(?m)^note: .* 600 mV", output) and "=" not in output.split("note:")[1]
+
+
+def test_wm_post_without_the_vddc_level(tmp_path, monkeypatch):
+    (tmp_path / "wm.raw").write_text(ascii_raw(wm_plots(PASSING, vddc=None)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(KeyError, match="butterfly_vddc"):
+        post("wm_post").main()
+
+
+def test_wm_post_with_one_sweep(tmp_path, monkeypatch):
+    (tmp_path / "wm.raw").write_text(ascii_raw(wm_plots(PASSING)[:1]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(Exception, match="1 sweeps"):
+        post("wm_post").main()
 
 
 @pytest.mark.parametrize("name, raw", [("snm_post", "snm.raw"), ("wm_post", "wm.raw")])

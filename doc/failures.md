@@ -112,3 +112,28 @@ The wm bench on ctrl_timing and the full array stopped twice at sf_cold with "ti
 Both fixed-seed mismatch samples of the macro were run at sf_cold and 0.8 V with the new assist timing and the 0.2/0.13 stress follower (extracted array, the bench's 0.5 ns step cap). Sample 2 stopped with "timestep too small" at 145.3 ns, 5.3 ns after the CLK rise of the first calibration write, so it gives no figure. This is the same numerical stop as in the earlier sf_cold runs and the wm bench, each time in a write near the end of the assist pulse, where the sixteen headers turn on. Its cause has not been found. The waveforms up to the stop have not been read.
 
 Sample 1 completed: cal_fail = 0, cal_code = 7, READY at 1241.6 ns, 0 bit errors over 32 reads, t_access 3.90 ns, least bitline split 296 mV. CAL_FAIL is gone in that sample, but the kept code is the strongest, so its first passing code was 6 or 7 and the guard step is used up or saturated. The nominal sf_cold wm run with the final bench keeps code 2 (code 0 fails one bit, code 1 passes), so row 0 of this sample holds a cell five or six codes weaker than nominal.
+
+## wm bench too slow for its mismatch runs
+
+The wm bench on ctrl_timing, the row decoder and the whole extracted array took 5 to 13 minutes a run, and the write-margin rows need 500 runs in CI. Its cost is device evaluation. On the bench that replaces it, the matrix load takes more than 90% of the analysis time, at about 9 ms an iteration for its 1,412 devices, 548 of them in ctrl_timing (sf_cold nominal, schematic periphery with the extracted cell, a run with ngspice's resource report). The full array carried about 2,400 more cell devices and the whole decoder, and each trial also solved an operating point from scratch.
+
+Fix:
+- Row 0 keeps sixteen extracted cells with their own write drivers and assists, and ctrl_timing with the decoder's own NAND3 and driver makes the pulses. Rows 1 to 15 of each column are one idle cell of m=15 kit devices holding its data, plus the extracted array's column capacitance less row 0's own cell (VDDC, WBL, WBLB and the read bitlines, with the couplings between them and between mirrored columns).
+- One transient runs the whole search and the normal write, halting at each CLK fall to check row 0 and set the next code, so the operating point is solved once. A trial makes one stressed write of each polarity from the checkerboard left by a passing write, and three writes after a failed one.
+- reltol is 1e-3 and itl4 is 40.
+
+With the code forced to 2 at sf_cold (nominal, a diagnostic copy of the deck), the lumped bench gives VDDC 760.3 mV and 117.2 mV of write margin at the configuration's reltol of 1e-4, against 760.8 mV and 116.7 mV from the full-array bench. With reltol 1e-3 the same run gives 764.0 mV and 113.5 mV, in 28 s against 44 s of wall time.
+
+Nominal runs of the committed bench (`--samples 0`, 0.8 V, schematic periphery and extracted cell):
+
+| Corner | Kept code | VDDC (mV) | Write margin (mV) | CPU (s) |
+|---|---|---|---|---|
+| tt | 1 | 775.0 | 242.5 | 79 |
+| ss_cold | 1 | 778.0 | 267.6 | 83 |
+| ff_hot | 1 | 771.1 | 232.4 | 83 |
+| sf_cold | 1 | 781.1 | 95.0 | 74 |
+| fs_hot | 1 | 769.7 | 329.3 | 77 |
+
+Still open:
+- A run takes 75 to 85 s of CPU, not the 20 s that 500 runs in CI need. The search writes nine cycles (four trials and the normal write) at about 160 time points a cycle and 5 iterations a point, so it is the pulse chain's sequence of edges on every device, not the load, that is left.
+- At sf_cold the lumped bench keeps code 1 (code 0 passes both writes), while the full-array bench kept code 2 because code 0 failed one bit in its first write from the power-up state. Every nominal corner now passes at code 0, so the nominal cell sits at the boundary of code 0 and 1. Which cell failed in the full-array run, and whether the power-up start caused it, has not been looked at.
