@@ -122,7 +122,7 @@ Fix:
 - One transient runs the whole search and the normal write, halting at each CLK fall to check row 0 and set the next code, so the operating point is solved once. A trial makes one stressed write of each polarity from the checkerboard left by a passing write, and three writes after a failed one.
 - reltol is 1e-3 and itl4 is 40.
 
-With the code forced to 2 at sf_cold (nominal, a diagnostic copy of the deck), the lumped bench gives VDDC 760.3 mV and 117.2 mV of write margin at the configuration's reltol of 1e-4, against 760.8 mV and 116.7 mV from the full-array bench. With reltol 1e-3 the same run gives 764.0 mV and 113.5 mV, in 28 s against 44 s of wall time.
+With the code forced to 2 at sf_cold (nominal, a diagnostic copy of the deck), the lumped bench gives VDDC 760.3 mV and 117.2 mV of write margin at the configuration's reltol of 1e-4, against 760.8 mV and 116.7 mV from the full-array bench. With reltol 1e-3 the same run gives 764.0 mV and 113.5 mV, in 28 s against 44 s of wall time. The whole search at sf_cold with reltol 1e-4 keeps code 1 with 776.1 mV and 100.2 mV in 173 s, against 781.1 mV and 95.0 mV with 1e-3.
 
 Nominal runs of the committed bench (`--samples 0`, 0.8 V, schematic periphery and extracted cell):
 
@@ -131,9 +131,21 @@ Nominal runs of the committed bench (`--samples 0`, 0.8 V, schematic periphery a
 | tt | 1 | 775.0 | 242.5 | 79 |
 | ss_cold | 1 | 778.0 | 267.6 | 83 |
 | ff_hot | 1 | 771.1 | 232.4 | 83 |
-| sf_cold | 1 | 781.1 | 95.0 | 74 |
+| sf_cold | 1 | 781.1 | 95.0 | 87 |
 | fs_hot | 1 | 769.7 | 329.3 | 77 |
 
+Five fixed-seed mismatch samples at sf_cold (`--samples 5`, seeds 1 to 5, same conditions) took 86 s of CPU each on average:
+
+| Sample | Kept code | VDDC (mV) | Write margin (mV) |
+|---|---|---|---|
+| 1 | 2 | 764.7 | 100.2 |
+| 2 | 3 | 740.2 | 114.5 |
+| 3 | 2 | 763.3 | 104.8 |
+| 4 | 2 | 763.5 | 158.6 |
+| 5 | 2 | 766.0 | 68.0 |
+
+Their mean is 109.2 mV and their sigma 32.6 mV. Five samples are too few for the rows, but a sigma of that size would leave mean minus 4 sigma below the specification's 60 mV. Most of it is the seventeenth cell's own mismatch at a nearly fixed VDDC.
+
 Still open:
-- A run takes 75 to 85 s of CPU, not the 20 s that 500 runs in CI need. The search writes nine cycles (four trials and the normal write) at about 160 time points a cycle and 5 iterations a point, so it is the pulse chain's sequence of edges on every device, not the load, that is left.
-- At sf_cold the lumped bench keeps code 1 (code 0 passes both writes), while the full-array bench kept code 2 because code 0 failed one bit in its first write from the power-up state. Every nominal corner now passes at code 0, so the nominal cell sits at the boundary of code 0 and 1. Which cell failed in the full-array run, and whether the power-up start caused it, has not been looked at.
+- A run takes 77 to 87 s of CPU, not the 20 s that 500 runs in CI need. The search writes nine cycles (four trials and the normal write) at about 160 time points a cycle and 5 iterations a point, so it is the pulse chain's sequence of edges on every device, not the load, that is left.
+- At sf_cold the lumped bench keeps code 1 (code 0 passes both writes), while the full-array bench's nominal sf_cold run (schematic periphery, extracted array, the previous deck) kept code 2 because code 0 failed one bit in its first write from the power-up state. Every nominal corner passes at code 0 here, so the nominal sf_cold cell sits at the pass boundary of code 0 and the two searches split on it. Which cell failed in the full-array run, and whether the power-up start caused it, has not been looked at.
