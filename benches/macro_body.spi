@@ -121,8 +121,8 @@ aport_in [ext_ce ext_we ext_a3 ext_a2 ext_a1 ext_a0 ext_d15 ext_d14 ext_d13 ext_
 + to_logic
 
 * SIMULATOR
-* Where a row's cells and a write delay stage switch together, Newton can need more than the
-* default ten iterations a time point; with itl4 of 40 it converges instead of cutting the step to nothing.
-.options noinit klu reltol=1e-3 maxord=2 itl4=40
+* A node that loses every conductive path as the assist pulse ends makes Newton fail at every
+* step size, so rshunt gives each node 1 pS to ground, and itl4 allows 40 iterations a time point.
+.options noinit klu reltol=1e-3 maxord=2 itl4=40 rshunt=1e12
 .csparam vmid={vdd/2}
 .csparam tcycle={period}

@@ -1,4 +1,4 @@
-write margin at the calibrated assist code, row 0 written through ctrl_timing on lumped columns
+write margin at the calibrated assist code, row 0 written by ctrl_timing's pulse generator on lumped columns
 
 .csparam vdd = {vdd}
 
@@ -12,10 +12,10 @@ write margin at the calibrated assist code, row 0 written through ctrl_timing on
 .csparam lead = {lead}
 
 * SIMULATOR
-* Newton may need more than ten iterations a time point where a row and a delay stage switch
-* together. reltol is 1e-3 in place of the configuration's 1e-4, which more than halves the run
+* The same Newton limit and 1 pS a node as the macro benches, against the stops met in writes
+* at sf_cold. reltol is 1e-3 in place of the configuration's 1e-4, which more than halves the run
 * time and lowers the margin by a few mV.
-.options klu noinit itl4=40 reltol=1e-3
+.options klu noinit itl4=40 rshunt=1e12 reltol=1e-3
 
 * SUPPLY
 * The seventeenth column has a supply of its own, so that nothing in the row moves it during
@@ -36,8 +36,6 @@ VWE we_src 0 {vdd}
 RWE we_src WE 1k
 VCAL cal_src 0 {vdd}
 RCAL cal_src CAL 1k
-VADDR addr_src 0 0
-RADDR addr_src ADDR 1k
 VSAE sae_src 0 0
 RSAE sae_src SAE 1k
 
@@ -60,12 +58,18 @@ VCODE2 code2_src 0 0
 RCODE2 code2_src ACODE2 1k
 
 * CONTROL
-* The address and read outputs stay static through a write, so they are left unloaded.
-XCT CLK CE WE CAL ADDR ADDR ADDR ADDR
-+ DEVEN DODD DEVEN DODD DEVEN DODD DEVEN DODD
-+ DEVEN DODD DEVEN DODD DEVEN DODD DEVEN DODD SAE
-+ AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ REN WEN AEN STRESS PRE_RN PRE_WN VDD 0 ctrl_timing
+* ctrl_timing's own command latches and pulse generator. The address and data latches are left
+* out, because they only pass static or slow levels in a write and cost most of its devices.
+XCKB CLKB CLK VDD 0 sg13g2_inv_4
+XLCE CEL CE CLKB VDD 0 sg13g2_dlhq_1
+XLWE WEL WE CLKB VDD 0 sg13g2_dlhq_1
+XLCAL CALL CAL CLKB VDD 0 sg13g2_dlhq_1
+XPU CLK CEL WEL CALL SAE REN WEN AEN STRESS PRE_RN PRE_WN VDD 0 ctrl_pulses
+
+* ROW 0 DATA TO THE DRIVERS
+* In place of the data latches, which change their outputs at CLK fall as these buffers do
+XBDE DLE DEVEN VDD 0 sg13g2_buf_4
+XBDO DLO DODD VDD 0 sg13g2_buf_4
 
 * WORD LINE 0
 * The decoder's own gate and driver. Address 0 holds both predecoded lines high.
@@ -121,82 +125,82 @@ XCQB qb VSS cparasitic c=11.31f
 XR0C0 WWL0 0 WBL0 WBLB0 RBL0 RBLB0 VDDC0 VDD 0 sram_cell10t
 XL0 VDDC0 WBL0 WBLB0 RBL0 RBLB0 VDD 0 column_load
 XPC0 PRE_RN PRE_WN RBL0 RBLB0 WBL0 WBLB0 VDD precharge
-XWD0 DL0 WEN STRESS WBL0 WBLB0 VDD 0 write_driver
+XWD0 DLE WEN STRESS WBL0 WBLB0 VDD 0 write_driver
 XWA0 AEN ACODE0 ACODE1 ACODE2 VDDC0 VDD 0 write_assist
 XR0C1 WWL0 0 WBL1 WBLB1 RBL1 RBLB1 VDDC1 VDD 0 sram_cell10t
 XL1 VDDC1 WBL1 WBLB1 RBL1 RBLB1 VDD 0 column_load
 XPC1 PRE_RN PRE_WN RBL1 RBLB1 WBL1 WBLB1 VDD precharge
-XWD1 DL1 WEN STRESS WBL1 WBLB1 VDD 0 write_driver
+XWD1 DLO WEN STRESS WBL1 WBLB1 VDD 0 write_driver
 XWA1 AEN ACODE0 ACODE1 ACODE2 VDDC1 VDD 0 write_assist
 XR0C2 WWL0 0 WBL2 WBLB2 RBL2 RBLB2 VDDC2 VDD 0 sram_cell10t
 XL2 VDDC2 WBL2 WBLB2 RBL2 RBLB2 VDD 0 column_load
 XPC2 PRE_RN PRE_WN RBL2 RBLB2 WBL2 WBLB2 VDD precharge
-XWD2 DL2 WEN STRESS WBL2 WBLB2 VDD 0 write_driver
+XWD2 DLE WEN STRESS WBL2 WBLB2 VDD 0 write_driver
 XWA2 AEN ACODE0 ACODE1 ACODE2 VDDC2 VDD 0 write_assist
 XR0C3 WWL0 0 WBL3 WBLB3 RBL3 RBLB3 VDDC3 VDD 0 sram_cell10t
 XL3 VDDC3 WBL3 WBLB3 RBL3 RBLB3 VDD 0 column_load
 XPC3 PRE_RN PRE_WN RBL3 RBLB3 WBL3 WBLB3 VDD precharge
-XWD3 DL3 WEN STRESS WBL3 WBLB3 VDD 0 write_driver
+XWD3 DLO WEN STRESS WBL3 WBLB3 VDD 0 write_driver
 XWA3 AEN ACODE0 ACODE1 ACODE2 VDDC3 VDD 0 write_assist
 XR0C4 WWL0 0 WBL4 WBLB4 RBL4 RBLB4 VDDC4 VDD 0 sram_cell10t
 XL4 VDDC4 WBL4 WBLB4 RBL4 RBLB4 VDD 0 column_load
 XPC4 PRE_RN PRE_WN RBL4 RBLB4 WBL4 WBLB4 VDD precharge
-XWD4 DL4 WEN STRESS WBL4 WBLB4 VDD 0 write_driver
+XWD4 DLE WEN STRESS WBL4 WBLB4 VDD 0 write_driver
 XWA4 AEN ACODE0 ACODE1 ACODE2 VDDC4 VDD 0 write_assist
 XR0C5 WWL0 0 WBL5 WBLB5 RBL5 RBLB5 VDDC5 VDD 0 sram_cell10t
 XL5 VDDC5 WBL5 WBLB5 RBL5 RBLB5 VDD 0 column_load
 XPC5 PRE_RN PRE_WN RBL5 RBLB5 WBL5 WBLB5 VDD precharge
-XWD5 DL5 WEN STRESS WBL5 WBLB5 VDD 0 write_driver
+XWD5 DLO WEN STRESS WBL5 WBLB5 VDD 0 write_driver
 XWA5 AEN ACODE0 ACODE1 ACODE2 VDDC5 VDD 0 write_assist
 XR0C6 WWL0 0 WBL6 WBLB6 RBL6 RBLB6 VDDC6 VDD 0 sram_cell10t
 XL6 VDDC6 WBL6 WBLB6 RBL6 RBLB6 VDD 0 column_load
 XPC6 PRE_RN PRE_WN RBL6 RBLB6 WBL6 WBLB6 VDD precharge
-XWD6 DL6 WEN STRESS WBL6 WBLB6 VDD 0 write_driver
+XWD6 DLE WEN STRESS WBL6 WBLB6 VDD 0 write_driver
 XWA6 AEN ACODE0 ACODE1 ACODE2 VDDC6 VDD 0 write_assist
 XR0C7 WWL0 0 WBL7 WBLB7 RBL7 RBLB7 VDDC7 VDD 0 sram_cell10t
 XL7 VDDC7 WBL7 WBLB7 RBL7 RBLB7 VDD 0 column_load
 XPC7 PRE_RN PRE_WN RBL7 RBLB7 WBL7 WBLB7 VDD precharge
-XWD7 DL7 WEN STRESS WBL7 WBLB7 VDD 0 write_driver
+XWD7 DLO WEN STRESS WBL7 WBLB7 VDD 0 write_driver
 XWA7 AEN ACODE0 ACODE1 ACODE2 VDDC7 VDD 0 write_assist
 XR0C8 WWL0 0 WBL8 WBLB8 RBL8 RBLB8 VDDC8 VDD 0 sram_cell10t
 XL8 VDDC8 WBL8 WBLB8 RBL8 RBLB8 VDD 0 column_load
 XPC8 PRE_RN PRE_WN RBL8 RBLB8 WBL8 WBLB8 VDD precharge
-XWD8 DL8 WEN STRESS WBL8 WBLB8 VDD 0 write_driver
+XWD8 DLE WEN STRESS WBL8 WBLB8 VDD 0 write_driver
 XWA8 AEN ACODE0 ACODE1 ACODE2 VDDC8 VDD 0 write_assist
 XR0C9 WWL0 0 WBL9 WBLB9 RBL9 RBLB9 VDDC9 VDD 0 sram_cell10t
 XL9 VDDC9 WBL9 WBLB9 RBL9 RBLB9 VDD 0 column_load
 XPC9 PRE_RN PRE_WN RBL9 RBLB9 WBL9 WBLB9 VDD precharge
-XWD9 DL9 WEN STRESS WBL9 WBLB9 VDD 0 write_driver
+XWD9 DLO WEN STRESS WBL9 WBLB9 VDD 0 write_driver
 XWA9 AEN ACODE0 ACODE1 ACODE2 VDDC9 VDD 0 write_assist
 XR0C10 WWL0 0 WBL10 WBLB10 RBL10 RBLB10 VDDC10 VDD 0 sram_cell10t
 XL10 VDDC10 WBL10 WBLB10 RBL10 RBLB10 VDD 0 column_load
 XPC10 PRE_RN PRE_WN RBL10 RBLB10 WBL10 WBLB10 VDD precharge
-XWD10 DL10 WEN STRESS WBL10 WBLB10 VDD 0 write_driver
+XWD10 DLE WEN STRESS WBL10 WBLB10 VDD 0 write_driver
 XWA10 AEN ACODE0 ACODE1 ACODE2 VDDC10 VDD 0 write_assist
 XR0C11 WWL0 0 WBL11 WBLB11 RBL11 RBLB11 VDDC11 VDD 0 sram_cell10t
 XL11 VDDC11 WBL11 WBLB11 RBL11 RBLB11 VDD 0 column_load
 XPC11 PRE_RN PRE_WN RBL11 RBLB11 WBL11 WBLB11 VDD precharge
-XWD11 DL11 WEN STRESS WBL11 WBLB11 VDD 0 write_driver
+XWD11 DLO WEN STRESS WBL11 WBLB11 VDD 0 write_driver
 XWA11 AEN ACODE0 ACODE1 ACODE2 VDDC11 VDD 0 write_assist
 XR0C12 WWL0 0 WBL12 WBLB12 RBL12 RBLB12 VDDC12 VDD 0 sram_cell10t
 XL12 VDDC12 WBL12 WBLB12 RBL12 RBLB12 VDD 0 column_load
 XPC12 PRE_RN PRE_WN RBL12 RBLB12 WBL12 WBLB12 VDD precharge
-XWD12 DL12 WEN STRESS WBL12 WBLB12 VDD 0 write_driver
+XWD12 DLE WEN STRESS WBL12 WBLB12 VDD 0 write_driver
 XWA12 AEN ACODE0 ACODE1 ACODE2 VDDC12 VDD 0 write_assist
 XR0C13 WWL0 0 WBL13 WBLB13 RBL13 RBLB13 VDDC13 VDD 0 sram_cell10t
 XL13 VDDC13 WBL13 WBLB13 RBL13 RBLB13 VDD 0 column_load
 XPC13 PRE_RN PRE_WN RBL13 RBLB13 WBL13 WBLB13 VDD precharge
-XWD13 DL13 WEN STRESS WBL13 WBLB13 VDD 0 write_driver
+XWD13 DLO WEN STRESS WBL13 WBLB13 VDD 0 write_driver
 XWA13 AEN ACODE0 ACODE1 ACODE2 VDDC13 VDD 0 write_assist
 XR0C14 WWL0 0 WBL14 WBLB14 RBL14 RBLB14 VDDC14 VDD 0 sram_cell10t
 XL14 VDDC14 WBL14 WBLB14 RBL14 RBLB14 VDD 0 column_load
 XPC14 PRE_RN PRE_WN RBL14 RBLB14 WBL14 WBLB14 VDD precharge
-XWD14 DL14 WEN STRESS WBL14 WBLB14 VDD 0 write_driver
+XWD14 DLE WEN STRESS WBL14 WBLB14 VDD 0 write_driver
 XWA14 AEN ACODE0 ACODE1 ACODE2 VDDC14 VDD 0 write_assist
 XR0C15 WWL0 0 WBL15 WBLB15 RBL15 RBLB15 VDDC15 VDD 0 sram_cell10t
 XL15 VDDC15 WBL15 WBLB15 RBL15 RBLB15 VDD 0 column_load
 XPC15 PRE_RN PRE_WN RBL15 RBLB15 WBL15 WBLB15 VDD precharge
-XWD15 DL15 WEN STRESS WBL15 WBLB15 VDD 0 write_driver
+XWD15 DLO WEN STRESS WBL15 WBLB15 VDD 0 write_driver
 XWA15 AEN ACODE0 ACODE1 ACODE2 VDDC15 VDD 0 write_assist
 
 * NEIGHBOUR COUPLING
@@ -279,19 +283,19 @@ save v(xr0c0.q) v(xr0c1.q) v(xr0c2.q) v(xr0c3.q) v(xr0c4.q) v(xr0c5.q) v(xr0c6.q
 
 * HALTS
 * One transient runs the whole search and the normal write, halting at every CLK fall, so the
-* operating point is solved once. Twelve cycles cover four trials of at most three writes and
-* the normal write.
+* operating point is solved once. Twenty-five cycles cover eight trials of at most three writes
+* and the normal write. Only the cycles that the search uses are simulated.
 let cycle = 1
-while cycle < 13
+while cycle < 26
   let due = lead + (cycle - 0.5) * period
   stop when time = $&due
   let cycle = cycle + 1
 end
-let run_end = lead + 12 * period
+let run_end = lead + 25 * period
 
 * CALIBRATION SEARCH
-* The first passing code is found by bisection, because the pass rises with the code. The
-* search always ends with the code below the first pass tried and failed, except at code 0.
+* The code steps up from 0 to the first pass, as the controller does. Most dies pass at code 0
+* to 2, so this takes fewer trials than a bisection, which always takes four.
 * A trial passes when every write passes and row 0 has flipped once each way. It takes two
 * writes from the checkerboard left by a passing write, and three after a failed write, whose
 * first write sets the state as the controller's first 0xAAAA does. Row 0 alternates between
@@ -301,8 +305,7 @@ let high = 8
 let trials = 0
 let cycle = 0
 let clean = 1
-let code = 4
-alter vcode2 dc = $&supply
+let code = 0
 tran 50p $&run_end 0 1n
 while low < high
   let trials = trials + 1
@@ -347,7 +350,7 @@ while low < high
   * NEXT CODE
   * Set at the CLK fall, a half period ahead of the next write.
   if low < high
-    let code = floor((low + high) / 2)
+    let code = low
   else
     let code = low + 1
     if code > 7

@@ -1,0 +1,50 @@
+* clock phases, word-line, write and assist pulses of ctrl_timing, from kit cells
+.subckt ctrl_pulses CLK CEL WEL CALL SAE REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS
+
+* CLOCK PHASES
+XCD1 CKD1 CLK VDD VSS sg13g2_inv_1
+XCD2 CKD2 CKD1 VDD VSS sg13g2_inv_1
+XCD3 CKD3 CKD2 VDD VSS sg13g2_inv_1
+XCD4 CLKD CKD3 VDD VSS sg13g2_inv_2
+XPRR PRE_RN CLK VDD VSS sg13g2_buf_4
+XPRW PRE_WN CLK VDD VSS sg13g2_buf_4
+
+* OPERATION
+XRD RD WEL CEL VDD VSS sg13g2_nor2b_1
+XWR WR CEL WEL VDD VSS sg13g2_and2_1
+
+* READ ENABLE
+* SAE ends the read word line, which caps the bitline swing
+XREN RENN SAE CLKD RD VDD VSS sg13g2_nand3b_1
+XRENB REN RENN VDD VSS sg13g2_inv_4
+
+* PULSE DELAY LINE
+* one dlygate4sd3 is 0.6 to 1.1 ns at 0.8 V over the corners
+XDL1 TAP1 CLKD VDD VSS sg13g2_dlygate4sd3_1
+XDL2 TAP2 TAP1 VDD VSS sg13g2_dlygate4sd3_1
+XDL3 TAP3 TAP2 VDD VSS sg13g2_dlygate4sd3_1
+XDL4 TAP4 TAP3 VDD VSS sg13g2_dlygate4sd3_1
+XDL5 TAP5 TAP4 VDD VSS sg13g2_dlygate4sd3_1
+XDL6 TAP6 TAP5 VDD VSS sg13g2_dlygate4sd3_1
+XDL7 TAP7 TAP6 VDD VSS sg13g2_dlygate4sd3_1
+
+* ASSIST PULSE
+* AEN starts at CLK rise, two taps ahead of WEN, because VDDC must settle before the word line
+* rises and WEN reaches WWL only about 1.6 ns after its tap at sf_cold. It ends one tap before
+* WEN, so the header restores VDDC and the written cell regenerates at the full supply.
+XAEN AENN TAP6 CLK WR VDD VSS sg13g2_nand3b_1
+XAENB AEN AENN VDD VSS sg13g2_inv_4
+
+* WRITE PULSE
+XWEN WENN TAP7 TAP2 WR VDD VSS sg13g2_nand3b_1
+XWENB WEN WENN VDD VSS sg13g2_inv_8
+
+* CALIBRATION STRESS
+* STRESS holds the low write bitline above ground in a calibration write, so that only the
+* assist level decides it. It rises at CLK, ahead of WEN, so the bitline never dips to 0 V, and
+* it falls with WEN, so the follower cannot pull the bitline up while WWL is still high.
+XSTR STRESSW TAP7 CLK WR VDD VSS sg13g2_nand3b_1
+XSTRC STRESSC STRESSW CALL VDD VSS sg13g2_nor2b_1
+XSTRB STRESS STRESSC VDD VSS sg13g2_buf_4
+
+.ends ctrl_pulses
