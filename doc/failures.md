@@ -150,15 +150,18 @@ Still open:
 - A run takes 77 to 87 s of CPU, not the 20 s that 500 runs in CI need. The search writes nine cycles (four trials and the normal write) at about 160 time points a cycle and 5 iterations a point, so it is the pulse chain's sequence of edges on every device, not the load, that is left.
 - At sf_cold the lumped bench keeps code 1 (code 0 passes both writes), while the full-array bench's nominal sf_cold run (schematic periphery, extracted array, the previous deck) kept code 2 because code 0 failed one bit in its first write from the power-up state. Every nominal corner passes at code 0 here, so the nominal sf_cold cell sits at the pass boundary of code 0 and the two searches split on it. Which cell failed in the full-array run, and whether the power-up start caused it, has not been looked at.
 
+Later, the bench instantiates ctrl_timing's pulse generator (ctrl_pulses, now a cell of its own) with only the command latches, because the twenty address and data latches were about 360 of its 1,400 devices, and it steps the code up from 0 as the controller does, which takes one to three trials at most dies. A nominal run at sf_cold then took 26 s of wall time on a loaded machine (code 1, VDDC 777.6 mV, 98.6 mV), and 20 mismatch samples at sf_cold (`signoff sim signoff/sram10t.toml wm --corner sf_cold --samples 20`, extracted cell, schematic periphery) took 232 s on four cores, about 46 s a run, with a mean of 121.9 mV, a sigma of 50.2 mV and kept codes from 1 to 6.
+
 ## Timestep stops at sf_cold after the assist and replica changes
 
 With the new assist timing, the calibration stress and the new replica, the macro at sf_cold stopped again with "timestep too small", now about 5.1 ns after the CLK rise of a write: at 425.143 ns with itl4 of 40 alone (nominal), and at 545.147 ns (nominal) and 705.108 ns (sample 1) once a shunt of 1e12 ohm on every node (rshunt) was added as well. The addressing run at tt, which had stopped at 462.4 ns with itl4 alone, ran through with the shunt.
 
-A copy of the nominal sf_cold deck that saved every node and stopped at the same 425.143 ns shows where it happens. The accepted steps before the stop were 180 to 230 ps long. In the last of them TAP5 of the write delay line went from -24 mV to 618 mV, and the internal node net3 of the dlygate4sd3 cell that drives it stood at 905 mV, 105 mV above the supply, one step earlier. So the truncation-error control at reltol of 1e-3 let a single step run through a delay-cell edge, the accepted state was far off the true waveform, and Newton did not converge from it at any smaller step. The first-cut stop at 423.154 ns fits the same picture, because it came at a tap of the shorter calibration pulses then in use. That itl4 and rshunt each moved a stop without removing it agrees with this.
+A copy of the nominal sf_cold deck with itl4 alone that saved every node and stopped at the same 425.143 ns shows where it happens. The accepted steps before the stop were 180 to 230 ps long. In the last of them TAP5 of the write delay line went from -24 mV to 618 mV, and the internal node net3 of the dlygate4sd3 cell that drives it stood at 905 mV, 105 mV above the supply, one step earlier. The step ran through a delay-cell edge, and the accepted state was far off the true waveform, with a node above the supply. Newton then did not converge from that point at any smaller step. We first read this as steps that are too long for the edge. A copy with reltol of 5e-4, however, stopped earlier, at 305.731 ns, again 5.7 ns after the CLK rise of a (calibration) write. So the cause lies in the write delay line of ctrl_timing at sf_cold, but it is not settled which device or model state Newton fails on. ngspice names no node for these stops.
 
-Attempts, each recorded above or here:
+Attempts:
 - itl4 of 40: cured the first-cut decks (sf_cold, both samples, 0.7 V), not the later design.
-- rshunt of 1e12: moved the sf_cold stops later, cured the addressing run at tt.
-- reltol of 5e-4 on copies of the two failing sf_cold decks: see below.
+- rshunt of 1e12: moved the sf_cold stops later, and cured the addressing run at tt.
+- reltol of 5e-4 (on a copy of the nominal sf_cold deck): stopped earlier, at 305.7 ns.
+- An earlier 0.5 ns step cap: moved the first-cut stop only.
 
 Both options stay in the macro benches, because they cost little and cured the runs named. The sf_cold rows stay on the pending list with the stop as their reason.
