@@ -80,8 +80,8 @@ met while building the first cut are added at the end.
      - The wm bench calibrates with pulses and loads that are not the macro's
      - Pulses from the stimulus can be shorter or longer than the ones ctrl_timing makes at a corner, and VDDC is taken settled without the column's other cells
      - costs wm rows
-     - Not built yet: drive the wm bench from ctrl_timing's pulse generator and load each VDDC and write bitline as a full column
-     - listed as open in signoff/pending
+     - The wm bench takes its pulses from ctrl_timing's own pulse generator, loads each VDDC and write bitline as a full column, and takes the butterfly at the VDDC reached while WWL is up (row 17)
+     - wm bench
    * - 12
      - Active power leaves out the calibration controller
      - The controller runs after READY, and as a d_cosim model it draws no current; about 22 uW is estimated, more than the 20 uW left in the budget
@@ -116,7 +116,7 @@ met while building the first cut are added at the end.
      - The wm bench now runs the macro's own pulses and loads
      - Row 11
      - costs wm rows
-     - The bench instantiates ctrl_timing, the row decoder and the array, clocks them with CAL high, and searches the code by bisection. Every VDDC and write bitline is a full column of sixteen cells and its wire, and the butterfly holds VDDC at its lowest while WWL is up in a normal write at the kept code
+     - The bench clocks ctrl_timing's pulse generator (ctrl_pulses) and command latches with CAL high and drives WWL0 through the decoder's own gate and driver. Row 0 is sixteen cells with their own drivers and assists, and rows 1 to 15 of each column are a lumped idle cell of kit devices with the extracted column capacitance, which gave the full array's VDDC and margin within 0.5 mV at sf_cold. The code steps up from 0 as the controller does, and the butterfly holds VDDC at its lowest while WWL is up in a normal write at the kept code
      - wm bench
    * - 18
      - Half-selected cells see the collapse for longer once AEN leads WWL
@@ -124,3 +124,21 @@ met while building the first cut are added at the end.
      - none
      - No change. hs_snm_mv is taken at code 7's DC level, which is the limit of any collapse time
      - snm bench
+   * - 19
+     - Macro runs stop with timestep too small in writes
+     - At sf_cold (and once at tt and at 0.7 V) ngspice stops 3 to 6 ns after the CLK rise of a write, while a tap of the write delay line switches, so the rows there have no figure
+     - costs the sf_cold rows
+     - itl4 of 40 and 1 pS on every node in the macro benches cured the tt, 0.7 V and first-cut runs. The sf_cold stops remain after four recorded attempts, and the cause is not settled
+     - pending rows pattern, access, startup, split_min, pattern_mismatch and startup_mismatch
+   * - 20
+     - The wm bench on the full array cannot run 500 times in CI
+     - With ctrl_timing, the decoder and the extracted array in every sample a run took 5 to 13 minutes
+     - can block CI
+     - Lumped idle rows, ctrl_timing's pulse generator without the address and data latches, and a search that steps up from code 0: about 30 to 50 s a run
+     - README bench table, pending row ci_time
+   * - 21
+     - The deepest collapse is at fs_cold, a crossing outside the sign-off corners
+     - Fast NMOS code units against a slow PMOS keeper, with a cold clamp, take code 7's VDDC to 353 mV
+     - costs half-select margin
+     - None needed: 30 samples give a half-select mean of 63.7 mV and a sigma of 13.9 mV, 8 mV at mean minus 4 sigma
+     - crossings table
