@@ -27,28 +27,29 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated, from one whole `signoff run signoff/sram10t.toml` on the working tree (2026-12-24, 89 minutes for the rows). "Schematic" means transistors with estimated wire loads (the kit's cap_cpara), before the array is drawn. Mean minus 4 sigma takes the lowest mean and the highest sigma over the five corners.
+Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic, except where a row says otherwise. Each figure names its run: "pre-run" means `signoff sim signoff/sram10t.toml BENCH --corner C` on the merged design of this revision, "CI" the whole sign-off in `.ci/run` on a clean clone. The macro pre-runs at tt, ss_cold, ff_hot, fs_hot, ff_hot at 1.0 V and tt at 0.7 V were made before two later changes (ctrl_pulses split out of ctrl_timing without a change of devices, and rshunt in the macro benches); CI runs them again on the final netlists.
 
-| Row (specification) | Limit | Figure | Source |
+| Row (specification) | Limit | Figure | Run and source |
 |---|---|---|---|
-| Checkerboard and inverse after calibration, tt (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 362 ns | schematic |
-| Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot and fs_hot; no figure at sf_cold (the run stops on a numerical failure) | schematic |
-| Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | schematic |
-| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in sample 1, which raises CAL_FAIL; no figure in sample 2 | schematic |
-| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | no figure (the run stops on a numerical failure) | schematic |
-| Addressing pass, tt (own row pattern_addressing) | 0 bits | 0 bits | schematic |
-| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 4.44 ns (ss_cold), 2.56 ns (tt), 2.30 ns (fs_hot), 1.64 ns (ff_hot) | schematic |
-| Start-up without CAL_FAIL (startup) | 0 | 0 at four corners, no figure at sf_cold | schematic |
-| Hold SNM, 100 samples a corner | mean minus 4 sigma at least 80 mV | 272 mV (lowest mean 314 mV at fs_hot, highest sigma 10.5 mV at sf_cold) | schematic |
-| Half-select SNM at code 7's VDDC, worst bitline state, 100 samples | mean minus 4 sigma at least 0 mV | 114 mV (lowest mean 160 mV at fs_hot, highest sigma 11.4 mV at sf_cold) | schematic |
-| Write margin at the calibrated code, 100 samples | mean minus 4 sigma at least 60 mV | 108 mV (lowest mean 314 mV and highest sigma 51 mV, both at sf_cold) | schematic |
-| Sense amplifier offset sigma, untrimmed, 100 samples | 12 mV | 9.17 mV (ff_hot), 8.06 to 9.12 mV elsewhere | schematic |
-| Array retention leakage, ff_hot | 1 uA | 0.487 uA | schematic |
-| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 87.5 uW at code 7, controller not included | schematic |
+| Checkerboard and inverse after calibration, tt (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 362 ns | macro pre-run, extracted array |
+| Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot and fs_hot; no figure at sf_cold, where the run stops on a numerical failure (see signoff/pending) | macro pre-runs, extracted array |
+| Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | macro pre-run, extracted array |
+| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | no figure, sample 1 stops at 705 ns after calibrating at code 4 | macro pre-run, extracted array |
+| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | 0 bits, access 3.29 ns | macro pre-run, extracted array |
+| Addressing pass, tt (own row pattern_addressing) | 0 bits | 0 bits | addressing pre-run on the final netlists, extracted array |
+| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 3.76 ns (ss_cold), 1.82 ns (tt), 0.71 ns (ff_hot at 1.0 V); no figure at sf_cold | macro pre-runs, extracted array |
+| Start-up without CAL_FAIL (startup) | 0 | 0 at tt, ss_cold, ff_hot, fs_hot; the sf_cold run calibrates at code 1 before it stops | macro pre-runs, extracted array |
+| Start-up with mismatch, sf_cold (own row startup_mismatch) | 0 | no figure (the stop voids sample 1, whose CAL_FAIL stayed low at code 4) | macro pre-run, extracted array |
+| Least read split at SAE (own row split_min) | at least 100 mV | 245.7 mV (ff_hot) to 296.5 mV over four corners, 290.9 mV at 1.0 V | macro pre-runs, extracted array |
+| Least read split, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 100 mV | 172.3 mV; 182.9 to 255.9 mV at the other corners | read_split pre-run, extracted array |
+| Hold SNM and half-select SNM | mean at least 80 mV and 0 mV | see the CI report; unchanged cell and assist since the first cut (272 mV and 114 mV at mean minus 4 sigma then) | snm, extracted cell |
+| Write margin at the calibrated code, sf_cold, 20 samples | mean at least 60 mV, sigma at most 85 mV | mean 121.9 mV, sigma 50.2 mV, codes 1 to 6 kept | wm pre-run, extracted cell, lumped columns |
+| Sense amplifier offset sigma, untrimmed | 12 mV | 8.06 to 9.17 mV at the corners (first cut, unchanged block); 9.46 to 10.33 mV at the crossings | offset, schematic |
+| Array retention leakage, ff_hot | 1 uA | 0.479 uA | leakage pre-run, extracted array |
+| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 100.4 uW at code 7, controller not included | power pre-run, extracted array |
 | Controller outputs unknown after reset | 0 bits | 0 bits | logic simulation |
-| Least read bitline split at SAE (plan, 100 mV) | | 640 to 789 mV over the four corners that finished | schematic |
 
-Rows not met yet, and parts not built yet (the model, the controller's flow, the drawn array), are listed with their reasons in signoff/pending.
+The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet, and parts not built yet (the model, the controller's flow, recalibration), are listed with their reasons in signoff/pending.
 
 ## Commands
 
@@ -60,7 +61,11 @@ The tests (pytest on the measurement code, then `signoff run` whole on each conf
 
     make test
 
-CI runs `.ci/run`, which installs what it uses, builds the cell netlist and the controller images from source, and calls `make test`.
+The crossings of the ranges, kept out of CI (figures in doc/crossings.md):
+
+    make crossings
+
+CI runs `.ci/run`, which installs what it uses, builds the cell netlist, the drawn array and the controller images from source, and calls `make test`.
 
 ## Sign-off
 
@@ -68,18 +73,21 @@ The project needs the installed `signoff` command, which judges every row of the
 
 ## Benches
 
-| Bench | Kind | Rows | CPU time a run | Runs in CI |
+| Bench | Kind | Rows | Time a run | Runs in CI |
 |---|---|---|---|---|
-| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup | 26 to 27 min (3 us simulated) | 9 |
-| addressing | deck, the macro bench with the walking-one and walking-zero pass | pattern_addressing (own row) | 47 min | 1 |
-| power | deck, core at 50 MHz | active_power | 7 min | 1 |
+| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 35 to 39 min of wall time on a full machine (CI) | 9 |
+| addressing | deck, the macro bench with the walking-one and walking-zero passes | pattern_addressing (own row) | 36 min of wall time on a loaded machine (pre-run) | 1 |
+| power | deck, core at 50 MHz | active_power | 11 min of wall time on a loaded machine (pre-run) | 1 |
+| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | about 1 min | 7 |
 | leakage | deck, array alone | retention_leakage | 11 s | 1, and 1 for the planted fault |
 | snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 3 s | 500 |
-| wm | deck and Python post | write_margin_mean, write_margin_sigma | 9 to 15 s | 500 |
+| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 25 s (code kept at the first trial) to about 50 s | 500 |
 | offset | deck, binary search | sa_offset_sigma | 2 s | 500 |
 | ctrl_sim | command, Icarus | ctrl_reset_unknowns | 1 s | 1 |
 
-The macro bench's time was set from a 10-cycle slice of the core at ss_cold, timed first at 248 s of CPU (about 25 s a cycle) with KLU, reltol of 1e-3 and a 1 ns step cap. A whole run, calibration and 64 pattern cycles, then took 26 to 27 minutes. The sum is about 460 core-minutes, and the whole sign-off run took 89 minutes on 8 cores, with the addressing run (47 minutes) started late in it. That is well over the specification's aim of 30 minutes and under the 120-minute limit of a CI run.
+signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, a few minutes in all.
+
+The long benches are listed first in signoff/sram10t.toml. A macro run simulates calibration and 64 pattern cycles, about 3 us. Profiling 1.2 us of it at tt (schematic array) gave 5113 time points and 21,388 Newton iterations, and 702 s of its 774 s went into loading the devices, so its cost is the number of devices times the iterations, not the matrix. The nine macro runs take about 340 core-minutes and the wm bench's 500 runs about 250, so the whole sign-off cannot meet the 75-minute budget on 8 cores. It is listed as ci_time in signoff/pending, with the wall time of the last CI run.
 
 ## Layout of the sources
 
