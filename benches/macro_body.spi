@@ -121,8 +121,8 @@ aport_in [ext_ce ext_we ext_a3 ext_a2 ext_a1 ext_a0 ext_d15 ext_d14 ext_d13 ext_
 + to_logic
 
 * SIMULATOR
-* A node that loses every conductive path as the assist pulse ends makes Newton fail at every
-* step size, so rshunt gives each node 1 pS to ground, and itl4 allows 40 iterations a time point.
+* Against the timestep stops met in write cycles, itl4 allows 40 Newton iterations a time point
+* and rshunt gives each node 1 pS to ground. The stops at sf_cold remain (see Design failures).
 .options noinit klu reltol=1e-3 maxord=2 itl4=40 rshunt=1e12
 .csparam vmid={vdd/2}
 .csparam tcycle={period}
