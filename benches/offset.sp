@@ -33,8 +33,10 @@ XCQ Q 0 cparasitic c=10f
 
 .control
 save v(xdut.sa) v(xdut.sab) v(q) v(qb)
-let low = -50
-let high = 50
+* The range reaches 200 mV either way, far past any offset that the 12 mV sigma bar lets
+* through, so that a much worse amplifier still gives a figure; twelve trials halve it to 0.1 mV.
+let low = -200
+let high = 200
 let tried_low = 0
 let tried_high = 0
 let failed = 0
@@ -47,7 +49,7 @@ let rail_high = 0.9 * vdd
 * when the split is within a microvolt of the offset. A trial whose outputs do
 * not reach the rails by the end of the window ends the run with no figure.
 let trial = 0
-while trial < 10
+while trial < 12
   let middle = (low + high) / 2
   alterparam split = $&middle
   reset
