@@ -57,6 +57,7 @@ layout: build/layout/sram_array.gds
 
 build/layout/sram_array.gds: layout/sram_array.tcl
 	mkdir -p build/layout
+	rm -f build/layout/*.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	test -s $@
 

@@ -3,7 +3,7 @@ file mkdir $out_dir
 cd $out_dir
 
 # GEOMETRY (um)
-# Gates are 0.13 long. A contacted end of a strip is 0.30 wide and its cut lies
+# Gates are 0.13 long, the pull-ups' 0.28. A contacted end of a strip is 0.30 wide and its cut lies
 # 0.285 from the gate centre, as the kit's own generator draws sg13_lv devices.
 set cell_width 5.86
 set cell_height 3.10
@@ -19,7 +19,7 @@ set q_tap_x 2.92
 set pmos_right_x 3.39
 set latch_right_x 4.32
 set read_right_x 4.94
-set access_right_x 5.56
+set access_right_x 5.52
 set centre_x 2.67
 set nwell_left 1.485
 set nwell_right 3.855
@@ -84,8 +84,9 @@ set h $cell_height
 rect nwell $nwell_left -0.39 $nwell_right [expr {$h + 0.39}]
 centred nsd $centre_x 0 0.80 0.30
 centred nsc $centre_x 0 0.16 0.16
-# The left tie runs to the cell's edge so that it merges with the mirrored neighbour's.
-foreach x {0.35 4.90} {
+# The left tie runs to the cell's edge so that it merges with the mirrored neighbour's. The right
+# one keeps 0.18 from the right access strip's contacted end (pSD.d).
+foreach x {0.35 4.86} {
     centred psd $x $h [expr {$x < 1 ? 0.70 : 0.66}] 0.40
     centred psc $x $h 0.16 0.16
 }
@@ -99,7 +100,7 @@ diff_contact ndiff $read_left_x 1.835
 
 # Pull-down and access on Q, to WBL
 strip ndiff $latch_left_x 1.265 2.00 0.20
-strip ndiff $latch_left_x 2.00 2.585 0.15
+strip ndiff $latch_left_x 2.00 2.585 0.30
 diff_contact ndiff $latch_left_x 1.265
 diff_contact ndiff $latch_left_x 2.00
 diff_contact ndiff $latch_left_x 2.585
@@ -119,7 +120,7 @@ diff_contact ndiff $latch_right_x 1.835
 strip ndiff $read_right_x 0.52 1.835 0.15
 diff_contact ndiff $read_right_x 0.52
 diff_contact ndiff $read_right_x 1.835
-strip ndiff $access_right_x 2.015 2.585 0.15
+strip ndiff $access_right_x 2.015 2.585 0.30
 diff_contact ndiff $access_right_x 2.015
 diff_contact ndiff $access_right_x 2.585
 
@@ -127,10 +128,31 @@ diff_contact ndiff $access_right_x 2.585
 set half_gate 0.065
 rect poly 0 [expr {$wwl_y - $half_gate}] $w [expr {$wwl_y + $half_gate}]
 rect poly 0 [expr {$rwl_y - $half_gate}] $w [expr {$rwl_y + $half_gate}]
+# Access gates 0.18 long on strips 0.30 wide, as wide as the contacted ends, so that no step
+# of the diffusion comes within the 0.07 of Gat.d of the longer gate. WWL is widened over the two
+# access strips alone, because the full line would pass within 0.06 of the pull-up's contacted
+# end. The near contacts keep 0.115 to the widened gate, against the 0.11 of Cnt.f. The right
+# access strip sits 0.34 from the cell's edge, which leaves its gate 0.19 of end cap in the cell
+# alone (Gat.c, 0.18).
+set access_length 0.18
+set half_access [expr {$access_length / 2.0}]
+rect poly [expr {$latch_left_x - 0.33}] [expr {$wwl_y - $half_access}] \
+    [expr {$latch_left_x + 0.33}] [expr {$wwl_y + $half_access}]
+rect poly [expr {$access_right_x - 0.33}] [expr {$wwl_y - $half_access}] \
+    $w [expr {$wwl_y + $half_access}]
 rect poly [expr {$read_left_x - 0.255}] [expr {$gate_y - $half_gate}] $qb_tap_x [expr {$gate_y + $half_gate}]
 rect poly $q_tap_x [expr {$gate_y - $half_gate}] [expr {$read_right_x + 0.255}] [expr {$gate_y + $half_gate}]
 poly_contact $qb_tap_x $gate_y
 poly_contact $q_tap_x $gate_y
+# Pull-up gates 0.28 long, widened from the line towards each strip's far contact, which
+# lies 0.45 from the line where the near one lies 0.285; each patch runs on to its gate's
+# poly contact so that it leaves no notch in the poly. 0.28 leaves 0.085 to the far
+# contact's diffusion, against the 0.07 of Gat.d.
+set pull_up_length 0.28
+rect poly [expr {$pmos_left_x - 0.255}] [expr {$gate_y - $half_gate}] \
+    $qb_tap_x [expr {$gate_y - $half_gate + $pull_up_length}]
+rect poly $q_tap_x [expr {$gate_y + $half_gate - $pull_up_length}] \
+    [expr {$pmos_right_x + 0.255}] [expr {$gate_y + $half_gate}]
 
 # Word-line taps, set off the lines to clear the Q and QB wires
 poly_contact $centre_x 2.45 0.32

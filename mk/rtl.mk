@@ -1,6 +1,7 @@
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp build/rtl/macro_stim_walk.vvp
+RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp build/rtl/macro_stim_walk_one.vvp \
+           build/rtl/macro_stim_walk_zero.vvp
 
 .PHONY: rtl ctrl_sim
 
@@ -15,9 +16,13 @@ build/rtl/macro_stim.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_c
 	mkdir -p build/rtl
 	$(IVERILOG) -s macro_stim_cosim -o $@ $^
 
-build/rtl/macro_stim_walk.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
+build/rtl/macro_stim_walk_one.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
 	mkdir -p build/rtl
-	$(IVERILOG) -DWALK -s macro_stim_cosim -o $@ $^
+	$(IVERILOG) -DWALK_ONE -s macro_stim_cosim -o $@ $^
+
+build/rtl/macro_stim_walk_zero.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -DWALK_ZERO -s macro_stim_cosim -o $@ $^
 
 # RESET TEST
 ctrl_sim:

@@ -14,10 +14,14 @@ module macro_stim (
 
     // PATTERN PLAN
     // Passes of 16 operations each: checkerboard write, read 0 to 15, inverse write,
-    // read 15 down to 0. The addressing build runs only the walking one and walking zero
-    // passes, because the macro bench already runs the checkerboard at every corner.
-`ifdef WALK
+    // read 15 down to 0. The addressing builds run only the walking-one passes (WALK_ONE)
+    // or the walking-zero passes (WALK_ZERO), because the macro bench already runs the
+    // checkerboard at every corner, and two half-length runs end sooner side by side.
+`ifdef WALK_ONE
     localparam int FIRST = 4;
+    localparam int PASSES = 6;
+`elsif WALK_ZERO
+    localparam int FIRST = 6;
     localparam int PASSES = 8;
 `else
     localparam int FIRST = 0;

@@ -165,3 +165,23 @@ Attempts:
 - An earlier 0.5 ns step cap: moved the first-cut stop only.
 
 Both options stay in the macro benches, because they cost little and cured the runs named. The sf_cold rows stay on the pending list with the stop as their reason.
+
+## Write margin at sf_cold too low and too spread for mean minus 4 sigma
+
+The CI run of the previous revision gave the goal write_margin_m4s as -124.3 mV (at least 60), from the lowest mean and the highest sigma over the corners. The 20-sample wm run at sf_cold (`signoff sim signoff/sram10t.toml wm --corner sf_cold --samples 20`, extracted cell, lumped columns) had a mean of 121.9 mV and a sigma of 50.2 mV, with kept codes from 1 to 6, and the nominal sf_cold run gave 98.6 mV at code 1.
+
+We read the seventeenth cell's two half-cell curves of the nominal run. With QB forced to 0 and the write bitline low, Q stayed at 652 mV: the minimum-length pull-up (0.15/0.13, a fast PMOS at sf_cold) held Q against the minimum access NMOS with VDDC at 778 mV, the level that code 1 reaches within the pulse. The lobe of the old state closes only by 98.6 mV. The earlier bench had given 314 to 368 mV at code 1 because it took the butterfly with VDDC driven by its own assist in a DC operating point, where the cell's write current pulled the weak keeper further down than any pulse does; the present bench holds VDDC at its in-pulse level, which is the right figure. The assist cannot make up for it, because at sf_cold a code step moves VDDC by 15 to 25 mV and code 7 only to about 620 mV, and the spread of the kept code across samples then adds its own steps of margin to the cell's mismatch.
+
+A study deck of the six latch devices alone at sf_cold (kit devices, VDDC held at 778 mV, WBL driven low through the write driver's stack, not committed) gave the nominal write margin and its change for a 30 mV threshold shift of each device:
+
+| Pull-up | Access | Write margin (mV) | Pull-up 1, -30/+30 mV | Access 1, -30/+30 mV |
+|---|---|---|---|---|
+| 0.15/0.13 | 0.15/0.13 | 98 | | |
+| 0.15/0.28 | 0.15/0.13 | 312 | 277/334 | 326/278 |
+| 0.15/0.28 | 0.30/0.18 | 356 | 343/367 | 359/350 |
+
+Both minimum-length devices sit where the margin moves about 1 mV for each mV of threshold. At 0.18 the access NMOS is both stronger (its threshold is lower past the halo's roll-up) and a third as sensitive.
+
+Fix: the pull-ups are 0.15/0.28 and the access devices 0.30/0.18, drawn in layout/sram_array.tcl (pull-up gates widened towards their far contacts, WWL widened over the access strips alone, the right access strip and the right tie moved to keep Gat.c and pSD.d). The analog configuration passes drc and lvs on the new cell. In the study deck with pull-ups of 0.15/0.25 and 0.15/0.30, either side of the one chosen, hold SNM changes by -2 to +13 mV over the five corners and fs_cold, and the half-select SNM at code 7's level by -2 to +19 mV, the most at fs_cold (76 to 95 mV), because the weaker pull-up moves the trip point towards the middle of the collapsed supply. The wider access devices raise the retention leakage at ff_hot from 0.479 to 0.575 uA (leakage pre-run, extracted array), against 1 uA.
+
+With the new cell the 20-sample wm run at sf_cold keeps code 1 in every sample (code 0 passes the stressed write in the first trial) and gives a mean of 351.5 mV and a sigma of 18.6 mV, from 309.5 to 399.0 mV. A first step to pull-ups of 0.15/0.28 alone gave 287.6 mV and 52.2 mV in 20 samples, with a tail of cells down to 171 mV whose Q held at 466 mV against a weak access device.
