@@ -142,3 +142,21 @@ met while building the first cut are added at the end.
      - costs half-select margin
      - None needed: 30 samples give a half-select mean of 63.7 mV and a sigma of 13.9 mV, 8 mV at mean minus 4 sigma
      - crossings table
+   * - 22
+     - The write margin at sf_cold cannot meet mean minus 4 sigma with minimum pull-up and access devices
+     - With VDDC held at its in-pulse level, the minimum pull-up holds Q at 652 mV against the minimum access device at sf_cold, 98.6 mV of margin at code 1, and both devices move the margin by about 1 mV for each mV of threshold mismatch; 20 samples gave a mean of 121.9 mV and a sigma of 50.2 mV
+     - blocks release
+     - Pull-ups 0.15/0.28 and access devices 0.30/0.18 in the cell and its layout; 20 samples at sf_cold then give a mean of 351.5 mV and a sigma of 18.6 mV, all at code 1
+     - wm rows and the goal write_margin_m4s
+   * - 23
+     - The planted circuit fault no longer reached any row
+     - It widened the schematic cell's pull-downs, and every bench now simulates the extracted array
+     - costs the fault check
+     - The planted fault narrows the sense amplifier's input pair, a block that stays schematic, and the offset sigma row catches it (25.0 mV against 9.5 mV in 30 samples at ss_cold); the offset search now spans 200 mV either way so that a bad amplifier still gives a figure
+     - faults check of signoff/sram10t.toml
+   * - 24
+     - The addressing run started last and ended last
+     - signoff starts the runs in the order of the rows, the specification's first, so the addressing run, on an own row, started after the 500 wm runs had been taken and ran alone at the end
+     - costs CI time
+     - The walking-one and walking-zero passes are two benches of half the length, each with its own row, so that they run side by side
+     - own rows pattern_addressing_one and pattern_addressing_zero

@@ -76,13 +76,14 @@ The project needs the installed `signoff` command, which judges every row of the
 | Bench | Kind | Rows | Time a run | Runs in CI |
 |---|---|---|---|---|
 | macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 35 to 39 min of wall time on a full machine (CI) | 9 |
-| addressing | deck, the macro bench with the walking-one and walking-zero passes | pattern_addressing (own row) | 36 min of wall time on a loaded machine (pre-run) | 1 |
+| addressing_one | deck, the macro bench with the walking-one passes | pattern_addressing_one (own row) | see the CI figures below | 1 |
+| addressing_zero | deck, the macro bench with the walking-zero passes | pattern_addressing_zero (own row) | see the CI figures below | 1 |
 | power | deck, core at 50 MHz | active_power | 11 min of wall time on a loaded machine (pre-run) | 1 |
 | read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | about 1 min | 7 |
-| leakage | deck, array alone | retention_leakage | 11 s | 1, and 1 for the planted fault |
+| leakage | deck, array alone | retention_leakage | 11 s | 1 |
 | snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 3 s | 500 |
 | wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 25 s (code kept at the first trial) to about 50 s | 500 |
-| offset | deck, binary search | sa_offset_sigma | 2 s | 500 |
+| offset | deck, binary search | sa_offset_sigma | 2 s | 500, and 500 for the planted fault |
 | ctrl_sim | command, Icarus | ctrl_reset_unknowns | 1 s | 1 |
 
 signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, a few minutes in all.
@@ -108,7 +109,7 @@ The long benches are listed first in signoff/sram10t.toml. A macro run simulates
 
 The 16 x 16 array is drawn by layout/sram_array.tcl, which `make layout` (part of `make all`) runs in Magic to write build/layout/sram_cell10t.gds and sram_array.gds. The cell pitch is 5.86 by 3.10 um and the array's bounding box is 4798 um2. Odd rows and columns are mirrored, so neighbours share the rails, the tie contacts and the n-well. Every cell carries its own n-well tap under VDD and two substrate ties under VSS. WWL and RWL run across each row in poly with a Metal1 tap in every cell, and WBL, WBLB, RBL, RBLB and VDDC run down each column in Metal2. Every port is labelled on metal in the top cell.
 
-The array is judged in its own analog configuration, signoff/sram_array.toml, whose drc runs the kit's KLayout deck. That deck holds the latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the spacing rules beside wide lines (M1.e, M2.e to M5.e and TM2.bR), so no script of ours repeats them. The planted fault tests/faults/dropped_substrate_ties.patch leaves the substrate ties out of the cell, and drc catches it on LU.b. In the models configuration the cell and the array carry their layout, so every bench simulates the array as Magic extracts it, capacitance only, and the estimated wire loads of the first cut are gone.
+The array is judged in its own analog configuration, signoff/sram_array.toml, whose drc runs the kit's KLayout deck. That deck holds the latch-up rule LU.b (every N+ area outside a well within 20 um of a substrate tie) and the spacing rules beside wide lines (M1.e, M2.e to M5.e and TM2.bR), so no script of ours repeats them. The planted layout fault tests/faults/dropped_substrate_ties.patch leaves the substrate ties out of the cell, and drc catches it on LU.b. The planted circuit fault of signoff/sram10t.toml, tests/faults/sense_pair_width.patch, draws the sense amplifier's input pair at a tenth of its width, and the offset sigma row catches it. In the models configuration the cell and the array carry their layout, so every bench simulates the array as Magic extracts it, capacitance only, and the estimated wire loads of the first cut are gone.
 
 ![The drawn array](doc/sram_array_layout.png)
 
