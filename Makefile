@@ -69,8 +69,9 @@ plots: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, and the target fails afterwards if any of them failed.
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
 
