@@ -29,7 +29,7 @@ RCLK clk_src clk_in 100
 XBCLK CLK clk_in VDD 0 sg13g2_buf_4
 
 * COMMAND
-* Every cycle writes row 0. CAL is high in the search and low for the normal write.
+* Every cycle writes row 0, with CAL high throughout as in calibration.
 VCE ce_src 0 {vdd}
 RCE ce_src CE 1k
 VWE we_src 0 {vdd}
@@ -56,6 +56,14 @@ VCODE1 code1_src 0 0
 RCODE1 code1_src ACODE1 1k
 VCODE2 code2_src 0 0
 RCODE2 code2_src ACODE2 1k
+* The seventeenth column's own bus, one code above the trial's and saturating at 7: the code
+* that calibration keeps if the trial passes. It starts at 1 with the first trial at 0.
+VGUARD0 guard0_src 0 {vdd}
+RGUARD0 guard0_src GCODE0 1k
+VGUARD1 guard1_src 0 0
+RGUARD1 guard1_src GCODE1 1k
+VGUARD2 guard2_src 0 0
+RGUARD2 guard2_src GCODE2 1k
 
 * CONTROL
 * ctrl_timing's own command latches and pulse generator. The address and data latches are left
@@ -226,8 +234,11 @@ XCRE0 RBLB0 0 cparasitic c=1.59f
 XCRE15 RBLB15 0 cparasitic c=3.06f
 
 * SEVENTEENTH COLUMN
-* Its assist follows AEN with the others, so VDDC16 shows the level that a normal write reaches.
-* Its cell stays idle until the butterfly, which writes Q = 0 with WBLB held at VDD.
+* Its assist follows AEN with the others on the guard code bus. In the trial that decides the
+* search it therefore sits at the kept code, and VDDC16 in that trial's last write is the level
+* that a normal write at the kept code reaches, because CAL changes only the write drivers'
+* stress, not the pulses. Its cell stays idle until the butterfly, which writes Q = 0 with WBLB
+* held at VDD.
 VWWL16 wwl16_src 0 0
 RWWL16 wwl16_src WWL16 1k
 VWEN16 wen16_src 0 0
@@ -241,7 +252,7 @@ RWBLB16 wblb16_src WBLB16 1k
 XC16 WWL16 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
 XL16 VDDC16 WBL16 WBLB16 VDD16 VDD16 VDD16 0 column_load
 XD16 D16 WEN16 0 WBL16 WBLB16 VDD16 0 write_driver
-XA16 AEN ACODE0 ACODE1 ACODE2 VDDC16 VDD16 0 write_assist
+XA16 AEN GCODE0 GCODE1 GCODE2 VDDC16 VDD16 0 write_assist
 XP16 VDD16 PRE_WN16 VDD16 VDD16 WBL16 WBLB16 VDD16 precharge
 
 * INITIAL STATE
@@ -282,9 +293,9 @@ save v(xr0c0.q) v(xr0c1.q) v(xr0c2.q) v(xr0c3.q) v(xr0c4.q) v(xr0c5.q) v(xr0c6.q
 + v(wwl0) v(vddc16)
 
 * HALTS
-* One transient runs the whole search and the normal write, halting at every CLK fall, so the
-* operating point is solved once. Twenty-five cycles cover eight trials of at most three writes
-* and the normal write. Only the cycles that the search uses are simulated.
+* One transient runs the whole search, halting at every CLK fall, so the operating point is
+* solved once. Twenty-five cycles cover eight trials of at most three writes. Only the cycles
+* that the search uses are simulated.
 let cycle = 1
 while cycle < 26
   let due = lead + (cycle - 0.5) * period
@@ -363,17 +374,26 @@ while low < high
   alter vcode0 dc = $&bit0
   alter vcode1 dc = $&bit1
   alter vcode2 dc = $&bit2
+  if low < high
+    let guard = code + 1
+    if guard > 7
+      let guard = 7
+    end
+    let gbit0 = supply * (guard - 2 * floor(guard / 2))
+    let gbit1 = supply * (floor(guard / 2) - 2 * floor(guard / 4))
+    let gbit2 = supply * floor(guard / 4)
+    alter vguard0 dc = $&gbit0
+    alter vguard1 dc = $&gbit1
+    alter vguard2 dc = $&gbit2
+  end
 end
 
 * KEPT CODE
 let cal_fail = low gt 7
 print code cal_fail trials
 
-* NORMAL WRITE
-* One more cycle at the kept code with CAL low. VDDC16 is taken at its lowest while WWL0 is up.
-alter vcal dc = 0
-resume
-let cycle = cycle + 1
+* LEVEL AT THE KEPT CODE
+* VDDC16 at its lowest while WWL0 is up in the last write, which belongs to the deciding trial.
 meas tran wwl_rise when v(wwl0)=$&half rise=$&cycle
 meas tran wwl_fall when v(wwl0)=$&half fall=$&cycle
 meas tran vddc_low min v(vddc16) from=$&wwl_rise to=$&wwl_fall

@@ -20,7 +20,7 @@ def main():
     print(f"wm_mv = {write_margin(butterfly, 0) * 1e3:.2f}")
 
     print(f"note: the butterfly holds VDDC at {by_q['v(butterfly_vddc)'][0] * 1e3:.0f} mV, its lowest while WWL is up "
-          f"in a normal write at the kept code")
+          f"in the deciding trial, where its assist sits at the kept code")
 
 if __name__ == "__main__":
     main()
