@@ -152,7 +152,7 @@ Still open:
 
 Later, the bench instantiates ctrl_timing's pulse generator (ctrl_pulses, now a cell of its own) with only the command latches, because the twenty address and data latches were about 360 of its 1,400 devices, and it steps the code up from 0 as the controller does, which takes one to three trials at most dies. A nominal run at sf_cold then took 26 s of wall time on a loaded machine (code 1, VDDC 777.6 mV, 98.6 mV), and 20 mismatch samples at sf_cold (`signoff sim signoff/sram10t.toml wm --corner sf_cold --samples 20`, extracted cell, schematic periphery) took 232 s on four cores, about 46 s a run, with a mean of 121.9 mV, a sigma of 50.2 mV and kept codes from 1 to 6.
 
-The normal write that followed the search is gone as well. The seventeenth column's assist runs on a code bus of its own, one code above the trial's and saturating at 7, so in the trial that decides the search it already sits at the kept code, and VDDC16 is taken in that trial's last write. At sf_cold with the new cell (nominal, extracted cell) this gives 780.0 mV and 355.5 mV of write margin in 21.6 s, against 777.6 mV and 355.8 mV in 29.6 s from the deck with the extra cycle, both on the same loaded machine.
+The normal write that followed the search is gone as well. The seventeenth column's assist runs on a code bus of its own, one code above the trial's and saturating at 7, so in the trial that decides the search it already sits at the kept code, and VDDC16 is taken in that trial's last write. At sf_cold with the cell of the write-margin fix below (nominal, extracted cell) this gives 780.0 mV and 355.5 mV of write margin in 21.6 s, against 777.6 mV and 355.8 mV in 29.6 s from the deck with the extra cycle, both on the same loaded machine.
 
 ## Timestep stops at sf_cold after the assist and replica changes
 
