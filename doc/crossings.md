@@ -13,22 +13,25 @@ The corners are defined in crossings/sram10t_crossings.toml, and `make crossings
 
 ## Results
 
+The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devices. The offset figures come from the sense amplifier alone, which that change does not touch, and were not run again.
+
 | Bench, figure | Row and bar | ss_cold_bcs | ff_hot_wcs | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| snm, hold_snm_mv | hold SNM, 80 mV at mean minus 4 sigma | 362.8 | 326.6 | 337.1 | 332.0 |
-| snm, vddc7_mv (code 7's VDDC) | | 636.1 | 593.3 | 664.7 | 352.7 |
-| snm, hs_snm_mv | half-select, 0 mV at mean minus 4 sigma | 274.6 | 253.1 | 290.7 | 74.0 |
+| snm, hold_snm_mv | hold SNM, 80 mV at mean minus 4 sigma | 369.0 | 315.9 | 337.0 | 347.9 |
+| snm, vddc7_mv (code 7's VDDC) | | 636.0 | 593.3 | 664.7 | 352.7 |
+| snm, hs_snm_mv | half-select, 0 mV at mean minus 4 sigma | 290.8 | 242.7 | 293.6 | 90.8 |
 | wm, kept code | | 1 | 1 | 1 | 1 |
-| wm, wm_mv (write margin at the kept code) | write margin, mean at least 60 mV | 266.4 | 231.8 | 131.5 | 334.3 |
+| wm, vddc_mv (VDDC in the write at the kept code) | | 778.5 | 772.1 | 779.7 | 767.6 |
+| wm, wm_mv (write margin at the kept code) | write margin, mean at least 60 mV | 367.2 | 378.0 | 363.5 | 385.7 |
 | offset, sigma of 30 samples (mV) | 12 mV | 9.46 to 10.33 over the four, the largest at ff_hot_wcs | | | |
-| leakage, leak_ua | retention leakage, 1 uA at ff_hot | 0.00006 | 0.479 | 0.044 | 0.0009 |
-| read_split, split_min_mv | own row split_min, 100 mV | 247.1 | 275.4 | 222.2 | 325.1 |
-| read_split, sae_delay_ns (RWL to SAE) | | 1.29 | 0.45 | 0.68 | 0.75 |
+| leakage, leak_ua | retention leakage, 1 uA at ff_hot | 0.00008 | 0.575 | 0.044 | 0.0012 |
+| read_split, split_min_mv | own row split_min, 100 mV | 241.1 | 269.2 | 218.2 | 321.1 |
+| read_split, sae_delay_ns (RWL to SAE) | | 1.26 | 0.45 | 0.68 | 0.76 |
 
-Runs: `make crossings`, benches snm, wm, offset, leakage and read_split with `--samples 0`, and `signoff sim crossings/sram10t_crossings.toml offset --samples 30` for the offset sigma.
+Runs: `make crossings`, benches snm, wm, offset, leakage and read_split with `--samples 0`; `signoff sim crossings/sram10t_crossings.toml snm --corner fs_cold --samples 30` for the half-select spread at fs_cold; `signoff sim crossings/sram10t_crossings.toml offset --samples 30`, on the earlier cell, for the offset sigma. Extracted cell and array (capacitance only), schematic periphery.
 
 ## Findings
 
-- fs_cold is the deepest collapse of the assist. Fast NMOS code units pull against a slow PMOS keeper, and the cold PMOS clamp barely conducts, so code 7 takes VDDC to 353 mV against 594 to 665 mV at the other crossings. The half-selected cell keeps 74 mV nominal. In 30 mismatch samples at fs_cold (`signoff sim crossings/sram10t_crossings.toml snm --corner fs_cold --samples 30`) the half-select mean is 63.7 mV and its sigma 13.9 mV, so mean minus 4 sigma is 8 mV. The row holds there, with the least margin of any corner or crossing.
-- The write margin is lowest at sf_hot (131.5 mV nominal), where the slow access NMOS meets a fast pull-up, but it stays above the nominal sf_cold figure of 98.6 mV.
+- fs_cold is the deepest collapse of the assist. Fast NMOS code units pull against a slow PMOS keeper, and the cold PMOS clamp barely conducts, so code 7 takes VDDC to 353 mV against 594 to 665 mV at the other crossings. The half-selected cell keeps 90.8 mV nominal. In 30 mismatch samples at fs_cold the half-select mean is 84.2 mV and its sigma 9.1 mV, so mean minus 4 sigma is 47.8 mV (8 mV with the earlier cell's minimum-length pull-ups). The row holds there, with the least margin of any corner or crossing.
+- The write margin at the kept code lies between 363.5 and 385.7 mV at the crossings, with code 1 kept at all four: the stressed write passes at code 0 everywhere.
 - Every other figure lies between the sign-off corners' figures or close to them. Leakage follows temperature and the MOS corner alone, so ff_hot_wcs repeats ff_hot to the last digit.
