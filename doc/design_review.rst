@@ -160,3 +160,9 @@ met while building the first cut are added at the end.
      - costs CI time
      - The walking-one and walking-zero passes are two benches of half the length, each with its own row, so that they run side by side
      - own rows pattern_addressing_one and pattern_addressing_zero
+   * - 25
+     - The calibration stress no longer decides a code
+     - With the new cell the stressed write passes at code 0 in every wm run made (five corners with 20 samples each, four crossings, sf_cold down to 0.65 V), so calibration always keeps code 1, whose collapse is about 20 mV
+     - costs the assist's purpose
+     - Not fixed here. The 60 mV stress was set for the earlier cell; a stress sized to the new margin has to be chosen with the half-select margin at the codes that it would then keep, and it lengthens every macro run by six cycles a failing code
+     - own pending row calibration_stress
