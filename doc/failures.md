@@ -187,3 +187,5 @@ Both minimum-length devices sit where the margin moves about 1 mV for each mV of
 Fix: the pull-ups are 0.15/0.28 and the access devices 0.30/0.18, drawn in layout/sram_array.tcl (pull-up gates widened towards their far contacts, WWL widened over the access strips alone, the right access strip and the right tie moved to keep Gat.c and pSD.d). The analog configuration passes drc and lvs on the new cell. In the study deck with pull-ups of 0.15/0.25 and 0.15/0.30, either side of the one chosen, hold SNM changes by -2 to +13 mV over the five corners and fs_cold, and the half-select SNM at code 7's level by -2 to +19 mV, the most at fs_cold (76 to 95 mV), because the weaker pull-up moves the trip point towards the middle of the collapsed supply. The wider access devices raise the retention leakage at ff_hot from 0.479 to 0.575 uA (leakage pre-run, extracted array), against 1 uA.
 
 With the new cell the 20-sample wm run at sf_cold keeps code 1 in every sample (code 0 passes the stressed write in the first trial) and gives a mean of 351.5 mV and a sigma of 18.6 mV, from 309.5 to 399.0 mV. A first step to pull-ups of 0.15/0.28 alone gave 287.6 mV and 52.2 mV in 20 samples, with a tail of cells down to 171 mV whose Q held at 466 mV against a weak access device.
+
+With the cell of the write-margin fix (0.15/0.28 pull-ups, 0.30/0.18 access devices) the three sf_cold macro runs ran through: nominal and both fixed-seed mismatch samples (`signoff sim signoff/sram10t.toml macro --corner sf_cold --at vdd=0.8 --samples 2`, extracted array) gave 0 bit errors at code 1 with READY at 361.6 ns, and no stop. A copy of the tt addressing deck with the earlier pull-ups of 0.15/0.28 and minimum access devices had stopped with timestep too small at 307.1 ns, 7.1 ns after a CLK rise in calibration, and the same deck on the final cell ran through (0 bit errors). The final cell's calibration writes finish sooner and its cells flip with less overlap against their pull-ups, so fewer nodes swing together in the step where the stops fell. That is a reading of the timing, not a settled cause: the stop is gone on these runs, it was not explained, and a later change of the write path may bring it back. A copy of that tt deck with trapezoidal integration in place of gear stopped earlier, at 148.0 ns; one with gmin of 1e-10 and itl4 of 100 ran through like the unchanged deck.
