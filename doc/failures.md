@@ -188,4 +188,6 @@ Fix: the pull-ups are 0.15/0.28 and the access devices 0.30/0.18, drawn in layou
 
 With the new cell the 20-sample wm run at sf_cold keeps code 1 in every sample (code 0 passes the stressed write in the first trial) and gives a mean of 351.5 mV and a sigma of 18.6 mV, from 309.5 to 399.0 mV. A first step to pull-ups of 0.15/0.28 alone gave 287.6 mV and 52.2 mV in 20 samples, with a tail of cells down to 171 mV whose Q held at 466 mV against a weak access device.
 
+## Timestep stops after the cell change
+
 With the cell of the write-margin fix (0.15/0.28 pull-ups, 0.30/0.18 access devices) the three sf_cold macro runs ran through: nominal and both fixed-seed mismatch samples (`signoff sim signoff/sram10t.toml macro --corner sf_cold --at vdd=0.8 --samples 2`, extracted array) gave 0 bit errors at code 1 with READY at 361.6 ns, and no stop. The walking-zero addressing deck at tt had stopped with timestep too small at 307.1 ns, 7.1 ns after a CLK rise in calibration, on the intermediate cell (0.15/0.28 pull-ups, minimum access devices); the same deck on the final cell ran through with 0 bit errors. Why the stops went away was not looked into, so the cause is still not settled, and a later change of the write path may bring them back. On copies of the final cell's tt deck, trapezoidal integration in place of gear stopped at 148.0 ns, and gmin of 1e-10 with itl4 of 100 ran through like the unchanged deck.
