@@ -27,29 +27,31 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic, except where a row says otherwise. Each figure names its run: "pre-run" means `signoff sim signoff/sram10t.toml BENCH --corner C` on the merged design of this revision, "CI" the whole sign-off in `.ci/run` on a clean clone. The macro pre-runs at tt, ss_cold, ff_hot, fs_hot, ff_hot at 1.0 V and tt at 0.7 V were made before two later changes (ctrl_pulses split out of ctrl_timing without a change of devices, and rshunt in the macro benches); CI runs them again on the final netlists, and its figures equal the pre-runs' wherever both exist.
+Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic; signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 1a3e3b1 (92.9 minutes on 8 cores).
 
 | Row (specification) | Limit | Figure | Run and source |
 |---|---|---|---|
-| Checkerboard and inverse after calibration, tt (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 362 ns | macro pre-run, extracted array |
-| Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot and fs_hot; no figure at sf_cold, where the run stops on a numerical failure (see signoff/pending) | macro pre-runs, extracted array |
-| Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | macro pre-run, extracted array |
-| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | no figure: sample 1 stops at 705 ns after calibrating at code 4; sample 2 gives 0 bits at code 6 (READY at 841.6 ns, access 2.25 ns) | CI, extracted array |
-| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | 0 bits, access 3.29 ns | macro pre-run, extracted array |
-| Addressing pass, tt (own row pattern_addressing) | 0 bits | 0 bits | addressing pre-run on the final netlists, extracted array |
-| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 3.76 ns (ss_cold), 1.82 ns (tt), 0.71 ns (ff_hot at 1.0 V); no figure at sf_cold | macro pre-runs, extracted array |
-| Start-up without CAL_FAIL (startup) | 0 | 0 at tt, ss_cold, ff_hot, fs_hot; the sf_cold run calibrates at code 1 before it stops | macro pre-runs, extracted array |
-| Start-up with mismatch, sf_cold (own row startup_mismatch) | 0 | no figure (the stop voids sample 1, whose CAL_FAIL stayed low at code 4); sample 2 keeps code 6 without CAL_FAIL | CI, extracted array |
-| Least read split at SAE (own row split_min) | at least 100 mV | 245.7 mV (ff_hot) to 296.5 mV over four corners, 290.9 mV at 1.0 V, 223.4 mV at 0.7 V; 87.4 mV in sf_cold mismatch sample 2, which no row judges | CI, extracted array |
-| Least read split, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 100 mV | 172.3 mV; 182.9 to 255.9 mV at the other corners | read_split pre-run, extracted array |
-| Hold SNM and half-select SNM | mean at least 80 mV and 0 mV | see the CI report; unchanged cell and assist since the first cut (272 mV and 114 mV at mean minus 4 sigma then) | snm, extracted cell |
-| Write margin at the calibrated code, sf_cold, 20 samples | mean at least 60 mV, sigma at most 85 mV | mean 121.9 mV, sigma 50.2 mV, codes 1 to 6 kept | wm pre-run, extracted cell, lumped columns |
-| Sense amplifier offset sigma, untrimmed | 12 mV | 8.06 to 9.17 mV at the corners (first cut, unchanged block); 9.46 to 10.33 mV at the crossings | offset, schematic |
-| Array retention leakage, ff_hot | 1 uA | 0.479 uA | leakage pre-run, extracted array |
-| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 100.4 uW at code 7, controller not included | power pre-run, extracted array |
-| Controller outputs unknown after reset | 0 bits | 0 bits | logic simulation |
+| Checkerboard and inverse after calibration, tt (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 361.6 ns | CI, extracted array |
+| Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot, sf_cold and fs_hot, code 1 kept at each | CI, extracted array |
+| Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | CI, extracted array |
+| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in both, code 1 kept | CI, extracted array |
+| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | no figure: the run stops with timestep too small at 310.8 ns, in calibration (own note stretch_0v7 in signoff/pending) | CI, extracted array |
+| Walking one, tt (own row pattern_addressing_one) | 0 bits | 0 bits | CI, extracted array |
+| Walking zero, tt (own row pattern_addressing_zero) | 0 bits | 0 bits | CI, extracted array |
+| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 3.72 ns (ss_cold), 1.81 ns (tt), 2.14 ns (sf_cold), 1.63 ns (fs_hot), 1.15 ns (ff_hot), 0.71 ns (ff_hot at 1.0 V); 2.23 and 2.31 ns in the sf_cold mismatch samples | CI, extracted array |
+| Start-up without CAL_FAIL (startup) | 0 | 0 at every corner | CI, extracted array |
+| Start-up with mismatch, sf_cold (own row startup_mismatch) | 0 | 0 in both samples | CI, extracted array |
+| Least read split at SAE (own row split_min) | at least 100 mV | 216.9 mV (sf_cold) to 291.5 mV (fs_hot), 286.1 mV at 1.0 V; 108.6 and 98.8 mV in the sf_cold mismatch samples, which no row judges (own note split_macro_mismatch) | CI, extracted array |
+| Least read split, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 100 mV | 137.0 mV (sample 1) and 214.3 mV (sample 2) | CI, extracted array |
+| Hold SNM, 100 samples a corner | mean minus 4 sigma at least 80 mV | 266.2 mV (goal hold_snm_m4s: least mean 306.9 mV at ff_hot, greatest sigma 10.2 mV at fs_hot) | CI, extracted cell |
+| Half-select SNM at code 7's collapse, 100 samples a corner | mean minus 4 sigma at least 0 mV | 120.9 mV (least mean 169.4 mV at fs_hot, greatest sigma 12.1 mV at ff_hot) | CI, extracted cell |
+| Write margin at the calibrated code, 100 samples a corner | mean minus 4 sigma at least 60 mV | 289.7 mV (least mean 354.8 mV and greatest sigma 16.3 mV, both at sf_cold); code 1 kept | CI, extracted cell, lumped columns |
+| Sense amplifier offset sigma, untrimmed, 100 samples a corner | 12 mV | 8.06 to 9.17 mV, the most at ff_hot | CI, schematic |
+| Array retention leakage, ff_hot | 1 uA | 0.575 uA | CI, extracted array |
+| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 101.3 uW at code 7, controller not included | CI, extracted array |
+| Controller outputs unknown after reset | 0 bits | 0 bits | CI, logic simulation |
 
-The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet, and parts not built yet (the model, the controller's flow, recalibration), are listed with their reasons in signoff/pending.
+The planted circuit fault (the sense amplifier's input pair at a tenth of its width) is caught by the offset sigma row in CI, and the planted layout fault (the substrate ties left out) by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet, and parts not built yet (the model, the controller's flow, recalibration), are listed with their reasons in signoff/pending.
 
 ## Commands
 
@@ -73,22 +75,24 @@ The project needs the installed `signoff` command, which judges every row of the
 
 ## Benches
 
-| Bench | Kind | Rows | Time a run | Runs in CI |
-|---|---|---|---|---|
-| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 35 to 39 min of wall time on a full machine (CI) | 9 |
-| addressing_one | deck, the macro bench with the walking-one passes | pattern_addressing_one (own row) | see the CI figures below | 1 |
-| addressing_zero | deck, the macro bench with the walking-zero passes | pattern_addressing_zero (own row) | see the CI figures below | 1 |
-| power | deck, core at 50 MHz | active_power | 11 min of wall time on a loaded machine (pre-run) | 1 |
-| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | about 1 min | 7 |
-| leakage | deck, array alone | retention_leakage | 11 s | 1 |
-| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 3 s | 500 |
-| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 25 s (code kept at the first trial) to about 50 s | 500 |
-| offset | deck, binary search | sa_offset_sigma | 2 s | 500, and 500 for the planted fault |
-| ctrl_sim | command, Icarus | ctrl_reset_unknowns | 1 s | 1 |
+Times are from the CI run above: each run's wall time on a full machine, and the bench's sum over its runs.
 
-signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, a few minutes in all.
+| Bench | Kind | Rows | Time a run | Runs in CI | Core-minutes in CI |
+|---|---|---|---|---|---|
+| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 37.6 to 44.7 min (4.4 min for the 0.7 V run that stopped) | 9 | 321.9 |
+| addressing_one | deck, the macro bench with the walking-one passes | pattern_addressing_one (own row) | 19.0 min | 1 | 19.0 |
+| addressing_zero | deck, the macro bench with the walking-zero passes | pattern_addressing_zero (own row) | 19.0 min | 1 | 19.0 |
+| power | deck, core at 50 MHz | active_power | 8.8 min | 1 | 8.8 |
+| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.5 min | 2 | 2.9 |
+| leakage | deck, array alone | retention_leakage | 11 s | 1 | 0.2 |
+| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 2 to 7 s | 500 | 27.3 |
+| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 17 to 38 s | 500 | 202.1 |
+| offset | deck, binary search | sa_offset_sigma | 2 to 3 s | 500, and 500 for the planted fault | 15.3, and the fault's run took 132 s of wall time |
+| ctrl_sim | command, Icarus | ctrl_reset_unknowns | 0.1 s | 1 | 0 |
 
-The long benches are listed first in signoff/sram10t.toml. A macro run simulates calibration and 64 pattern cycles, about 3 us. Profiling 1.2 us of it at tt (schematic array) gave 5113 time points and 21,388 Newton iterations, and 702 s of its 774 s went into loading the devices, so its cost is the number of devices times the iterations, not the matrix. The nine macro runs take about 340 core-minutes and the wm bench's 500 runs about 250, so the whole sign-off cannot meet the 75-minute budget on 8 cores. It is listed as ci_time in signoff/pending, with the wall time of the last CI run.
+The benches took 617 core-minutes and the whole `.ci/run` 92.9 minutes of wall time on 8 cores. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
+
+signoff starts the runs in the order of the rows, the specification's first, and own rows after them. The nine macro runs start together and end at 38 to 45 minutes; snm, wm and offset then fill the cores until 71 minutes, and only then do the two addressing runs, on own rows, start, which end at 90 minutes. A macro run simulates calibration and 64 pattern cycles, about 3 us. Profiling 1.2 us of it at tt (schematic array, an earlier revision) gave 5113 time points and 21,388 Newton iterations, and 702 s of its 774 s went into loading the devices, so its cost is the number of devices times the iterations, not the matrix. The run is over the 75-minute budget and is listed as ci_time in signoff/pending.
 
 ## Layout of the sources
 
