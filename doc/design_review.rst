@@ -128,8 +128,8 @@ met while building the first cut are added at the end.
      - Macro runs stop with timestep too small in writes
      - At sf_cold (and once at tt and at 0.7 V) ngspice stops 3 to 6 ns after the CLK rise of a write, while a tap of the write delay line switches, so the rows there have no figure
      - costs the sf_cold rows
-     - itl4 of 40 and 1 pS on every node in the macro benches cured the tt, 0.7 V and first-cut runs. The sf_cold stops remain after four recorded attempts, and the cause is not settled
-     - pending rows pattern, access, startup, split_min, pattern_mismatch and startup_mismatch
+     - itl4 of 40 and 1 pS on every node in the macro benches cured the tt, 0.7 V and first-cut runs. The sf_cold stops remained after four recorded attempts; with the cell of row 22 every sf_cold run goes through, but the 0.7 V stretch run now stops at 310.8 ns, and the cause is still not settled
+     - the sf_cold rows in CI; own note stretch_0v7
    * - 20
      - The wm bench on the full array cannot run 500 times in CI
      - With ctrl_timing, the decoder and the extracted array in every sample a run took 5 to 13 minutes
