@@ -93,7 +93,7 @@ XMWENN 0 WEN 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=15 $ rd_nand3 XMNE, rows 1 t
 * one mismatch draw, which is the spread of the average that a load needs.
 * The capacitors are those of the extracted 16 x 16 array layout (capacitance only)
 * less row 0's own extracted cell, which the row instance carries. A column has 11.59 fF on
-* VDDC, 11.92 fF on WBL and 14.29 fF on WBLB, of which that cell holds 0.78, 0.76 and 0.65 fF.
+* VDDC, 11.92 fF on WBL and 14.29 fF on WBLB, of which that cell holds 0.79, 0.76 and 0.69 fF.
 * Couplings between nets that move in a write are kept as such. The internal nodes of rows 1 to
 * 15 are lumped on q and qb, and VDD, the idle word lines and the read stack nodes on VSS.
 .subckt column_load VDDC WBL WBLB RBL RBLB VDD VSS
