@@ -191,3 +191,13 @@ With the new cell the 20-sample wm run at sf_cold keeps code 1 in every sample (
 ## Timestep stops after the cell change
 
 With the cell of the write-margin fix (0.15/0.28 pull-ups, 0.30/0.18 access devices) the three sf_cold macro runs ran through: nominal and both fixed-seed mismatch samples (`signoff sim signoff/sram10t.toml macro --corner sf_cold --at vdd=0.8 --samples 2`, extracted array) gave 0 bit errors at code 1 with READY at 361.6 ns, and no stop. The walking-zero addressing deck at tt had stopped with timestep too small at 307.1 ns, 7.1 ns after a CLK rise in calibration, on the intermediate cell (0.15/0.28 pull-ups, minimum access devices); the same deck on the final cell ran through with 0 bit errors. Why the stops went away was not looked into, so the cause is still not settled, and a later change of the write path may bring them back. On copies of the final cell's tt deck, trapezoidal integration in place of gear stopped at 148.0 ns, and gmin of 1e-10 with itl4 of 100 ran through like the unchanged deck.
+
+## Drawing the longer pull-up and access gates
+
+Four steps of the layout change failed signoff/sram_array.toml before the final one passed:
+- Pull-up gates of 0.30 came within 0.065 of the far contact's diffusion (Gat.d, 0.07 in the kit's deck, 1024 hits in the array). 0.28 leaves 0.085.
+- Access strips of 0.22 under the 0.18 gate left the 0.30 contacted ends stepping out within 0.045 of the gate (Gat.d). The strips are now 0.30, as wide as the contacted ends.
+- The right access gate then had 0.15 of end cap in the cell alone (Gat.c, 0.18). Running the poly 0.04 past the cell's edge widened the cell's bounding box, which shifted every mirrored cell and broke lvs and a dozen rules; the right access strip moved 0.04 inward instead.
+- That move brought the right substrate tie within 0.18 of the access strip's contacted end in both directions (pSD.d); the tie moved 0.04 left.
+
+A stale sram_cell10t.mag from the failed step was loaded again by the next Magic run and kept the wrong bounding box. The layout rule in the Makefile now removes the .mag files before Magic runs.
