@@ -14,8 +14,10 @@ write margin at the calibrated assist code, row 0 written by ctrl_timing's pulse
 * SIMULATOR
 * The same Newton limit and 1 pS a node as the macro benches, against the stops met in writes
 * at sf_cold. reltol is 1e-3 in place of the configuration's 1e-4, which more than halves the run
-* time and lowers the margin by a few mV.
-.options klu noinit itl4=40 rshunt=1e12 reltol=1e-3
+* time and lowers the margin by a few mV. Plain Newton from the cold start never converges on
+* this circuit within its 100 iterations, and gmin stepping then does, so noopiter goes to the
+* stepping at once.
+.options klu noinit itl4=40 rshunt=1e12 reltol=1e-3 noopiter
 
 * SUPPLY
 * The seventeenth column has a supply of its own, so that nothing in the row moves it during
@@ -275,14 +277,16 @@ XP16 VDD16 PRE_WN16 VDD16 VDD16 WBL16 WBLB16 VDD16 precharge
 .nodeset v(xl16.q)=0 v(xc16.qb)=0
 
 * FORCING SOURCES
-* Disconnected through 1 Tohm until the butterfly. VDDC16 is then held at the level of the
-* normal write, and each latch node in turn is forced through 10 ohm.
+* Off until the butterfly, where VFORCE turns them on. VDDC16 is then held at the level of the
+* normal write, and one DC sweep of VSWEEP from 0 to twice the supply takes both half-cell curves:
+* up to the supply it forces Q to VSWEEP through 10 ohm, and above it QB to VSWEEP less the supply
+* and one step. One sweep starts from a cold operating point once, where two sweeps did twice.
 VFV fv 0 {vdd}
 RFV fv VDDC16 1e12
-VFQ fq 0 0
-RFQ fq xc16.q 1e12
-VFQB fqb 0 0
-RFQB fqb xc16.qb 1e12
+VFORCE force 0 0
+VSWEEP sweep 0 0
+BFQ xc16.q 0 I = v(force) * (v(sweep) < {vdd + 0.01} ? (v(xc16.q) - v(sweep)) / 10 : 0)
+BFQB xc16.qb 0 I = v(force) * (v(sweep) > {vdd + 0.01} ? (v(xc16.qb) - v(sweep) + {vdd + 0.02}) / 10 : 0)
 
 .control
 let half = vdd / 2
@@ -403,31 +407,25 @@ let vddc_wwl_mv = vddc_at_wwl * 1000
 print vddc_mv vddc_wwl_mv
 
 * WRITE BUTTERFLY
-* The halts on time would be errors in the DC analyses, so they go, and the save list with them.
-* The first sweep starts the raw file afresh with the VDDC16 level, and the second is appended.
+* The halts on time would be errors in the DC analysis, so they go, and the save list with them.
 delete all
-save v(vddc16) v(xc16.q) v(xc16.qb)
+save v(vddc16) v(xc16.q) v(xc16.qb) v(sweep)
 alter vfv dc = $&vddc_low
 alter rfv = 1
 alter vwwl16 dc = $&supply
 alter vwen16 dc = $&supply
 alter vpre16 dc = $&supply
+alter vforce dc = 1
 
 * Steps of 20 mV move the margin by less than 0.5 mV against 10 mV, for half the time.
-alter rfq = 10
-dc vfq 0 $&supply 20m
-let write_qsweep_q = v(xc16.q)
-let write_qsweep_qb = v(xc16.qb)
+* write_qb_forced marks the points of the second curve, where QB is forced and Q follows.
+let sweep_end = 2 * supply + 0.02
+dc vsweep 0 $&sweep_end 20m
+let write_q = v(xc16.q)
+let write_qb = v(xc16.qb)
+let write_qb_forced = v(sweep) gt (supply + 0.01)
 let butterfly_vddc = v(vddc16)
-write wm.raw write_qsweep_q write_qsweep_qb butterfly_vddc
-set appendwrite
-
-alter rfq = 1e12
-alter rfqb = 10
-dc vfqb 0 $&supply 20m
-let write_qbsweep_q = v(xc16.q)
-let write_qbsweep_qb = v(xc16.qb)
-write wm.raw write_qbsweep_q write_qbsweep_qb
+write wm.raw write_q write_qb write_qb_forced butterfly_vddc
 .endc
 
 .end

@@ -19,14 +19,23 @@ XREN RENN SAE CLKD RD VDD VSS sg13g2_nand3b_1
 XRENB REN RENN VDD VSS sg13g2_inv_4
 
 * PULSE DELAY LINE
-* one dlygate4sd3 is 0.6 to 1.1 ns at 0.8 V over the corners
+* One dlygate4sd3 is 0.6 to 1.1 ns at 0.8 V over the corners, one and2 0.1 to 0.3 ns. Every stage
+* after the first takes its input through an AND with CLKD, so that CLK fall clears all taps one
+* stage delay after CLKD instead of rippling down seven stages for 4 to 8 ns: the line is idle
+* again early in the 10 ns low phase at 50 MHz, and the low phase holds one edge, not seven.
 XDL1 TAP1 CLKD VDD VSS sg13g2_dlygate4sd3_1
-XDL2 TAP2 TAP1 VDD VSS sg13g2_dlygate4sd3_1
-XDL3 TAP3 TAP2 VDD VSS sg13g2_dlygate4sd3_1
-XDL4 TAP4 TAP3 VDD VSS sg13g2_dlygate4sd3_1
-XDL5 TAP5 TAP4 VDD VSS sg13g2_dlygate4sd3_1
-XDL6 TAP6 TAP5 VDD VSS sg13g2_dlygate4sd3_1
-XDL7 TAP7 TAP6 VDD VSS sg13g2_dlygate4sd3_1
+XG2 IN2 TAP1 CLKD VDD VSS sg13g2_and2_1
+XDL2 TAP2 IN2 VDD VSS sg13g2_dlygate4sd3_1
+XG3 IN3 TAP2 CLKD VDD VSS sg13g2_and2_1
+XDL3 TAP3 IN3 VDD VSS sg13g2_dlygate4sd3_1
+XG4 IN4 TAP3 CLKD VDD VSS sg13g2_and2_1
+XDL4 TAP4 IN4 VDD VSS sg13g2_dlygate4sd3_1
+XG5 IN5 TAP4 CLKD VDD VSS sg13g2_and2_1
+XDL5 TAP5 IN5 VDD VSS sg13g2_dlygate4sd3_1
+XG6 IN6 TAP5 CLKD VDD VSS sg13g2_and2_1
+XDL6 TAP6 IN6 VDD VSS sg13g2_dlygate4sd3_1
+XG7 IN7 TAP6 CLKD VDD VSS sg13g2_and2_1
+XDL7 TAP7 IN7 VDD VSS sg13g2_dlygate4sd3_1
 
 * ASSIST PULSE
 * AEN starts at CLK rise, two taps ahead of WEN, because VDDC must settle before the word line
@@ -36,7 +45,9 @@ XAEN AENN TAP6 CLK WR VDD VSS sg13g2_nand3b_1
 XAENB AEN AENN VDD VSS sg13g2_inv_4
 
 * WRITE PULSE
-XWEN WENN TAP7 TAP2 WR VDD VSS sg13g2_nand3b_1
+* WEN starts at IN3, TAP2 gated by CLKD, rather than at TAP2: at CLK fall IN3 drops one stage
+* ahead of TAP7, so the taps clearing together cannot open a write pulse.
+XWEN WENN TAP7 IN3 WR VDD VSS sg13g2_nand3b_1
 XWENB WEN WENN VDD VSS sg13g2_inv_8
 
 * CALIBRATION STRESS

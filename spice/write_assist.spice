@@ -20,18 +20,13 @@ XMCLMP VDDC VDDC VDD VDD sg13_lv_pmos w=3.0u l=0.13u ng=1 m=1
 XMSW0 VDDC AEN U0 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMCS0 U0 ACODE0 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
 
-XMSW1A VDDC AEN U1A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS1A U1A ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
-XMSW1B VDDC AEN U1B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS1B U1B ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
+* Bits 1 and 2 are two and four such units in parallel, written with m. Their shared middle node
+* sits where each unit's own would, and the kit scales threshold and mobility mismatch with the
+* gate area times m, so one draw has the spread of the units' average, as separate units give it.
+XMSW1 VDDC AEN U1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=2
+XMCS1 U1 ACODE1 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=2
 
-XMSW2A VDDC AEN U2A VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2A U2A ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
-XMSW2B VDDC AEN U2B VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2B U2B ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
-XMSW2C VDDC AEN U2C VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2C U2C ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
-XMSW2D VDDC AEN U2D VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMCS2D U2D ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=1
+XMSW2 VDDC AEN U2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=4
+XMCS2 U2 ACODE2 VSS VSS sg13_lv_nmos w=0.15u l=6.0u ng=1 m=4
 
 .ends write_assist

@@ -68,12 +68,15 @@ def test_snm_post(tmp_path, monkeypatch, capsys, worst):
 
 
 def wm_plots(case, vddc=0.6):
-    """The two write sweeps, the first carrying the VDDC16 level as the deck writes it."""
-    plots = sweeps("write", case)
+    """The one write sweep as the deck writes it: Q forced first, then QB, with the VDDC16 level."""
+    forced_q, forced_qb = len(case.q), len(case.qb)
+    vectors = {"v(v-sweep)": list(range(forced_q + forced_qb)),
+               "v(write_q)": list(case.q) + list(case.q_of_qb),
+               "v(write_qb)": list(case.qb_of_q) + list(case.qb),
+               "write_qb_forced": [0] * forced_q + [1] * forced_qb}
     if vddc is not None:
-        first = plots[0][1]
-        first["v(butterfly_vddc)"] = [vddc] * len(first["v(v-sweep)"])
-    return plots
+        vectors["v(butterfly_vddc)"] = [vddc] * (forced_q + forced_qb)
+    return [("DC transfer characteristic", vectors)]
 
 
 @pytest.mark.parametrize("case, written, margin", [item for item in write_cases() if item[1] == 0], ids=["passes", "fails"])
@@ -93,10 +96,20 @@ def test_wm_post_without_the_vddc_level(tmp_path, monkeypatch):
         post("wm_post").main()
 
 
-def test_wm_post_with_one_sweep(tmp_path, monkeypatch):
-    (tmp_path / "wm.raw").write_text(ascii_raw(wm_plots(PASSING)[:1]))
+def test_wm_post_with_two_sweeps(tmp_path, monkeypatch):
+    (tmp_path / "wm.raw").write_text(ascii_raw(wm_plots(PASSING) * 2))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(Exception, match="1 sweeps"):
+    with pytest.raises(Exception, match="2 sweeps"):
+        post("wm_post").main()
+
+
+def test_wm_post_with_one_curve(tmp_path, monkeypatch):
+    """A sweep that never forces QB gives no second curve, and no figure."""
+    (plotname, vectors), = wm_plots(PASSING)
+    vectors["write_qb_forced"] = [0] * len(vectors["write_qb_forced"])
+    (tmp_path / "wm.raw").write_text(ascii_raw([(plotname, vectors)]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(Exception, match="first part"):
         post("wm_post").main()
 
 
