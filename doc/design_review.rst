@@ -166,3 +166,9 @@ met while building the first cut are added at the end.
      - costs the assist's purpose
      - Not fixed here. The 60 mV stress was set for the earlier cell; a stress sized to the new margin has to be chosen with the half-select margin at the codes that it would then keep, and it lengthens every macro run by six cycles a failing code
      - own pending row calibration_stress
+   * - 26
+     - CI was over its 75-minute budget
+     - Every macro cycle, read or write, rippled the seven-stage write delay line at CLK rise and again at CLK fall, and a third of a wm run's Newton iterations went into three cold-start operating points; the CI run of 1a3e3b1 took 92.9 minutes
+     - costs CI time
+     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep
+     - README bench table and CI wall time

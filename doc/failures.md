@@ -201,3 +201,17 @@ Four steps of the layout change failed signoff/sram_array.toml before the final 
 - That move brought the right substrate tie within 0.18 of the access strip's contacted end in both directions (pSD.d); the tie moved 0.04 left.
 
 A stale sram_cell10t.mag from the failed step was loaded again by the next Magic run and kept the wrong bounding box. The layout rule in the Makefile now removes the .mag files before Magic runs.
+
+## CI over its 75-minute budget
+
+The CI run of 1a3e3b1 took 92.9 minutes on 8 cores for 617 core-minutes of benches. Each macro run cost 38 to 45 minutes. A copy of its tt deck that saved every node (180 ns, schematic of the previous revision's periphery, extracted array) shows why: every cycle, read or write, rippled the seven dlygate4sd3 stages of ctrl_pulses' write delay line at CLK rise and again at CLK fall, and ngspice took steps of about 0.2 ns through each stage's edge, so the low phase of every cycle held about 8 ns of edges that time nothing, and the high phase of a read cycle 9 ns of edges for pulses that a read never uses. The 500 wm runs cost 202 core-minutes, and a third of a run's Newton iterations went into three operating points from a cold start (2314 iterations, 1312 of them in the transient), one for the transient and one for each of the two DC sweeps, each after plain Newton failed and gmin stepping took over.
+
+Fix, in the circuit first:
+- The delay line starts only in a write cycle (its input is CLKD AND WR), and every stage takes its input through an AND with CLKD, so CLK fall clears all taps one stage after CLKD. The line also draws no power in reads and is idle early in the 10 ns low phase at 50 MHz. WEN now starts at the gated IN3, which falls a stage ahead of TAP7 at CLK fall, so the taps clearing together cannot open a write pulse. The write pulses are longer by the AND delays: at tt the word line of the wm bench is up for 5.3 ns in place of 4.1 ns.
+- The write assist's units for code bits 1 and 2 are written as two and four units with m, 17 devices to 9. Nominal behaviour is unchanged.
+
+On the same 700 ns window of the tt macro run (calibration and the first pattern writes), Newton iterations fell from 13,547 to 12,357 with the cleared line and to 10,742 with the line gated by WR. The tt and sf_cold macro runs with the cleared line (`signoff sim signoff/sram10t.toml macro --corner tt --at vdd=0.8 --samples 0`, extracted array) gave the CI figures again: 0 bits at code 1, access 1.811 and 2.140 ns (1.814 and 2.135 before), least split 255.3 and 218.2 mV (255.2 and 216.9 before).
+
+In the wm bench, noopiter sends the operating point straight to gmin stepping, and one DC sweep takes both half-cell curves, forcing Q up to the supply and QB above it, so two cold starts remain of three. On one tt sample both forms of the butterfly give 386.69 mV.
+
+Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
