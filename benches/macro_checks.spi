@@ -18,7 +18,11 @@ save clk ready cal_fail acode0 acode1 acode2 chk done done_late xcore.sae
 * RUN
 * The run ends once the stimulus raises done. A macro that never gets there runs to the cap,
 * and the measures below then fail, which voids the run.
-set xtrtol=7
+* With the A devices, xtrtol stands in for trtol. At 4 in place of 7 the truncation error holds
+* the steps through the fast edges of the write pulse line, where the default let a step jump a
+* gate output from -0.08 to 0.72 V and the run then stopped with timestep too small (see Design
+* failures).
+set xtrtol=4
 stop when v(done_late) > 0.35
 tran 1n $&tcap uic
 rusage totaltime

@@ -1,7 +1,8 @@
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp build/rtl/macro_stim_walk_one.vvp \
-           build/rtl/macro_stim_walk_zero.vvp
+WALK_VVP := build/rtl/macro_stim_walk_one_low.vvp build/rtl/macro_stim_walk_one_high.vvp \
+            build/rtl/macro_stim_walk_zero_low.vvp build/rtl/macro_stim_walk_zero_high.vvp
+RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp $(WALK_VVP)
 
 .PHONY: rtl ctrl_sim
 
@@ -16,13 +17,14 @@ build/rtl/macro_stim.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_c
 	mkdir -p build/rtl
 	$(IVERILOG) -s macro_stim_cosim -o $@ $^
 
-build/rtl/macro_stim_walk_one.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
+# The addressing builds: walking one or zero, rows 0 to 7 or 8 to 15 read back
+build/rtl/macro_stim_walk_one_low.vvp: WALK := -DWALK_ONE
+build/rtl/macro_stim_walk_one_high.vvp: WALK := -DWALK_ONE -DREAD_HIGH
+build/rtl/macro_stim_walk_zero_low.vvp: WALK := -DWALK_ZERO
+build/rtl/macro_stim_walk_zero_high.vvp: WALK := -DWALK_ZERO -DREAD_HIGH
+$(WALK_VVP): tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
 	mkdir -p build/rtl
-	$(IVERILOG) -DWALK_ONE -s macro_stim_cosim -o $@ $^
-
-build/rtl/macro_stim_walk_zero.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
-	mkdir -p build/rtl
-	$(IVERILOG) -DWALK_ZERO -s macro_stim_cosim -o $@ $^
+	$(IVERILOG) $(WALK) -s macro_stim_cosim -o $@ $^
 
 # RESET TEST
 ctrl_sim:

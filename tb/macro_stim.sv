@@ -14,20 +14,25 @@ module macro_stim (
 
     // PATTERN PLAN
     // Passes of 16 operations each: checkerboard write, read 0 to 15, inverse write,
-    // read 15 down to 0. The addressing builds run only the walking-one passes (WALK_ONE)
-    // or the walking-zero passes (WALK_ZERO), because the macro bench already runs the
-    // checkerboard at every corner, and two half-length runs end sooner side by side.
+    // read 15 down to 0. The addressing builds run only the walking-one pass (WALK_ONE) or the
+    // walking-zero pass (WALK_ZERO), because the macro bench already runs the checkerboard at
+    // every corner: all 16 rows written, then rows 0 to 7 read back, or rows 8 to 15 with
+    // READ_HIGH. Four such runs side by side end sooner than two that each read all rows.
 `ifdef WALK_ONE
     localparam int FIRST = 4;
-    localparam int PASSES = 6;
+    localparam int LAST = FIRST * 16 + 16 + 8 - 1;
 `elsif WALK_ZERO
     localparam int FIRST = 6;
-    localparam int PASSES = 8;
+    localparam int LAST = FIRST * 16 + 16 + 8 - 1;
 `else
     localparam int FIRST = 0;
-    localparam int PASSES = 4;
+    localparam int LAST = 4 * 16 - 1;
 `endif
-    localparam int LAST = PASSES * 16 - 1;
+`ifdef READ_HIGH
+    localparam int READ_BASE = 8;
+`else
+    localparam int READ_BASE = 0;
+`endif
 
     int  operation = -1;     // index of the operation on the port, -1 before ready
     logic reading  = 1'b0;   // the operation launched at the last fall is a read
@@ -52,9 +57,9 @@ module macro_stim (
             2: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= ~checkerboard(row); end
             3: begin ext_we <= 1'b0; ext_a <= 15 - row; expect_q <= ~checkerboard(15 - row); end
             4: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= walking(row); end
-            5: begin ext_we <= 1'b0; ext_a <= row;      expect_q <= walking(row); end
+            5: begin ext_we <= 1'b0; ext_a <= READ_BASE + row; expect_q <= walking(READ_BASE + row); end
             6: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= ~walking(row); end
-            default: begin ext_we <= 1'b0; ext_a <= row; expect_q <= ~walking(row); end
+            default: begin ext_we <= 1'b0; ext_a <= READ_BASE + row; expect_q <= ~walking(READ_BASE + row); end
         endcase
         reading <= pass[0];
     endtask

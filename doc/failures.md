@@ -215,3 +215,17 @@ On the same 700 ns window of the tt macro run (calibration and the first pattern
 In the wm bench, noopiter sends the operating point straight to gmin stepping, and one DC sweep takes both half-cell curves, forcing Q up to the supply and QB above it, so two cold starts remain of three. On one tt sample both forms of the butterfly give 386.69 mV.
 
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
+
+## Timestep stops with the new pulse line
+
+The CI run of fecb294 (line started by WR and cleared by CLKD, assist units with m), stopped by hand once the macro runs had ended, ran through at tt, ff_hot, fs_hot and tt at 0.7 V (which had stopped at 310.8 ns before), but stopped with timestep too small at sf_cold (1864.95 ns) and at ss_cold (2226.82 ns), both 5 to 7 ns after the CLK rise of a write, inside the pulse line's ripple.
+
+A copy of the sf_cold deck with a shunt of 1e11 ohm stopped earlier, at 504.945 ns, 4.9 ns after a write's CLK rise, and a rerun of it that saved every node shows the step: in the last accepted step (0.26 ns) the and2 output IN4 went from -0.084 to 0.723 V while WEN rose, and no step after it converged. We read it so: the output of a small gate carries less charge than chgtol (10 fC), so the default truncation-error test, with trtol overridden to xtrtol = 7 by the A devices, does not hold the step on its edge. This reading was not tested apart from the xtrtol run below.
+
+Attempts, each on a copy of a CI deck:
+- rshunt of 1e11 (sf_cold): stopped earlier, at 504.9 ns.
+- gmin of 1e-10 (sf_cold): stopped at the same 1864.95 ns.
+- The old ungated chain started by WR alone, so that only read cycles are quiet (sf_cold sample 1): stopped at 2701.74 ns.
+- xtrtol of 4 in place of 7 (sf_cold): ran through, 0 bits at code 1, access 2.146 ns, least split 223.3 mV, in 39.5 min of wall time on a machine loaded with eight runs.
+
+The macro benches now set xtrtol to 4. Whether it holds at every corner and sample is shown by the next CI run, not by these copies.
