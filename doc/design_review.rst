@@ -74,8 +74,8 @@ met while building the first cut are added at the end.
      - The pattern test passes with address or data lines miswired
      - With A3 stuck low rows 8 to 15 alias rows 0 to 7, and a checkerboard still reads back correctly; swapped data bits pass 0xAAAA and 0x5555
      - costs the pattern rows
-     - An addressing pass writes 1 << r to every row r and reads all rows, then the same with the complement
-     - addressing bench at tt (own row pattern_addressing)
+     - An addressing pass writes 1 << r to every row r and reads all rows back, then the same with the complement; each pass runs as two runs that write every row and read back half of them
+     - addressing benches at tt (own rows pattern_addressing_one_low, _one_high, _zero_low and _zero_high)
    * - 11
      - The wm bench calibrates with pulses and loads that are not the macro's
      - Pulses from the stimulus can be shorter or longer than the ones ctrl_timing makes at a corner, and VDDC is taken settled without the column's other cells
@@ -158,8 +158,8 @@ met while building the first cut are added at the end.
      - The addressing run started last and ended last
      - signoff starts the runs in the order of the rows, the specification's first, so the addressing run, on an own row, started after the 500 wm runs had been taken and ran alone at the end
      - costs CI time
-     - The walking-one and walking-zero passes are two benches of half the length, each with its own row, so that they run side by side
-     - own rows pattern_addressing_one and pattern_addressing_zero
+     - The walking-one and walking-zero passes are four benches, each with its own row, that write all 16 rows and read back half of them, so that they run side by side
+     - own rows pattern_addressing_one_low, pattern_addressing_one_high, pattern_addressing_zero_low and pattern_addressing_zero_high
    * - 25
      - The calibration stress no longer decides a code
      - With the new cell the stressed write passes at code 0 in every wm run made (five corners with 20 samples each, four crossings, sf_cold down to 0.65 V), so calibration always keeps code 1, whose collapse is about 20 mV

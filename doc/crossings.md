@@ -13,7 +13,7 @@ The corners are defined in crossings/sram10t_crossings.toml, and `make crossings
 
 ## Results
 
-The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devices. The offset figures come from the sense amplifier alone, which that change does not touch, and were not run again.
+The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devices. The offset figures come from the sense amplifier alone, which that change does not touch, and were not run again. The wm rows were run again after the write pulse line was changed (started only in a write cycle, cleared at once by CLK fall) and the assist units were written with m (`signoff sim crossings/sram10t_crossings.toml wm --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0`); the other benches do not contain the pulse line, and the assist change leaves nominal levels as they were, so they were not run again.
 
 | Bench, figure | Row and bar | ss_cold_bcs | ff_hot_wcs | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -21,8 +21,8 @@ The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devic
 | snm, vddc7_mv (code 7's VDDC) | | 636.0 | 593.3 | 664.7 | 352.7 |
 | snm, hs_snm_mv | half-select, 0 mV at mean minus 4 sigma | 290.8 | 242.7 | 293.6 | 90.8 |
 | wm, kept code | | 1 | 1 | 1 | 1 |
-| wm, vddc_mv (VDDC in the write at the kept code) | | 778.5 | 772.1 | 779.7 | 767.6 |
-| wm, wm_mv (write margin at the kept code) | write margin, mean at least 60 mV | 367.2 | 378.0 | 363.5 | 385.7 |
+| wm, vddc_mv (VDDC in the write at the kept code) | | 778.2 | 770.9 | 778.9 | 769.6 |
+| wm, wm_mv (write margin at the kept code) | write margin, mean at least 60 mV | 367.1 | 378.2 | 363.3 | 385.4 |
 | offset, sigma of 30 samples (mV) | 12 mV | 9.46 to 10.33 over the four, the largest at ff_hot_wcs | | | |
 | leakage, leak_ua | retention leakage, 1 uA at ff_hot | 0.00008 | 0.575 | 0.044 | 0.0012 |
 | read_split, split_min_mv | own row split_min, 100 mV | 241.1 | 269.2 | 218.2 | 321.1 |
@@ -33,5 +33,5 @@ Runs: `make crossings`, benches snm, wm, offset, leakage and read_split with `--
 ## Findings
 
 - fs_cold is the deepest collapse of the assist. Fast NMOS code units pull against a slow PMOS keeper, and the cold PMOS clamp barely conducts, so code 7 takes VDDC to 353 mV against 594 to 665 mV at the other crossings. The half-selected cell keeps 90.8 mV nominal. In 30 mismatch samples at fs_cold the half-select mean is 84.2 mV and its sigma 9.1 mV, so mean minus 4 sigma is 47.8 mV (8 mV with the earlier cell's minimum-length pull-ups). The row holds there, with the least margin of any corner or crossing.
-- The write margin at the kept code lies between 363.5 and 385.7 mV at the crossings, with code 1 kept at all four: the stressed write passes at code 0 everywhere.
+- The write margin at the kept code lies between 363.3 and 385.4 mV at the crossings, with code 1 kept at all four: the stressed write passes at code 0 everywhere.
 - Every other figure lies between the sign-off corners' figures or close to them. Leakage follows temperature and the MOS corner alone, so ff_hot_wcs repeats ff_hot to the last digit.
