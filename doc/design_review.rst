@@ -128,8 +128,8 @@ met while building the first cut are added at the end.
      - Macro runs stop with timestep too small in writes
      - At sf_cold (and once at tt and at 0.7 V) ngspice stops 3 to 6 ns after the CLK rise of a write, while a tap of the write delay line switches, so the rows there have no figure
      - costs the sf_cold rows
-     - itl4 of 40 and 1 pS on every node in the macro benches cured the tt, 0.7 V and first-cut runs. The sf_cold stops remained after four recorded attempts; with the cell of row 22 every sf_cold run goes through, but the 0.7 V stretch run now stops at 310.8 ns, and the cause is still not settled
-     - the sf_cold rows in CI; own note stretch_0v7
+     - itl4 of 40 and 1 pS on every node in the macro benches cured the tt, 0.7 V and first-cut runs. The sf_cold stops remained after four recorded attempts; with the cell of row 22 every sf_cold run went through, but the 0.7 V stretch run stopped at 310.8 ns. The new write pulse line of row 26 stopped at ss_cold and sf_cold, 5 to 7 ns after a write's CLK rise, where one step jumped an AND output by 0.8 V; xtrtol of 4 in place of 7 ran the sf_cold deck through, and in the CI run of bb16635 every macro run, the 0.7 V stretch run included, went through. The cause is read as a truncation-error test too loose for small nodes, not proven
+     - the macro rows in CI
    * - 20
      - The wm bench on the full array cannot run 500 times in CI
      - With ctrl_timing, the decoder and the extracted array in every sample a run took 5 to 13 minutes
@@ -170,5 +170,5 @@ met while building the first cut are added at the end.
      - CI was over its 75-minute budget
      - Every macro cycle, read or write, rippled the seven-stage write delay line at CLK rise and again at CLK fall, and a third of a wm run's Newton iterations went into three cold-start operating points; the CI run of 1a3e3b1 took 92.9 minutes
      - costs CI time
-     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep
-     - README bench table and CI wall time
+     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep; the addressing passes run as four runs of half the reads. The CI run of bb16635 took 79.5 minutes for 564 core-minutes, still over the budget
+     - README bench table and CI wall time; own pending row ci_time

@@ -27,7 +27,7 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic; signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 1a3e3b1 (92.9 minutes on 8 cores).
+Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic; signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision bb16635 (79.5 minutes on 8 cores).
 
 | Row (specification) | Limit | Figure | Run and source |
 |---|---|---|---|
@@ -35,20 +35,20 @@ Figures at 0.8 V unless stated. The array is the extracted layout (capacitance o
 | Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot, sf_cold and fs_hot, code 1 kept at each | CI, extracted array |
 | Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | CI, extracted array |
 | Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in both, code 1 kept | CI, extracted array |
-| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | no figure: the run stops with timestep too small at 310.8 ns, in calibration (own note stretch_0v7 in signoff/pending) | CI, extracted array |
-| Walking one, tt (own row pattern_addressing_one) | 0 bits | 0 bits | CI, extracted array |
-| Walking zero, tt (own row pattern_addressing_zero) | 0 bits | 0 bits | CI, extracted array |
-| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 3.72 ns (ss_cold), 1.81 ns (tt), 2.14 ns (sf_cold), 1.63 ns (fs_hot), 1.15 ns (ff_hot), 0.71 ns (ff_hot at 1.0 V); 2.23 and 2.31 ns in the sf_cold mismatch samples | CI, extracted array |
+| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | 0 bits, code 1 kept, access 3.27 ns | CI, extracted array |
+| Walking one, tt, rows 0 to 7 and 8 to 15 read back (own rows pattern_addressing_one_low and _high) | 0 bits | 0 bits in both | CI, extracted array |
+| Walking zero, tt, the same halves (own rows pattern_addressing_zero_low and _high) | 0 bits | 0 bits in both | CI, extracted array |
+| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 3.68 ns (ss_cold), 1.78 ns (tt), 2.15 ns (sf_cold), 1.61 ns (fs_hot), 1.15 ns (ff_hot), 0.71 ns (ff_hot at 1.0 V); 2.29 and 2.41 ns in the sf_cold mismatch samples | CI, extracted array |
 | Start-up without CAL_FAIL (startup) | 0 | 0 at every corner | CI, extracted array |
 | Start-up with mismatch, sf_cold (own row startup_mismatch) | 0 | 0 in both samples | CI, extracted array |
-| Least read split at SAE (own row split_min) | at least 100 mV | 216.9 mV (sf_cold) to 291.5 mV (fs_hot), 286.1 mV at 1.0 V; 108.6 and 98.8 mV in the sf_cold mismatch samples, which no row judges (own note split_macro_mismatch) | CI, extracted array |
-| Least read split, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 100 mV | 137.0 mV (sample 1) and 214.3 mV (sample 2) | CI, extracted array |
-| Hold SNM, 100 samples a corner | mean minus 4 sigma at least 80 mV | 266.2 mV (goal hold_snm_m4s: least mean 306.9 mV at ff_hot, greatest sigma 10.2 mV at fs_hot) | CI, extracted cell |
-| Half-select SNM at code 7's collapse, 100 samples a corner | mean minus 4 sigma at least 0 mV | 120.9 mV (least mean 169.4 mV at fs_hot, greatest sigma 12.1 mV at ff_hot) | CI, extracted cell |
-| Write margin at the calibrated code, 100 samples a corner | mean minus 4 sigma at least 60 mV | 289.7 mV (least mean 354.8 mV and greatest sigma 16.3 mV, both at sf_cold); code 1 kept | CI, extracted cell, lumped columns |
+| Least read split at SAE (own row split_min) | at least 100 mV | 223.3 mV (sf_cold) to 290.8 mV (fs_hot), 296.9 mV at 1.0 V; 100.5 and 122.7 mV in the sf_cold mismatch samples, which no row judges (own note split_macro_mismatch) | CI, extracted array |
+| Least read split, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 100 mV | 172.1 mV (sample 1) and 187.6 mV (sample 2) | CI, extracted array |
+| Hold SNM, 100 samples a corner | mean minus 4 sigma at least 80 mV | 271.8 mV (goal hold_snm_m4s: least mean 306.4 mV at ff_hot, greatest sigma 8.66 mV at sf_cold) | CI, extracted cell |
+| Half-select SNM at code 7's collapse, 100 samples a corner | mean minus 4 sigma at least 0 mV | 116.6 mV (least mean 168.0 mV at fs_hot, greatest sigma 12.8 mV at fs_hot) | CI, extracted cell |
+| Write margin at the calibrated code, 100 samples a corner | mean minus 4 sigma at least 60 mV | 291.2 mV (least mean 355.1 mV at sf_cold, greatest sigma 16.0 mV at tt); code 1 kept | CI, extracted cell, lumped columns |
 | Sense amplifier offset sigma, untrimmed, 100 samples a corner | 12 mV | 8.06 to 9.17 mV, the most at ff_hot | CI, schematic |
 | Array retention leakage, ff_hot | 1 uA | 0.575 uA | CI, extracted array |
-| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 101.3 uW at code 7, controller not included | CI, extracted array |
+| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 103.0 uW at code 7, controller not included | CI, extracted array |
 | Controller outputs unknown after reset | 0 bits | 0 bits | CI, logic simulation |
 
 The planted circuit fault (the sense amplifier's input pair at a tenth of its width) is caught by the offset sigma row in CI, and the planted layout fault (the substrate ties left out) by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet, and parts not built yet (the model, the controller's flow, recalibration), are listed with their reasons in signoff/pending.
@@ -79,20 +79,19 @@ Times are from the CI run above: each run's wall time on a full machine, and the
 
 | Bench | Kind | Rows | Time a run | Runs in CI | Core-minutes in CI |
 |---|---|---|---|---|---|
-| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 37.6 to 44.7 min (4.4 min for the 0.7 V run that stopped) | 9 | 321.9 |
-| addressing_one | deck, the macro bench with the walking-one passes | pattern_addressing_one (own row) | 19.0 min | 1 | 19.0 |
-| addressing_zero | deck, the macro bench with the walking-zero passes | pattern_addressing_zero (own row) | 19.0 min | 1 | 19.0 |
-| power | deck, core at 50 MHz | active_power | 8.8 min | 1 | 8.8 |
-| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.5 min | 2 | 2.9 |
+| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 32.9 to 38.0 min | 9 | 323.0 |
+| addressing_one_low, addressing_one_high, addressing_zero_low, addressing_zero_high | deck, the macro bench writing walking-one or walking-zero words to all rows and reading back rows 0 to 7 or 8 to 15 | pattern_addressing_one_low, _one_high, _zero_low, _zero_high (own rows) | 15.0 to 15.3 min | 4 | 60.5 |
+| power | deck, core at 50 MHz | active_power | 6.9 min | 1 | 6.9 |
+| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.3 min | 2 | 2.6 |
 | leakage | deck, array alone | retention_leakage | 11 s | 1 | 0.2 |
-| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 2 to 7 s | 500 | 27.3 |
-| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 17 to 38 s | 500 | 202.1 |
-| offset | deck, binary search | sa_offset_sigma | 2 to 3 s | 500, and 500 for the planted fault | 15.3, and the fault's run took 132 s of wall time |
+| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 2 to 5 s | 500 | 21.2 |
+| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 12 to 21 s | 500 | 130.5 |
+| offset | deck, binary search | sa_offset_sigma | 2 to 3 s | 500, and 500 for the planted fault | 19.0, and the fault's run took 134 s of wall time |
 | ctrl_sim | command, Icarus | ctrl_reset_unknowns | 0.1 s | 1 | 0 |
 
-The benches took 617 core-minutes and the whole `.ci/run` 92.9 minutes of wall time on 8 cores. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
+The benches took 564 core-minutes and the whole `.ci/run` 79.5 minutes of wall time on 8 cores. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
-signoff starts the runs in the order of the rows, the specification's first, and own rows after them. The nine macro runs start together and end at 38 to 45 minutes; snm, wm and offset then fill the cores until 71 minutes, and only then do the two addressing runs, on own rows, start, which end at 90 minutes. A macro run simulates calibration and 64 pattern cycles, about 3 us. Profiling 1.2 us of it at tt (schematic array, an earlier revision) gave 5113 time points and 21,388 Newton iterations, and 702 s of its 774 s went into loading the devices, so its cost is the number of devices times the iterations, not the matrix. The run is over the 75-minute budget and is listed as ci_time in signoff/pending.
+signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 33 to 38 minutes; the ninth starts when the first ends and runs until 69 minutes, while snm, wm and offset fill the other cores until 61 minutes. Only then do the four addressing runs, on own rows, start; they end at 77 minutes. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads. The write pulse line now starts only in a write cycle and is cleared at once by CLK fall, which took 21% of the iterations out of a 700 ns window of the tt run; xtrtol of 4 in place of 7, against the timestep stops that the new line met at ss_cold and sf_cold (see doc/failures.md), gives some of it back. The run is over the 75-minute budget and is listed as ci_time in signoff/pending.
 
 ## Layout of the sources
 
