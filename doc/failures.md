@@ -214,6 +214,8 @@ On the same 700 ns window of the tt macro run (calibration and the first pattern
 
 In the wm bench, noopiter sends the operating point straight to gmin stepping, and one DC sweep takes both half-cell curves, forcing Q up to the supply and QB above it, so two cold starts remain of three. On one tt sample both forms of the butterfly give 386.69 mV.
 
+The CI run of bb16635, with these changes, xtrtol of 4 (next section) and the addressing passes in four runs, took 79.5 minutes for 564 core-minutes; the wm runs took 130.5 core-minutes against 202.1. It is still over the budget (own pending row ci_time).
+
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
 
 ## Timestep stops with the new pulse line
@@ -228,4 +230,4 @@ Attempts, each on a copy of a CI deck:
 - The old ungated chain started by WR alone, so that only read cycles are quiet (sf_cold sample 1): stopped at 2701.74 ns.
 - xtrtol of 4 in place of 7 (sf_cold): ran through, 0 bits at code 1, access 2.146 ns, least split 223.3 mV, in 39.5 min of wall time on a machine loaded with eight runs.
 
-The macro benches now set xtrtol to 4. Whether it holds at every corner and sample is shown by the next CI run, not by these copies.
+The macro benches now set xtrtol to 4. In the CI run of bb16635 all nine macro runs (the 0.7 V stretch run included) and the four addressing runs ran through, in 32.9 to 38.0 min and 15.0 to 15.3 min; the fs_hot, ff_hot and tt runs had taken 26.7 to 28.7 min at xtrtol 7 in the stopped run.
