@@ -19,11 +19,12 @@ XREN RENN SAE CLKD RD VDD VSS sg13g2_nand3b_1
 XRENB REN RENN VDD VSS sg13g2_inv_4
 
 * PULSE DELAY LINE
-* One dlygate4sd3 is 0.6 to 1.1 ns at 0.8 V over the corners, one and2 0.1 to 0.3 ns. The line
-* times the write pulses alone, so it starts only in a write cycle (WR) and stays still in reads.
-* Every stage takes its input through an AND with CLKD, so that CLK fall clears all taps one
-* stage delay after CLKD instead of rippling down seven stages for 4 to 8 ns: the line is idle
-* again early in the 10 ns low phase at 50 MHz, and the low phase holds one edge, not seven.
+* One dlygate4sd3 is 0.6 to 1.1 ns at 0.8 V over the corners; one and2 added 0.22 to 0.34 ns a
+* stage in a tt macro run. The line times the write pulses alone, so it starts only in a write
+* cycle (WR) and stays still in reads. Every stage takes its input through an AND with CLKD, so
+* that CLK fall clears all taps one stage delay after CLKD instead of rippling down seven stages
+* for 4 to 8 ns: in that run the taps were low 2 ns after CLK fall, early in the 10 ns low phase
+* at 50 MHz, and the low phase holds one edge, not seven.
 XG1 IN1 CLKD WR VDD VSS sg13g2_and2_1
 XDL1 TAP1 IN1 VDD VSS sg13g2_dlygate4sd3_1
 XG2 IN2 TAP1 CLKD VDD VSS sg13g2_and2_1
