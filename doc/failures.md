@@ -231,3 +231,11 @@ Attempts, each on a copy of a CI deck:
 - xtrtol of 4 in place of 7 (sf_cold): ran through, 0 bits at code 1, access 2.146 ns, least split 223.3 mV, in 39.5 min of wall time on a machine loaded with eight runs.
 
 The macro benches now set xtrtol to 4. In the CI run of bb16635 all nine macro runs (the 0.7 V stretch run included) and the four addressing runs ran through, in 32.9 to 38.0 min and 15.0 to 15.3 min; the fs_hot, ff_hot and tt runs had taken 26.7 to 28.7 min at xtrtol 7 in the stopped run.
+
+Later attempts to take back time from xtrtol, each on a copy of the tt or cold macro deck of f0b75b0:
+- The first 1.2 us of the tt run (calibration, the sixteen checkerboard writes and five reads) took 624 s of CPU at xtrtol 4 (5452 time points, 1056 of them rejected, 24,125 Newton iterations) and 510 s at xtrtol 7 (4134 points, 617 rejected, 19,779 iterations), alone on the machine.
+- A step cap of 5 ns in place of the 1 ns that `tran 1n` implies, so that the quiet low phases take longer steps: stopped with timestep too small at tt, at 460 ns with xtrtol 4 and at 149 ns with xtrtol 7. A rerun of the second that saved every node shows the same kind of step as above: 0.2 ns steps while TAP7 rises in a calibration write, in which the nand3b inputs of WEN and STRESS swing from 0.85 to 0.14 V and STRESSC from 0.84 to 0.19 V in one step, and no step after it converged.
+- xtrtol of 6 (`signoff sim signoff/sram10t.toml macro --corner ss_cold,sf_cold`): stopped at 226.8 ns (ss_cold) and 224.9 ns (sf_cold), in the first calibration writes. The ss_cold stop, rerun with every node saved, comes while TAP3 drives IN4 up (from -0.02 to 0.71 V in one 0.25 ns step), with the write driver stack nodes N0 at -0.23 V and the decoder NAND internal nodes at -0.15 V.
+- Looser vntol (1e-5) and abstol (1e-10) with chgtol 1e-15: 13,669 time points and 1329 s for the same 1.2 us, twice the baseline, so the charge tolerance, not the node tolerances, sets the step count.
+
+xtrtol stays at 4. What makes the pulse line's edges stop the integrator at any looser setting is not found yet, so the macro runs keep their 33 to 38 minutes in CI.
