@@ -7,6 +7,7 @@ module ctrl_reset_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
+    logic        recal;
     logic        ce, we;
     logic [3:0]  a;
     logic [15:0] d;
@@ -78,6 +79,7 @@ module ctrl_reset_tb;
     // EXTERNAL PORT
     // Left unknown through reset to show that the mux holds it off the core until ready.
     task automatic release_port;
+        recal = 1'b0;
         ce = 1'b0;
         we = 1'b0;
         a  = '0;
@@ -85,6 +87,7 @@ module ctrl_reset_tb;
     endtask
 
     task automatic float_port;
+        recal = 1'bx;
         ce = 1'bx;
         we = 1'bx;
         a  = 'x;

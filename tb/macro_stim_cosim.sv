@@ -15,6 +15,7 @@
 //                 acode[2:0] ready cal_fail                        nodes 0 to 27
 //     stim_port : ext_ce ext_we ext_a[3:0] ext_d[15:0]             nodes 28 to 49
 //     stim_chk  : chk expect[15:0] done                            nodes 50 to 67
+// The pattern and addressing decks have no RECAL pin, so it is tied low here.
 module macro_stim_cosim (
     input  logic [23:0] ctrl_in,
     input  logic [15:0] ctrl_q,
@@ -27,6 +28,7 @@ module macro_stim_cosim (
     sram_cal_ctrl ctrl (
         .clk      (ctrl_in[23]),
         .rst_n    (ctrl_in[22]),
+        .recal    (1'b0),
         .ce       (ctrl_in[21]),
         .we       (ctrl_in[20]),
         .a        (ctrl_in[19:16]),
