@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice layout plots regen test pytest signoff macro crossings clean
+.PHONY: all netlist spice layout plots regen test pytest signoff macro recal_run crossings clean
 
 all: netlist spice rtl layout
 
@@ -77,6 +77,12 @@ test: pytest signoff
 
 macro: all
 	signoff sim signoff/sram10t.toml macro --corner tt --samples 0 --at vdd=0.8
+
+# RECALIBRATION
+# One sf_cold run of the whole macro, kept out of CI: calibration at 1.0 V, supply down to 0.8 V,
+# pattern written, RECAL, pattern read back. doc/recalibration.md holds its figures.
+recal_run: all
+	signoff sim signoff/sram10t.toml recal --corner sf_cold --samples 0 -j 1 --out build/recal
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, kept out of CI; doc/crossings.md holds the figures.
