@@ -149,17 +149,25 @@ save vdd recal
 .control
 meas tran cal_ready_t when v(ready)=$&vmid rise=1
 meas tran recal_t when v(recal)=$&vmid rise=1
-meas tran hold_t when v(ready)=$&vmid fall=1
+* The bridge starts READY at mid-rail, so its fall is searched from the first rise on.
+meas tran hold_t when v(ready)=$&vmid fall=1 td=$&cal_ready_t
 meas tran again_t when v(ready)=$&vmid rise=2
 let start_time = cal_ready_t + 5e-9
 meas tran code_bit0 find v(acode0) at=$&start_time
 meas tran code_bit1 find v(acode1) at=$&start_time
 meas tran code_bit2 find v(acode2) at=$&start_time
+* The code a cycle and a half after READY falls, in the first code of the new search
+let search_time = hold_t + 1.5 * tcycle
+meas tran search_bit0 find v(acode0) at=$&search_time
+meas tran search_bit1 find v(acode1) at=$&search_time
+meas tran search_bit2 find v(acode2) at=$&search_time
 meas tran vdd_cal find v(vdd) at=$&cal_ready_t
 meas tran vdd_recal find v(vdd) at=$&recal_t
 let start_code = (code_bit0 gt vmid) + 2 * (code_bit1 gt vmid) + 4 * (code_bit2 gt vmid)
+let search_code = (search_bit0 gt vmid) + 2 * (search_bit1 gt vmid) + 4 * (search_bit2 gt vmid)
+let ready_low_cycles = (again_t - hold_t) / tcycle
 let recal_ns = recal_t * 1e9
-let ready_low_ns = hold_t * 1e9
+let ready_fall_ns = hold_t * 1e9
 let ready_again_ns = again_t * 1e9
 let vdd_cal_mv = vdd_cal * 1e3
 let vdd_recal_mv = vdd_recal * 1e3
@@ -167,7 +175,9 @@ echo "start_code = $&start_code"
 echo "vdd_cal_mv = $&vdd_cal_mv"
 echo "recal_ns = $&recal_ns"
 echo "vdd_recal_mv = $&vdd_recal_mv"
-echo "ready_low_ns = $&ready_low_ns"
+echo "ready_fall_ns = $&ready_fall_ns"
+echo "search_code = $&search_code"
+echo "ready_low_cycles = $&ready_low_cycles"
 echo "ready_again_ns = $&ready_again_ns"
 .endc
 .end
