@@ -9,7 +9,7 @@ sram10t whole macro: calibration at 1.0 V, supply ramped to 0.8 V, pattern writt
 * READY and before the stimulus writes (its first write is launched at the 18th fall).
 * The clock, reset and bridges swing to the corner's supply throughout, and the kit buffers
 * on the ramped supply give the core full-swing inputs. The power-up state is set at the
-* corner's supply too, and the cells pull up to 1.0 V in the first nanoseconds.
+* corner's supply too, and the cells are pulled up to 1.0 V from there.
 vsupply vdd 0 pwl(0 {vstart} 480n {vstart} 680n {vdd})
 vclock clk_src 0 pulse(0 {vdd} 20n 200p 200p {period/2-200p} {period})
 rclock clk_src clk_in 100
