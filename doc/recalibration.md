@@ -30,6 +30,25 @@ READY stays low for 8 cycles when code 0 passes, and for at most 2 + 8 x 6 = 50 
 
 The controller has 30 registers after Yosys's generic synthesis (`synth -top sram_cal_ctrl -flatten`): the state (3), step (3), code (3), the recalibration flag, the stored row (16), READY, CAL_FAIL and the two RECAL samples. Only the RECAL sample is clocked at the rise.
 
+## Transistor run
+
+`make recal_run` runs benches/recal.sp once at sf_cold, outside CI: the whole macro with the array extracted (capacitance only) and the periphery as schematic, the controller and a stimulus in d_cosim. The supply is 1.0 V through reset and calibration, and falls to 0.8 V between 480 and 680 ns. From 720 ns the stimulus writes the checkerboard into rows 0 to 15 and raises RECAL with the write of row 15. After READY returns it reads rows 0 to 15, writes the inverse and reads rows 15 to 0, and every read is judged at Q and at the StrongARM outputs by the macro bench's checks. The first read after the recalibration is row 0, which the calibration has left at 0xAAAA, so it passes only if the stored 0x5555 was written back.
+
+| Figure | Value |
+|---|---|
+| Code kept at start-up, 1.0 V | 1 (READY at 361.5 ns) |
+| Supply when RECAL rose | 0.8 V (RECAL at 1241.4 ns) |
+| READY low | from 1281.6 to 1601.6 ns, 8.0 cycles |
+| Code a cycle and a half after READY fell | 0 |
+| Code kept by the recalibration, CAL_FAIL | 1, 0 |
+| Bit errors over 32 reads | 0 |
+| Access, RWL to Q, worst read | 2.13 ns |
+| Least read split at SAE | 220.2 mV |
+
+These come from `signoff sim signoff/sram10t.toml recal --corner sf_cold --samples 0 -j 1`, extracted array, 30.0 minutes of one core. An earlier run of the same deck gave the same figures, but its search for READY's fall found the bridge's start from mid-rail at 0.02 ns, so that search now starts after READY's first rise.
+
+The run shows the request, the saved row and its write-back on transistors. It does not show the code moving with the supply, because the stressed write passes at code 0 at sf_cold on both supplies, so code 1 is kept before and after. The drift after which a recalibration is needed is a figure of the model.
+
 ## Controller bench
 
 ctrl_sim runs two Icarus benches. ctrl_reset_tb checks that no output is unknown after reset and prints x_outputs. ctrl_tb drives the controller against sram10t_model, loaded with the model's tt parameter file, at 25 MHz, and prints errors.
