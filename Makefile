@@ -9,6 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 all: netlist spice rtl layout
 
 include mk/rtl.mk
+include mk/flow.mk
 
 # TYPED-OUT NETLISTS
 # The committed copies are what the benches read. CI types them out again under build/gen,
