@@ -1,9 +1,9 @@
 current_design sram_cal_ctrl
 
-set clock_period 20.0
+set clk_period 20.0
 set derate_pct 5
 
-create_clock -name clk -period $clock_period [get_ports clk]
+create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
 # ON-CHIP VARIATION
@@ -13,13 +13,13 @@ set_timing_derate -late [expr {1.0 + $derate_pct / 100.0}]
 # PORT BUDGETS
 # The bench moves the external port and RST_N at CLK fall, as the controller does.
 set external_inputs [get_ports {rst_n ce we a[*] d[*]}]
-set_input_delay [expr {0.2 * $clock_period}] -clock clk -clock_fall $external_inputs
+set_input_delay [expr {0.2 * $clk_period}] -clock clk -clock_fall $external_inputs
 
 # Q is valid from the core within the CLK high phase, about 6 ns after CLK rise at 0.8 V and ss_cold.
-set_input_delay [expr {0.3 * $clock_period}] -clock clk [get_ports {q[*]}]
+set_input_delay [expr {0.3 * $clk_period}] -clock clk [get_ports {q[*]}]
 
 # The core registers every controller output at CLK rise.
-set_output_delay [expr {0.2 * $clock_period}] -clock clk [all_outputs]
+set_output_delay [expr {0.2 * $clk_period}] -clock clk [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]
 set_load 0.01 [all_outputs]
