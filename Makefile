@@ -15,7 +15,7 @@ include mk/flow.mk
 # The committed copies are what the benches read. CI types them out again under build/gen,
 # and signoff's rebuilt check holds the two equal; `make regen` renews the committed copies.
 GENERATED := spice/sram_array.spice spice/sram_core.spice benches/powerup.spi \
-             benches/powerup_array.spi benches/power_stim.spi
+             benches/powerup_array.spi benches/power_stim.spi spice/sram_cal_ctrl_routed.spice
 
 spice: $(addprefix build/gen/,$(notdir $(GENERATED)))
 
@@ -36,6 +36,10 @@ build/gen/powerup_array.spi: scripts/gen_powerup.py
 	$(PYTHON) $< --array-only $@
 
 build/gen/power_stim.spi: scripts/gen_power_stim.py
+	mkdir -p build/gen
+	$(PYTHON) $< $@
+
+build/gen/sram_cal_ctrl_routed.spice: scripts/gen_ctrl_spice.py flow/sram_cal_ctrl/sram_cal_ctrl_routed.v
 	mkdir -p build/gen
 	$(PYTHON) $< $@
 

@@ -1,23 +1,26 @@
-sram10t active power: 50 MHz alternating write and read
+sram10t active power: calibration, then 50 MHz alternating write and read
 .param period=20n
 .include $ROOT/spice/sram_core.spice
+.include $ROOT/spice/sram_cal_ctrl_routed.spice
 .include $ROOT/benches/power_stim.spi
 .include $ROOT/benches/powerup.spi
 
 * SUPPLIES
-* The core has a supply of its own, so the bench's drivers and loads are not counted.
+* The core and the routed controller share a supply of their own, so the bench's drivers and
+* loads are not counted.
 vcore vcore 0 {vdd}
 vbench vbench 0 {vdd}
 vclock clk_src 0 pulse(0 {vdd} {period/2} 100p 100p {period/2-100p} {period})
 rclock clk_src clk_in 100
 xbclk clk clk_in vbench 0 sg13g2_buf_4
 
-* ASSIST CODE
-* The strongest code draws the most crowbar current through the keepers, so the figure is an
-* upper bound for any calibrated code.
-xac0 acode0 vbench vbench 0 sg13g2_buf_1
-xac1 acode1 vbench vbench 0 sg13g2_buf_1
-xac2 acode2 vbench vbench 0 sg13g2_buf_1
+* CONTROLLER
+xctrl cal_fail pin_ce clk cal ce we ready rst_n pin_we pin_a0 pin_a1 pin_a2 pin_a3 acode0 acode1 acode2
++ a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ pin_d0 pin_d1 pin_d2 pin_d3 pin_d4 pin_d5 pin_d6 pin_d7 pin_d8 pin_d9 pin_d10 pin_d11 pin_d12
++ pin_d13 pin_d14 pin_d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vctrl 0 sram_cal_ctrl
+* The controller's share of the supply current is read through a zero-volt source.
+vctrl_share vcore vctrl 0
 
 * CORE
 xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -62,15 +65,38 @@ cq15 q15 0 10f
 .csparam vsupply={vdd}
 .csparam vmid={vdd/2}
 .control
-save vcore#branch q0 q15 xcore.sae xcore.wen
-* two cycles of warm-up, then sixteen measured: eight writes and eight reads
-let t_start = 2 * tcycle + tcycle / 2
+save vcore#branch vctrl_share#branch q0 q15 xcore.sae xcore.wen ready cal_fail acode0 acode1 acode2
+* calibration, two cycles of warm-up, then sixteen measured: eight writes and eight reads
+let t_port = calibration_cycles * tcycle
+let t_start = t_port + 2 * tcycle + tcycle / 2
 let t_stop = t_start + 16 * tcycle
 tran 0.5n $&t_stop uic
 meas tran i_core avg vcore#branch from=$&t_start to=$&t_stop
+meas tran i_ctrl avg vctrl_share#branch from=$&t_start to=$&t_stop
 let power_uw = -i_core * vsupply * 1e6
+let ctrl_power_uw = i_ctrl * vsupply * 1e6
+
+* The port must have passed to the outside before the first external cycle. READY is taken
+* after the reset release, because the uic start lifts every output for a moment.
+meas tran t_ready when v(ready)=$&vmid rise=1 td=$&t_reset
+meas tran fail_level find v(cal_fail) at=$&t_start
+meas tran code0_level find v(acode0) at=$&t_start
+meas tran code1_level find v(acode1) at=$&t_start
+meas tran code2_level find v(acode2) at=$&t_start
+let ready_ns = t_ready * 1e9
+let code = (code0_level gt vmid) + 2 * (code1_level gt vmid) + 4 * (code2_level gt vmid)
+let fail_flag = fail_level gt vmid
+echo "ready_ns = $&ready_ns"
+echo "cal_code = $&code"
+echo "cal_fail = $&fail_flag"
+echo "ctrl_power_uw = $&ctrl_power_uw"
+
 * Every measured read flips Q, so a core that stopped working cannot pass on a low current.
 meas tran q0_flip when v(q0)=$&vmid cross=8 from=$&t_start
-echo "power_uw = $&power_uw"
+if t_ready lt t_port
+  echo "power_uw = $&power_uw"
+else
+  echo "power: READY rose at $&ready_ns ns, after the external port began"
+end
 .endc
 .end

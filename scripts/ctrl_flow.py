@@ -51,6 +51,7 @@ def flow_environment():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--netlist", type=Path, help="also write the routed netlist here")
+    parser.add_argument("--rtl", type=Path, help="another copy of sram_cal_ctrl.sv to run")
     arguments = parser.parse_args()
 
     folder = work_dir()
@@ -65,8 +66,9 @@ def main():
         flow_home, environment = flow_environment()
 
         # FLOW
+        sources = [f"VERILOG_FILES={arguments.rtl.resolve()}"] if arguments.rtl else []
         run(["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={DESIGN / 'config.mk'}",
-             f"WORK_HOME={orfs}", f"NUM_CORES={THREADS}", "finish"], orfs, "flow.log", environment)
+             f"WORK_HOME={orfs}", f"NUM_CORES={THREADS}"] + sources + ["finish"], orfs, "flow.log", environment)
 
         # ROUTED TIMING, ONE CORNER AT A TIME
         corners = {}

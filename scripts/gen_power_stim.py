@@ -7,10 +7,14 @@ PERIOD_NS = 20.0
 EDGE_NS = 0.1
 PAIRS = 9
 WORDS = (0xAAAA, 0x5555)
+RESET_RELEASE_NS = 45.0
+CALIBRATION_CYCLES = 10
 
 
 def cycles():
-    sequence = []
+    # At tt the controller passes code 0, keeps code 1 and raises READY at the ninth CLK fall.
+    # The external port stays idle until the fall after it.
+    sequence = [(0, 0, 0)] * CALIBRATION_CYCLES
     for pair in range(PAIRS):
         row = (3 * pair) % 16
         word = WORDS[pair % 2]
@@ -33,20 +37,26 @@ def pwl(levels):
 
 def netlist():
     sequence = cycles()
-    pins = {"ce": [1] * len(sequence), "we": [write for write, _, _ in sequence], "cal": [0] * len(sequence)}
+    active = [0] * CALIBRATION_CYCLES + [1] * (len(sequence) - CALIBRATION_CYCLES)
+    pins = {"ce": active, "we": [write for write, _, _ in sequence]}
     for bit in range(4):
         pins[f"a{bit}"] = [(row >> bit) & 1 for _, row, _ in sequence]
     for bit in range(16):
         pins[f"d{bit}"] = [(word >> bit) & 1 for _, _, word in sequence]
     lines = [
-        "* 50 MHz alternating write and read, every write and read flips all sixteen bits",
+        "* Reset and calibration, then 50 MHz alternating write and read; every read after the first flips all sixteen bits",
         "* Typed out by scripts/gen_power_stim.py; edit the script, not this file.",
         f".csparam cycles={len(sequence)}",
+        f".csparam calibration_cycles={CALIBRATION_CYCLES}",
+        f".csparam t_reset={RESET_RELEASE_NS + EDGE_NS:.2f}n",
+        f"vrst_n rst_n_src 0 pwl(0 0 {RESET_RELEASE_NS:.2f}n 0 {RESET_RELEASE_NS + EDGE_NS:.2f}n {{vdd}})",
+        "rrst_n rst_n_src rst_n_in 100",
+        "xbrst_n rst_n rst_n_in vbench 0 sg13g2_buf_1",
     ]
     for name, levels in pins.items():
         lines.append(f"v{name} {name}_src 0 {pwl(levels)}")
         lines.append(f"r{name} {name}_src {name}_in 100")
-        lines.append(f"xb{name} {name} {name}_in vbench 0 sg13g2_buf_1")
+        lines.append(f"xb{name} pin_{name} {name}_in vbench 0 sg13g2_buf_1")
     return "\n".join(lines) + "\n"
 
 

@@ -11,9 +11,9 @@ set_timing_derate -early [expr {1.0 - $derate_pct / 100.0}]
 set_timing_derate -late [expr {1.0 + $derate_pct / 100.0}]
 
 # PORT BUDGETS
-# The bench moves the external port and RST_N at CLK fall, as the controller does.
-set external_inputs [get_ports {rst_n ce we a[*] d[*]}]
-set_input_delay [expr {0.2 * $clk_period}] -clock clk -clock_fall $external_inputs
+# The bench moves every external input at CLK fall, as the controller does. The line for Q
+# below replaces this budget on the Q ports.
+set_input_delay [expr {0.2 * $clk_period}] -clock clk -clock_fall [all_inputs -no_clocks]
 
 # Q is valid from the core within the CLK high phase, about 6 ns after CLK rise at 0.8 V and ss_cold.
 set_input_delay [expr {0.3 * $clk_period}] -clock clk [get_ports {q[*]}]

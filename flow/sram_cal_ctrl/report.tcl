@@ -1,8 +1,6 @@
-# Routed slack and electrical checks at one corner (REPORT_CORNER), its own Liberty loaded alone.
-# RESULTS_DIR and the corner's Liberty files come in through the environment.
-
 set corner $::env(REPORT_CORNER)
 
+# One corner a run, with its own Liberty alone, so that clock latencies do not mix corners.
 read_db $::env(RESULTS_DIR)/6_final.odb
 foreach lib $::env([string toupper $corner]_LIB_FILES) {
     read_liberty $lib

@@ -1,6 +1,3 @@
-# Setup slack at 0.8 V: the slow corner's cell delays and checks scaled by the measured delay ratio,
-# at the period CLOCK_PERIOD_NS. Port budgets keep their share of the period; wire delays are not scaled.
-
 read_db $::env(RESULTS_DIR)/6_final.odb
 foreach lib $::env(SLOW_LIB_FILES) {
     read_liberty $lib
@@ -13,6 +10,8 @@ if {![regsub -line {^set clk_period .*$} $sdc "set clk_period $::env(CLOCK_PERIO
 eval $sdc
 
 # DERATES
+# Cell delays and checks take the measured ratio. Wire delays are not scaled, and the port
+# budgets keep their share of the period.
 set ratio $::env(DELAY_RATIO)
 set late [expr {(1.0 + $derate_pct / 100.0) * $ratio}]
 set early [expr {(1.0 - $derate_pct / 100.0) * $ratio}]
