@@ -18,9 +18,7 @@ xbclk clk clk_in vbench 0 sg13g2_buf_4
 xctrl cal_fail pin_ce clk cal ce we ready rst_n pin_we pin_a0 pin_a1 pin_a2 pin_a3 acode0 acode1 acode2
 + a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + pin_d0 pin_d1 pin_d2 pin_d3 pin_d4 pin_d5 pin_d6 pin_d7 pin_d8 pin_d9 pin_d10 pin_d11 pin_d12
-+ pin_d13 pin_d14 pin_d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vctrl 0 sram_cal_ctrl
-* The controller's share of the supply current is read through a zero-volt source.
-vctrl_share vcore vctrl 0
++ pin_d13 pin_d14 pin_d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vcore 0 sram_cal_ctrl
 
 * CORE
 xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -65,16 +63,14 @@ cq15 q15 0 10f
 .csparam vsupply={vdd}
 .csparam vmid={vdd/2}
 .control
-save vcore#branch vctrl_share#branch q0 q15 xcore.sae xcore.wen ready cal_fail acode0 acode1 acode2
+save vcore#branch q0 q15 xcore.sae xcore.wen ready cal_fail acode0 acode1 acode2
 * calibration, two cycles of warm-up, then sixteen measured: eight writes and eight reads
 let t_port = calibration_cycles * tcycle
 let t_start = t_port + 2 * tcycle + tcycle / 2
 let t_stop = t_start + 16 * tcycle
 tran 0.5n $&t_stop uic
 meas tran i_core avg vcore#branch from=$&t_start to=$&t_stop
-meas tran i_ctrl avg vctrl_share#branch from=$&t_start to=$&t_stop
 let power_uw = -i_core * vsupply * 1e6
-let ctrl_power_uw = i_ctrl * vsupply * 1e6
 
 * The port must have passed to the outside before the first external cycle. READY is taken
 * after the reset release, because the uic start lifts every output for a moment.
@@ -89,7 +85,6 @@ let fail_flag = fail_level gt vmid
 echo "ready_ns = $&ready_ns"
 echo "cal_code = $&code"
 echo "cal_fail = $&fail_flag"
-echo "ctrl_power_uw = $&ctrl_power_uw"
 
 * Every measured read flips Q, so a core that stopped working cannot pass on a low current.
 meas tran q0_flip when v(q0)=$&vmid cross=8 from=$&t_start

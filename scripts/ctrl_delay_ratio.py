@@ -34,7 +34,7 @@ def main():
         # TRANSISTOR PATH
         corners = (REFERENCE,) + LOW_SUPPLY
         run(["signoff", "sim", "flow/ctrl_path.toml", "ctrl_path", "--corner", ",".join(corners),
-             "--samples", "0", "-j", "2", "--out", str(OUT / "sim")], OUT / "sim.log")
+             "--samples", "0", "-j", "1", "--out", str(OUT / "sim")], OUT / "sim.log")
         runs = OUT / "sim" / "spec" / "ctrl_path"
         delays = {corner: printed((runs / corner / "run.log").read_text(), EDGES) for corner in corners}
         reference = delays.pop(REFERENCE)
