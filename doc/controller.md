@@ -21,11 +21,11 @@ We follow the kit's traps for this platform: clock-tree clusters of 8 against th
 | Violations | 0 | 0 |
 | Derate, early and late | at least 5% | 5% |
 
-Run: `signoff sim signoff/sram10t.toml ctrl_flow --corner tt --samples 0 -j 1`, revision 68dcc94, Liberty timing of the routed layout with OpenRCX parasitics. The violation count is the detailed router's DRC count, plus the antenna nets of check_antennas, plus the slew, capacitance and fanout violators at either corner. The run takes 57 s of wall time and about 70 s of CPU (2 threads allowed). The design has 220 cells and 15 registers.
+Run: `signoff sim signoff/sram10t.toml ctrl_flow --corner tt --samples 0 -j 1`, revision 07c8130, Liberty timing of the routed layout with OpenRCX parasitics. The violation count is the detailed router's DRC count, plus the antenna nets of check_antennas, plus the slew, capacitance and fanout violators at either corner. The run takes 48 s of wall time and 58 s of CPU (2 threads allowed). The design has 220 cells and 15 registers.
 
 The worst setup path at the slow corner is D to CORE_D through the port mux, a half-period path whose slack is set by the two port budgets. The worst register path (STEP to CAL_D, through the read-back compare) has 17.7 ns of slack at the slow corner. The hold slack is the flow's own repair margin.
 
-The controller with the RECAL input and the saved row 0, as it stood on the recalibration branch, also passed the flow: 1.401 ns of setup slack, 0.097 ns of hold slack and no violation, with 329 cells and 30 registers (`scripts/ctrl_flow.py --rtl` on a copy of that file).
+The controller with the RECAL input and the saved row 0, as it stood at revision 3ef8c08 of the recalibration work, also passed the flow: 1.401 ns of setup slack, 0.097 ns of hold slack and no violation, with 329 cells and 30 registers (`scripts/ctrl_flow.py --rtl` on a copy of that file).
 
 ## Delay at 0.8 V
 
@@ -46,6 +46,20 @@ The same script then times the routed design at the slow corner again, with ever
 | 25 MHz, the macro's clock at 0.8 V | 2.22 ns | Q to CAL_D, read-back compare |
 | 50 MHz | -1.78 ns | Q to CAL_D, read-back compare |
 
-Run: `make ctrl_delay_ratio` on revision 68dcc94, kit cell netlists on transistors (no extraction) for the ratio, and Liberty timing of the routed layout for the slack. The three transistor runs and the two timing runs take 49 s on one core.
+Run: `make ctrl_delay_ratio` on revision 07c8130, kit cell netlists on transistors (no extraction) for the ratio, and Liberty timing of the routed layout for the slack. The three transistor runs and the two timing runs take 49 s on one core.
 
 The simple estimate, period minus (period minus slack) times the ratio, does not apply here, because the worst paths start or end at a port whose budget is a share of the period, and the registers capture at CLK fall. The controller therefore meets timing at 0.8 V at the macro's 25 MHz, with 2.2 ns left on the read-back compare. At 50 MHz and 0.8 V the compare would miss, because Q is allowed until 6 ns after CLK rise and the compare then has only 4 ns to CLK fall. The macro is not run at 50 MHz below 0.9 V.
+
+## Power with the controller
+
+The power bench (benches/power.sp) simulates the routed controller as kit-cell transistors beside the core, both on the measured supply vcore. spice/sram_cal_ctrl_routed.spice is typed out from the committed routed netlist by scripts/gen_ctrl_spice.py, with each cell's pins in the order of the kit's SPICE. The bench releases RST_N through a kit buffer, the controller calibrates on the transistors, and the external port stays idle until the CLK fall after READY. The current is then averaged over sixteen alternating write and read cycles at the code that calibration kept. The run prints no power figure if READY rises after the external port has begun.
+
+| Figure | Value |
+|---|---|
+| Active power, core and controller, tt, 0.9 V, 27 C, 50 MHz | 115.3 uW (limit 250 uW) |
+| Code kept, CAL_FAIL | 1, 0 |
+| READY | 181.4 ns, at the ninth CLK fall |
+
+Run: `signoff sim signoff/sram10t.toml power --corner tt --samples 0 -j 1 --at vdd=0.9` on revision 07c8130, extracted array, schematic periphery, routed controller netlist without wire loads. The run takes 11.3 minutes of CPU, over the bench's 5-minute budget, because calibration adds ten cycles to the eighteen of the core-only run and the controller adds 1,520 transistors.
+
+The controller's share is not separated. A zero-volt source in its supply, tried for that, made the run exceed signoff's 30-minute limit, so it was taken out again.
