@@ -6,7 +6,7 @@ The controller and all of its registers run on CLK fall, so the kit's rising-edg
 
 | Ports | Budget |
 |---|---|
-| RST_N, RECAL, CE, WE, A, D | launched 20% of the period after CLK fall |
+| RST_N, CE, WE, A, D (and RECAL once the RTL has it) | launched 20% of the period after CLK fall |
 | Q | valid 30% of the period after CLK rise (6 ns at 50 MHz, about the ss_cold access of the core plus its decoder) |
 | every output | captured by the core at CLK rise, 20% of the period of setup |
 
