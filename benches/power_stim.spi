@@ -6,6 +6,8 @@
 vrst_n rst_n_src 0 pwl(0 0 45.00n 0 45.10n {vdd})
 rrst_n rst_n_src rst_n_in 100
 xbrst_n rst_n rst_n_in vbench 0 sg13g2_buf_1
+rrecal recal_in 0 100
+xbrecal recal recal_in vbench 0 sg13g2_buf_1
 vce ce_src 0 pwl(0 {0*vdd} 201.00n {0*vdd} 201.10n {1*vdd})
 rce ce_src ce_in 100
 xbce pin_ce ce_in vbench 0 sg13g2_buf_1

@@ -52,6 +52,8 @@ def netlist():
         f"vrst_n rst_n_src 0 pwl(0 0 {RESET_RELEASE_NS:.2f}n 0 {RESET_RELEASE_NS + EDGE_NS:.2f}n {{vdd}})",
         "rrst_n rst_n_src rst_n_in 100",
         "xbrst_n rst_n rst_n_in vbench 0 sg13g2_buf_1",
+        "rrecal recal_in 0 100",
+        "xbrecal recal recal_in vbench 0 sg13g2_buf_1",
     ]
     for name, levels in pins.items():
         lines.append(f"v{name} {name}_src 0 {pwl(levels)}")
