@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice layout plots regen test pytest signoff macro recal_run crossings clean
+.PHONY: all netlist spice layout plots regen test pytest signoff macro recal_run crossings datasheet clean
 
 all: netlist spice rtl layout
 
@@ -99,6 +99,19 @@ crossings: all
 	    signoff sim crossings/sram10t_crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 4 \
 	        --out build/crossings/$$bench || exit 1; \
 	done
+
+# DATASHEET
+# The runs behind the datasheet's curves, then the plots into doc/plots.
+DATASHEET := build/datasheet
+CORNER_LIST := tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+datasheet: all
+	signoff sim signoff/sram10t.toml snm wm --corner tt --samples 0 -j 2 --out $(DATASHEET)/butterfly
+	signoff sim signoff/sram10t.toml offset --corner tt --samples 100 -j 4 --out $(DATASHEET)/offset
+	signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85 \
+	    --samples 0 -j 4 --out $(DATASHEET)/leakage
+	signoff sim signoff/sram10t.toml model --corner $(CORNER_LIST) --samples 0 -j 4 --out $(DATASHEET)/model
+	PYTHONPATH=python $(PYTHON) scripts/plot_datasheet.py --build $(DATASHEET)
 
 clean:
 	rm -rf build

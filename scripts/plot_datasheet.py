@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Draws the datasheet's curves from the runs that `make datasheet` leaves under build/datasheet."""
+import argparse
+import csv
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from sram10t import rawfile  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+TEMPERATURES = {"tt": 27, "ss_cold": -20, "ff_hot": 85, "sf_cold": -20, "fs_hot": 85}
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def figures(log):
+    """Every `name = number` line of a run's log."""
+    return {name: float(value) for name, value in FIGURE.findall(Path(log).read_text())}
+
+
+def run_folder(base, bench, corner):
+    found = sorted(path for path in (base / "spec" / bench).glob(f"{corner}*") if path.is_dir())
+    if not found:
+        raise FileNotFoundError(f"no {bench} run at {corner} under {base}")
+    return found[0]
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# BUTTERFLIES
+def snm_curves(raw):
+    found = {}
+    for plot in rawfile.read(raw):
+        if plot.name.startswith("DC transfer"):
+            for name in plot.variables[1:]:
+                found[name] = np.asarray(plot[name]).real
+    return found
+
+
+def plot_butterflies(build, out):
+    snm = snm_curves(run_folder(build / "butterfly", "snm", "tt") / "snm.raw")
+    sweep = [plot for plot in rawfile.read(run_folder(build / "butterfly", "wm", "tt") / "wm.raw")
+             if plot.name.startswith("DC transfer")][0]
+    second = np.asarray(sweep["write_qb_forced"]).real > 0.5
+    write_q, write_qb = np.asarray(sweep["v(write_q)"]).real, np.asarray(sweep["v(write_qb)"]).real
+
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.6))
+    panels = [("hold", "Hold, full VDDC"), ("wblb_low", "Half-selected, code 7 collapse")]
+    for axis, (name, title) in zip(axes, panels):
+        axis.plot(snm[f"v({name}_qsweep_q)"], snm[f"v({name}_qsweep_qb)"], label="QB(Q)")
+        axis.plot(snm[f"v({name}_qbsweep_q)"], snm[f"v({name}_qbsweep_qb)"], label="Q(QB)")
+        axis.set_title(title)
+    axes[2].plot(write_q[~second], write_qb[~second], label="QB(Q)")
+    axes[2].plot(write_q[second], write_qb[second], label="Q(QB)")
+    axes[2].set_title("Write at the kept code")
+    for axis in axes:
+        axis.set_xlabel("V(Q) [V]")
+        axis.set_ylabel("V(QB) [V]")
+        axis.set_aspect("equal")
+        axis.grid(alpha=0.3)
+    axes[0].legend(loc="upper right", fontsize=8)
+    save(figure, out / "butterflies.png")
+
+
+# OFFSET
+def plot_offset(build, out):
+    values = []
+    for log in sorted((build / "offset" / "spec" / "offset").glob("tt_*/run.log")):
+        found = figures(log)
+        if "offset_mv" not in found:
+            raise ValueError(f"{log} prints no offset_mv")
+        values.append(found["offset_mv"])
+    if len(values) < 100:
+        raise ValueError(f"{len(values)} offset samples at tt, not 100")
+    values = np.asarray(values)
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    axis.hist(values, bins=20, color="tab:blue", alpha=0.8)
+    axis.set_xlabel("Input offset [mV]")
+    axis.set_ylabel("Samples")
+    axis.set_title(f"Sense amplifier, tt, {len(values)} samples, sigma {values.std(ddof=1):.2f} mV")
+    axis.grid(alpha=0.3)
+    save(figure, out / "offset_histogram.png")
+
+
+# ASSIST LEVELS
+def parameters(corner):
+    path = ROOT / "doc" / "model" / f"params_{corner}.txt"
+    found = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            found[name] = float(value)
+    return found
+
+
+def plot_vddc(out):
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    codes = np.arange(8)
+    for corner in CORNERS:
+        found = parameters(corner)
+        axis.plot(codes, [found[f"vddc_mv_{code}"] for code in codes], marker="o", label=corner)
+    axis.set_xlabel("ACODE")
+    axis.set_ylabel("Settled VDDC in a write [mV]")
+    axis.set_title("Column supply against code, 0.8 V, schematic assist")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, out / "vddc_code.png")
+
+
+# ACCESS TIME
+def model_access_ns(image, corner, vdd, temp):
+    result = subprocess.run(["vvp", "-n", str(image), f"+model_params={ROOT / 'doc' / 'model' / f'params_{corner}.txt'}",
+                             f"+vdd={vdd}", f"+temp={temp}"], capture_output=True, text=True)
+    found = figures_text(result.stdout)
+    if result.returncode != 0 or "model_access_ns" not in found:
+        raise ValueError(f"model access at {corner}, {temp} C: {result.stdout.strip()[-200:]}")
+    return found["model_access_ns"]
+
+
+def figures_text(text):
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def plot_access(build, out):
+    temperatures = np.arange(-20, 86, 15)
+    figure, axis = plt.subplots(figsize=(5.6, 3.6))
+    with tempfile.TemporaryDirectory() as work:
+        image = Path(work) / "access.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / "model" / "access_tb.sv"),
+                        str(ROOT / "rtl" / "sram10t_model.sv")], check=True)
+        for index, corner in enumerate(CORNERS):
+            colour = f"C{index}"
+            axis.plot(temperatures, [model_access_ns(image, corner, 0.8, temp) for temp in temperatures],
+                      color=colour, label=f"{corner[:2]} model")
+            found = figures(run_folder(build / "model", "model", corner) / "run.log")
+            if "transistor_access_ns" not in found:
+                raise ValueError(f"the model run at {corner} prints no transistor_access_ns")
+            axis.plot([TEMPERATURES[corner]], [found["transistor_access_ns"]], "o", color=colour)
+    axis.set_xlabel("Temperature [C]")
+    axis.set_ylabel("RWL to Q [ns]")
+    axis.set_title("Read access at 0.8 V (lines model, points extracted array)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, out / "access_temperature.png")
+
+
+# LEAKAGE
+def plot_leakage(build, out):
+    rows = list(csv.DictReader((build / "leakage" / "spec" / "values.csv").open()))
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    for corner, label in (("ss_cold", "ss"), ("tt", "tt"), ("ff_hot", "ff")):
+        points = sorted((float(row["where"].split("temp=")[1]), float(row["value"]))
+                        for row in rows if row["row"] == "retention_leakage" and row["where"].startswith(corner + " "))
+        if len(points) < 2:
+            raise ValueError(f"fewer than two leakage points at {corner}")
+        axis.semilogy(*zip(*points), marker="o", label=f"{label}, transistors")
+    model = [row for row in csv.reader(line for line in (ROOT / "doc" / "model" / "leakage.csv").open()
+                                         if not line.startswith("#"))]
+    header, body = model[0], model[1:]
+    column = {name: index for index, name in enumerate(header)}
+    typical = [(float(row[column["temp_c"]]), float(row[column["leakage_ua"]])) for row in body
+               if row[column["corner"]] == "tt" and abs(float(row[column["vdd_v"]]) - 0.8) < 1e-6]
+    if len(typical) < 2:
+        raise ValueError("the model's leakage record has fewer than two tt points at 0.8 V")
+    axis.semilogy(*zip(*typical), "--", color="black", label="tt, model")
+    axis.set_xlabel("Temperature [C]")
+    axis.set_ylabel("Retention leakage [uA]")
+    axis.set_title("Array retention leakage at 0.8 V")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    save(figure, out / "leakage_temperature.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--build", type=Path, default=ROOT / "build" / "datasheet")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    args = parser.parse_args()
+    args.out.mkdir(parents=True, exist_ok=True)
+    plot_butterflies(args.build, args.out)
+    plot_offset(args.build, args.out)
+    plot_vddc(args.out)
+    plot_leakage(args.build, args.out)
+    plot_access(args.build, args.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,112 @@
+# sram10t datasheet
+
+sram10t is a 256-bit single-port SRAM macro (16 words of 16 bits) in 10T cells on IHP SG13G2, for the packet buffer of a battery-powered radio. It runs from one supply of 0.8 to 1.0 V over -20 to 85 C and uses sg13_lv devices only. The cell has a separate read port of two NMOS stacks, so a read never disturbs the stored data, and a write assist lowers the selected column's cell supply (VDDC) to a level set by a 3-bit code. The macro picks that code itself at start-up and again on request. It takes the weakest code at which a stressed write to row 0 succeeds, plus one step of guard.
+
+## Ports
+
+| Port | Dir | Clock edge | Function |
+|---|---|---|---|
+| CLK | in | | Clock, 25 MHz at 0.8 V, 50 MHz at 0.9 V and above. The macro evaluates while CLK is high and precharges while it is low |
+| RST_N | in | asynchronous assertion | Active low; its release starts the calibration |
+| CE | in | registered at CLK rise | Access request |
+| WE | in | registered at CLK rise | Write when high, read when low |
+| A[3:0] | in | registered at CLK rise | Word address |
+| D[15:0] | in | registered at CLK rise | Write data |
+| RECAL | in | sampled at CLK rise | A rising edge while READY is high starts a recalibration |
+| Q[15:0] | out | valid in the high phase of the read | Read data, held until the next read |
+| READY | out | launched at CLK fall | High once a calibration has ended, pass or fail |
+| CAL_FAIL | out | launched at CLK fall | High when no code passed the last calibration |
+| ACODE[2:0] | out | launched at CLK fall | Assist code in use, for test |
+| VDD, VSS | supply | | One supply, 0.8 to 1.0 V |
+
+Inputs should change at CLK fall, so they have half a period of setup and of hold at the rise that registers them. Requests are ignored while READY is low.
+
+## Operation
+
+| READY | CE | WE | Cycle |
+|---|---|---|---|
+| 0 | x | x | Ignored; the controller owns the core |
+| 1 | 0 | x | Idle, bitlines precharged |
+| 1 | 1 | 0 | Read of word A, Q valid one access time after CLK rise |
+| 1 | 1 | 1 | Write of D to word A |
+
+- **Read.** Precharge ends at CLK rise and the addressed read word line (RWL) rises. A replica column with four stacks on discharges four times faster than a data column, and when it trips its detector the sense enable (SAE) fires all sixteen StrongARM latches and ends RWL. Q changes once the SR latch behind each StrongARM has flipped.
+- **Write.** The write drivers pull one write bitline of each column low, and the write word line (WWL) rises. Within the pulse each column's header opens and the code's pull-downs lower VDDC against a keeper, and the header restores VDDC before WWL falls. Half-selected cells in the same column see the lowered VDDC with their WWL off.
+- **Calibration.** After RST_N rises, the controller writes 0xAAAA, 0x5555 and 0xAAAA to row 0 with a stressed write, reads each back, and steps the code from 0 until all three reads pass. It keeps that code plus one (7 stays 7) and raises READY. When code 7 fails, CAL_FAIL rises with code 7 kept. Row 0 holds 0xAAAA afterwards.
+- **Recalibration.** A rising edge of RECAL while READY is high completes the access in flight, lowers READY at the next CLK fall, saves row 0, repeats the search and writes row 0 back, after a CAL_FAIL too, before READY rises again. READY is low for 8 cycles when code 0 passes and at most 50. A level held high does not start it again, and an edge while READY is low is dropped.
+
+## Timing
+
+```
+           rise         fall         rise         fall
+CLK   ____/------------\____________/------------\______
+CE,WE,A,D  ------------X=====================X----------
+                       launched at fall      registered at rise
+PRE_N ____/------------\____________/------------\______   precharge while CLK is low
+RWL   ______/--------\________________/--------\________   ends at SAE
+SAE   _______________/-\_____________________/-\________
+Q     ===============X===============================X====   valid access time after RWL
+READY ____________________________________/-------------   launched at fall
+```
+
+| Figure | Condition | Value | Source |
+|---|---|---|---|
+| Clock | 0.8 V | 25 MHz | pattern runs |
+| Clock | 0.9 V, tt | 50 MHz | power run |
+| Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 3.68 ns (limit 12 ns) | CI, extracted array |
+| Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.6 ns (RST_N released at 90 ns, READY at 361.6 ns) | CI, extracted array |
+
+The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V). Its read-back compare has 2.22 ns of setup slack at 25 MHz and 0.8 V and would miss by 1.78 ns at 50 MHz, so the macro is not clocked at 50 MHz below 0.9 V.
+
+## Results
+
+Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision bb16635, with the array as Magic extracts it (capacitance only) and the periphery as schematic. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
+
+| Figure | tt 27 C | ss_cold -20 C | ff_hot 85 C | sf_cold -20 C | fs_hot 85 C | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | CI, extracted array |
+| Code kept at start-up | 1 | 1 | 1 | 1 | 1 | | CI, extracted array |
+| Read access (ns) | 1.78 | 3.68 | 1.15 | 2.15 | 1.61 | 12 | CI, extracted array |
+| Least read split at SAE (mV) | | | | 223.3 | 290.8 | 100 | CI, extracted array |
+| Sense amplifier offset sigma (mV) | | | 9.17 | | | 12 | CI, schematic, 100 samples a corner |
+
+At ff_hot and 1.0 V the pattern passes with an access of 0.71 ns. In the two sf_cold mismatch samples of the macro the pattern passes at code 1 with accesses of 2.29 and 2.41 ns. The least read split over the corners runs from 223.3 mV at sf_cold to 290.8 mV at fs_hot.
+
+| Figure (100 samples a corner, worst corner) | Mean minus 4 sigma | Limit | Source |
+|---|---|---|---|
+| Hold SNM | 271.8 mV | 80 mV | CI, extracted cell |
+| Half-select SNM at code 7's collapse | 116.6 mV | 0 mV | CI, extracted cell |
+| Write margin at the calibrated code | 291.2 mV | 60 mV | CI, extracted cell, lumped columns |
+
+| Figure | Condition | Value | Limit | Source |
+|---|---|---|---|---|
+| Array retention leakage | ff_hot, 85 C | 0.575 uA | 1 uA | CI, extracted array |
+| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 115.3 uW | 250 uW | power run, extracted array, routed controller |
+
+## Curves
+
+Each plot is drawn by scripts/plot_datasheet.py (`make datasheet`) from the runs named under it.
+
+![Access time against temperature](plots/access_temperature.png)
+
+Access time against temperature at 0.8 V. Lines are the model at each corner's process, and points are the transistor read of the extracted array that the model bench makes at each corner.
+
+![VDDC against code](plots/vddc_code.png)
+
+VDDC settled within the write pulse against the code at 0.8 V, from the model bench's assist runs (schematic assist on the extracted cell).
+
+![Butterflies](plots/butterflies.png)
+
+Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse, and the write butterfly at the kept code, tt, nominal devices (snm and wm benches, extracted cell).
+
+![Leakage against temperature](plots/leakage_temperature.png)
+
+Array retention leakage against temperature at 0.8 V with the word lines off (leakage bench, extracted array, at the tt, ss and ff process corners), with the model's exponential at tt.
+
+![Offset histogram](plots/offset_histogram.png)
+
+Input offset of the sense amplifier, 100 mismatch samples at tt (offset bench, schematic).
+
+![The drawn array](sram_array_layout.png)
+
+The 16 x 16 array as drawn by layout/sram_array.tcl, 4798 um2.
