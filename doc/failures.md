@@ -239,3 +239,23 @@ Later attempts to take back time from xtrtol, each on a copy of the tt or cold m
 - Looser vntol (1e-5) and abstol (1e-10) with chgtol 1e-15: 13,669 time points and 1329 s for the same 1.2 us, twice the baseline, so the charge tolerance, not the node tolerances, sets the step count.
 
 xtrtol stays at 4. What makes the pulse line's edges stop the integrator at any looser setting is not found yet, so the macro runs keep their 33 to 38 minutes in CI.
+
+## Controller synthesised with no clock period
+
+The first ORFS run of sram_cal_ctrl reported a clock period of 0 in synthesis, because our constraint.sdc set the period in a variable of its own name while the flow's synthesis step reads `clk_period` from the SDC. The SDC now sets `clk_period`, and the flow reports the 20 ns clock in every step.
+
+## OpenROAD stopped in the controller's report script
+
+report.tcl segfaulted in `sta::max_fanout_violation_count` when it ran on the freshly loaded odb and SPEF before any timing had been asked for. The script now takes the setup and hold slacks first, which brings the timing graph up, and counts the slew, capacitance and fanout violators after them.
+
+## READY found at the start of the power and recalibration runs
+
+Under `uic` the bridges and the routed controller's outputs start at mid-rail, so the first search for READY in the power bench found a rise at 0.1 ns, and the recalibration run found READY's fall at 0.02 ns. The power bench now searches for READY after RST_N's release, and the recalibration run searches for READY's fall after its first rise.
+
+## Comparisons in ngspice's control language
+
+In the power deck, `if t_ready < t_port` was read as a redirection, and the test never held. The decks now use `lt` and `gt`.
+
+## Icarus dropped the controller bench's assignments
+
+In tb/ctrl_tb.sv, nonblocking assignments made inside automatic tasks never took effect under Icarus 13, so the bench drove nothing and reported the controller as failing. The bench's tasks are now static, and every case then passed.
