@@ -254,8 +254,8 @@ Under `uic` the bridges and the routed controller's outputs start at mid-rail, s
 
 ## Comparisons in ngspice's control language
 
-In the power deck, `if t_ready < t_port` was read as a redirection, and the test never held. The decks now use `lt` and `gt`.
+ngspice misread `<` and `>` in an `if` of the power deck's control block, so the test of READY against the start of the external port did not decide as written. The decks now use `lt` and `gt`.
 
 ## Icarus dropped the controller bench's assignments
 
-In tb/ctrl_tb.sv, nonblocking assignments made inside automatic tasks never took effect under Icarus 13, so the bench drove nothing and reported the controller as failing. The bench's tasks are now static, and every case then passed.
+In tb/ctrl_tb.sv, nonblocking assignments made inside automatic tasks never took effect under Icarus 13, so the stimulus that those tasks drove did not reach the controller. The bench's tasks are now static, and every case then passed.
