@@ -67,11 +67,30 @@ The crossings of the ranges, kept out of CI (figures in doc/crossings.md):
 
     make crossings
 
+The controller's flow, its routed netlist and its delay at 0.8 V (doc/controller.md):
+
+    make ctrl_flow
+    make ctrl_netlist
+    make ctrl_delay_ratio
+
+The recalibration run at sf_cold, kept out of CI (doc/recalibration.md):
+
+    make recal_run
+
+The model's parameter files at the five corners and its longer records (doc/model.md):
+
+    make model_params
+    make model_records
+
+The datasheet's runs and plots (doc/datasheet.md, doc/plots/), which need matplotlib:
+
+    make datasheet
+
 CI runs `.ci/run`, which installs what it uses, builds the cell netlist, the drawn array and the controller images from source, and calls `make test`.
 
 ## Sign-off
 
-The project needs the installed `signoff` command, which judges every row of the specification from the benches in signoff/sram10t.toml. Only a last line of SIGNOFF PASS is signed off. A SIGNOFF OPEN verdict means that every failing item is on the list in signoff/pending, which CI prints.
+The project needs the installed `signoff` command, which judges every row of the specification from the benches in signoff/sram10t.toml. The controller's flow needs the kit's stock OpenROAD flow scripts in FLOW_HOME, with OpenROAD and Yosys. Only a last line of SIGNOFF PASS is signed off. A SIGNOFF OPEN verdict means that every failing item is on the list in signoff/pending, which CI prints.
 
 ## Benches
 

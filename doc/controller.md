@@ -6,7 +6,7 @@ The controller and all of its registers run on CLK fall, so the kit's rising-edg
 
 | Ports | Budget |
 |---|---|
-| RST_N, CE, WE, A, D (and RECAL once the RTL has it) | launched 20% of the period after CLK fall |
+| RST_N, RECAL, CE, WE, A, D | launched 20% of the period after CLK fall |
 | Q | valid 30% of the period after CLK rise (6 ns at 50 MHz, about the ss_cold access of the core plus its decoder) |
 | every output | captured by the core at CLK rise, 20% of the period of setup |
 
@@ -16,16 +16,16 @@ We follow the kit's traps for this platform: clock-tree clusters of 8 against th
 
 | Figure | Limit | Routed, worst of slow and fast |
 |---|---|---|
-| Setup slack | at least 0 ns | 1.398 ns (slow) |
-| Hold slack | at least 0 ns | 0.100 ns (fast) |
+| Setup slack | at least 0 ns | 1.401 ns (slow) |
+| Hold slack | at least 0 ns | 0.097 ns (fast) |
 | Violations | 0 | 0 |
 | Derate, early and late | at least 5% | 5% |
 
-Run: `signoff sim signoff/sram10t.toml ctrl_flow --corner tt --samples 0 -j 1`, revision 07c8130, Liberty timing of the routed layout with OpenRCX parasitics. The violation count is the detailed router's DRC count, plus the antenna nets of check_antennas, plus the slew, capacitance and fanout violators at either corner. The run takes 48 s of wall time and 58 s of CPU (2 threads allowed). The design has 220 cells and 15 registers.
+Run: `signoff sim signoff/sram10t.toml ctrl_flow --corner tt --samples 0 -j 1`, revision 521c762 (the controller with RECAL and the saved row 0), Liberty timing of the routed layout with OpenRCX parasitics. The violation count is the detailed router's DRC count, plus the antenna nets of check_antennas, plus the slew, capacitance and fanout violators at either corner. The run takes 73 s of wall time (2 threads allowed). The routed netlist has 329 cell instances and 30 registers.
 
-The worst setup path at the slow corner is D to CORE_D through the port mux, a half-period path whose slack is set by the two port budgets. The worst register path (STEP to CAL_D, through the read-back compare) has 17.7 ns of slack at the slow corner. The hold slack is the flow's own repair margin.
+The worst setup path at the slow corner is D to CORE_D through the port mux, a half-period path whose slack is set by the two port budgets. The hold slack is the flow's own repair margin.
 
-The controller with the RECAL input and the saved row 0, as it stood at revision 3ef8c08 of the recalibration work, also passed the flow: 1.401 ns of setup slack, 0.097 ns of hold slack and no violation, with 329 cells and 30 registers (`scripts/ctrl_flow.py --rtl` on a copy of that file).
+Before RECAL, at revision 07c8130, the controller had 220 cells and 15 registers, with 1.398 ns of setup slack and 0.100 ns of hold slack.
 
 ## Delay at 0.8 V
 
@@ -43,12 +43,12 @@ The same script then times the routed design at the slow corner again, with ever
 
 | Clock at 0.8 V | Setup slack | Worst path |
 |---|---|---|
-| 25 MHz, the macro's clock at 0.8 V | 2.22 ns | Q to CAL_D, read-back compare |
-| 50 MHz | -1.78 ns | Q to CAL_D, read-back compare |
+| 25 MHz, the macro's clock at 0.8 V | 2.28 ns | Q to READY, read-back compare |
+| 50 MHz | -1.72 ns | Q to READY, read-back compare |
 
-Run: `make ctrl_delay_ratio` on revision 07c8130, kit cell netlists on transistors (no extraction) for the ratio, and Liberty timing of the routed layout for the slack. The three transistor runs and the two timing runs take 49 s on one core.
+Run: `make ctrl_delay_ratio` on revision 521c762 (ratio and slack; the transistor path is the one rebuilt from the routed netlist of 07c8130), kit cell netlists on transistors (no extraction) for the ratio, and Liberty timing of the routed layout for the slack. The three transistor runs and the two timing runs take 49 s on one core.
 
-The simple estimate, period minus (period minus slack) times the ratio, does not apply here, because the worst paths start or end at a port whose budget is a share of the period, and the registers capture at CLK fall. The controller therefore meets timing at 0.8 V at the macro's 25 MHz, with 2.2 ns left on the read-back compare. At 50 MHz and 0.8 V the compare would miss, because Q is allowed until 6 ns after CLK rise and the compare then has only 4 ns to CLK fall. The macro is not run at 50 MHz below 0.9 V.
+The simple estimate, period minus (period minus slack) times the ratio, does not apply here, because the worst paths start or end at a port whose budget is a share of the period, and the registers capture at CLK fall. The controller therefore meets timing at 0.8 V at the macro's 25 MHz, with 2.28 ns left on the read-back compare. At 50 MHz and 0.8 V the compare would miss by 1.72 ns, because Q is allowed until 6 ns after CLK rise and the compare then has only 4 ns to CLK fall. The macro is not run at 50 MHz below 0.9 V.
 
 ## Power with the controller
 

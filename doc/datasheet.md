@@ -56,7 +56,7 @@ READY ____________________________________/-------------   launched at fall
 | Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 3.68 ns (limit 12 ns) | CI, extracted array |
 | Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.6 ns (RST_N released at 90 ns, READY at 361.6 ns) | CI, extracted array |
 
-The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V). Its read-back compare has 2.22 ns of setup slack at 25 MHz and 0.8 V and would miss by 1.78 ns at 50 MHz, so the macro is not clocked at 50 MHz below 0.9 V.
+The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V). Its read-back compare has 2.28 ns of setup slack at 25 MHz and 0.8 V and would miss by 1.72 ns at 50 MHz, so the macro is not clocked at 50 MHz below 0.9 V.
 
 ## Results
 
