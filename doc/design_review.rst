@@ -68,8 +68,8 @@ met while building the first cut are added at the end.
      - The assist code goes stale when supply or temperature drift after start-up
      - A die calibrated at 1.0 V and 85 C keeps a weak code that is 60 to 150 mV of margin short at 0.8 V and -20 C, with READY high and CAL_FAIL low
      - costs margin in the field
-     - Not built yet: a recalibration request that saves and restores row 0, and a stated drift that requires it
-     - listed as open in signoff/pending
+     - A rising edge of RECAL while READY is high saves row 0, repeats the calibration and writes row 0 back, after a CAL_FAIL too; a level held high does not start it again. The datasheet states the drift after which it is needed, from the model
+     - ctrl_sim cases recal_basic to recal_cal_fail; `make recal_run` (sf_cold, calibration at 1.0 V, RECAL at 0.8 V, recorded in doc/recalibration.md); the model's drift record
    * - 10
      - The pattern test passes with address or data lines miswired
      - With A3 stuck low rows 8 to 15 alias rows 0 to 7, and a checkerboard still reads back correctly; swapped data bits pass 0xAAAA and 0x5555
@@ -86,8 +86,8 @@ met while building the first cut are added at the end.
      - Active power leaves out the calibration controller
      - The controller runs after READY, and as a d_cosim model it draws no current; about 22 uW is estimated, more than the 20 uW left in the budget
      - costs the power row
-     - Not built yet: the routed controller as kit-cell transistors in the power bench, which needs the flow
-     - listed as open in signoff/pending
+     - The power bench simulates the routed controller as kit-cell transistors on the measured supply, calibrating at tt and 0.9 V and then serving the port at the kept code (code 1); 135.4 uW with the controller
+     - power bench (active_power)
    * - 13
      - The half-select margin is not taken with the write bitlines in their write state
      - A half-selected cell during a write sees one write bitline at 0 V, which leaks against its data near the retention voltage
