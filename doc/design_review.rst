@@ -176,5 +176,5 @@ met while building the first cut are added at the end.
      - The controller's timing at 0.8 V has no Liberty
      - The kit's slowest Liberty is 1.08 V and 125 C, so the flow's 1.401 ns of setup slack says nothing of 0.8 V; the kit's cells are 3.30 times slower at 0.8 V and ss_cold on transistors, and the read-back compare from Q to READY then misses by 1.72 ns at 50 MHz
      - costs the controller at low supply
-     - The routed design is timed again at the slow corner with every cell delay scaled by the measured ratio: 2.28 ns of slack at 25 MHz, the macro's clock at 0.8 V. The datasheet allows 50 MHz only from 0.9 V
+     - The routed design is timed again at the slow corner with every cell delay scaled by the measured ratio: 2.28 ns of slack at 25 MHz, the macro's clock at 0.8 V. The datasheet gives 50 MHz at 0.9 V typical only
      - `make ctrl_delay_ratio` (benches/ctrl_path.sp and the scaled timing run), doc/controller.md

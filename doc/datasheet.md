@@ -6,7 +6,7 @@ sram10t is a 256-bit single-port SRAM macro (16 words of 16 bits) in 10T cells o
 
 | Port | Dir | Clock edge | Function |
 |---|---|---|---|
-| CLK | in | | Clock, 25 MHz at 0.8 V, 50 MHz at 0.9 V and above. The macro evaluates while CLK is high and precharges while it is low |
+| CLK | in | | Clock, 25 MHz at 0.8 V, 50 MHz at 0.9 V typical. The macro evaluates while CLK is high and precharges while it is low |
 | RST_N | in | asynchronous assertion | Active low; its release starts the calibration |
 | CE | in | registered at CLK rise | Access request |
 | WE | in | registered at CLK rise | Write when high, read when low |
@@ -56,7 +56,7 @@ READY ____________________________________/-------------   launched at fall
 | Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 3.68 ns (limit 12 ns) | CI, extracted array |
 | Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.6 ns (RST_N released at 90 ns, READY at 361.6 ns) | CI, extracted array |
 
-The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V). Its read-back compare has 2.28 ns of setup slack at 25 MHz and 0.8 V and would miss by 1.72 ns at 50 MHz, so the macro is not clocked at 50 MHz below 0.9 V.
+The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V). Its read-back compare has 2.28 ns of setup slack at 25 MHz and 0.8 V and would miss by 1.72 ns at 50 MHz, so the macro is clocked at 25 MHz at 0.8 V. The controller has run at 50 MHz on transistors only at 0.9 V and tt, in the power run, where it calibrates and then serves the port.
 
 ## Results
 
@@ -81,7 +81,7 @@ At ff_hot and 1.0 V the pattern passes with an access of 0.71 ns. In the two sf_
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Array retention leakage | ff_hot, 85 C | 0.575 uA | 1 uA | CI, extracted array |
-| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 115.3 uW | 250 uW | power run, extracted array, routed controller |
+| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 135.4 uW | 250 uW | power run of revision 44489d8, extracted array, routed controller |
 
 ## Curves
 
