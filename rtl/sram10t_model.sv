@@ -26,6 +26,7 @@ module sram10t_model (
     real rbl_cap_ff;                        // replica bitline
     real det_drop_mv, det_drop_per_v, det_drop_per_c;
     real read_current_ua, read_current_per_v, read_current_per_c;
+    real wl_delay_ns;                       // word line up to the start of the discharge
     real det_delay_ns, sae_delay_ns, latch_delay_ns;
     real gate_delay_per_v, gate_delay_per_c;
 
@@ -95,7 +96,7 @@ module sram10t_model (
         current_ua = read_current_ua * drift(read_current_per_v, read_current_per_c);
         drop_mv = det_drop_mv * drift(det_drop_per_v, det_drop_per_c);
         return rbl_cap_ff * drop_mv / (stacks * current_ua) * 1e-3
-               + (det_delay_ns + sae_delay_ns + latch_delay_ns) * drift(gate_delay_per_v, gate_delay_per_c);
+               + (wl_delay_ns + det_delay_ns + sae_delay_ns + latch_delay_ns) * drift(gate_delay_per_v, gate_delay_per_c);
     endfunction
 
     function automatic real margin_mv(input int code, input bit stressed);
@@ -131,14 +132,14 @@ module sram10t_model (
     // PARAMETER FILE
     // One "name value" pair a line, with # comments. Every name must be known and every
     // parameter given, so that a stale or cut file stops the run.
-    localparam int SCALARS = 19;
+    localparam int SCALARS = 20;
     localparam int PER_CODE = 5;
     localparam int NAMES = SCALARS + PER_CODE * CODES;
 
     string scalar_names [SCALARS] = '{"ref_vdd_v", "ref_temp_c", "stacks", "rbl_cap_ff", "det_drop_mv",
         "det_drop_per_v", "det_drop_per_c", "read_current_ua", "read_current_per_v", "read_current_per_c",
         "det_delay_ns", "sae_delay_ns", "latch_delay_ns", "gate_delay_per_v", "gate_delay_per_c",
-        "stress_mv", "leakage_ref_ua", "leakage_per_v", "leakage_per_c"};
+        "stress_mv", "leakage_ref_ua", "leakage_per_v", "leakage_per_c", "wl_delay_ns"};
     string code_names [PER_CODE] = '{"wm_mv", "wm_sigma_mv", "wm_per_v_mv", "wm_per_c_mv", "vddc_mv"};
 
     // Icarus 13 crashes on a return from inside nested loops, so the search runs to the end.
@@ -215,6 +216,7 @@ module sram10t_model (
         leakage_ref_ua = values[16];
         leakage_per_v = values[17];
         leakage_per_c = values[18];
+        wl_delay_ns = values[19];
         for (int code = 0; code < CODES; code++) begin
             wm_mv[code] = values[SCALARS + code];
             wm_sigma_mv[code] = values[SCALARS + CODES + code];
