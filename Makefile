@@ -91,3 +91,22 @@ crossings: all
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# The parameter files come from the model bench at each corner, typed out by
+# python/sram10t/model_bench.py, and the records run the model under Icarus with them.
+MODEL_CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+MODEL_CORNER_LIST := tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+.PHONY: model_params model_records
+
+model_params: all
+	rm -rf build/model_params
+	signoff sim signoff/sram10t.toml model --corner $(MODEL_CORNER_LIST) --samples 0 -j 2 \
+	    --out build/model_params
+	for corner in $(MODEL_CORNERS); do \
+	    cp build/model_params/spec/model/$$corner/model_params.txt doc/model/params/$$corner.txt || exit 1; \
+	done
+
+model_records:
+	$(PYTHON) scripts/model_records.py

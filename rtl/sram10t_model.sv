@@ -44,7 +44,7 @@ module sram10t_model (
     // STATE
     logic [15:0] memory [ROWS];
     real         offset [ROWS][16];         // each cell's write-margin offset in sigmas
-    int          seed = 1;
+    int          seed;
 
     // RANDOM DRAWS
     function automatic real uniform();
@@ -59,14 +59,23 @@ module sram10t_model (
         return radius * $cos(2.0 * 3.14159265358979 * uniform());
     endfunction
 
-    initial begin
-        string path;
-        void'($value$plusargs("seed=%d", seed));
+    // DIE
+    // A die's power-up state and its cells' own write-margin offsets, drawn from one seed.
+    task automatic new_die(input int die_seed);
+        seed = die_seed;
         for (int row = 0; row < ROWS; row++) begin
             memory[row] = 16'($random(seed));
             for (int bit_index = 0; bit_index < 16; bit_index++)
                 offset[row][bit_index] = normal();
         end
+    endtask
+
+    initial begin
+        string path;
+        int    die_seed;
+        if (!$value$plusargs("seed=%d", die_seed))
+            die_seed = 1;
+        new_die(die_seed);
         q = '0;
         if ($value$plusargs("model_params=%s", path))
             load_params(path);

@@ -20,6 +20,8 @@ TEST_CURRENT = 4e-6            # drawn from the replica bitline in the capacitan
 COLUMN_SWING = 0.2             # top of the supply over which a column's capacitance is taken
 STEP = 0.01                    # replica level below the supply where a discharge is taken to start
 CAP_START = 3e-9               # test current on
+READ_ROWS = (0, 15)
+PERIOD = 40e-9
 
 
 class BenchError(RuntimeError):
@@ -185,16 +187,20 @@ def transistor_access(runner, header, vdd):
     """Worst read word line to Q over the sixteen bits of two reads of the extracted core."""
     runner.work.joinpath("state.spi").write_text(core_state())
     runner.run("read", header, (DECKS / "read.sp").read_text())
-    plot = runner.plot("model_read.raw", "transient")
+    return read_access_ns(runner.plot("model_read.raw", "transient"), vdd)
+
+
+def read_access_ns(plot, vdd, rows=READ_ROWS):
+    """Slowest word line to Q of the reads at the first CLK rises, each of which must move every Q."""
     time_axis, half = plot.scale, vdd / 2
     worst, clock_rise = 0.0, -np.inf
-    for row in (0, 15):
+    for row in rows:
         clock_rise = model_fit.crossing(time_axis, plot["v(clk)"], half, clock_rise, 1)
         word_line = model_fit.crossing(time_axis, plot[f"v(xcore.rwl{row})"], half, clock_rise, 1)
         for column in range(16):
             flip = model_fit.crossing(time_axis, plot[f"v(q{column})"], half, word_line, 0)
-            if flip > clock_rise + 20e-9:
-                raise BenchError(f"Q{column} of row {row} moved only {flip - clock_rise:.3g} s after CLK")
+            if flip > clock_rise + PERIOD / 2:
+                raise BenchError(f"Q{column} of the row {row} read moved only after CLK fell")
             worst = max(worst, flip - word_line)
     return worst * 1e9
 
