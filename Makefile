@@ -105,7 +105,7 @@ model_params: all
 	signoff sim signoff/sram10t.toml model --corner $(MODEL_CORNER_LIST) --samples 0 -j 2 \
 	    --out build/model_params
 	for corner in $(MODEL_CORNERS); do \
-	    cp build/model_params/spec/model/$$corner/model_params.txt doc/model/params/$$corner.txt || exit 1; \
+	    cp build/model_params/spec/model/$$corner/model_params.txt doc/model/params_$$corner.txt || exit 1; \
 	done
 
 model_records:

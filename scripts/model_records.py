@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "model" / "records_tb.sv", ROOT / "rtl" / "sram10t_model.sv"]
-PARAMS = ROOT / "doc" / "model" / "params"
+PARAMS = ROOT / "doc" / "model"
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 RECORDS = ["drift", "boundary", "leakage", "failure"]
 
@@ -39,7 +39,7 @@ def main():
     for record in RECORDS:
         lines, columns = [], None
         for corner in CORNERS:
-            params = PARAMS / f"{corner}.txt"
+            params = PARAMS / f"params_{corner}.txt"
             try:
                 header, rows = run_record(image, params, record, arguments.dies)
             except (RuntimeError, OSError) as error:
@@ -51,7 +51,7 @@ def main():
                 raise RuntimeError(f"{record}: the columns changed at {corner}")
             lines += [f"{corner},{row}" for row in rows]
         text = (f"# Typed out by scripts/model_records.py from the model (rtl/sram10t_model.sv) with the parameter\n"
-                f"# files of doc/model/params, {arguments.dies} dies where dies are drawn.\n")
+                f"# files doc/model/params_CORNER.txt, {arguments.dies} dies where dies are drawn.\n")
         text += f"corner,{columns or 'no corner ran'}\n" + "\n".join(lines) + "\n"
         (arguments.out / f"{record}.csv").write_text(text)
 
