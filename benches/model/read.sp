@@ -91,7 +91,7 @@ cq15 q15 0 10f
 save vdd clk xcore.rwl0 xcore.rwl15 xcore.sae
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 set xtrtol=7
-tran 1n 78n uic
+tran 0.1n 78n uic
 rusage totaltime
 write model_read.raw
 .endc

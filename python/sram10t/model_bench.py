@@ -17,7 +17,6 @@ CODES = 8
 SAMPLES = 16                   # mismatch samples a code
 SUPPLY_TOP = 1.0
 TEST_CURRENT = 4e-6            # drawn from the replica bitline in the capacitance run
-COLUMN_SWING = 0.2             # top of the supply over which a column's capacitance is taken
 STEP = 0.01                    # replica level below the supply where a discharge is taken to start
 CAP_START = 3e-9               # test current on
 READ_ROWS = (0, 15)
@@ -62,6 +61,12 @@ class Runner:
         self.work = work
         self.netlist = netlist
         self.seconds = 0.0
+        self._children = self._child_seconds()
+
+    @staticmethod
+    def _child_seconds():
+        times = os.times()
+        return times.children_user + times.children_system
 
     def run(self, name, header, body, params=None):
         """Runs one deck: its title line, the header, the cells, parameters and the body."""
@@ -72,10 +77,10 @@ class Runner:
         deck.write_text(f"{title}\n{header}.include {self.netlist}\n{params}"
                         + rest.replace("$ROOT", str(ROOT)))
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work, capture_output=True, text=True)
-        seconds = _child_seconds()
+        children = self._child_seconds()
+        seconds, self._children = children - self._children, children
         self.seconds += seconds
         log = result.stdout + result.stderr + f"\ncpu_s = {seconds:.1f}\n"
-
         (self.work / f"{name}.log").write_text(log)
         if result.returncode != 0 or re.search(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small", log):
             raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {name}.log")
@@ -85,27 +90,17 @@ class Runner:
         return rawfile.read_plot(self.work / raw, name)
 
 
-_CHILD_SECONDS = [0.0]
-
-
-def _child_seconds():
-    times = os.times()
-    total = times.children_user + times.children_system
-    step, _CHILD_SECONDS[0] = total - _CHILD_SECONDS[0], total
-    return step
-
-
 # BLOCK RUNS
-def replica_capacitance(runner, header, vdd):
+def replica_capacitance(runner, header):
     """The replica bitline discharged by a known current. Returns the time axis and its level."""
     runner.run("cap", header, (DECKS / "cap.sp").read_text(), {"itest": TEST_CURRENT})
     cap = runner.plot("model_cap.raw", "transient")
     return cap.scale, np.asarray(cap["v(xrb.rblr)"])
 
 
-def read_path(runner, tag, header, vdd, stacks, column_ff):
+def read_path(runner, tag, header, vdd):
     """Drop, stage delays and stack current at one condition."""
-    runner.run(f"replica_{tag}", header, (DECKS / "replica.sp").read_text(), {"cbl": column_ff * 1e-15, "stacks": stacks})
+    runner.run(f"replica_{tag}", header, (DECKS / "replica.sp").read_text())
     timing = model_fit.replica_timing(runner.plot("model_replica.raw", "transient"), vdd, STEP)
     stack = runner.plot("model_stack.raw", "dc transfer")
     current = model_fit.effective_current_ua(stack.scale, stack["i(vstack_bl)"])
@@ -205,21 +200,38 @@ def read_access_ns(plot, vdd, rows=READ_ROWS):
     return worst * 1e9
 
 
-def core_state():
-    """Rows 0 and 15 hold 0xAAAA and 0x5555, the rest a checkerboard, and every output latch 0x5555,
-    so that both reads move all sixteen bits."""
+def array_state(array, latch):
+    """Rows 0 and 15 hold 0xAAAA and 0x5555, the rest a checkerboard, and every output latch
+    0x5555, so that a read of either row moves all sixteen bits. array and latch name the
+    array instance and a latch's true node with {column} in it."""
     lines = []
     for row in range(16):
         for column in range(16):
             one = column % 2 == (1 if row == 0 else 0) if row in (0, 15) else (row + column) % 2 == 1
             high, low = ("q", "qb") if one else ("qb", "q")
-            lines.append(f".ic v(xcore.xarr.xr{row}c{column}_{high})={{vdd}} v(xcore.xarr.xr{row}c{column}_{low})=0")
+            lines.append(f".ic v({array}.xr{row}c{column}_{high})={{vdd}} v({array}.xr{row}c{column}_{low})=0")
     for column in range(16):
         one = column % 2 == 0
-        high, low = ("sq", "sqb") if one else ("sqb", "sq")
+        true_node = latch.format(column=column)
+        high, low = (true_node, true_node.replace("sq", "sqb")) if one else (true_node.replace("sq", "sqb"), true_node)
         output = "{vdd}" if one else "0"
-        lines.append(f".ic v(xcore.{high}{column})={{vdd}} v(xcore.{low}{column})=0 v(q{column})={output}")
+        lines.append(f".ic v({high})={{vdd}} v({low})=0 v(q{column})={output}")
     return "\n".join(lines) + "\n"
+
+
+def core_state():
+    return array_state("xcore.xarr", "xcore.sq{column}")
+
+
+def latch_delay(runner, header, vdd):
+    """SAE to the slowest Q in a read of row 0 of the extracted array, the latches fired by the replica."""
+    runner.work.joinpath("latch_state.spi").write_text(array_state("xarr", "xs{column}.sq"))
+    runner.run("latch", header, (DECKS / "latch.sp").read_text())
+    plot = runner.plot("model_latch.raw", "transient")
+    time_axis, half = plot.scale, vdd / 2
+    word_line = model_fit.crossing(time_axis, plot["v(rwl0)"], half, 0.0, 1)
+    sae = model_fit.crossing(time_axis, plot["v(sae)"], half, word_line, 1)
+    return max(model_fit.crossing(time_axis, plot[f"v(q{column})"], half, sae, 0) - sae for column in range(16)) * 1e9
 
 
 # MODEL
@@ -248,16 +260,20 @@ def parameters(runner, header, vdd, temp, stacks):
     supplies = {"reference": vdd, "supply": SUPPLY_TOP, "temperature": vdd}
     # The capacitance is taken once, at the corner's own supply and temperature, and held at
     # the other conditions.
-    cap_time, cap_level = replica_capacitance(runner, header, vdd)
-    column_ff = model_fit.capacitance_ff(cap_time, cap_level, TEST_CURRENT, vdd - STEP, vdd - COLUMN_SWING, CAP_START)
+    cap_time, cap_level = replica_capacitance(runner, header)
     read, leak, levels, margins, stressed = {}, {}, {}, {}, {}
     for tag, text in conditions.items():
-        read[tag] = read_path(runner, tag, text, supplies[tag], stacks, column_ff)
+        read[tag] = read_path(runner, tag, text, supplies[tag])
         leak[tag] = leakage(runner, tag, text)
         levels[tag] = assist_levels(runner, tag, text)
         trials = [(level, False) for level in levels[tag]] + [(level, True) for level in levels[tag]]
         found = write_trials(runner, f"write_{tag}", text, supplies[tag], trials)
         margins[tag], stressed[tag] = found[:CODES], found[CODES:]
+
+    # The latches on the extracted array are slower than on lumped columns, because the array
+    # couples each read bitline to its neighbours' and lowers the high side before SAE. The
+    # array run sets the latch delay at the corner, and the lumped runs its drift.
+    array_latch_ns = latch_delay(runner, header, vdd)
 
     dv, dt = SUPPLY_TOP - vdd, other_temp - temp
     ref = read["reference"]
@@ -274,7 +290,8 @@ def parameters(runner, header, vdd, temp, stacks):
         "read_current_ua": ref["read_current_ua"],
         "read_current_per_v": model_fit.log_slope(ref["read_current_ua"], read["supply"]["read_current_ua"], dv),
         "read_current_per_c": model_fit.log_slope(ref["read_current_ua"], read["temperature"]["read_current_ua"], dt),
-        "wl_delay_ns": ref["wl_delay_ns"], "det_delay_ns": ref["det_delay_ns"], "sae_delay_ns": ref["sae_delay_ns"], "latch_delay_ns": ref["latch_delay_ns"],
+        "wl_delay_ns": ref["wl_delay_ns"], "det_delay_ns": ref["det_delay_ns"], "sae_delay_ns": ref["sae_delay_ns"],
+        "latch_delay_ns": array_latch_ns,
         "gate_delay_per_v": model_fit.log_slope(gate["reference"], gate["supply"], dv),
         "gate_delay_per_c": model_fit.log_slope(gate["reference"], gate["temperature"], dt),
         "stress_mv": float(np.mean(np.subtract(margins["reference"], stressed["reference"]))),
@@ -306,8 +323,8 @@ def parameters(runner, header, vdd, temp, stacks):
 
     checks = {
         "replica_discharge_ns": ref["discharge_ns"],
+        "latch_lumped_ns": ref["latch_delay_ns"],
         "replica_equation_ns": model_fit.discharge_ns(ref["rbl_cap_ff"], ref["det_drop_mv"], stacks, ref["read_current_ua"]),
-        "column_cap_ff": column_ff,
         "cell_sigma_max_mv": max(cell_sigma),
         "level_sigma_max_mv": max(level_sigma),
         "stress_spread_mv": float(np.ptp(np.subtract(margins["reference"], stressed["reference"]))),
