@@ -78,23 +78,27 @@ module model_records_tb;
     endfunction
 
     // RECORDS
+    localparam int MAX_DIES = 1000;
+    int kept_codes [MAX_DIES];               // each die's code from its calibration
+
+    // Icarus 13 crashes where a task's own array element is an output argument, so the kept
+    // codes live in the module.
     task automatic drift_record();
         real cal_supplies [3] = '{0.8, 0.9, 1.0};
         real cal_temps [3] = '{-20.0, 27.0, 85.0};
-        int  kept [];
+        int  kept;
         bit  failed;
-        int  failing;
+        int  failing, cal_fails;
         real least, margin;
-        kept = new[dies];
         $display("record,cal_vdd_v,cal_temp_c,use_vdd_v,use_temp_c,dies,cal_fail_dies,failing_dies,least_margin_mv");
-        foreach (cal_supplies[supply_index])
-            foreach (cal_temps[temp_index]) begin
-                int cal_fails;
+        for (int supply_index = 0; supply_index < 3; supply_index++)
+            for (int temp_index = 0; temp_index < 3; temp_index++) begin
                 cal_fails = 0;
                 for (int die = 0; die < dies; die++) begin
                     model.new_die(die + 1);
                     model.set_conditions(cal_supplies[supply_index], cal_temps[temp_index]);
-                    calibrate(kept[die], failed);
+                    calibrate(kept, failed);
+                    kept_codes[die] = kept;
                     cal_fails += failed;
                 end
                 for (int supply_step = 0; supply_step <= 4; supply_step++)
@@ -104,7 +108,7 @@ module model_records_tb;
                         least = 1e9;
                         for (int die = 0; die < dies; die++) begin
                             model.new_die(die + 1);
-                            margin = least_margin(kept[die]);
+                            margin = least_margin(kept_codes[die]);
                             failing += margin <= 0.0;
                             if (margin < least)
                                 least = margin;
@@ -192,6 +196,8 @@ module model_records_tb;
             $fatal(1, "model_records_tb: +record is required");
         if (!$value$plusargs("dies=%d", dies))
             dies = 200;
+        if (dies < 2 || dies > MAX_DIES)
+            $fatal(1, "model_records_tb: +dies must be 2 to %0d", MAX_DIES);
         ref_vdd = model.ref_vdd_v;
         ref_temp = model.ref_temp_c;
         model.set_conditions(ref_vdd, ref_temp);
