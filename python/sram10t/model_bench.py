@@ -270,9 +270,9 @@ def parameters(runner, header, vdd, temp, stacks):
         found = write_trials(runner, f"write_{tag}", text, supplies[tag], trials)
         margins[tag], stressed[tag] = found[:CODES], found[CODES:]
 
-    # The latches on the extracted array are slower than on lumped columns, because the array
-    # couples each read bitline to its neighbours' and lowers the high side before SAE. The
-    # array run sets the latch delay at the corner, and the lumped runs its drift.
+    # The latch delay at the corner comes from a read of the extracted array, whose coupling
+    # between read bitlines the lumped columns leave out, and the lumped runs give its drift.
+    # The lumped figure is printed as latch_lumped_ns for comparison.
     array_latch_ns = latch_delay(runner, header, vdd)
 
     dv, dt = SUPPLY_TOP - vdd, other_temp - temp
