@@ -78,28 +78,32 @@ module model_records_tb;
     endfunction
 
     // RECORDS
-    localparam int MAX_DIES = 1000;
-    int kept_codes [MAX_DIES];               // each die's code from its calibration
-
-    // Icarus 13 crashes where a task's own array element is an output argument, so the kept
-    // codes live in the module.
+    // Icarus 13 crashes (exit -11) when an element of a dynamic array declared in an automatic
+    // task is passed as an output argument, so calibrate() returns its code into a scalar that
+    // is then copied into the array.
     task automatic drift_record();
         real cal_supplies [3] = '{0.8, 0.9, 1.0};
         real cal_temps [3] = '{-20.0, 27.0, 85.0};
-        int  kept;
+        int  kept [];
+        int  code, lowest, highest;
         bit  failed;
         int  failing, cal_fails;
         real least, margin;
-        $display("record,cal_vdd_v,cal_temp_c,use_vdd_v,use_temp_c,dies,cal_fail_dies,failing_dies,least_margin_mv");
-        for (int supply_index = 0; supply_index < 3; supply_index++)
-            for (int temp_index = 0; temp_index < 3; temp_index++) begin
+        kept = new[dies];
+        $display("record,cal_vdd_v,cal_temp_c,use_vdd_v,use_temp_c,dies,cal_fail_dies,kept_code_min,kept_code_max,failing_dies,least_margin_mv");
+        foreach (cal_supplies[supply_index])
+            foreach (cal_temps[temp_index]) begin
                 cal_fails = 0;
+                lowest = CODES;
+                highest = -1;
                 for (int die = 0; die < dies; die++) begin
                     model.new_die(die + 1);
                     model.set_conditions(cal_supplies[supply_index], cal_temps[temp_index]);
-                    calibrate(kept, failed);
-                    kept_codes[die] = kept;
+                    calibrate(code, failed);
+                    kept[die] = code;
                     cal_fails += failed;
+                    lowest = code < lowest ? code : lowest;
+                    highest = code > highest ? code : highest;
                 end
                 for (int supply_step = 0; supply_step <= 4; supply_step++)
                     for (int temp_step = 0; temp_step <= 7; temp_step++) begin
@@ -108,14 +112,14 @@ module model_records_tb;
                         least = 1e9;
                         for (int die = 0; die < dies; die++) begin
                             model.new_die(die + 1);
-                            margin = least_margin(kept_codes[die]);
+                            margin = least_margin(kept[die]);
                             failing += margin <= 0.0;
                             if (margin < least)
                                 least = margin;
                         end
-                        $display("row,%.2f,%.0f,%.2f,%.0f,%0d,%0d,%0d,%.2f", cal_supplies[supply_index],
+                        $display("row,%.2f,%.0f,%.2f,%.0f,%0d,%0d,%0d,%0d,%0d,%.2f", cal_supplies[supply_index],
                                  cal_temps[temp_index], 0.8 + 0.05 * supply_step, -20.0 + 15.0 * temp_step,
-                                 dies, cal_fails, failing, least);
+                                 dies, cal_fails, lowest, highest, failing, least);
                     end
             end
     endtask
@@ -177,7 +181,7 @@ module model_records_tb;
     endtask
 
     task automatic failure_record();
-        real temps [3] = '{ref_temp, -20.0, 85.0};
+        real temps [3] = '{-20.0, 27.0, 85.0};
         $display("record,vdd_v,temp_c,code,vddc_mv,margin_mv,sigma_mv,fail_normal,fail_stressed");
         foreach (temps[index]) begin
             model.set_conditions(ref_vdd, temps[index]);
@@ -196,8 +200,8 @@ module model_records_tb;
             $fatal(1, "model_records_tb: +record is required");
         if (!$value$plusargs("dies=%d", dies))
             dies = 200;
-        if (dies < 2 || dies > MAX_DIES)
-            $fatal(1, "model_records_tb: +dies must be 2 to %0d", MAX_DIES);
+        if (dies < 2)
+            $fatal(1, "model_records_tb: +dies must be at least 2");
         ref_vdd = model.ref_vdd_v;
         ref_temp = model.ref_temp_c;
         model.set_conditions(ref_vdd, ref_temp);
