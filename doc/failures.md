@@ -231,3 +231,15 @@ Attempts, each on a copy of a CI deck:
 - xtrtol of 4 in place of 7 (sf_cold): ran through, 0 bits at code 1, access 2.146 ns, least split 223.3 mV, in 39.5 min of wall time on a machine loaded with eight runs.
 
 The macro benches now set xtrtol to 4. In the CI run of bb16635 all nine macro runs (the 0.7 V stretch run included) and the four addressing runs ran through, in 32.9 to 38.0 min and 15.0 to 15.3 min; the fs_hot, ff_hot and tt runs had taken 26.7 to 28.7 min at xtrtol 7 in the stopped run.
+
+## Model
+
+### Drift record crashed Icarus
+
+`make model_records` stopped the drift record at every corner with exit -11 (a segmentation fault in vvp), while the other three records ran. The drift task passed an element of a dynamic array, declared inside the automatic task, as the output argument of calibrate(). A module that does only this crashes Icarus 13.0 in the same way, and it runs with a fixed-size local array or with the dynamic array declared in the module. The old drift record with only that call changed ran through.
+
+Fix: calibrate() returns the code into a scalar, which the task copies into its array. The record now also prints the least and greatest kept code at each calibration point.
+
+### Failure record repeated one temperature
+
+At ss_cold, sf_cold, ff_hot and fs_hot the failure record was taken at the reference temperature, at -20 C and at 85 C, so the reference rows appeared twice and 27 C was missing. It now runs at -20, 27 and 85 C at every corner.

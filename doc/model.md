@@ -1,0 +1,74 @@
+# Real-number model
+
+rtl/sram10t_model.sv models the core for the controller's bench and for the datasheet: the read access time, writes that land or fail with the assist code, and retention leakage. It holds no transistor figure of its own. The model bench measures every parameter at a corner through that corner's header and netlist, and the model reads them from a parameter file (doc/model/params_CORNER.txt, typed out by python/sram10t/model_bench.py).
+
+- Read access is the replica's discharge plus four stages, C ΔV / (k I) + t_wl + t_det + t_sae + t_latch. C is the replica bitline, ΔV the detector's drop from one step below the supply to its trip, I the current of one read stack over that swing and k the replica stacks that are on, counted from the netlist. The drop, the current and the sum of the four stages each move as exp(a ΔV + b ΔT).
+- A write at code c lands in a cell where its margin, wm_c plus linear supply and temperature terms, less the stress of a calibration write, plus the cell's own offset times sigma_c, stays above zero. A die draws the offsets of its 256 cells from one seed.
+- Leakage is exponential in supply and temperature.
+
+## Parameter runs
+
+Every run is made at the corner's supply and temperature. The drift coefficients come from the same runs at 1.0 V and at the other end of the temperature range (85 C for the cold and typical corners, -20 C for the hot ones).
+
+| Parameter | Block run |
+|---|---|
+| rbl_cap_ff | replica bitline discharged by 4 uA over the detector's swing |
+| det_drop_mv, wl_delay_ns, det_delay_ns, sae_delay_ns | replica_bl firing sixteen read columns, each with its precharge, the selected row's stacks, fifteen idle rows' stacks and its latch |
+| read_current_ua | DC sweep of one read stack over the swing, taken as the steady current that discharges a fixed capacitance in the same time |
+| latch_delay_ns | read of row 0 of the extracted array, SAE from the replica |
+| wm_mv_c, stress_mv, vddc_mv_c | write butterflies of one cell at each code's settled VDDC, normal and stressed |
+| wm_sigma_mv_c | 16 cells and 16 assists a code with the kit's mismatch models (seed 1) |
+| leakage_ref_ua | the leakage bench's array |
+
+## Access agreement
+
+The model's access time is compared with a read of rows 0 and 15 of the core, word line to the slowest Q, each read moving all sixteen bits. The transistor figures are from the extracted array (capacitance only) with the schematic periphery.
+
+| Corner | Model (ns) | Transistor (ns) | Error (%) | Wall time (s) |
+|---|---|---|---|---|
+| tt | 1.662 | 1.754 | 5.23 | 252 |
+| ss_cold | 3.178 | 3.362 | 5.47 | 270 |
+| ff_hot | 1.085 | 1.149 | 5.59 | 243 |
+| sf_cold | 1.947 | 2.021 | 3.67 | 247 |
+| fs_hot | 1.485 | 1.609 | 7.69 | 229 |
+
+Run: `signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 2`, revision 167d628, two corners at a time on a lightly loaded machine. The parameter files of this run are the committed ones.
+
+- The model is short of the transistor read at every corner, by 3.7 to 7.7% against the specification's 15%.
+- About half of the shortfall is in the discharge term. C ΔV / (k I) gives 0.342 ns at tt where the replica's own discharge in the same run takes 0.394 ns, and 0.281 against 0.362 ns at fs_hot. We read it so: the stack current is taken with the word line fully up, while the replica starts to fall as RWL is still rising. This was not tested apart from the planted fault below, where sixteen stacks widen the gap to 0.108 against 0.209 ns.
+- The latch stage is the largest term, 0.72 ns (ff_hot) to 1.91 ns (ss_cold). On the lumped columns it differs from the array's figure by -0.07 to +0.21 ns, so the array read sets it.
+- A corner takes about 4 minutes of one core, against the bench's 10 minutes. The transistor read (70 to 78 s) and the array latch read (59 to 69 s) take most of it.
+
+## Records
+
+`make model_records` runs the model under Icarus with the five parameter files above, 200 dies where dies are drawn, at revision 587f72e. Every figure below is from the model. The records are in doc/model/, typed out by scripts/model_records.py.
+
+| Record | Contents |
+|---|---|
+| drift.csv | calibration at 0.8, 0.9 and 1.0 V and at -20, 27 and 85 C, then normal writes at the kept code from 0.8 to 1.0 V and -20 to 85 C |
+| boundary.csv | a corner's margins shifted together so that the stressed margin at code 0 sweeps from -100 to +100 mV |
+| leakage.csv | retention leakage from -20 to 85 C at 0.8, 0.9 and 1.0 V |
+| failure.csv | normal and stressed write failure rates of one cell against code at 0.8 V, -20, 27 and 85 C |
+
+- Drift. No die fails calibration, every die keeps code 1 at every calibration point and corner, and no write at the kept code fails. The least margin over a die's 256 cells is lowest at 0.8 V and -20 C whatever the calibration point: 286.2 mV at sf_cold, 300.1 mV at ss_cold and 315.1 to 327.8 mV at the other corners. At sf_cold the fall from 1.0 V to 0.8 V costs 86.5 mV of it, and the fall from 85 C to -20 C 9.4 mV.
+- Boundary. At tt every die ends in CAL_FAIL while the stressed margin at code 0 is -40 mV or less. That is right, because code 7 stands only 45.7 mV above code 0, so its stressed margin is at most 5.7 mV at the mean and sixteen cells of 13.2 mV sigma seldom all pass. At -35 mV the model lets 4 dies through, where the normal tail predicts 4.6. Calibration stops failing at +5 mV (tt and sf_cold) to +25 mV (ff_hot and fs_hot). The normal margin at the kept code reaches 60 mV at mean minus 4 sigma only once the stressed margin at code 0 is 55 mV (tt) to 95 mV (ss_cold), because most code steps are 2 to 5 mV, far less than the 20 to 50 mV of the plan, so the stress alone sets the margin. Single steps of 17 to 24 mV occur at tt, ss_cold and sf_cold, and ss_cold has one step of -1.3 mV (code 1 to 2), so the margin is not monotonic in the code there.
+- Leakage. 0.58 uA at ff_hot, 0.8 V and 85 C, as the leakage bench gives, and 0.64 uA at 1.0 V. At -20 C ss_cold leaks 0.08 nA and sf_cold 0.52 nA.
+- Failure. With margins of 338 to 407 mV at 0.8 V and sigmas of 10.8 to 21.6 mV, the largest failure rate of a stressed write at any code is 1.4e-43 (sf_cold, code 0, -20 C).
+
+## Recalibration
+
+Within the operating range (0.8 to 1.0 V, -20 to 85 C) no drift after calibration makes a write at the kept code fail in the model, so RECAL is not needed for writes after supply or temperature drift inside the range. The code kept is the same at every calibration point, and the least margin left is 286.2 mV (sf_cold). The model does not reach a failing write inside the range, so it gives no drift at which RECAL becomes needed, and its linear margins are not valid outside the range. The stressed calibration write is still to be set against the present cell's margin. Once it is, the kept code will depend on the calibration point and the drift record must be run again.
+
+## Planted fault
+
+tests/faults/replica_all_stacks.patch turns all sixteen replica stacks on in place of four, and the row split_min_mismatch catches it. The figures are from the schematic periphery with the extracted array, in a copy of the tree with the patch applied and in the tree without it.
+
+| Figure | Without the patch | With the patch |
+|---|---|---|
+| read_split, split_min_mv at sf_cold, samples 1 and 2 (mV) | 172.05, 187.56 | 92.61, 109.09 |
+| read_split, sae_delay_ns (RWL to SAE) | 0.90 to 0.92 | 0.56 to 0.58 |
+| model, model_access_ns at tt | 1.662 | 1.380 |
+| model, transistor_access_ns at tt | 1.754 | 1.530 |
+| model, access_err_pct at tt | 5.23 | 9.77 |
+
+Runs: `signoff sim signoff/sram10t.toml read_split --corner sf_cold --samples 2` in each tree, and `signoff sim signoff/sram10t.toml model --corner tt --samples 0` in the patched copy, all at revision 167d628. Only sample 1 falls below the row's 100 mV, by 7.4 mV, so the catch is narrow.
