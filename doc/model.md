@@ -57,7 +57,9 @@ Run: `signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,
 
 ## Recalibration
 
-Within the operating range (0.8 to 1.0 V, -20 to 85 C) no drift after calibration makes a write at the kept code fail in the model, so RECAL is not needed for writes after supply or temperature drift inside the range. The code kept is the same at every calibration point, and the least margin left is 286.2 mV (sf_cold). The model does not reach a failing write inside the range, so it gives no drift at which RECAL becomes needed, and its linear margins are not valid outside the range. The stressed calibration write is still to be set against the present cell's margin. Once it is, the kept code will depend on the calibration point and the drift record must be run again.
+Within the operating range (0.8 to 1.0 V, -20 to 85 C) no drift after calibration makes a write at the kept code fail in the model, so RECAL is not needed for writes after supply or temperature drift inside the range. Every calibration point keeps the same code, and the least margin left is 286.2 mV (sf_cold, used at 0.8 V and -20 C). The model's margins are linear fits over the range and give no drift figure outside it.
+
+The stressed calibration write is still to be set against the present cell's margin. Once it is, the kept code can depend on the calibration point, and the drift record must be run again.
 
 ## Planted fault
 
