@@ -146,7 +146,7 @@ def plot_access(build, out):
             colour = f"C{index}"
             axis.plot(temperatures, [model_access_ns(image, corner, 0.8, temp) for temp in temperatures],
                       color=colour, label=f"{corner[:2]} model")
-            found = figures(run_folder(build / "model", "model", corner) / "run.log")
+            found = figures(run_folder(build / "model", "model", corner) / "command.log")
             if "transistor_access_ns" not in found:
                 raise ValueError(f"the model run at {corner} prints no transistor_access_ns")
             axis.plot([TEMPERATURES[corner]], [found["transistor_access_ns"]], "o", color=colour)

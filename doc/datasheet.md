@@ -35,6 +35,8 @@ Inputs should change at CLK fall, so they have half a period of setup and of hol
 - **Calibration.** After RST_N rises, the controller writes 0xAAAA, 0x5555 and 0xAAAA to row 0 with a stressed write, reads each back, and steps the code from 0 until all three reads pass. It keeps that code plus one (7 stays 7) and raises READY. When code 7 fails, CAL_FAIL rises with code 7 kept. Row 0 holds 0xAAAA afterwards.
 - **Recalibration.** A rising edge of RECAL while READY is high completes the access in flight, lowers READY at the next CLK fall, saves row 0, repeats the search and writes row 0 back, after a CAL_FAIL too, before READY rises again. READY is low for 8 cycles when code 0 passes and at most 50. A level held high does not start it again, and an edge while READY is low is dropped.
 
+In the model, a calibration made anywhere in 0.8 to 1.0 V and -20 to 85 C keeps code 1 on every one of 200 dies at every corner, and a normal write at that code still has at least 286.2 mV of margin on the weakest of the 256 cells after any drift inside the range (sf_cold, used at 0.8 V and -20 C; model drift record of revision 587f72e). No drift inside the operating range therefore requires RECAL. RECAL is for a supply or temperature that leaves the range the macro was calibrated for, and for a host that wants the code taken again after a long idle period. The model gives no figure outside the range.
+
 ## Timing
 
 ```
@@ -68,9 +70,12 @@ Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a c
 | Code kept at start-up | 1 | 1 | 1 | 1 | 1 | | CI, extracted array |
 | Read access (ns) | 1.78 | 3.68 | 1.15 | 2.15 | 1.61 | 12 | CI, extracted array |
 | Least read split at SAE (mV) | | | | 223.3 | 290.8 | 100 | CI, extracted array |
+| Read access, model (ns) | 1.662 | 3.178 | 1.085 | 1.947 | 1.485 | | model, parameters of the model bench at 167d628 |
+| Read access, model bench's transistor read (ns) | 1.754 | 3.362 | 1.149 | 2.021 | 1.609 | | model bench at 167d628, extracted array |
+| Model against transistors (%) | 5.23 | 5.47 | 5.59 | 3.67 | 7.69 | 15 | model bench at 167d628 |
 | Sense amplifier offset sigma (mV) | | | 9.17 | | | 12 | CI, schematic, 100 samples a corner |
 
-At ff_hot and 1.0 V the pattern passes with an access of 0.71 ns. In the two sf_cold mismatch samples of the macro the pattern passes at code 1 with accesses of 2.29 and 2.41 ns. The least read split over the corners runs from 223.3 mV at sf_cold to 290.8 mV at fs_hot.
+The macro's access is the worst of 32 pattern reads, and the model bench's is the slower of two reads that move all sixteen bits, so the two rows differ by a few percent. At ff_hot and 1.0 V the pattern passes with an access of 0.71 ns. In the two sf_cold mismatch samples of the macro the pattern passes at code 1 with accesses of 2.29 and 2.41 ns. The least read split over the corners runs from 223.3 mV at sf_cold to 290.8 mV at fs_hot.
 
 | Figure (100 samples a corner, worst corner) | Mean minus 4 sigma | Limit | Source |
 |---|---|---|---|
@@ -89,23 +94,23 @@ Each plot is drawn by scripts/plot_datasheet.py (`make datasheet`) from the runs
 
 ![Access time against temperature](plots/access_temperature.png)
 
-Access time against temperature at 0.8 V. Lines are the model at each corner's process, and points are the transistor read of the extracted array that the model bench makes at each corner.
+Access time against temperature at 0.8 V. Lines are the model with each corner's parameter file swept over temperature, and points are the model bench's transistor read of the extracted array at the corner's own temperature (model bench at 167d628).
 
 ![VDDC against code](plots/vddc_code.png)
 
-VDDC settled within the write pulse against the code at 0.8 V, from the model bench's assist runs (schematic assist on the extracted cell).
+VDDC settled within the write pulse against the code at 0.8 V, from the model bench's assist runs at 167d628 (schematic assist and column loads).
 
 ![Butterflies](plots/butterflies.png)
 
-Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse, and the write butterfly at the kept code, tt, nominal devices (snm and wm benches, extracted cell).
+Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse with WBLB low, and the write butterfly at the kept code (code 1), tt, nominal devices (snm and wm benches at 44489d8, extracted cell). The snm run gives 353.97 mV of hold SNM and 254.58 mV of half-select SNM, and the wm run 380.93 mV of write margin at VDDC 772.96 mV.
 
 ![Leakage against temperature](plots/leakage_temperature.png)
 
-Array retention leakage against temperature at 0.8 V with the word lines off (leakage bench, extracted array, at the tt, ss and ff process corners), with the model's exponential at tt.
+Array retention leakage against temperature at 0.8 V with the word lines off and the bitlines precharged (leakage bench at 44489d8, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponential at tt (model leakage record of 587f72e). At 85 C the array leaks 0.084 uA at tt and 0.575 uA at ff.
 
 ![Offset histogram](plots/offset_histogram.png)
 
-Input offset of the sense amplifier, 100 mismatch samples at tt (offset bench, schematic).
+Input offset of the sense amplifier, 100 mismatch samples at tt (offset bench at 44489d8, schematic), sigma 8.50 mV and mean +1.80 mV.
 
 ![The drawn array](sram_array_layout.png)
 
