@@ -260,14 +260,12 @@ ngspice misread `<` and `>` in an `if` of the power deck's control block, so the
 
 In tb/ctrl_tb.sv, nonblocking assignments made inside automatic tasks never took effect under Icarus 13, so the stimulus that those tasks drove did not reach the controller. The bench's tasks are now static, and every case then passed.
 
-## Model
-
-### Drift record crashed Icarus
+## Model's drift record crashed Icarus
 
 `make model_records` stopped the drift record at every corner with exit -11 (a segmentation fault in vvp), while the other three records ran. The drift task passed an element of a dynamic array, declared inside the automatic task, as the output argument of calibrate(). A module that does only this crashes Icarus 13.0 in the same way, and it runs with a fixed-size local array or with the dynamic array declared in the module. The old drift record with only that call changed ran through.
 
 Fix: calibrate() returns the code into a scalar, which the task copies into its array. The record now also prints the least and greatest kept code at each calibration point.
 
-### Failure record repeated one temperature
+## Model's failure record repeated one temperature
 
 At ss_cold, sf_cold, ff_hot and fs_hot the failure record was taken at the reference temperature, at -20 C and at 85 C, so the reference rows appeared twice and 27 C was missing. It now runs at -20, 27 and 85 C at every corner.
