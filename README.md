@@ -48,10 +48,20 @@ Figures at 0.8 V unless stated. The array is the extracted layout (capacitance o
 | Write margin at the calibrated code, 100 samples a corner | mean minus 4 sigma at least 60 mV | 291.2 mV (least mean 355.1 mV at sf_cold, greatest sigma 16.0 mV at tt); code 1 kept | CI, extracted cell, lumped columns |
 | Sense amplifier offset sigma, untrimmed, 100 samples a corner | 12 mV | 8.06 to 9.17 mV, the most at ff_hot | CI, schematic |
 | Array retention leakage, ff_hot | 1 uA | 0.575 uA | CI, extracted array |
-| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 103.0 uW at code 7, controller not included | CI, extracted array |
-| Controller outputs unknown after reset | 0 bits | 0 bits | CI, logic simulation |
+| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 135.4 uW, core and routed controller as transistors, code 1 kept by calibration | power run of 44489d8, extracted array, routed controller netlist |
+| Model against transistors, read access, every corner | 15% | 7.69% worst (fs_hot); 5.23% tt, 5.47% ss_cold, 5.59% ff_hot, 3.67% sf_cold | model bench at 167d628, model against the extracted array |
+| Controller's self-checking bench around the model | 0 errors | 0 errors in 16 cases | ctrl_sim, logic simulation |
+| Controller outputs unknown after reset | 0 bits | 0 bits | ctrl_sim, logic simulation |
+| Controller setup slack, 50 MHz, slow Liberty (1.08 V, 125 C), 5% derate | at least 0 ns | 1.401 ns | ctrl_flow, routed layout with OpenRCX parasitics |
+| Controller hold slack, fast Liberty (1.32 V, -40 C) | at least 0 ns | 0.097 ns | ctrl_flow, routed layout |
+| Controller routing, antenna and electrical violations | 0 | 0 | ctrl_flow, routed layout |
+| Controller derate, early and late | at least 5% | 5% | ctrl_flow |
 
-The planted circuit fault (the sense amplifier's input pair at a tenth of its width) is caught by the offset sigma row in CI, and the planted layout fault (the substrate ties left out) by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet, and parts not built yet (the model, the controller's flow, recalibration), are listed with their reasons in signoff/pending.
+The kit has no Liberty below 1.08 V, so the controller's timing at 0.8 V is taken from a transistor bench of the kit's cells: they are 3.30 times slower at 0.8 V and ss_cold than at the slow Liberty corner, and the routed design timed again with every cell delay scaled by that ratio leaves 2.28 ns of setup slack at 25 MHz, the macro's clock at 0.8 V, and -1.72 ns at 50 MHz, on the read-back compare from Q to READY (`make ctrl_delay_ratio` at 521c762, doc/controller.md). The macro is therefore clocked at 25 MHz at 0.8 V.
+
+Three faults are planted in CI, each a patch applied to a copy. The sense amplifier's input pair at a tenth of its width is caught by the offset sigma row. All sixteen replica stacks turned on, which moves the model's access time at tt from 1.662 to 1.380 ns, is caught by split_min_mismatch (92.6 mV in sf_cold sample 1, doc/model.md). The recalibration request taken from RECAL's level in place of its rising edge is caught by the controller bench (11 errors). The planted layout fault (the substrate ties left out) is caught by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet are listed with their reasons in signoff/pending.
+
+The datasheet (doc/datasheet.md) has the ports, the timing and the main curves. The recalibration run at sf_cold is in doc/recalibration.md, and the model, its records and the drift that needs RECAL are in doc/model.md.
 
 ## Commands
 
@@ -94,19 +104,21 @@ The project needs the installed `signoff` command, which judges every row of the
 
 ## Benches
 
-Times are from the CI run above: each run's wall time on a full machine, and the bench's sum over its runs.
+Times are from the CI run of bb16635 (each run's wall time on a full machine, and the bench's sum over its runs), and for the benches added since, from their own runs as marked.
 
 | Bench | Kind | Rows | Time a run | Runs in CI | Core-minutes in CI |
 |---|---|---|---|---|---|
 | macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 32.9 to 38.0 min | 9 | 323.0 |
 | addressing_one_low, addressing_one_high, addressing_zero_low, addressing_zero_high | deck, the macro bench writing walking-one or walking-zero words to all rows and reading back rows 0 to 7 or 8 to 15 | pattern_addressing_one_low, _one_high, _zero_low, _zero_high (own rows) | 15.0 to 15.3 min | 4 | 60.5 |
-| power | deck, core at 50 MHz | active_power | 6.9 min | 1 | 6.9 |
+| power | deck, core and routed controller at 50 MHz | active_power | 15.0 min (before CI) | 1 | 15.0 |
 | read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.3 min | 2 | 2.6 |
 | leakage | deck, array alone | retention_leakage | 11 s | 1 | 0.2 |
 | snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 2 to 5 s | 500 | 21.2 |
 | wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 12 to 21 s | 500 | 130.5 |
 | offset | deck, binary search | sa_offset_sigma | 2 to 3 s | 500, and 500 for the planted fault | 19.0, and the fault's run took 134 s of wall time |
-| ctrl_sim | command, Icarus | ctrl_reset_unknowns | 0.1 s | 1 | 0 |
+| ctrl_sim | command, Icarus | ctrl_bench_errors, ctrl_reset_unknowns | under 1 s | 1 | 0 |
+| model | command, block runs and a read of the extracted core, then the model under Icarus | model_access_agreement | 3.8 to 4.5 min | 5 | about 20 |
+| ctrl_flow | command, the kit's ORFS flow on two threads | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations, ctrl_derate | 73 s | 1 | about 1.5 |
 
 The benches took 564 core-minutes and the whole `.ci/run` 79.5 minutes of wall time on 8 cores. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
@@ -118,14 +130,15 @@ signoff starts the runs in the order of the rows, the specification's first, and
 |---|---|
 | cells/ | sram_cell10t, drawn in xschem |
 | spice/ | one hand-written subcircuit a leaf block; sram_array and sram_core are typed out by scripts/gen_array.py and scripts/gen_core.py |
-| rtl/ | sram_cal_ctrl and its d_cosim wrapper |
-| tb/ | the macro bench's stimulus, the controller's reset test |
-| benches/ | ngspice decks and their Python posts |
-| python/sram10t/ | raw-file reader, maximum square on the rotated butterfly, worst-case pick |
+| rtl/ | sram_cal_ctrl, its d_cosim wrapper, and sram10t_model, the real-number model of the core |
+| tb/ | the macro bench's stimulus, the controller's bench and reset test, the recalibration run's stimulus |
+| benches/ | ngspice decks and their Python posts; benches/model holds the model bench's block decks and Icarus benches |
+| python/sram10t/ | raw-file reader, maximum square on the rotated butterfly, worst-case pick, the model bench and its fits, the flow's report readers |
 | tests/ | pytest tests; tests/cases holds inputs the project writes, tests/faults the planted faults |
 | layout/ | sram_array.tcl, the Magic script that draws sram_cell10t and tiles the array |
 | crossings/ | the configuration of the crossings run, kept out of CI |
-| doc/ | design review table, design failures, crossings table, layout pictures |
+| flow/ | the controller's ORFS configuration, its Tcl and the committed routed netlist; the delay-ratio bench's configuration |
+| doc/ | datasheet and its plots, design review table, design failures, crossings table, controller, model and recalibration notes, layout pictures |
 
 ## Layout
 
