@@ -170,8 +170,8 @@ met while building the first cut are added at the end.
      - CI was over its 75-minute budget
      - Every macro cycle, read or write, rippled the seven-stage write delay line at CLK rise and again at CLK fall, and a third of a wm run's Newton iterations went into three cold-start operating points; the CI run of 1a3e3b1 took 92.9 minutes
      - costs CI time
-     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep; the addressing passes run as four runs of half the reads. The CI run of bb16635 took 79.5 minutes for 564 core-minutes, still over the budget
-     - README bench table and CI wall time; own pending row ci_time
+     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep; the addressing passes run as four runs of half the reads. The CI run of bb16635 took 79.5 minutes for 564 core-minutes, still over the budget. The CI run of af9f8af, with the model, the controller's flow and the controller in the power bench added and the macro unchanged, took 72.4 minutes for 479 core-minutes of benches, its macro runs 25.6 to 29.7 minutes on that machine
+     - README bench table and CI wall time
    * - 27
      - The controller's timing at 0.8 V has no Liberty
      - The kit's slowest Liberty is 1.08 V and 125 C, so the flow's 1.401 ns of setup slack says nothing of 0.8 V; the kit's cells are 3.30 times slower at 0.8 V and ss_cold on transistors, and the read-back compare from Q to READY then misses by 1.72 ns at 50 MHz
