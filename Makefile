@@ -103,14 +103,13 @@ crossings: all
 # DATASHEET
 # The runs behind the datasheet's curves, then the plots into doc/plots.
 DATASHEET := build/datasheet
-CORNER_LIST := tt,ss_cold,ff_hot,sf_cold,fs_hot
 
 datasheet: all
 	signoff sim signoff/sram10t.toml snm wm --corner tt --samples 0 -j 2 --out $(DATASHEET)/butterfly
 	signoff sim signoff/sram10t.toml offset --corner tt --samples 100 -j 4 --out $(DATASHEET)/offset
 	signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85 \
 	    --samples 0 -j 4 --out $(DATASHEET)/leakage
-	signoff sim signoff/sram10t.toml model --corner $(CORNER_LIST) --samples 0 -j 4 --out $(DATASHEET)/model
+	signoff sim signoff/sram10t.toml model --corner $(MODEL_CORNER_LIST) --samples 0 -j 4 --out $(DATASHEET)/model
 	PYTHONPATH=python $(PYTHON) scripts/plot_datasheet.py --build $(DATASHEET)
 
 clean:
