@@ -2,7 +2,6 @@
 """Draws the datasheet's curves from the runs that `make datasheet` leaves under build/datasheet."""
 import argparse
 import csv
-import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -13,18 +12,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from sram10t import rawfile  # noqa: E402
+from sram10t import model_fit, rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 TEMPERATURES = {"tt": 27, "ss_cold": -20, "ff_hot": 85, "sf_cold": -20, "fs_hot": 85}
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-def figures(log):
-    """Every `name = number` line of a run's log."""
-    return {name: float(value) for name, value in FIGURE.findall(Path(log).read_text())}
 
 
 def run_folder(base, bench, corner):
@@ -80,10 +73,7 @@ def plot_butterflies(build, out):
 def plot_offset(build, out):
     values = []
     for log in sorted((build / "offset" / "spec" / "offset").glob("tt_*/run.log")):
-        found = figures(log)
-        if "offset_mv" not in found:
-            raise ValueError(f"{log} prints no offset_mv")
-        values.append(found["offset_mv"])
+        values.append(model_fit.figures(log.read_text(), ["offset_mv"])["offset_mv"])
     if len(values) < 100:
         raise ValueError(f"{len(values)} offset samples at tt, not 100")
     values = np.asarray(values)
@@ -97,21 +87,15 @@ def plot_offset(build, out):
 
 
 # ASSIST LEVELS
-def parameters(corner):
-    path = ROOT / "doc" / "model" / f"params_{corner}.txt"
-    found = {}
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, value = line.split()
-            found[name] = float(value)
-    return found
+def parameter_file(corner):
+    return ROOT / "doc" / "model" / f"params_{corner}.txt"
 
 
 def plot_vddc(out):
     figure, axis = plt.subplots(figsize=(5, 3.4))
     codes = np.arange(8)
     for corner in CORNERS:
-        found = parameters(corner)
+        found = model_fit.read_params(parameter_file(corner))
         axis.plot(codes, [found[f"vddc_mv_{code}"] for code in codes], marker="o", label=corner)
     axis.set_xlabel("ACODE")
     axis.set_ylabel("Settled VDDC in a write [mV]")
@@ -123,16 +107,11 @@ def plot_vddc(out):
 
 # ACCESS TIME
 def model_access_ns(image, corner, vdd, temp):
-    result = subprocess.run(["vvp", "-n", str(image), f"+model_params={ROOT / 'doc' / 'model' / f'params_{corner}.txt'}",
+    result = subprocess.run(["vvp", "-n", str(image), f"+model_params={parameter_file(corner)}",
                              f"+vdd={vdd}", f"+temp={temp}"], capture_output=True, text=True)
-    found = figures_text(result.stdout)
-    if result.returncode != 0 or "model_access_ns" not in found:
+    if result.returncode != 0:
         raise ValueError(f"model access at {corner}, {temp} C: {result.stdout.strip()[-200:]}")
-    return found["model_access_ns"]
-
-
-def figures_text(text):
-    return {name: float(value) for name, value in FIGURE.findall(text)}
+    return model_fit.figures(result.stdout, ["model_access_ns"])["model_access_ns"]
 
 
 def plot_access(build, out):
@@ -146,10 +125,9 @@ def plot_access(build, out):
             colour = f"C{index}"
             axis.plot(temperatures, [model_access_ns(image, corner, 0.8, temp) for temp in temperatures],
                       color=colour, label=f"{corner[:2]} model")
-            found = figures(run_folder(build / "model", "model", corner) / "command.log")
-            if "transistor_access_ns" not in found:
-                raise ValueError(f"the model run at {corner} prints no transistor_access_ns")
-            axis.plot([TEMPERATURES[corner]], [found["transistor_access_ns"]], "o", color=colour)
+            log = run_folder(build / "model", "model", corner) / "command.log"
+            transistor = model_fit.figures(log.read_text(), ["transistor_access_ns"])["transistor_access_ns"]
+            axis.plot([TEMPERATURES[corner]], [transistor], "o", color=colour)
     axis.set_xlabel("Temperature [C]")
     axis.set_ylabel("RWL to Q [ns]")
     axis.set_title("Read access at 0.8 V (lines model, points extracted array)")
@@ -168,12 +146,10 @@ def plot_leakage(build, out):
         if len(points) < 2:
             raise ValueError(f"fewer than two leakage points at {corner}")
         axis.semilogy(*zip(*points), marker="o", label=f"{label}, transistors")
-    model = [row for row in csv.reader(line for line in (ROOT / "doc" / "model" / "leakage.csv").open()
-                                         if not line.startswith("#"))]
-    header, body = model[0], model[1:]
-    column = {name: index for index, name in enumerate(header)}
-    typical = [(float(row[column["temp_c"]]), float(row[column["leakage_ua"]])) for row in body
-               if row[column["corner"]] == "tt" and abs(float(row[column["vdd_v"]]) - 0.8) < 1e-6]
+    with (ROOT / "doc" / "model" / "leakage.csv").open() as record:
+        model = list(csv.DictReader(line for line in record if not line.startswith("#")))
+    typical = [(float(row["temp_c"]), float(row["leakage_ua"])) for row in model
+               if row["corner"] == "tt" and abs(float(row["vdd_v"]) - 0.8) < 1e-6]
     if len(typical) < 2:
         raise ValueError("the model's leakage record has fewer than two tt points at 0.8 V")
     axis.semilogy(*zip(*typical), "--", color="black", label="tt, model")
