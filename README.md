@@ -124,7 +124,7 @@ The benches took 479 core-minutes, the three planted faults 9.2 minutes of wall 
 
 signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 25.8 to 29.9 minutes; the ninth (sf_cold sample 2) starts when the first ends, at 25.9 minutes, and runs until 54.7 minutes, while snm, wm, offset, power and the model fill the other cores. The four addressing runs, on own rows, start at 49.7 to 52.2 minutes and end at 62.8 to 65.0, and the planted faults take the machine from 65.0 to 72.1 minutes. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads. The write pulse line now starts only in a write cycle and is cleared at once by CLK fall, which took 21% of the iterations out of a 700 ns window of the tt run; xtrtol of 4 in place of 7, against the timestep stops that the new line met at ss_cold and sf_cold (see doc/failures.md), gives some of it back.
 
-The same decks took 32.9 to 38.0 minutes a macro run in the CI run of bb16635 (79.5 minutes in all), and neither the macro's deck nor its circuit has changed since (the controller's RTL in d_cosim gained RECAL, tied low in these runs), so a run's time depends on the machine by about a quarter. The 72.4 minutes are within the 75-minute budget with 2.6 minutes to spare, and the macro runs are still the whole of the critical path.
+The same decks took 32.9 to 38.0 minutes a macro run in the CI run of bb16635 (79.5 minutes in all), and neither the macro's deck nor its circuit has changed since (the controller's RTL in d_cosim gained RECAL, tied low in these runs), so we read most of the difference of about a quarter as the machine's, though no run on one machine has compared the two revisions. The 72.4 minutes are within the 75-minute budget with 2.6 minutes to spare, and the macro runs are still the whole of the critical path.
 
 ## Layout of the sources
 
