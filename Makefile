@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice layout plots regen test pytest signoff macro recal_run crossings datasheet clean
+.PHONY: all netlist spice layout plots regen test pytest signoff macro macro_repeat_bits recal_run crossings datasheet clean
 
 all: netlist spice rtl layout
 
@@ -82,6 +82,10 @@ test: pytest signoff
 
 macro: all
 	signoff sim signoff/sram10t.toml macro --corner tt --samples 0 --at vdd=0.8
+
+# Reads of words that share bits, kept out of CI
+macro_repeat_bits: all
+	signoff sim signoff/sram10t.toml macro_repeat_bits --corner tt --samples 0 --at vdd=0.8 -j 1 --out build/macro_repeat_bits
 
 # RECALIBRATION
 # One sf_cold run of the whole macro, kept out of CI: calibration at 1.0 V, supply down to 0.8 V,

@@ -11,17 +11,15 @@ rreset rst_src rst_n 100
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 
 * CONTROLLER AND STIMULUS
-* One Icarus image carries both, because libvvp runs one simulation a process.
-adigital [clk_d rst_n_d ce_d we_d a3_d a2_d a1_d a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d
-+ d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d
-+ q4_d q3_d q2_d q1_d q0_d clk_d ready_stim_d] [core_ce_d core_we_d core_cal_d core_a3_d core_a2_d
-+ core_a1_d core_a0_d core_d15_d core_d14_d core_d13_d core_d12_d core_d11_d core_d10_d core_d9_d
-+ core_d8_d core_d7_d core_d6_d core_d5_d core_d4_d core_d3_d core_d2_d core_d1_d core_d0_d acode2_d
-+ acode1_d acode0_d ready_d cal_fail_d ext_ce_d ext_we_d ext_a3_d ext_a2_d ext_a1_d ext_a0_d ext_d15_d
-+ ext_d14_d ext_d13_d ext_d12_d ext_d11_d ext_d10_d ext_d9_d ext_d8_d ext_d7_d ext_d6_d ext_d5_d
-+ ext_d4_d ext_d3_d ext_d2_d ext_d1_d ext_d0_d chk_d expect15_d expect14_d expect13_d expect12_d
-+ expect11_d expect10_d expect9_d expect8_d expect7_d expect6_d expect5_d expect4_d expect3_d
-+ expect2_d expect1_d expect0_d done_d] digital
+* One Icarus image carries both, because libvvp runs one simulation a process. The stimulus
+* drives the controller's external port inside it.
+adigital [clk_d rst_n_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d
++ q1_d q0_d clk_d ready_stim_d] [core_ce_d core_we_d core_cal_d core_a3_d core_a2_d core_a1_d
++ core_a0_d core_d15_d core_d14_d core_d13_d core_d12_d core_d11_d core_d10_d core_d9_d core_d8_d
++ core_d7_d core_d6_d core_d5_d core_d4_d core_d3_d core_d2_d core_d1_d core_d0_d acode2_d acode1_d
++ acode0_d ready_d cal_fail_d chk_d expect15_d expect14_d expect13_d expect12_d expect11_d
++ expect10_d expect9_d expect8_d expect7_d expect6_d expect5_d expect4_d expect3_d expect2_d
++ expect1_d expect0_d done_d] digital
 apins_in [clk rst_n] [clk_d rst_n_d] to_logic
 aready_in [ready] [ready_stim_d] to_logic
 
@@ -102,23 +100,14 @@ cq15 q15 0 10f
 aq_in [q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0] [q15_d q14_d q13_d q12_d q11_d
 + q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] to_logic
 
-* EXTERNAL PORT
-* The stimulus drives the macro's pins as analog nets, changed at CLK fall.
-astim_out [ext_ce_d ext_we_d ext_a3_d ext_a2_d ext_a1_d ext_a0_d ext_d15_d ext_d14_d ext_d13_d
-+ ext_d12_d ext_d11_d ext_d10_d ext_d9_d ext_d8_d ext_d7_d ext_d6_d ext_d5_d ext_d4_d ext_d3_d
-+ ext_d2_d ext_d1_d ext_d0_d chk_d expect15_d expect14_d expect13_d expect12_d expect11_d expect10_d
-+ expect9_d expect8_d expect7_d expect6_d expect5_d expect4_d expect3_d expect2_d expect1_d expect0_d
-+ done_d] [ext_ce ext_we ext_a3 ext_a2 ext_a1 ext_a0 ext_d15 ext_d14 ext_d13 ext_d12 ext_d11 ext_d10
-+ ext_d9 ext_d8 ext_d7 ext_d6 ext_d5 ext_d4 ext_d3 ext_d2 ext_d1 ext_d0 chk exp15 exp14 exp13
-+ exp12 exp11 exp10 exp9 exp8 exp7 exp6 exp5 exp4 exp3 exp2 exp1 exp0 done] to_analog
+* STIMULUS CHECKS
+astim_out [chk_d expect15_d expect14_d expect13_d expect12_d expect11_d expect10_d expect9_d
++ expect8_d expect7_d expect6_d expect5_d expect4_d expect3_d expect2_d expect1_d expect0_d done_d]
++ [chk exp15 exp14 exp13 exp12 exp11 exp10 exp9 exp8 exp7 exp6 exp5 exp4 exp3 exp2 exp1 exp0 done]
++ to_analog
 * End of run, a few ns after done, so the last read's strobe has fallen through vmid first
 rdone done done_late 100k
 cdone done_late 0 50f
-
-aport_in [ext_ce ext_we ext_a3 ext_a2 ext_a1 ext_a0 ext_d15 ext_d14 ext_d13 ext_d12 ext_d11 ext_d10
-+ ext_d9 ext_d8 ext_d7 ext_d6 ext_d5 ext_d4 ext_d3 ext_d2 ext_d1 ext_d0] [ce_d we_d a3_d a2_d a1_d
-+ a0_d d15_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
-+ to_logic
 
 * SIMULATOR
 * Against the timestep stops met in write cycles, itl4 allows 40 Newton iterations a time point

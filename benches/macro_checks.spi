@@ -73,72 +73,117 @@ let rwl_any = v(xcore.rwl0) + v(xcore.rwl1) + v(xcore.rwl2) + v(xcore.rwl3) + v(
 + + v(xcore.rwl11) + v(xcore.rwl12) + v(xcore.rwl13) + v(xcore.rwl14) + v(xcore.rwl15)
 
 * READS
-* Each read is judged just before CLK falls, while the StrongARM outputs are still resolved:
+* A read is a CLK rise with chk high a quarter period later, which holds whether the stimulus
+* launches chk at the read's CLK rise or with the read at the CLK fall before it. Each read is
+* judged half a nanosecond before CLK falls, while the StrongARM outputs are still resolved:
 * Q and the latch must both agree with the expected word.
 let bit_errors = 0
+let reads_found = 0
 let reads_measured = 0
 let t_access = 0
 let split_min = 1
-let read = 1
-while read le reads
-  meas tran t_open when v(chk)=$&vmid rise=$&read
-  meas tran t_close when v(chk)=$&vmid fall=$&read
-  let t_judge = t_close - 0.5e-9
-  * The strobe reaches the bench 1 ns after CLK rises, later than RWL at the fast corners,
-  * so the word line and SAE are searched from a quarter period ahead of it.
-  let t_search = t_open - tcycle / 4
-  meas tran t_rwl when rwl_any=$&vmid rise=1 td=$&t_search
-  meas tran t_sae when v(xcore.sae)=$&vmid rise=1 td=$&t_search
-  let flips = 0
-  let read_access = 0
-  let bit = 0
-  while bit lt 16
-    meas tran q_level find v(q$&bit) at=$&t_judge
-    meas tran expect_level find v(exp$&bit) at=$&t_judge
-    meas tran sa_level find sa$&bit at=$&t_judge
-    meas tran sab_level find sab$&bit at=$&t_judge
-    let expect_one = expect_level gt vmid
-    let q_wrong = (q_level gt vmid) ne expect_one
-    let sa_wrong = ((sab_level lt vmid) ne expect_one) or ((sa_level lt vmid) eq expect_one)
-    let bit_errors = bit_errors + (q_wrong or sa_wrong)
-    * A one reads with RBL below RBLB. The split is signed by the expected word, so a
-    * read bitline pair that splits the wrong way shows as a negative figure.
-    meas tran rbl_level find v(xcore.rbl$&bit) at=$&t_sae
-    meas tran rblb_level find v(xcore.rblb$&bit) at=$&t_sae
-    let split = rblb_level - rbl_level
-    if expect_one eq 0
-      let split = rbl_level - rblb_level
+let rise = 0
+while reads_found lt reads
+  let rise = rise + 1
+  let t_rise = -1
+  meas tran t_rise when v(clk)=$&vmid rise=$&rise
+  if t_rise lt 0
+    break
+  end
+  let t_mark = t_rise + tcycle / 4
+  meas tran chk_level find v(chk) at=$&t_mark
+  if chk_level gt vmid
+    let reads_found = reads_found + 1
+    meas tran t_fall when v(clk)=$&vmid fall=1 td=$&t_rise
+    let t_judge = t_fall - 0.5e-9
+    * RWL and SAE are searched from the low phase ahead of the read, when every word line is off.
+    let t_search = t_rise - tcycle / 4
+    meas tran t_rwl when rwl_any=$&vmid rise=1 td=$&t_search
+    meas tran t_sae when v(xcore.sae)=$&vmid rise=1 td=$&t_search
+
+    * Access runs from RWL to the later of every latch's decision and every Q that changes.
+    * Every bit's StrongARM decides in every read, so each read gives a figure whatever its data.
+    let decided = 0
+    let t_latched = t_rwl
+    let bit = 0
+    while bit lt 16
+      meas tran q_level find v(q$&bit) at=$&t_judge
+      meas tran expect_level find v(exp$&bit) at=$&t_judge
+      meas tran sa_level find sa$&bit at=$&t_judge
+      meas tran sab_level find sab$&bit at=$&t_judge
+      let expect_one = expect_level gt vmid
+      let q_wrong = (q_level gt vmid) ne expect_one
+      let sa_wrong = ((sab_level lt vmid) ne expect_one) or ((sa_level lt vmid) eq expect_one)
+      let bit_errors = bit_errors + (q_wrong or sa_wrong)
+      * A one reads with RBL below RBLB. The split is signed by the expected word, so a
+      * read bitline pair that splits the wrong way shows as a negative figure.
+      meas tran rbl_level find v(xcore.rbl$&bit) at=$&t_sae
+      meas tran rblb_level find v(xcore.rblb$&bit) at=$&t_sae
+      let split = rblb_level - rbl_level
+      if expect_one eq 0
+        let split = rbl_level - rblb_level
+      end
+      if split lt split_min
+        let split_min = split
+      end
+
+      * The latch decides when sa or sab falls through mid-supply. Both are precharged high
+      * from CLK fall, so the search starts with RWL's. The side that stays high has no fall in
+      * this read, and its search finds a later read's or none.
+      let t_sa_fall = 1
+      let t_sab_fall = 1
+      meas tran t_sa_fall when sa$&bit=$&vmid fall=1 td=$&t_search
+      meas tran t_sab_fall when sab$&bit=$&vmid fall=1 td=$&t_search
+      let t_decide = t_sa_fall
+      if t_sab_fall lt t_decide
+        let t_decide = t_sab_fall
+      end
+      if t_decide lt t_judge
+        let decided = decided + 1
+        if t_decide gt t_latched
+          let t_latched = t_decide
+        end
+      end
+
+      * A Q that changes is taken at its last crossing before the judgement.
+      let crossing = 1
+      while crossing le 3
+        let t_flip = 1
+        meas tran t_flip when v(q$&bit)=$&vmid cross=$&crossing td=$&t_rwl
+        if t_flip lt t_judge
+          if t_flip gt t_latched
+            let t_latched = t_flip
+          end
+          let crossing = crossing + 1
+        else
+          let crossing = 4
+        end
+      end
+      let bit = bit + 1
     end
-    if split lt split_min
-      let split_min = split
-    end
-    let t_flip = 1
-    meas tran t_flip when v(q$&bit)=$&vmid cross=1 td=$&t_rwl
-    if t_flip lt t_close
-      let flips = flips + 1
-      if t_flip - t_rwl gt read_access
-        let read_access = t_flip - t_rwl
+    if decided eq 16
+      let reads_measured = reads_measured + 1
+      if t_latched - t_rwl gt t_access
+        let t_access = t_latched - t_rwl
       end
     end
-    let bit = bit + 1
   end
-  if flips eq 16
-    let reads_measured = reads_measured + 1
-    if read_access gt t_access
-      let t_access = read_access
-    end
-  end
-  let read = read + 1
 end
 let t_access_ns = t_access * 1e9
 let split_min_mv = split_min * 1e3
 
 * FIGURES
-echo "bit_errors = $&bit_errors"
-echo "t_access_ns = $&t_access_ns"
+* A run that ended before its last read prints no read figure, and a read without an access
+* figure leaves out the access time, so their rows fail in place of passing a start value.
+if reads_found eq reads
+  echo "bit_errors = $&bit_errors"
+  echo "split_min_mv = $&split_min_mv"
+end
+if reads_measured eq reads
+  echo "t_access_ns = $&t_access_ns"
+end
 echo "reads_measured = $&reads_measured"
 echo "cal_fail = $&cal_fail"
 echo "cal_code = $&cal_code"
 echo "ready_ns = $&ready_ns"
-echo "split_min_mv = $&split_min_mv"
 .endc

@@ -2,7 +2,8 @@ IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
 WALK_VVP := build/rtl/macro_stim_walk_one_low.vvp build/rtl/macro_stim_walk_one_high.vvp \
             build/rtl/macro_stim_walk_zero_low.vvp build/rtl/macro_stim_walk_zero_high.vvp
-RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp $(WALK_VVP) build/rtl/recal_stim.vvp
+RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp $(WALK_VVP) build/rtl/recal_stim.vvp \
+           build/rtl/macro_stim_repeat_bits.vvp
 
 .PHONY: rtl ctrl_sim
 
@@ -25,6 +26,11 @@ build/rtl/macro_stim_walk_zero_high.vvp: WALK := -DWALK_ZERO -DREAD_HIGH
 $(WALK_VVP): tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
 	mkdir -p build/rtl
 	$(IVERILOG) $(WALK) -s macro_stim_cosim -o $@ $^
+
+# Reads of words that share bits, for the access measure's case
+build/rtl/macro_stim_repeat_bits.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -DREPEAT_BITS -s macro_stim_cosim -o $@ $^
 
 # The recalibration run's image: RECAL driven by its own stimulus
 build/rtl/recal_stim.vvp: tb/recal_stim_cosim.sv tb/recal_stim.sv rtl/sram_cal_ctrl.sv

@@ -18,12 +18,18 @@ module macro_stim (
     // walking-zero pass (WALK_ZERO), because the macro bench already runs the checkerboard at
     // every corner: all 16 rows written, then rows 0 to 7 read back, or rows 8 to 15 with
     // READ_HIGH. Four such runs side by side end sooner than two that each read all rows.
+    // REPEAT_BITS writes the row number into every nibble and reads rows 0, 0, 1 to 8, so
+    // consecutive words share bits, as a packet buffer's do: one read changes no bit, one
+    // changes all sixteen, and the others four to twelve.
 `ifdef WALK_ONE
     localparam int FIRST = 4;
     localparam int LAST = FIRST * 16 + 16 + 8 - 1;
 `elsif WALK_ZERO
     localparam int FIRST = 6;
     localparam int LAST = FIRST * 16 + 16 + 8 - 1;
+`elsif REPEAT_BITS
+    localparam int FIRST = 8;
+    localparam int LAST = FIRST * 16 + 16 + 10 - 1;
 `else
     localparam int FIRST = 0;
     localparam int LAST = 4 * 16 - 1;
@@ -35,7 +41,6 @@ module macro_stim (
 `endif
 
     int  operation = -1;     // index of the operation on the port, -1 before ready
-    logic reading  = 1'b0;   // the operation launched at the last fall is a read
 
     // Calibration leaves 0xAAAA on Q, so row 0 holds 0x5555 and the first read flips every bit.
     function automatic logic [15:0] checkerboard(input int row);
@@ -44,6 +49,14 @@ module macro_stim (
 
     function automatic logic [15:0] walking(input int row);
         return 16'h0001 << row;
+    endfunction
+
+    function automatic logic [15:0] nibbles(input int row);
+        return {4{row[3:0]}};
+    endfunction
+
+    function automatic int repeat_row(input int read);
+        return read == 0 ? 0 : read - 1;
     endfunction
 
     task automatic launch(input int index);
@@ -59,14 +72,17 @@ module macro_stim (
             4: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= walking(row); end
             5: begin ext_we <= 1'b0; ext_a <= READ_BASE + row; expect_q <= walking(READ_BASE + row); end
             6: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= ~walking(row); end
-            default: begin ext_we <= 1'b0; ext_a <= READ_BASE + row; expect_q <= ~walking(READ_BASE + row); end
+            7: begin ext_we <= 1'b0; ext_a <= READ_BASE + row; expect_q <= ~walking(READ_BASE + row); end
+            8: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= nibbles(row); end
+            default: begin ext_we <= 1'b0; ext_a <= repeat_row(row); expect_q <= nibbles(repeat_row(row)); end
         endcase
-        reading <= pass[0];
+        chk <= pass[0];
     endtask
 
     // PORT SEQUENCE
+    // chk marks a read from the CLK fall that launches it, beside the port, so that its bridge
+    // adds no breakpoint inside the read.
     always @(negedge clk) begin
-        chk <= 1'b0;
         if (operation < 0) begin
             if (ready) begin
                 operation <= FIRST * 16;
@@ -79,15 +95,9 @@ module macro_stim (
             operation <= LAST + 1;
             ext_ce    <= 1'b0;
             ext_we    <= 1'b0;
-            reading   <= 1'b0;
+            chk       <= 1'b0;
             done      <= 1'b1;
         end
     end
-
-    // READ STROBE
-    // chk covers the high phase of a read cycle, so it is the one output launched at the rise.
-    always @(posedge clk)
-        if (reading)
-            chk <= 1'b1;
 
 endmodule

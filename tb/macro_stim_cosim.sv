@@ -1,38 +1,42 @@
 `timescale 1ns / 1ps
 
 // libvvp runs one simulation a process, so a deck can hold only one Icarus d_cosim instance.
-// This image therefore carries the controller and the stimulus side by side, each joined to
-// the circuit only through the deck's bridges, as if they were two instances.
+// This image therefore carries the controller and the stimulus side by side. The stimulus
+// drives the controller's external port inside the image, because through analog nets and back
+// the port reached the core a nanosecond after the controller's own outputs, and each of the
+// two launches cut the analog time step.
 //
 // The first d_cosim node is the most significant bit of the first port, and ports keep their
 // declaration order. The ivlng shim carries at most 32 bits a port.
-//   inputs  (42 nodes)
-//     ctrl_in   : clk rst_n ce we a[3:0] d[15:0]                  nodes 0 to 23
-//     ctrl_q    : q[15:0]                                          nodes 24 to 39
-//     stim_in   : clk ready                                        nodes 40 to 41
-//   outputs (68 nodes)
+//   inputs  (20 nodes)
+//     ctrl_in   : clk rst_n                                        nodes 0 to 1
+//     ctrl_q    : q[15:0]                                          nodes 2 to 17
+//     stim_in   : clk ready                                        nodes 18 to 19
+//   outputs (46 nodes)
 //     ctrl_out  : core_ce core_we core_cal core_a[3:0] core_d[15:0]
 //                 acode[2:0] ready cal_fail                        nodes 0 to 27
-//     stim_port : ext_ce ext_we ext_a[3:0] ext_d[15:0]             nodes 28 to 49
-//     stim_chk  : chk expect[15:0] done                            nodes 50 to 67
+//     stim_chk  : chk expect[15:0] done                            nodes 28 to 45
 // The pattern and addressing decks have no RECAL pin, so it is tied low here.
 module macro_stim_cosim (
-    input  logic [23:0] ctrl_in,
+    input  logic [1:0]  ctrl_in,
     input  logic [15:0] ctrl_q,
     input  logic [1:0]  stim_in,
     output logic [27:0] ctrl_out,
-    output logic [21:0] stim_port,
     output logic [17:0] stim_chk
 );
 
+    logic        ext_ce, ext_we;
+    logic [3:0]  ext_a;
+    logic [15:0] ext_d;
+
     sram_cal_ctrl ctrl (
-        .clk      (ctrl_in[23]),
-        .rst_n    (ctrl_in[22]),
+        .clk      (ctrl_in[1]),
+        .rst_n    (ctrl_in[0]),
         .recal    (1'b0),
-        .ce       (ctrl_in[21]),
-        .we       (ctrl_in[20]),
-        .a        (ctrl_in[19:16]),
-        .d        (ctrl_in[15:0]),
+        .ce       (ext_ce),
+        .we       (ext_we),
+        .a        (ext_a),
+        .d        (ext_d),
         .q        (ctrl_q),
         .core_ce  (ctrl_out[27]),
         .core_we  (ctrl_out[26]),
@@ -47,10 +51,10 @@ module macro_stim_cosim (
     macro_stim stim (
         .clk      (stim_in[1]),
         .ready    (stim_in[0]),
-        .ext_ce   (stim_port[21]),
-        .ext_we   (stim_port[20]),
-        .ext_a    (stim_port[19:16]),
-        .ext_d    (stim_port[15:0]),
+        .ext_ce   (ext_ce),
+        .ext_we   (ext_we),
+        .ext_a    (ext_a),
+        .ext_d    (ext_d),
         .chk      (stim_chk[17]),
         .expect_q (stim_chk[16:1]),
         .done     (stim_chk[0])
