@@ -24,8 +24,10 @@ save clk ready cal_fail acode0 acode1 acode2 chk done done_late xcore.sae
 * failures).
 set xtrtol=4
 stop when v(done_late) > 0.35
-tran 1n $&tcap uic
-rusage totaltime
+* A step limit of 2 ns in place of the 1 ns that the print step implies halves the points in the
+* quiet part of each phase.
+tran 1n $&tcap 0 2n uic
+rusage all
 
 * STRONGARM OUTPUTS
 * short names, because a control variable cannot be followed by a dot in a node name

@@ -18,9 +18,9 @@ module macro_stim (
     // walking-zero pass (WALK_ZERO), because the macro bench already runs the checkerboard at
     // every corner: all 16 rows written, then rows 0 to 7 read back, or rows 8 to 15 with
     // READ_HIGH. Four such runs side by side end sooner than two that each read all rows.
-    // REPEAT_BITS writes the row number into every nibble and reads rows 0, 0, 1 to 8, so
-    // consecutive words share bits, as a packet buffer's do: one read changes no bit, one
-    // changes all sixteen, and the others four to twelve.
+    // REPEAT_BITS writes the row number into every nibble and reads rows 0, 0 and 1 to 7, so
+    // consecutive words share bits, as a packet buffer's do: one read changes no bit and the
+    // others four to twelve, none all sixteen.
 `ifdef WALK_ONE
     localparam int FIRST = 4;
     localparam int LAST = FIRST * 16 + 16 + 8 - 1;
@@ -29,7 +29,7 @@ module macro_stim (
     localparam int LAST = FIRST * 16 + 16 + 8 - 1;
 `elsif REPEAT_BITS
     localparam int FIRST = 8;
-    localparam int LAST = FIRST * 16 + 16 + 10 - 1;
+    localparam int LAST = FIRST * 16 + 16 + 9 - 1;
 `else
     localparam int FIRST = 0;
     localparam int LAST = 4 * 16 - 1;

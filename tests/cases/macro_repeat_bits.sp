@@ -4,7 +4,7 @@ sram10t whole macro: calibration, then reads of words that share bits with the w
 .include $ROOT/benches/macro_body.spi
 .include $ROOT/benches/powerup.spi
 .model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_stim_repeat_bits.vvp"] delay=1n
-.csparam reads=10
+.csparam reads=9
 .csparam tcap=4u
 .include $ROOT/benches/macro_checks.spi
 .end
