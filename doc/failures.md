@@ -269,3 +269,79 @@ Fix: calibrate() returns the code into a scalar, which the task copies into its 
 ## Model's failure record repeated one temperature
 
 At ss_cold, sf_cold, ff_hot and fs_hot the failure record was taken at the reference temperature, at -20 C and at 85 C, so the reference rows appeared twice and 27 C was missing. It now runs at -20, 27 and 85 C at every corner.
+
+## Macro bench run time and access on every read
+
+### Where a macro run spends its time
+
+The CI runs of af9f8af took 25.6 to 29.7 minutes a macro run. We profiled the tt deck of 2dec1b0 (extracted array, schematic periphery, nominal) with ngspice's resource report, on a copy that also wrote its saved nodes. It ran 1824 s of wall time on this machine with four to seven other runs beside it and gave the CI figures again (0 bits, code 1, access 1.783 ns, split 253.17 mV).
+
+| Counter | Whole run (2.96 us, 74 cycles) | First 800 ns |
+|---|---|---|
+| Time points | 13,805 | 3523 |
+| Rejected | 2618 (19%) | 679 |
+| Newton iterations | 60,215 (4.4 a point) | 15,548 |
+| Matrix load | | 88% of the analysis time |
+| Factor and solve | | 9% |
+
+The device load is the cost, so the figure of merit is the Newton iteration count. The window run with itl4 at 20 in place of 40 made exactly the same points and iterations, so no time point at tt needed more than 20 iterations: every rejection is a truncation-error rejection, and no time goes into failed Newton solves.
+
+The accepted points of the whole run fall as follows (a cycle has 151 on average, 148 in reads and 152 in writes):
+
+| Part of the cycle | Points a cycle | What happens |
+|---|---|---|
+| 0 to 6 ns after CLK rise | 70 | clock tree, decoder, word line, bitlines, SAE, latch, Q, and in writes the pulse line and assist |
+| 6 to 20 ns | 14 | nothing, steps at the 1 ns limit |
+| 20 to 25.5 ns (CLK fall) | 50 | precharge, latch reset, port launch |
+| 25.5 to 40 ns | 15 | nothing, steps at the 1 ns limit |
+
+Three breakpoint clusters from the bench's bridges each cut the step to a few ps and cost about five points while it grew again: the stimulus's port at 1.1 ns after CLK fall, the same port passed through the controller's mux 1.1 ns later (it went out through a DAC bridge and came back through an ADC bridge), and chk, launched at the read's CLK rise, 1.3 ns into every read. The points at the step limit cost little, because they converge in two or three iterations.
+
+Single changes on the first 800 ns of the tt deck (reset, calibration and ten pattern writes):
+
+| Change | Time points | Iterations |
+|---|---|---|
+| none | 3523 | 15,548 |
+| vntol 1e-4 in place of 1e-6 | 3519 | 14,981 (-3.6%) |
+| step limit 2 ns in place of 1 ns | 3310 | 15,194 (-2.3%) |
+| itl4 20 in place of 40 | 3523 | 15,548 |
+| port inside the Icarus image, chk at the launching fall | 3437 | 15,188 (-2.3%) |
+
+The port change saves more over a whole run than in this window, which holds only ten pattern cycles and no pattern read.
+
+Fix, in the bench alone:
+- The stimulus drives the controller's external port inside the Icarus image, so the core port changes once, 1 ns after CLK fall, as the controller's own outputs do in calibration.
+- chk is launched with the read at the CLK fall before it, together with the port.
+- vntol is 0.1 mV and the step limit 2 ns.
+
+The changed bench (189e02a, `signoff sim signoff/sram10t.toml macro --corner C --samples 0 --at vdd=0.8 -j 1`, extracted array, schematic periphery) ran through at the corners that stopped before, with no timestep stop. Sample 2 at sf_cold was run by hand from the sf_cold deck with the mismatch libraries and seed 2, as signoff writes it. The wall times are from this machine with four to six other ngspice runs beside each.
+
+| Run | Bits | Code | Access (ns) | Split (mV) | READY (ns) | Wall (min) | Points | Iterations |
+|---|---|---|---|---|---|---|---|---|
+| tt, 2dec1b0 | 0 | 1 | 1.783 | 253.17 | 361.549 | 30.4 | 13,805 | 60,215 |
+| tt | 0 | 1 | 1.801 | 258.50 | 361.548 | 30.8 | | |
+| sf_cold | 0 | 1 | 2.132 | 217.82 | 361.596 | 32.3 | | |
+| ss_cold | 0 | 1 | 3.708 | 258.98 | 361.746 | 34.5 | 12,217 | 55,842 |
+| sf_cold, sample 2 | 0 | 1 | 2.410 | 122.22 | 361.560 | 34.9 | 12,867 | 56,915 |
+
+Against the CI run of af9f8af the access times moved by 1.0% (tt), -0.7% (sf_cold), 0.8% (ss_cold) and -0.7% (sample 2), and the least splits by 5.3, -5.4, 3.1 and -0.4 mV. A read bitline falls at about 0.6 V/ns, so 5 mV is 8 ps of the interpolated SAE crossing. The tt and sf_cold runs printed only the short resource report.
+
+The bench changes did not show in the wall time: the tt run took 30.8 minutes against 30.4 for the old deck on the same loaded machine, and the run-to-run spread of CPU time on this machine is about 15% (the same 800 ns deck took 442 and 515 s). The saving that the window runs show is a few percent of the iterations, far from the 15 minutes aimed at, and the macro runs stay above 25 minutes when the machine is loaded.
+
+With all three changes the first 800 ns of the tt deck take 3193 time points (655 rejected) and 14,096 iterations, 9.4% and 9.3% fewer than the old deck's 3523 and 15,548, and 482 s of analysis time against 442 s, another sign that the load on the machine sets the wall time as much as the deck does.
+
+The levers left are the truncation tolerance and the device count, and neither is the bench's. xtrtol at 4 in place of 7 costs about a quarter more points (see Timestep stops with the new pulse line), and the bench's own devices are 196 of 4763 (kit buffers on the inputs, the clock and the Q loads).
+
+### Access passed at 0 ns when no read changed every bit
+
+The access measure took a read only if all sixteen Q outputs changed, and printed 0 ns when no read did. A read sequence whose words share bits gave reads_measured = 0 and t_access_ns = 0, which the access row (at most 12 ns) passes.
+
+Fix: each read's access now runs from RWL to the later of every StrongARM decision (sa or sab falling through mid-supply) and every Q crossing before the read is judged, the last crossing where a Q crosses more than once. The latch decides in every read, so every read gives a figure. A read in which some latch does not decide gives none, and the run then prints no t_access_ns, so the row fails. The searches for the two latch outputs, one of which never falls in a read, are on the bench's may_fail list beside t_flip. Reads are found as CLK rises with chk high a quarter period later, which holds for chk launched at the rise (recalibration stimulus) or at the fall before it (the macro and addressing stimuli). A read is now judged 0.5 ns before CLK falls at the bench's clock node, where it was judged 0.5 ns before chk fell, about 0.55 ns after CLK fall.
+
+On the saved raw file of the profile run the new measure gives the same 1.783 ns and 32 reads, because in the checkerboard every Q changes after its latch has decided.
+
+The repeat-bits case (tests/cases/macro_repeat_bits.sp, `make macro_repeat_bits` at 189e02a, tt, 0.8 V, extracted array) writes the row number into every nibble of rows 0 to 15 and reads rows 0, 0 and 1 to 7, so each read changes no bit or four to twelve bits of Q, and the old measure would have measured none of its reads. It gave 0 bit errors, 9 of 9 reads measured and an access of 1.766 ns (least split 264.9 mV, 15.3 minutes), against 1.801 ns in the pattern run of the same revision. No row reads this bench.
+
+### Read figures from a run that ended early
+
+A run that stopped before its last read still printed bit_errors = 0 and split_min_mv = 1000 (the start value), beside a failed strobe search. The failed search voided the run, but a bench whose rows read these figures should not print them. A run that finds fewer reads than it made now prints neither, and no access time.
