@@ -11,6 +11,15 @@ write margin at the calibrated assist code, row 0 written by ctrl_timing's pulse
 .csparam period = {period}
 .csparam lead = {lead}
 
+* FIXED-CODE AND STRESSED-BUTTERFLY MODES
+* fixed_code from 0 to 7 runs the one trial at that code in place of the search, for the write
+* Vmin table. butterfly_stress = 1 takes the butterfly with the seventeenth driver's stress on,
+* which measures the margin that the stress takes out. Both stay off in the sign-off rows.
+.param fixed_code = -1
+.param butterfly_stress = 0
+.csparam fixed_code = {fixed_code}
+.csparam butterfly_stress = {butterfly_stress}
+
 * SIMULATOR
 * The same Newton limit and 1 pS a node as the macro benches, against the stops met in writes
 * at sf_cold. reltol is 1e-3 in place of the configuration's 1e-4, which more than halves the run
@@ -251,9 +260,11 @@ VPRE16 pre16_src 0 0
 RPRE16 pre16_src PRE_WN16 1k
 VWBLB16 wblb16_src 0 {vdd}
 RWBLB16 wblb16_src WBLB16 1k
+VSTR16 str16_src 0 0
+RSTR16 str16_src STRESS16 1k
 XC16 WWL16 0 WBL16 WBLB16 VDD16 VDD16 VDDC16 VDD16 0 sram_cell10t
 XL16 VDDC16 WBL16 WBLB16 VDD16 VDD16 VDD16 0 column_load
-XD16 D16 WEN16 0 WBL16 WBLB16 VDD16 0 write_driver
+XD16 D16 WEN16 STRESS16 WBL16 WBLB16 VDD16 0 write_driver
 XA16 AEN GCODE0 GCODE1 GCODE2 VDDC16 VDD16 0 write_assist
 XP16 VDD16 PRE_WN16 VDD16 VDD16 WBL16 WBLB16 VDD16 precharge
 
@@ -321,6 +332,28 @@ let trials = 0
 let cycle = 0
 let clean = 1
 let code = 0
+let fixed = fixed_code
+if fixed >= 0
+  let code = fixed
+  let low = fixed
+  let high = fixed + 1
+  let bit0 = supply * (code - 2 * floor(code / 2))
+  let bit1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let bit2 = supply * floor(code / 4)
+  alter vcode0 dc = $&bit0
+  alter vcode1 dc = $&bit1
+  alter vcode2 dc = $&bit2
+  let guard = code + 1
+  if guard > 7
+    let guard = 7
+  end
+  let gbit0 = supply * (guard - 2 * floor(guard / 2))
+  let gbit1 = supply * (floor(guard / 2) - 2 * floor(guard / 4))
+  let gbit2 = supply * floor(guard / 4)
+  alter vguard0 dc = $&gbit0
+  alter vguard1 dc = $&gbit1
+  alter vguard2 dc = $&gbit2
+end
 tran 50p $&run_end 0 1n
 while low < high
   let trials = trials + 1
@@ -356,6 +389,10 @@ while low < high
     let writes = writes - 1
   end
   let clean = errors eq 0
+  if fixed >= 0
+    let code_pass = errors eq 0
+    break
+  end
   if errors = 0
     let high = code
   else
@@ -393,7 +430,12 @@ while low < high
 end
 
 * KEPT CODE
-let cal_fail = low gt 7
+if fixed >= 0
+  let cal_fail = 1 - code_pass
+  print code code_pass
+else
+  let cal_fail = low gt 7
+end
 print code cal_fail trials
 
 * LEVEL AT THE KEPT CODE
@@ -409,13 +451,15 @@ print vddc_mv vddc_wwl_mv
 * WRITE BUTTERFLY
 * The halts on time would be errors in the DC analysis, so they go, and the save list with them.
 delete all
-save v(vddc16) v(xc16.q) v(xc16.qb) v(sweep)
+save v(vddc16) v(xc16.q) v(xc16.qb) v(sweep) v(wbl16)
 alter vfv dc = $&vddc_low
 alter rfv = 1
 alter vwwl16 dc = $&supply
 alter vwen16 dc = $&supply
 alter vpre16 dc = $&supply
 alter vforce dc = 1
+let stress_on = supply * butterfly_stress
+alter vstr16 dc = $&stress_on
 
 * Steps of 20 mV move the margin by less than 0.5 mV against 10 mV, for half the time.
 * write_qb_forced marks the points of the second curve, where QB is forced and Q follows.
@@ -425,7 +469,8 @@ let write_q = v(xc16.q)
 let write_qb = v(xc16.qb)
 let write_qb_forced = v(sweep) gt (supply + 0.01)
 let butterfly_vddc = v(vddc16)
-write wm.raw write_q write_qb write_qb_forced butterfly_vddc
+let butterfly_wbl = v(wbl16)
+write wm.raw write_q write_qb write_qb_forced butterfly_vddc butterfly_wbl
 .endc
 
 .end

@@ -13,10 +13,17 @@ XMEN1 WBLB WEN N1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMD1 N1 D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * CALIBRATION STRESS
-* While STRESS is high a minimum NMOS follower holds the low bitline about 60 mV above ground
-* against the stack. The level is a ratio of two NMOS, so it moves little with the skewed
-* corners. On the precharged high bitline the follower is off.
-XMST0 VDD STRESS WBL VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
-XMST1 VDD STRESS WBLB VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1
+* While STRESS is high an NMOS follower holds the low bitline up against the stack, so that a
+* pass at one code leaves margin at the code kept above it. The weakest of row 0's 16 cells sits
+* about 1.77 sigma below the mean and the weakest of the array's 256 about 2.80, so the stress
+* must take out 60 mV plus one sigma (15 to 16 mV) of write margin. We take no credit for the
+* code step, which is -1.3 to 24 mV, and ask for 76 mV.
+* The cost of a level depends on the cell. On the seventeenth cell's butterfly at 0.8 V, 0.8u
+* takes 100 mV at fs_hot (the least), 109 at tt, 116 at ff_hot, 167 at ss_cold and 213 at
+* sf_cold, from levels of 97 to 149 mV. 0.6u takes only 85 mV at fs_hot, tt and ss_cold.
+* At the crossings the least is 88 mV (fs_cold), and at 1.0 V the level stays near 0.2 V.
+* On the precharged high bitline the follower is off.
+XMST0 VDD STRESS WBL VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMST1 VDD STRESS WBLB VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
 
 .ends write_driver
