@@ -4,7 +4,7 @@ PYTHON   ?= python3
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist spice layout plots regen test pytest signoff macro recal_run crossings datasheet clean
+.PHONY: all netlist spice layout plots regen test pytest signoff macro recal_run macro_stress stress_vmin crossings datasheet clean
 
 all: netlist spice rtl layout
 
@@ -88,6 +88,12 @@ macro: all
 # pattern written, RECAL, pattern read back. doc/recalibration.md holds its figures.
 recal_run: all
 	signoff sim signoff/sram10t.toml recal --corner sf_cold --samples 0 -j 1 --out build/recal
+
+# RAISED STRESS
+# One sf_cold run of the whole macro with every stress follower widened from the bench, kept out
+# of CI, so that code 0 fails at 0.8 V and calibration keeps a higher code.
+macro_stress: all
+	signoff sim signoff/sram10t.toml macro_stress --corner sf_cold --samples 0 -j 1 --out build/macro_stress
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, kept out of CI; doc/crossings.md holds the figures.
