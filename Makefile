@@ -95,6 +95,12 @@ recal_run: all
 macro_stress: all
 	signoff sim signoff/sram10t.toml macro_stress --corner sf_cold --samples 0 -j 1 --out build/macro_stress
 
+# WRITE VMIN AGAINST CODE
+# The stressed calibration write at each fixed code, bisected in supply at sf_cold and fs_cold,
+# kept out of CI. doc/calibration.md holds the table.
+stress_vmin: all
+	$(PYTHON) scripts/stress_vmin.py --build build/stress_vmin --out doc/stress_vmin.csv
+
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, kept out of CI; doc/crossings.md holds the figures.
 CROSSINGS := ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold
