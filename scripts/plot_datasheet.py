@@ -161,12 +161,42 @@ def plot_leakage(build, out):
     save(figure, out / "leakage_temperature.png")
 
 
+# WRITE VMIN
+def plot_write_vmin(out):
+    with (ROOT / "doc" / "stress_vmin.csv").open() as table:
+        rows = list(csv.DictReader(line for line in table if not line.startswith("#")))
+    figure, axis = plt.subplots(figsize=(5, 3.4))
+    for index, corner in enumerate(("sf_cold", "fs_cold")):
+        found = [row for row in rows if row["corner"] == corner]
+        if len(found) != 8 or any(not row["lowest_pass_v"] for row in found):
+            raise ValueError(f"the write Vmin table lacks a passing supply for some code at {corner}")
+        codes = [int(row["code"]) for row in found]
+        supplies = [float(row["lowest_pass_v"]) for row in found]
+        # A code that still passed at the table's lowest supply is drawn as a bound only
+        bounded = [bool(row["highest_fail_v"]) for row in found]
+        axis.plot(codes, supplies, color=f"C{index}", label=corner)
+        axis.plot([c for c, b in zip(codes, bounded) if b], [v for v, b in zip(supplies, bounded) if b], "o",
+                  color=f"C{index}")
+        axis.plot([c for c, b in zip(codes, bounded) if not b], [v for v, b in zip(supplies, bounded) if not b],
+                  "v", color=f"C{index}")
+    axis.set_xlabel("ACODE")
+    axis.set_ylabel("Lowest supply that writes [V]")
+    axis.set_title("Stressed calibration write, row 0, 1 MHz (v: no failure found)", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, out / "write_vmin.png")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "datasheet")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--only-vmin", action="store_true", help="draw the write Vmin plot alone, from its committed table")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
+    plot_write_vmin(args.out)
+    if args.only_vmin:
+        return
     plot_butterflies(args.build, args.out)
     plot_offset(args.build, args.out)
     plot_vddc(args.out)

@@ -11,11 +11,12 @@ CONFIG = "crossings/sram10t_crossings.toml"
 CORNERS = ["sf_cold", "fs_cold"]
 
 # A supply is on a 10 mV grid, held in mV so that the bisection stays exact.
-LOW_MV = 500
+LOW_MV = 450
 HIGH_MV = 800
 
 # At 0.5 V and sf_cold the word line rises about 150 ns after CLK, past the 20 ns high phase of
-# the 25 MHz clock, so the table is taken at 1 MHz. The clock then never decides a write.
+# the 25 MHz clock, so the table is taken at 1 MHz. The clock then decides no write above 0.45 V.
+# At 0.40 V and fs_cold the word line does not rise within the 500 ns high phase at all.
 PERIOD = "1e-6"
 
 
@@ -46,7 +47,7 @@ def write_vmin(corner, code, top_mv, build):
         if top_mv == HIGH_MV or not trial(corner, code, HIGH_MV, build):
             return None, HIGH_MV
         top_mv = HIGH_MV
-    if trial(corner, code, LOW_MV, build):
+    if top_mv == LOW_MV or trial(corner, code, LOW_MV, build):
         return LOW_MV, None
     passing, failing = top_mv, LOW_MV
     while passing - failing > 10:
