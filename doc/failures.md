@@ -269,3 +269,19 @@ Fix: calibrate() returns the code into a scalar, which the task copies into its 
 ## Model's failure record repeated one temperature
 
 At ss_cold, sf_cold, ff_hot and fs_hot the failure record was taken at the reference temperature, at -20 C and at 85 C, so the reference rows appeared twice and 27 C was missing. It now runs at -20, 27 and 85 C at every corner.
+
+## Calibration stress
+
+### Stressed write passed at code 0 everywhere
+
+With the 0.15/0.28 pull-ups and 0.30/0.18 access devices, the 0.2/0.13 follower took only 26 to 60 mV out of a write margin of 355 to 389 mV (seventeenth cell's butterfly with and without the stress, 0.8 V, nominal), so code 0 passed at every corner and calibration kept code 1 in every run. The stress had been set for the earlier, weaker cell.
+
+Fix: the follower is 0.8/0.13. It takes 100 to 213 mV over the five corners, against the 76 mV that the array's weakest cell needs (doc/calibration.md). Code 0 still passes at 0.8 V, which is expected of a cell with this much margin.
+
+### Fixed-code wm runs void below 0.6 V
+
+At sf_cold and 0.6 V the first write's word line rose 26 ns after CLK, after the 20 ns high phase of the 25 MHz clock. The run stopped at its CLK-fall check with no word-line pulse, its measures of the pulse failed, and signoff voided it. The write Vmin runs use a 1 MHz clock for that reason. At 1 MHz the word line still does not rise within the high phase at 0.45 V (sf_cold) and 0.40 V (fs_cold), and `make stress_vmin` first stopped there with no verdict. Each corner's range now ends above that supply, and a run without a verdict still stops the table.
+
+### Bitline level read where the cell feeds it
+
+The first level printed by the wm bench was the low bitline with Q forced to the supply, 132.6 mV at tt without any stress, because the access device then drives the cell's current into the bitline. The bench now prints the level with Q forced to 0, where the access device carries no current and only the follower and the stack set it.
