@@ -25,10 +25,8 @@ write margin at the calibrated assist code, row 0 written by ctrl_timing's pulse
 * at sf_cold. reltol is 1e-3 in place of the configuration's 1e-4, which more than halves the run
 * time and lowers the margin by a few mV. Plain Newton from the cold start never converges on
 * this circuit within its 100 iterations, and gmin stepping then does, so noopiter goes to the
-* stepping at once. trtol is 20 in place of 7, so the stretches between the pulse edges take
-* longer steps. That cuts the transient's time points by about 40% and moves the margin by less
-* than 1.2 mV, mostly through a VDDC minimum taken on fewer points.
-.options klu noinit itl4=40 rshunt=1e12 reltol=1e-3 noopiter trtol=20
+* stepping at once.
+.options klu noinit itl4=40 rshunt=1e12 reltol=1e-3 noopiter
 
 * SUPPLY
 * The seventeenth column has a supply of its own, so that nothing in the row moves it during
