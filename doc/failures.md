@@ -285,3 +285,9 @@ At sf_cold and 0.6 V the first write's word line rose 26 ns after CLK, after the
 ### Bitline level read where the cell feeds it
 
 The first level printed by the wm bench was the low bitline with Q forced to the supply, 132.6 mV at tt without any stress, because the access device then drives the cell's current into the bitline. The bench now prints the level with Q forced to 0, where the access device carries no current and only the follower and the stack set it.
+
+### Timestep stops in the wm bench with trtol 20
+
+To cut the wm bench's cost, trtol was raised from 7 to 20, which took 40% of the transient's time points away and moved the margin by at most 1.2 mV at tt and sf_cold. In 20 fixed-seed samples at sf_cold, samples 16 and 17 then stopped with "timestep too small" in the first write, at 7.02 ns on the bench's clock buffer and at 5.52 ns on its input. The same samples run through with trtol 7.
+
+Fix: trtol is back at 7. The longer steps let a gate edge jump far enough that Newton fails, which is the stop met before on this kit, and 500 samples in CI leave no room for it.
