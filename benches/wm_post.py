@@ -25,9 +25,11 @@ def main():
     butterfly = Butterfly.from_curves(q[~second], qb[~second], qb[second], q[second])
     print(f"wm_mv = {write_margin(butterfly, 0) * 1e3:.2f}")
 
-    # The low bitline with Q forced to 0, where the access device carries no current
-    wbl = np.asarray(sweep["v(butterfly_wbl)"])[~second]
-    print(f"wbl_mv = {wbl[0] * 1e3:.2f}")
+    # The low bitline with Q forced to 0, where the access device carries no current. Raw files
+    # written before the deck saved it have no such vector and give no figure.
+    if "v(butterfly_wbl)" in sweep:
+        wbl = np.asarray(sweep["v(butterfly_wbl)"])[~second]
+        print(f"wbl_mv = {wbl[0] * 1e3:.2f}")
 
     print(f"note: the butterfly holds VDDC at {sweep['v(butterfly_vddc)'][0] * 1e3:.0f} mV, its lowest while WWL is up "
           f"in the deciding trial, where its assist sits at the kept code")
