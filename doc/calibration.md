@@ -42,6 +42,19 @@ The wm bench keeps code 1 at every corner, as before, because code 0 still passe
 
 Twenty fixed-seed samples at sf_cold all keep code 1, with a mean of 359.36 mV and a sigma of 16.97 mV (332.25 to 404.96 mV), so mean minus 4 sigma is 291.5 mV against the specification's 60 mV. Runs: `signoff sim signoff/sram10t.toml wm --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` and `signoff sim signoff/sram10t.toml wm --corner sf_cold --samples 20`, at revision d62d80c, schematic periphery with the extracted cell. The bench committed last is the same deck.
 
+The macro itself, at sf_cold and 0.8 V with the 0.8 um follower, also keeps code 1:
+
+| Figure | Nominal | Sample 1 |
+|---|---|---|
+| bit_errors | 0 | 0 |
+| cal_fail | 0 | 0 |
+| cal_code | 1 | 1 |
+| t_access_ns | 2.140 | 2.287 |
+| split_min_mv | 222.75 | 100.29 |
+| ready_ns | 361.6 | 361.6 |
+
+Run: `signoff sim signoff/sram10t.toml macro --corner sf_cold --samples 2 --at vdd=0.8 -j 2` at revision d45ba3b, schematic periphery with the extracted array. Sample 2 was stopped unfinished.
+
 ## Write Vmin against code
 
 At 0.8 V the stress cannot make code 0 fail, so we lowered the supply with the code fixed (`--at fixed_code=N`, which runs one trial at that code in place of the search). Below about 0.6 V the word line at sf_cold rises after the 20 ns high phase of the 25 MHz clock, so these runs use a 1 MHz clock (`--at period=1e-6`), and the clock then decides no write. The supply is bisected on a 10 mV grid between 0.8 V and the lowest supply at which the word line still rises within the high phase (0.50 V at sf_cold, 0.45 V at fs_cold).
