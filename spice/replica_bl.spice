@@ -45,8 +45,10 @@ XW26 RRWL VSS VDD VSS rb_stack
 XW27 RRWL VSS VDD VSS rb_stack
 
 * REPLICA STACKS
-* Four stacks on, not more. A column's split spreads by about 13% (one sigma) at sf_cold, and
-* the least split must still clear 100 mV at 4 sigma.
+* Four stacks on against the load of three columns, so the replica falls 4/3 as fast as a read
+* bitline. With four against one column, the weakest read stack of the array (its access device
+* 100 mV above nominal) kept only 100 mV of split at SAE at sf_cold. Mismatch of the read stacks
+* sets that tail, and only a longer discharge covers it. The 48 stacks are three columns of 16.
 XS0 RRWL VDD RBLR VSS rb_stack
 XS1 RRWL VDD RBLR VSS rb_stack
 XS2 RRWL VDD RBLR VSS rb_stack
@@ -63,15 +65,59 @@ XS12 VSS VSS RBLR VSS rb_stack
 XS13 VSS VSS RBLR VSS rb_stack
 XS14 VSS VSS RBLR VSS rb_stack
 XS15 VSS VSS RBLR VSS rb_stack
+XS16 VSS VSS RBLR VSS rb_stack
+XS17 VSS VSS RBLR VSS rb_stack
+XS18 VSS VSS RBLR VSS rb_stack
+XS19 VSS VSS RBLR VSS rb_stack
+XS20 VSS VSS RBLR VSS rb_stack
+XS21 VSS VSS RBLR VSS rb_stack
+XS22 VSS VSS RBLR VSS rb_stack
+XS23 VSS VSS RBLR VSS rb_stack
+XS24 VSS VSS RBLR VSS rb_stack
+XS25 VSS VSS RBLR VSS rb_stack
+XS26 VSS VSS RBLR VSS rb_stack
+XS27 VSS VSS RBLR VSS rb_stack
+XS28 VSS VSS RBLR VSS rb_stack
+XS29 VSS VSS RBLR VSS rb_stack
+XS30 VSS VSS RBLR VSS rb_stack
+XS31 VSS VSS RBLR VSS rb_stack
+XS32 VSS VSS RBLR VSS rb_stack
+XS33 VSS VSS RBLR VSS rb_stack
+XS34 VSS VSS RBLR VSS rb_stack
+XS35 VSS VSS RBLR VSS rb_stack
+XS36 VSS VSS RBLR VSS rb_stack
+XS37 VSS VSS RBLR VSS rb_stack
+XS38 VSS VSS RBLR VSS rb_stack
+XS39 VSS VSS RBLR VSS rb_stack
+XS40 VSS VSS RBLR VSS rb_stack
+XS41 VSS VSS RBLR VSS rb_stack
+XS42 VSS VSS RBLR VSS rb_stack
+XS43 VSS VSS RBLR VSS rb_stack
+XS44 VSS VSS RBLR VSS rb_stack
+XS45 VSS VSS RBLR VSS rb_stack
+XS46 VSS VSS RBLR VSS rb_stack
+XS47 VSS VSS RBLR VSS rb_stack
 
 * COLUMN LOADS
-XCRBL RBLR VSS cparasitic c=7.68f $ column wire, as in sram_array
-XMPRE RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 $ matches the column's precharge device
-XMEQD RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ one drain of the equaliser, as a column has
+XCRBL1 RBLR VSS cparasitic c=7.68f $ column wire, as in sram_array
+XMPRE1 RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1 $ matches the column's precharge device
+XMEQD1 RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ one drain of the equaliser, as a column has
 * The dummy input sits over an off tail, so its source floats up as the real input's does
 * before SAE. A grounded source would give it a full channel and about 5 fF too much.
-XMSAD VDD RBLR DTAIL VSS sg13_lv_nmos w=5u l=0.16u ng=1 m=1 $ matches XMIN of sense_amp
-XMSAT DTAIL VSS VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 m=1 $ matches XMTAIL of sense_amp, held off
+XMSAD1 VDD RBLR DTAIL1 VSS sg13_lv_nmos w=5u l=0.16u ng=1 m=1 $ matches XMIN of sense_amp
+XMSAT1 DTAIL1 VSS VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 m=1 $ matches XMTAIL of sense_amp, held off
+
+XCRBL2 RBLR VSS cparasitic c=7.68f
+XMPRE2 RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMEQD2 RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMSAD2 VDD RBLR DTAIL2 VSS sg13_lv_nmos w=5u l=0.16u ng=1 m=1
+XMSAT2 DTAIL2 VSS VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 m=1
+
+XCRBL3 RBLR VSS cparasitic c=7.68f
+XMPRE3 RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMEQD3 RBLR PRE_RN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMSAD3 VDD RBLR DTAIL3 VSS sg13_lv_nmos w=5u l=0.16u ng=1 m=1
+XMSAT3 DTAIL3 VSS VSS VSS sg13_lv_nmos w=1.5u l=0.3u ng=1 m=1
 
 * DETECTOR AND SAE DRIVER
 * Each stage is skewed towards the edge that fires SAE. The reset edges have the whole low phase.
