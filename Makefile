@@ -133,3 +133,12 @@ model_params: all
 
 model_records:
 	$(PYTHON) scripts/model_records.py
+
+# READ SPLIT DISTRIBUTION
+# Twenty mismatch samples of the read_split bench at sf_cold and at ss_cold, kept out of CI.
+# doc/read_split.csv holds each sample's figures and doc/read_split.md the distribution.
+.PHONY: read_split_mc
+
+read_split_mc: all
+	signoff sim signoff/sram10t.toml read_split --corner sf_cold,ss_cold --samples 20 -j 1 --out build/read_split_mc
+	$(PYTHON) scripts/read_split_table.py build/read_split_mc doc/read_split.csv --revision $$(git rev-parse --short HEAD)
