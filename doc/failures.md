@@ -269,3 +269,31 @@ Fix: calibrate() returns the code into a scalar, which the task copies into its 
 ## Model's failure record repeated one temperature
 
 At ss_cold, sf_cold, ff_hot and fs_hot the failure record was taken at the reference temperature, at -20 C and at 85 C, so the reference rows appeared twice and 27 C was missing. It now runs at -20, 27 and 85 C at every corner.
+
+## Read split
+
+### Least read split at 100 mV in the sf_cold mismatch sample
+
+The macro's least read split at SAE was 223.3 mV in the nominal sf_cold run but 100.49 mV in the first fixed-seed mismatch sample and 122.7 mV in the second (CI run of af9f8af, extracted array, code 1). We ran the first sample again by hand from signoff's own deck at 2dec1b0, with a `write` added and the replica nodes saved, and got 100.491 mV again. The instance parameters of every read stack were printed from the same netlist and seed.
+
+The worst read is the 14th (row 13, a one, so RBL falls), column 7. At SAE its RBL was at 0.664 V against 0.531 V in the nominal run, while RBLB was at 0.764 V in both runs (0.5 mV apart). The access device of that read stack has a delvto of +99.7 mV (3.6 sigma of the kit's 27.9 mV for 0.15/0.13 um), and its data device -4.1 mV. Over all 512 read accesses of the sample, the low level's shift from nominal follows 1.18 mV per mV of the access device's delvto and 0.83 mV per mV of the data device's (R2 of 0.90), with a sigma of 43 mV. The other terms are small:
+- Replica stacks and SAE path: the sample's four replica access devices sit at -20.3, +16.6, -21.1 and -24.5 mV, and SAE came 26 ps early on average over the 32 reads (3% of 0.84 ns), 6 ps early in the worst read.
+- High side: every read bitline starts the read about 28 mV above VDD, pushed up when PRE_RN rises. In columns 1 to 14, where the high side is RBLB it then loses 48 to 91 mV before SAE, and where it is RBL 13 to 27 mV. The array puts RBLB of each column beside RBLB of its mirrored neighbour (3.94 fF of the 12.05 fF of extracted wire), and in the checkerboard that neighbour is the low side. The RBLB high side loses about 0.21 of the neighbour's fall (fit over 224 reads). This loss is the same in the nominal run, so it is not what the sample lost.
+
+So the weakest read stack of the array sets the figure, and the replica, which averages its own four stacks, cannot track it. The only cure in the read path is a longer discharge before SAE.
+
+Fix, in replica_bl: four stacks on against the load of three columns (48 stacks, three column wires, three dummy inputs and three precharge and equaliser copies), so the replica falls 4/3 as fast as a read bitline instead of four times. RWL to SAE at sf_cold went from 0.84 to about 1.4 ns. Variants on read_split at sf_cold (`signoff sim signoff/sram10t.toml read_split --corner sf_cold --samples 4`, extracted array) were compared by their mean split over the four samples: 298 mV as it was, 418 mV with two stacks on against one column, 413 mV with four against two columns, 477 mV with three against two, 523 mV with the chosen replica and 596 mV with three against three.
+
+Added devices in replica_bl come before the array in the netlist, so a fixed seed gives the array other draws than before. The mismatch samples after the fix are therefore new draws, not the old ones with a new replica.
+
+Macro runs after the fix (revision 25cd37f, extracted array, decks typed out by `signoff sim signoff/sram10t.toml macro --corner sf_cold --samples 2` and run by hand with ngspice, the mismatch samples with the kit's mismatch libraries and seeds 1 and 2 as CI runs them, ss_cold nominal with its corner's libraries):
+
+| Run | split_min_mv | t_access_ns | bit_errors | cal_code | RWL to SAE (ns) |
+|---|---|---|---|---|---|
+| sf_cold sample 1 | 230.1 | 3.474 | 0 | 1 | 1.34 to 1.45 |
+| sf_cold sample 2 | 226.1 | 3.557 | 0 | 1 | 1.50 to 1.56 |
+| ss_cold | 473.9 | 5.587 | 0 | 1 | 2.36 to 2.43 |
+
+Before the fix the same runs gave 100.5 mV at 2.287 ns, 122.7 mV at 2.428 ns and 255.8 mV at 3.678 ns (CI run of af9f8af). The ss_cold access grew by 1.9 ns while SAE moved by only 1.04 ns. The low side there ends at 0.21 V on average, and we read the rest as the latch deciding more slowly with one input that low, which was not checked on the latch's own nodes. The access stays within 6 ns, half the specification's 12 ns, by 0.41 ns.
+
+In the new sample 1 the worst split (read 9, column 14) has its high side 143 mV down through the neighbour coupling, so that coupling, which the array's layout sets, is now as large a term as the weak stack.
