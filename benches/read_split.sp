@@ -85,7 +85,9 @@ cq13 q13 0 10f
 cq14 q14 0 10f
 cq15 q15 0 10f
 
-.options noinit klu reltol=1e-3 maxord=2
+* trtol of 4 in place of 7, because three of forty mismatch samples stopped with timestep too
+* small in the second read, 1.8 to 4.9 ns after CLK rose (see Design failures).
+.options noinit klu reltol=1e-3 maxord=2 trtol=4
 
 .control
 save vdd clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.rwl5 xcore.rwl10
@@ -99,7 +101,6 @@ save vdd clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xc
 + xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
 + xcore.rblb0 xcore.rblb1 xcore.rblb2 xcore.rblb3 xcore.rblb4 xcore.rblb5 xcore.rblb6 xcore.rblb7
 + xcore.rblb8 xcore.rblb9 xcore.rblb10 xcore.rblb11 xcore.rblb12 xcore.rblb13 xcore.rblb14 xcore.rblb15
-set xtrtol=7
 tran 1n 115n uic
 rusage totaltime
 write read_split.raw

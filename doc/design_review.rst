@@ -161,11 +161,11 @@ met while building the first cut are added at the end.
      - The walking-one and walking-zero passes are four benches, each with its own row, that write all 16 rows and read back half of them, so that they run side by side
      - own rows pattern_addressing_one_low, pattern_addressing_one_high, pattern_addressing_zero_low and pattern_addressing_zero_high
    * - 25
-     - The calibration stress no longer decides a code
-     - With the new cell the stressed write passes at code 0 in every wm run made (five corners with 20 samples each, four crossings, sf_cold down to 0.65 V), so calibration always keeps code 1, whose collapse is about 20 mV
+     - The calibration stress no longer decided a code
+     - With the new cell the 0.2/0.13 follower took only 26 to 60 mV out of the write margin, and the stressed write passed at code 0 in every wm run made (five corners with 20 samples each, four crossings, sf_cold down to 0.65 V), so a pass on row 0 said nothing about the array's weakest cell
      - costs the assist's purpose
-     - Not fixed here. The 60 mV stress was set for the earlier cell; a stress sized to the new margin has to be chosen with the half-select margin at the codes that it would then keep, and it lengthens every macro run by six cycles a failing code
-     - own pending row calibration_stress
+     - The array's weakest cell sits about one sigma below row 0's, so the stress must take out the specification's 60 mV plus one sigma (76 mV); the follower is now 0.8/0.13, which takes 99.9 mV (fs_hot) to 212.6 mV (sf_cold) and 87.5 mV at the fs_cold crossing. Code 0 still passes at 0.8 V, so the search decides only where the cell is weaker: at sf_cold below 0.53 V, and in a macro run at 0.8 V with the followers widened from the bench, where calibration kept code 7 and the pattern passed, the half-selected rows holding at that code
+     - wm bench with its stressed butterfly (doc/calibration.md), `make stress_vmin`, `make macro_stress` at e2add6a
    * - 26
      - CI was over its 75-minute budget
      - Every macro cycle, read or write, rippled the seven-stage write delay line at CLK rise and again at CLK fall, and a third of a wm run's Newton iterations went into three cold-start operating points; the CI run of 1a3e3b1 took 92.9 minutes
@@ -178,3 +178,21 @@ met while building the first cut are added at the end.
      - costs the controller at low supply
      - The routed design is timed again at the slow corner with every cell delay scaled by the measured ratio: 2.28 ns of slack at 25 MHz, the macro's clock at 0.8 V. The datasheet gives 50 MHz at 0.9 V typical only
      - `make ctrl_delay_ratio` (benches/ctrl_path.sp and the scaled timing run), doc/controller.md
+   * - 28
+     - The replica could not see the array's weakest read stack
+     - In sf_cold mismatch sample 1 of the macro one read stack with its access device 99.7 mV (3.6 sigma) slow kept 100.5 mV of split at SAE against 233.5 mV nominal, because four replica stacks against one column's load fired SAE after a quarter of a stack's discharge and the replica's average of four stacks cannot follow one cell
+     - costs split margin under mismatch
+     - Four replica stacks on against three columns' load, so the replica falls at 4/3 the rate of a read bitline. The macro's sf_cold samples read 230.1 and 226.1 mV, and the slowest access is 5.59 ns (ss_cold) against 3.68 ns before; split_min_mismatch now asks for the 150 mV that the replica is sized for, which also keeps the planted replica fault caught
+     - own rows split_min_mismatch_macro and split_min_mismatch, `make read_split_mc` (doc/read_split.md)
+   * - 29
+     - The access figure passed when no read was measured
+     - The macro bench took access only from reads in which all sixteen Q outputs changed and printed 0 ns when none did, so reads of words that share bits (a packet buffer's) gave reads_measured = 0 and an access of 0 ns, which the access row passes; a run cut short also printed bit_errors = 0 and a split of 1000 mV
+     - blocks release
+     - Each read's access runs from RWL to the later of every StrongARM decision and every changing Q, so every read gives a figure. A run with a read that gives none, or with fewer reads found than made, prints no access, bit error or split figure, and signoff fails those rows
+     - macro runs in CI, and `make macro_repeat_bits` (a stimulus whose reads repeat bits, 1.766 ns against the pattern's 1.801 ns at tt, revision 189e02a)
+   * - 30
+     - signoff's netlists hold two copies of shared subcircuits
+     - signoff writes each cell that a bench instances with every subcircuit below it, so rd_nand3 and rd_driver (under replica_bl and row_decoder) and kit cells such as sg13g2_buf_4 (under ctrl_timing and the bench) appear twice, and ngspice warns and keeps the first
+     - cosmetic, both copies come from one source
+     - The project's SPICE defines every subcircuit once and no kit cell, which tests/test_netlists.py checks; the copies are signoff's and stay in signoff/pending with a reason that starts with 'tool:'
+     - tests/test_netlists.py, own pending row subckt_copies
