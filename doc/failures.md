@@ -395,3 +395,7 @@ Macro runs after the fix (revision 25cd37f, extracted array, decks typed out by 
 Before the fix the same runs gave 100.5 mV at 2.287 ns, 122.7 mV at 2.428 ns and 255.8 mV at 3.678 ns (CI run of af9f8af). The ss_cold access grew by 1.9 ns while SAE moved by only 1.04 ns. The low side there ends at 0.21 V on average, and we read the rest as the latch deciding more slowly with one input that low, which was not checked on the latch's own nodes. The access stays within 6 ns, half the specification's 12 ns, by 0.41 ns.
 
 In the new sample 1 the worst split (read 9, column 14) has its high side 143 mV down through the neighbour coupling, so that coupling, which the array's layout sets, is now as large a term as the weak stack.
+
+### Timestep stops in the read_split mismatch runs
+
+Three of the forty runs of `make read_split_mc` at revision 9681ab8 stopped with timestep too small in the second read, at 61.8 ns (sf_cold sample 14) and at 22.5 and 64.9 ns (ss_cold samples 6 and 8), with ngspice naming the clock buffer's input or its first stage. The deck ran with the default trtol of 7. Copies of the three decks run by hand, with one option added at a time, showed that neither itl4 of 40 with rshunt (the macro bench's cure), reltol of 1e-4 nor gmin of 1e-10 helped sf_cold sample 14, and that trtol of 4 alone carried sf_cold sample 14 and ss_cold sample 8 to the end. The bench now runs with trtol of 4, and its two CI samples at sf_cold read 356.6 and 380.6 mV (revision 3413e2a).
