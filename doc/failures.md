@@ -398,4 +398,4 @@ In the new sample 1 the worst split (read 9, column 14) has its high side 143 mV
 
 ### Timestep stops in the read_split mismatch runs
 
-Three of the forty runs of `make read_split_mc` at revision 9681ab8 stopped with timestep too small in the second read, at 61.8 ns (sf_cold sample 14) and at 22.5 and 64.9 ns (ss_cold samples 6 and 8), with ngspice naming the clock buffer's input or its first stage. The deck ran with the default trtol of 7. Copies of the three decks run by hand, with one option added at a time, showed that neither itl4 of 40 with rshunt (the macro bench's cure), reltol of 1e-4 nor gmin of 1e-10 helped sf_cold sample 14, and that trtol of 4 alone carried sf_cold sample 14 and ss_cold sample 8 to the end. The bench now runs with trtol of 4, and its two CI samples at sf_cold read 356.6 and 380.6 mV (revision 3413e2a).
+Three of the forty runs of `make read_split_mc` at revision 9681ab8 stopped with timestep too small in the second read, at 61.8 ns (sf_cold sample 14) and at 22.5 and 64.9 ns (ss_cold samples 6 and 8), with ngspice naming the clock buffer's input or its first stage. The deck ran with the default trtol of 7. We ran copies of the three decks by hand. itl4 of 40 with rshunt (the macro bench's cure) carried ss_cold sample 6 to the end but not the other two, and adding reltol of 1e-4 or gmin of 1e-10 to it did not carry sf_cold sample 14 either. trtol of 4 alone carried all three to the end. The bench now runs with trtol of 4, and its two CI samples at sf_cold read 356.6 and 380.6 mV (revision 3413e2a).
