@@ -30,9 +30,9 @@ Inputs should change at CLK fall, so they have half a period of setup and of hol
 | 1 | 1 | 0 | Read of word A, Q valid one access time after CLK rise |
 | 1 | 1 | 1 | Write of D to word A |
 
-- **Read.** Precharge ends at CLK rise and the addressed read word line (RWL) rises. A replica column with four stacks on discharges four times faster than a data column, and when it trips its detector the sense enable (SAE) fires all sixteen StrongARM latches and ends RWL. Q changes once the SR latch behind each StrongARM has flipped.
+- **Read.** Precharge ends at CLK rise and the addressed read word line (RWL) rises. A replica column with four stacks on against the load of three data columns discharges at 4/3 the rate of a data column, and when it trips its detector the sense enable (SAE) fires all sixteen StrongARM latches and ends RWL. Q changes once the SR latch behind each StrongARM has flipped.
 - **Write.** The write drivers pull one write bitline of each column low, and the write word line (WWL) rises. Within the pulse each column's header opens and the code's pull-downs lower VDDC against a keeper, and the header restores VDDC before WWL falls. Half-selected cells in the same column see the lowered VDDC with their WWL off.
-- **Calibration.** After RST_N rises, the controller writes 0xAAAA, 0x5555 and 0xAAAA to row 0 with a stressed write, reads each back, and steps the code from 0 until all three reads pass. It keeps that code plus one (7 stays 7) and raises READY. When code 7 fails, CAL_FAIL rises with code 7 kept. Row 0 holds 0xAAAA afterwards.
+- **Calibration.** After RST_N rises, the controller writes 0xAAAA, 0x5555 and 0xAAAA to row 0 with a stressed write, reads each back, and steps the code from 0 until all three reads pass. It keeps that code plus one (7 stays 7) and raises READY. When code 7 fails, CAL_FAIL rises with code 7 kept. Row 0 holds 0xAAAA afterwards. The stress holds the low write bitline up through an NMOS follower in each write driver, which takes 100 to 213 mV out of the write margin at 0.8 V, more than the 76 mV by which the array's weakest cell can fall short of row 0's weakest (doc/calibration.md).
 - **Recalibration.** A rising edge of RECAL while READY is high completes the access in flight, lowers READY at the next CLK fall, saves row 0, repeats the search and writes row 0 back, after a CAL_FAIL too, before READY rises again. READY is low for 8 cycles when code 0 passes and at most 50. A level held high does not start it again, and an edge while READY is low is dropped.
 
 In the model, a calibration made anywhere in 0.8 to 1.0 V and -20 to 85 C keeps code 1 on every one of 200 dies at every corner, and a normal write at that code still has at least 286.2 mV of margin on the weakest of the 256 cells after any drift inside the range (sf_cold, used at 0.8 V and -20 C; model drift record of revision 587f72e). No drift inside the operating range therefore requires RECAL. RECAL is for a supply or temperature that leaves the range the macro was calibrated for, and for a host that wants the code taken again after a long idle period. The model gives no figure outside the range.
@@ -101,6 +101,10 @@ Access time against temperature at 0.8 V. Lines are the model with each corner's
 ![VDDC against code](plots/vddc_code.png)
 
 VDDC settled within the write pulse against the code at 0.8 V, from the model bench's assist runs at 167d628 (schematic assist and column loads).
+
+![Write Vmin against code](plots/write_vmin.png)
+
+Lowest supply at which the stressed calibration write passes on row 0 at each fixed code, at sf_cold and fs_cold on nominal devices, with a 1 MHz clock so that the word line rises within the high phase at these supplies (`make stress_vmin` at 6855a3a, wm bench, extracted cell with the schematic periphery). At 0.8 V every code passes, so calibration keeps code 1. At sf_cold codes 0 to 4 fail at 0.52 V and codes 5 to 7 still pass, and calibration there would keep code 6. At fs_cold every code still passes at 0.45 V.
 
 ![Butterflies](plots/butterflies.png)
 
