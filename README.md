@@ -18,7 +18,7 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
       |             |              | WBL/WBLB      | RBL/RBLB | VDDC
    +--v---------+ +-v-----------+  |               |          |
    | row_decoder| | replica_bl  +--+--- SAE -------+          |
-   | 2x 2-to-4  | | 2 of 16     |  +----------------------------------+
+   | 2x 2-to-4  | | 4 of 48     |  +----------------------------------+
    | NAND pre-  | | stacks on   |  | sram_array: 16 x 16 sram_cell10t |
    | decode     | +-------------+  +----------------------------------+
    +--+---------+                     ^ RWL[15:0] WWL[15:0]
@@ -86,6 +86,16 @@ The controller's flow, its routed netlist and its delay at 0.8 V (doc/controller
 The recalibration run at sf_cold, kept out of CI (doc/recalibration.md):
 
     make recal_run
+
+The calibration stress: the write Vmin of each fixed code at sf_cold and fs_cold, and the whole macro at sf_cold with the stress followers widened from the bench so that calibration keeps a code above 1, both kept out of CI (doc/calibration.md):
+
+    make stress_vmin
+    make macro_stress
+
+The read split of twenty mismatch samples at sf_cold and ss_cold (doc/read_split.md), and the whole macro at tt reading words that repeat bits of the word before, both kept out of CI:
+
+    make read_split_mc
+    make macro_repeat_bits
 
 The model's parameter files at the five corners and its longer records (doc/model.md):
 
