@@ -156,5 +156,5 @@ model_records:
 .PHONY: read_split_mc
 
 read_split_mc: all
-	signoff sim signoff/sram10t.toml read_split --corner sf_cold,ss_cold --samples 20 -j 1 --out build/read_split_mc
+	signoff sim signoff/sram10t.toml read_split --corner sf_cold,ss_cold --samples 20 -j 4 --out build/read_split_mc
 	$(PYTHON) scripts/read_split_table.py build/read_split_mc doc/read_split.csv --revision $$(git rev-parse --short HEAD)
