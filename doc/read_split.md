@@ -25,3 +25,12 @@ read_split reads rows 0, 5 and 10 with their power-up data. Nominal runs at revi
 ## Mismatch
 
 `make read_split_mc` runs twenty fixed-seed samples at sf_cold and at ss_cold and writes doc/read_split.csv, one row a sample.
+
+Twenty samples a corner at revision 3ce9258, `make read_split_mc` (`signoff sim signoff/sram10t.toml read_split --corner sf_cold,ss_cold --samples 20 -j 4`), extracted array with the schematic periphery, 0.8 V. The figures of each sample are in doc/read_split.csv; over the samples of a corner:
+
+| Corner | Least split, mean (mV) | Least split, sigma (mV) | Least split, least (mV) | Mean split, mean (mV) | RWL to SAE, mean and range (ns) |
+|---|---|---|---|---|---|
+| sf_cold | 323.4 | 41.9 | 226.4 (sample 11) | 495.8 | 1.48, 1.30 to 1.67 |
+| ss_cold | 362.7 | 54.9 | 238.3 (sample 11) | 569.7 | 2.44, 2.09 to 2.84 |
+
+The least split of every sample is above the 150 mV that the replica is sized for, and the mean less four sigma of the least split is 155.8 mV at sf_cold and 143.1 mV at ss_cold. The samples of the same number draw the same mismatch at the two corners, and in 20 of 20 pairs the least split falls on the same cell, so the weakest read stack sets it at both. No sample stopped on a timestep.
