@@ -164,14 +164,14 @@ met while building the first cut are added at the end.
      - The calibration stress no longer decided a code
      - With the new cell the 0.2/0.13 follower took only 26 to 60 mV out of the write margin, and the stressed write passed at code 0 in every wm run made (five corners with 20 samples each, four crossings, sf_cold down to 0.65 V), so a pass on row 0 said nothing about the array's weakest cell
      - costs the assist's purpose
-     - The array's weakest cell sits about one sigma below row 0's, so the stress must take out the specification's 60 mV plus one sigma (76 mV); the follower is now 0.8/0.13, which takes 99.9 mV (fs_hot) to 212.6 mV (sf_cold) and 87.5 mV at the fs_cold crossing. Code 0 still passes at 0.8 V, so the search decides only where the cell is weaker: at sf_cold below 0.53 V, and in a macro run at 0.8 V with the followers widened from the bench, where calibration kept code 7 and the pattern passed, the half-selected rows holding at that code
-     - wm bench with its stressed butterfly (doc/calibration.md), `make stress_vmin`, `make macro_stress` at e2add6a
+     - The array's weakest cell sits about one sigma below row 0's, so the stress must take out the specification's 60 mV plus one sigma (76 mV); the follower is now 0.8/0.13, which takes 99.9 mV (fs_hot) to 212.6 mV (sf_cold) and 87.5 mV at the fs_cold crossing. Code 0 still passes at 0.8 V at the nominal corners, so the search decides only where the cell is weaker: in the macro's sf_cold mismatch sample 2 of the CI run of 866381a, which kept code 2, at sf_cold below 0.53 V, and in a macro run at 0.8 V with the followers widened from the bench, where calibration kept code 7 and the pattern passed, the half-selected rows holding at that code
+     - wm bench with its stressed butterfly (doc/calibration.md), `make stress_vmin`, `make macro_stress` at e2add6a, pattern_mismatch in CI
    * - 26
      - CI was over its 75-minute budget
      - Every macro cycle, read or write, rippled the seven-stage write delay line at CLK rise and again at CLK fall, and a third of a wm run's Newton iterations went into three cold-start operating points; the CI run of 1a3e3b1 took 92.9 minutes
      - costs CI time
-     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep; the addressing passes run as four runs of half the reads. The CI run of bb16635 took 79.5 minutes for 564 core-minutes, still over the budget. The CI run of af9f8af, with the model, the controller's flow and the controller in the power bench added and the macro unchanged, took 72.4 minutes for 479 core-minutes of benches, its macro runs 25.6 to 29.7 minutes on that machine
-     - README bench table and CI wall time
+     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep; the addressing passes run as four runs of half the reads. The CI run of bb16635 took 79.5 minutes for 564 core-minutes, still over the budget. The CI run of af9f8af, with the model, the controller's flow and the controller in the power bench added and the macro unchanged, took 72.4 minutes for 479 core-minutes of benches, its macro runs 25.6 to 29.7 minutes on that machine. The macro deck's port inside the Icarus image, chk at the launching fall, vntol of 0.1 mV and a 2 ns step limit took about 9% of the iterations out of a tt run (189e02a) with no wall-time gain that a loaded machine shows. The CI run of 866381a took 119.8 minutes for 808 core-minutes, every bench 1.4 to 2 times slower, unchanged ones too, on the machine of a later session: over the budget again and at the 120-minute cut of a CI run. Open
+     - README bench table and CI wall time, pending row ci_time
    * - 27
      - The controller's timing at 0.8 V has no Liberty
      - The kit's slowest Liberty is 1.08 V and 125 C, so the flow's 1.401 ns of setup slack says nothing of 0.8 V; the kit's cells are 3.30 times slower at 0.8 V and ss_cold on transistors, and the read-back compare from Q to READY then misses by 1.72 ns at 50 MHz
@@ -182,7 +182,7 @@ met while building the first cut are added at the end.
      - The replica could not see the array's weakest read stack
      - In sf_cold mismatch sample 1 of the macro one read stack with its access device 99.7 mV (3.6 sigma) slow kept 100.5 mV of split at SAE against 233.5 mV nominal, because four replica stacks against one column's load fired SAE after a quarter of a stack's discharge and the replica's average of four stacks cannot follow one cell
      - costs split margin under mismatch
-     - Four replica stacks on against three columns' load, so the replica falls at 4/3 the rate of a read bitline. The macro's sf_cold samples read 230.1 and 226.1 mV, and the slowest access is 5.59 ns (ss_cold) against 3.68 ns before; split_min_mismatch now asks for the 150 mV that the replica is sized for, which also keeps the planted replica fault caught
+     - Four replica stacks on against three columns' load, so the replica falls at 4/3 the rate of a read bitline. In the CI run of 866381a the macro's sf_cold samples read 225.6 and 223.6 mV, and the slowest access is 5.60 ns (ss_cold) against 3.68 ns before, within half of the 12 ns; twenty read_split samples at sf_cold and at ss_cold (3ce9258) read 226.4 and 238.3 mV at the least; split_min_mismatch now asks for the 150 mV that the replica is sized for, which also keeps the planted replica fault caught
      - own rows split_min_mismatch_macro and split_min_mismatch, `make read_split_mc` (doc/read_split.md)
    * - 29
      - The access figure passed when no read was measured

@@ -27,29 +27,30 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic; signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision af9f8af (72.4 minutes on 8 cores), which ended in SIGNOFF PASS for both configurations.
+Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic; signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 866381a (119.8 minutes on 8 cores, over the 75-minute budget; see Benches), which ended in SIGNOFF PASS for both configurations.
 
 | Row (specification) | Limit | Figure | Run and source |
 |---|---|---|---|
 | Checkerboard and inverse after calibration, tt (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 361.5 ns | CI, extracted array |
 | Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot, sf_cold and fs_hot, code 1 kept at each | CI, extracted array |
 | Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | CI, extracted array |
-| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in both, code 1 kept | CI, extracted array |
-| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | 0 bits, code 1 kept, access 3.27 ns | CI, extracted array |
+| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in both; code 1 kept in sample 1, and code 2 in sample 2, where the stressed write at code 0 failed on row 0 (READY at 601.6 ns) | CI, extracted array |
+| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | 0 bits, code 1 kept, access 4.51 ns | CI, extracted array |
 | Walking one, tt, rows 0 to 7 and 8 to 15 read back (own rows pattern_addressing_one_low and _high) | 0 bits | 0 bits in both | CI, extracted array |
 | Walking zero, tt, the same halves (own rows pattern_addressing_zero_low and _high) | 0 bits | 0 bits in both | CI, extracted array |
-| Read access, RWL to latched Q, worst of 32 reads (access) | 12 ns | 3.68 ns (ss_cold), 1.78 ns (tt), 2.15 ns (sf_cold), 1.61 ns (fs_hot), 1.15 ns (ff_hot), 0.71 ns (ff_hot at 1.0 V); 2.29 and 2.43 ns in the sf_cold mismatch samples | CI, extracted array |
+| Read access, RWL to the later of every StrongARM decision and every changing Q, worst of 32 reads (access) | 12 ns | 5.60 ns (ss_cold), 2.44 ns (tt), 3.16 ns (sf_cold), 1.99 ns (fs_hot), 1.41 ns (ff_hot), 0.85 ns (ff_hot at 1.0 V); 3.48 and 3.54 ns in the sf_cold mismatch samples; 32 of 32 reads measured in each run | CI, extracted array |
 | Start-up without CAL_FAIL (startup) | 0 | 0 at every corner | CI, extracted array |
 | Start-up with mismatch, sf_cold (own row startup_mismatch) | 0 | 0 in both samples | CI, extracted array |
-| Least read split at SAE (own row split_min) | at least 100 mV | 223.3 mV (sf_cold) to 290.8 mV (fs_hot), 296.9 mV at 1.0 V; 100.5 and 122.7 mV in the sf_cold mismatch samples, which no row judges (own note split_macro_mismatch) | CI, extracted array |
-| Least read split, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 100 mV | 172.1 mV (sample 1) and 187.6 mV (sample 2) | CI, extracted array |
+| Least read split at SAE (own row split_min) | at least 100 mV | 400.2 mV (ff_hot) to 477.4 mV (ss_cold), 480.4 mV at 1.0 V | CI, extracted array |
+| Least read split of the whole macro, two mismatch samples at sf_cold (own row split_min_mismatch_macro) | at least 100 mV | 225.6 mV (sample 1) and 223.6 mV (sample 2) | CI, extracted array |
+| Least read split of three reads, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 150 mV | 380.6 mV (sample 1) and 356.6 mV (sample 2); 226.4 mV least of twenty samples at sf_cold and 238.3 mV at ss_cold (`make read_split_mc` at 3ce9258, doc/read_split.md) | CI, extracted array |
 | Hold SNM, 100 samples a corner | mean minus 4 sigma at least 80 mV | 271.8 mV (goal hold_snm_m4s: least mean 306.4 mV at ff_hot, greatest sigma 8.66 mV at sf_cold) | CI, extracted cell |
 | Half-select SNM at code 7's collapse, 100 samples a corner | mean minus 4 sigma at least 0 mV | 116.6 mV (least mean 168.0 mV at fs_hot, greatest sigma 12.8 mV at fs_hot) | CI, extracted cell |
 | Write margin at the calibrated code, 100 samples a corner | mean minus 4 sigma at least 60 mV | 291.2 mV (least mean 355.1 mV at sf_cold, greatest sigma 16.0 mV at tt); code 1 kept | CI, extracted cell, lumped columns |
 | Sense amplifier offset sigma, untrimmed, 100 samples a corner | 12 mV | 8.06 to 9.17 mV, the most at ff_hot | CI, schematic |
 | Array retention leakage, ff_hot | 1 uA | 0.575 uA | CI, extracted array |
-| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 135.4 uW, core and routed controller as transistors, code 1 kept by calibration | CI, extracted array, routed controller netlist |
-| Model against transistors, read access, every corner | 15% | 7.69% worst (fs_hot); 5.23% tt, 5.47% ss_cold, 5.59% ff_hot, 3.67% sf_cold | CI, model against the extracted array |
+| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 136.8 uW, core and routed controller as transistors, code 1 kept by calibration | CI, extracted array, routed controller netlist |
+| Model against transistors, read access, every corner | 15% | 4.53% worst (fs_hot); 2.83% tt, 4.19% ss_cold, 3.28% ff_hot, 2.15% sf_cold | CI, model against the extracted array |
 | Controller's self-checking bench around the model | 0 errors | 0 errors in 16 cases | ctrl_sim, logic simulation |
 | Controller outputs unknown after reset | 0 bits | 0 bits | ctrl_sim, logic simulation |
 | Controller setup slack, 50 MHz, slow Liberty (1.08 V, 125 C), 5% derate | at least 0 ns | 1.401 ns | ctrl_flow, routed layout with OpenRCX parasitics |
@@ -59,9 +60,11 @@ Figures at 0.8 V unless stated. The array is the extracted layout (capacitance o
 
 The kit has no Liberty below 1.08 V, so the controller's timing at 0.8 V is taken from a transistor bench of the kit's cells: they are 3.30 times slower at 0.8 V and ss_cold than at the slow Liberty corner, and the routed design timed again with every cell delay scaled by that ratio leaves 2.28 ns of setup slack at 25 MHz, the macro's clock at 0.8 V, and -1.72 ns at 50 MHz, on the read-back compare from Q to READY (`make ctrl_delay_ratio` at 521c762, doc/controller.md). The macro is therefore clocked at 25 MHz at 0.8 V.
 
-Three faults are planted in CI, each a patch applied to a copy. The sense amplifier's input pair at a tenth of its width is caught by the offset sigma row. All sixteen replica stacks turned on, which moves the model's access time at tt from 1.662 to 1.380 ns, is caught by split_min_mismatch (92.6 mV in sf_cold sample 1, doc/model.md). The recalibration request taken from RECAL's level in place of its rising edge is caught by the controller bench (11 errors). The planted layout fault (the substrate ties left out) is caught by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet are listed with their reasons in signoff/pending.
+The calibration's stress is set so that a pass on row 0 leaves the specification's write margin on the array's weakest cell (doc/calibration.md). At 0.8 V code 0 still passes at every nominal corner, so the search decides where the cell is weaker: in CI's sf_cold mismatch sample 2, where calibration kept code 2; at sf_cold below 0.53 V in the write Vmin table (`make stress_vmin`); and at sf_cold with the stress followers widened from the bench (`make macro_stress` at e2add6a, code 7 kept, 0 bits).
 
-The datasheet (doc/datasheet.md) has the ports, the timing and the main curves. The recalibration run at sf_cold is in doc/recalibration.md, and the model, its records and the drift record, which finds no drift inside the operating range that needs RECAL, are in doc/model.md.
+Three faults are planted in CI, each a patch applied to a copy. The sense amplifier's input pair at a tenth of its width is caught by the offset sigma row (21.16 to 21.57 mV). All 48 replica stacks turned on is caught by split_min_mismatch (135.2 and 126.8 mV in sf_cold samples 1 and 2). The recalibration request taken from RECAL's level in place of its rising edge is caught by the controller bench (11 errors). These figures are from CI. The planted layout fault (the substrate ties left out) is caught by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet are listed with their reasons in signoff/pending.
+
+The datasheet (doc/datasheet.md) has the ports, the timing and the main curves. The recalibration run at sf_cold is in doc/recalibration.md, and the model, its records and the drift record are in doc/model.md.
 
 ## Commands
 
@@ -114,27 +117,27 @@ The project needs the installed `signoff` command, which judges every row of the
 
 ## Benches
 
-Times are from the CI run of af9f8af: each run's wall time on a full machine, and the bench's sum over its runs.
+Times are from the CI run of 866381a: each run's wall time on a full machine, from its netlist to its last log, and the bench's sum over its runs.
 
 | Bench | Kind | Rows | Time a run | Runs in CI | Core-minutes in CI |
 |---|---|---|---|---|---|
-| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch | 25.6 to 29.7 min | 9 | 250.8 |
-| addressing_one_low, addressing_one_high, addressing_zero_low, addressing_zero_high | deck, the macro bench writing walking-one or walking-zero words to all rows and reading back rows 0 to 7 or 8 to 15 | pattern_addressing_one_low, _one_high, _zero_low, _zero_high (own rows) | 12.6 to 13.0 min | 4 | 51.1 |
-| power | deck, core and routed controller at 50 MHz | active_power | 14.9 min | 1 | 14.9 |
-| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.1 min | 2, and 2 for the planted replica fault | 2.2, and the fault's runs took 74 s of wall time |
-| leakage | deck, array alone | retention_leakage | 8 s | 1 | 0.1 |
-| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 2 to 5 s | 500 | 20.8 |
-| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 10 to 16 s | 500 | 104.0 |
-| offset | deck, binary search | sa_offset_sigma | 2 to 3 s | 500, and 500 for the planted fault | 14.7, and the fault's runs took 425 s of wall time |
+| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch, split_min_mismatch_macro | 41.3 to 49.3 min | 9 | 415.2 |
+| addressing_one_low, addressing_one_high, addressing_zero_low, addressing_zero_high | deck, the macro bench writing walking-one or walking-zero words to all rows and reading back rows 0 to 7 or 8 to 15 | pattern_addressing_one_low, _one_high, _zero_low, _zero_high (own rows) | 15.8 to 17.3 min | 4 | 65.2 |
+| power | deck, core and routed controller at 50 MHz | active_power | 21.0 min | 1 | 21.0 |
+| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.8 to 2.1 min | 2, and 2 for the planted replica fault | 3.9 |
+| leakage | deck, array alone | retention_leakage | 15 s | 1 | 0.2 |
+| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 3 to 10 s | 500 | 39.6 |
+| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 18 to 37 s | 500 | 207.0 |
+| offset | deck, binary search | sa_offset_sigma | 2 to 4 s | 500, and 500 for the planted fault | 22.1 |
 | ctrl_sim | command, Icarus | ctrl_bench_errors, ctrl_reset_unknowns | under 1 s | 1, and 1 for the planted logic fault | 0 |
-| model | command, block runs and a read of the extracted core, then the model under Icarus | model_access_agreement | 3.7 to 4.0 min | 5 | 19.2 |
-| ctrl_flow | command, the kit's ORFS flow on two threads | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations, ctrl_derate | 74 s | 1 | 1.2 of wall time, on up to 2 threads |
+| model | command, block runs and a read of the extracted core, then the model under Icarus | model_access_agreement | 6.3 to 6.5 min | 5 | 32.1 |
+| ctrl_flow | command, the kit's ORFS flow on two threads | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations, ctrl_derate | 123 s | 1 | 2.1 of wall time, on up to 2 threads |
 
-The benches took 479 core-minutes, the three planted faults 9.2 minutes of wall time after them, and the whole `.ci/run` 72.4 minutes (4345.7 s) of wall time on 8 cores. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
+The benches took 808 core-minutes, the three planted faults 11.5 minutes of wall time after them, and the whole `.ci/run` 119.8 minutes (7189.4 s) of wall time on 8 cores. That is over the budget of 75 minutes, which this revision does not meet. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
-signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 25.8 to 29.9 minutes; the ninth (sf_cold sample 2) starts when the first ends, at 25.9 minutes, and runs until 54.7 minutes, while snm, wm, offset, power and the model fill the other cores. The four addressing runs, on own rows, start at 49.7 to 52.2 minutes and end at 62.8 to 65.0, and the planted faults take the machine from 65.0 to 72.1 minutes. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads. The write pulse line now starts only in a write cycle and is cleared at once by CLK fall, which took 21% of the iterations out of a 700 ns window of the tt run; xtrtol of 4 in place of 7, against the timestep stops that the new line met at ss_cold and sf_cold (see doc/failures.md), gives some of it back.
+signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 41.6 to 49.5 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 90.8 minutes, while snm, wm and offset fill the other cores. Power starts at 85.3 minutes and the four addressing runs at 87.6 to 91.8, and they end at 105.0 to 107.6; the planted faults take the machine from 107.6 to 119.1 minutes. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the fs_hot run of this CI gives 2159 s of its 2455 s of analysis to loading the matrix, over 49,371 Newton iterations at 11,582 time points.
 
-The same decks took 32.9 to 38.0 minutes a macro run in the CI run of bb16635 (79.5 minutes in all), and neither the macro's deck nor its circuit has changed since (the controller's RTL in d_cosim gained RECAL, tied low in these runs), so we read most of the difference of about a quarter as the machine's, though no run on one machine has compared the two revisions. The 72.4 minutes are within the 75-minute budget with 2.6 minutes to spare, and the macro runs are still the whole of the critical path.
+The same benches took 479 core-minutes in the CI run of af9f8af (72.4 minutes in all, macro runs of 25.6 to 29.7 minutes, wm runs of 10 to 16 s). Every bench is slower here, by 1.4 to 2 times, the benches whose circuits and decks did not change too (snm 20.8 to 39.6 core-minutes, offset 14.7 to 22.1). Run side by side on this machine after CI, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, so the wm deck of this revision is not the cause, and the rest of the difference is read as this machine's speed, which no run on one machine has yet shown for the macro. The macro's deck gained fewer Newton iterations a cycle (about 9% fewer at tt, revision 189e02a) and the replica's 48 stacks, and CI still needs about 808 / 8 = 101 minutes of cores at this machine's speed, so the budget is not met by the scheduling alone.
 
 ## Layout of the sources
 

@@ -10,7 +10,7 @@ A pass at code c says that the weakest of row 0's sixteen cells writes under the
 - The step from code 0 to 1 in the model's parameter files is 2.7 mV (ss_cold) to 23.6 mV (tt), and ss_cold's step from 1 to 2 is -1.3 mV. We take no credit for the step.
 - The stress must therefore cost at least 76 mV at every corner.
 
-We measured the cost on the seventeenth cell of the wm bench. Its butterfly is taken twice at the kept code, once with its driver's STRESS low and once high (`--at butterfly_stress=1`), and the difference is what the stress takes out. The level is the low bitline with Q forced to 0. All figures are at 0.8 V on nominal devices, from the schematic periphery and the extracted cell, with the follower width edited for each run.
+The cost was measured on the seventeenth cell of the wm bench. Its butterfly is taken twice at the kept code, once with its driver's STRESS low and once high (`--at butterfly_stress=1`), and the difference is what the stress takes out. The level is the low bitline with Q forced to 0. All figures are at 0.8 V on nominal devices, from the schematic periphery and the extracted cell, with the follower width edited for each run.
 
 | Follower (um) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Run: `signoff sim signoff/sram10t.toml macro --corner sf_cold --samples 2 --at v
 
 ## Write Vmin against code
 
-At 0.8 V the stress cannot make code 0 fail, so we lowered the supply with the code fixed (`--at fixed_code=N`, which runs one trial at that code in place of the search). Below about 0.6 V the word line at sf_cold rises after the 20 ns high phase of the 25 MHz clock, so these runs use a 1 MHz clock (`--at period=1e-6`), and the clock then decides no write. The supply is bisected on a 10 mV grid between 0.8 V and the lowest supply at which the word line still rises within the high phase (0.50 V at sf_cold, 0.45 V at fs_cold).
+At 0.8 V the stress makes code 0 fail on no nominal wm run, so the supply was lowered with the code fixed (`--at fixed_code=N`, which runs one trial at that code in place of the search). Below about 0.6 V the word line at sf_cold rises after the 20 ns high phase of the 25 MHz clock, so these runs use a 1 MHz clock (`--at period=1e-6`), and the clock then decides no write. The supply is bisected on a 10 mV grid between 0.8 V and the lowest supply at which the word line still rises within the high phase (0.50 V at sf_cold, 0.45 V at fs_cold).
 
 | Code | sf_cold, lowest pass (V) | sf_cold, highest fail (V) | fs_cold, lowest pass (V) | fs_cold, highest fail (V) |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The table is doc/stress_vmin.csv, typed out by scripts/stress_vmin.py (`make str
 
 ## Macro run with a raised stress
 
-No run of the macro within the supply range shows the search choosing a code, and the read is untested below 0.7 V. We therefore ran the macro at 0.8 V with every follower widened from 0.8 to 4.5 um by `alter` in the deck (benches/macro_stress.sp, `make macro_stress`). In the wm bench at sf_cold and 0.8 V that width fails codes 0 and 1 and passes code 2, while 3.5 um fails code 0 alone and 6 um still passes code 5.
+In the CI run of 866381a (0.8 V, extracted array, schematic periphery) the macro's sf_cold mismatch sample 2 kept code 2 and passed the pattern with 0 bits: READY rose at 601.6 ns in place of 361.5 ns, six edges later, which fits code 0 failing only at its third read-back (six edges) and code 1 passing (six more). Its least read split was 223.6 mV and its access 3.54 ns. Sample 1 and every nominal corner kept code 1. That is the only run within the supply range in which the search chose a code above 1, and the read is untested below 0.7 V, so the macro was also run at 0.8 V with every follower widened from 0.8 to 4.5 um by `alter` in the deck (benches/macro_stress.sp, `make macro_stress`). In the wm bench at sf_cold and 0.8 V that width fails codes 0 and 1 and passes code 2, while 3.5 um fails code 0 alone and 6 um still passes code 5.
 
 | Figure | sf_cold, nominal |
 |---|---|

@@ -26,18 +26,18 @@ The model's access time is compared with a read of rows 0 and 15 of the core, wo
 
 | Corner | Model (ns) | Transistor (ns) | Error (%) | Wall time (s) |
 |---|---|---|---|---|
-| tt | 1.662 | 1.754 | 5.23 | 252 |
-| ss_cold | 3.178 | 3.362 | 5.47 | 270 |
-| ff_hot | 1.085 | 1.149 | 5.59 | 243 |
-| sf_cold | 1.947 | 2.021 | 3.67 | 247 |
-| fs_hot | 1.485 | 1.609 | 7.69 | 229 |
+| tt | 2.268 | 2.334 | 2.83 | 388 |
+| ss_cold | 4.860 | 5.073 | 4.19 | 388 |
+| ff_hot | 1.360 | 1.406 | 3.28 | 389 |
+| sf_cold | 2.896 | 2.960 | 2.15 | 386 |
+| fs_hot | 1.896 | 1.986 | 4.53 | 375 |
 
-Run: `signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 2`, revision 167d628, two corners at a time on a lightly loaded machine. The parameter files of this run are the committed ones.
+Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` within `signoff run`), on a full machine. The committed parameter files are from `make model_params` at 95db38c, whose circuit is that of 866381a.
 
-- The model is short of the transistor read at every corner, by 3.7 to 7.7% against the specification's 15%.
-- About half of the shortfall is in the discharge term. C ΔV / (k I) gives 0.342 ns at tt where the replica's own discharge in the same run takes 0.394 ns, and 0.281 against 0.362 ns at fs_hot. We read it so: the stack current is taken with the word line fully up, while the replica starts to fall as RWL is still rising. This was not tested apart from the planted fault below, where sixteen stacks widen the gap to 0.108 against 0.209 ns.
-- The latch stage is the largest term, 0.72 ns (ff_hot) to 1.91 ns (ss_cold). On the lumped columns it differs from the array's figure by -0.07 to +0.21 ns, so the array read sets it.
-- A corner takes about 4 minutes of one core, against the bench's 10 minutes. The transistor read (70 to 78 s) and the array latch read (59 to 69 s) take most of it.
+- The model is short of the transistor read at every corner, by 2.2 to 4.5% against the specification's 15%.
+- Part of the shortfall is in the discharge term. C ΔV / (k I) gives 0.755 ns at tt where the replica's own discharge in the same run takes 0.780 ns, and 0.611 against 0.660 ns at fs_hot (the worst corner). The stack current is taken with the word line fully up, while the replica starts to fall as RWL is still rising, which is read as the cause; with the replica's longer discharge the gap is a smaller share than with the earlier replica of four stacks against one column (0.342 against 0.394 ns at tt, run of 167d628). This reading was not tested apart.
+- The latch stage is the largest term, 0.72 ns (ff_hot) to 2.51 ns (ss_cold) on the extracted array. On the lumped columns it is 1.06 ns at tt against 1.13 ns and 1.71 ns at ss_cold against 2.51 ns, so the array read sets it.
+- A corner took 6.3 to 6.5 minutes of one core in that run, against the bench's 10 minutes. In the run of 167d628, on a lightly loaded machine, it took about 4 minutes, most of it in the transistor read (70 to 78 s) and the array latch read (59 to 69 s).
 
 ## Records
 
@@ -63,14 +63,11 @@ The stressed calibration write is still to be set against the present cell's mar
 
 ## Planted fault
 
-tests/faults/replica_all_stacks.patch turns all sixteen replica stacks on in place of four, and the row split_min_mismatch catches it. The figures are from the schematic periphery with the extracted array, in a copy of the tree with the patch applied and in the tree without it.
+tests/faults/replica_all_stacks.patch turns all 48 replica stacks on in place of four, and the row split_min_mismatch catches it. The figures are from the CI run of 866381a, `signoff sim signoff/sram10t.toml read_split --corner sf_cold --samples 2` as signoff runs it, in the tree and in the copy that signoff patches, schematic periphery with the extracted array.
 
 | Figure | Without the patch | With the patch |
 |---|---|---|
-| read_split, split_min_mv at sf_cold, samples 1 and 2 (mV) | 172.05, 187.56 | 92.61, 109.09 |
-| read_split, sae_delay_ns (RWL to SAE) | 0.90 to 0.92 | 0.56 to 0.58 |
-| model, model_access_ns at tt | 1.662 | 1.380 |
-| model, transistor_access_ns at tt | 1.754 | 1.530 |
-| model, access_err_pct at tt | 5.23 | 9.77 |
+| read_split, split_min_mv at sf_cold, samples 1 and 2 (mV) | 380.64, 356.57 | 135.18, 126.80 |
+| read_split, sae_delay_ns (RWL to SAE), samples 1 and 2 | 1.60, 1.61 | 0.64, 0.68 |
 
-Runs: `signoff sim signoff/sram10t.toml read_split --corner sf_cold --samples 2` in each tree, and `signoff sim signoff/sram10t.toml model --corner tt --samples 0` in the patched copy, all at revision 167d628. Only sample 1 falls below the row's 100 mV, by 7.4 mV, so the catch is narrow.
+Both samples fall below the row's 150 mV, by 14.8 mV at the nearest. The model bench was not run on the patched copy of this replica.
