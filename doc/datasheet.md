@@ -96,11 +96,11 @@ Each plot is drawn by scripts/plot_datasheet.py (`make datasheet`) from the runs
 
 ![Access time against temperature](plots/access_temperature.png)
 
-Access time against temperature at 0.8 V. Lines are the model with each corner's parameter file swept over temperature, and points are the model bench's transistor read of the extracted array at the corner's own temperature (model bench at 167d628).
+Access time against temperature at 0.8 V. Lines are the model with each corner's parameter file swept over temperature, and points are the model bench's transistor read of the extracted array at the corner's own temperature (model bench at aa3b7de, `make datasheet`).
 
 ![VDDC against code](plots/vddc_code.png)
 
-VDDC settled within the write pulse against the code at 0.8 V, from the model bench's assist runs at 167d628 (schematic assist and column loads).
+VDDC settled within the write pulse against the code at 0.8 V, from the model bench's assist runs at aa3b7de (schematic assist and column loads).
 
 ![Write Vmin against code](plots/write_vmin.png)
 
@@ -108,15 +108,15 @@ Lowest supply at which the stressed calibration write passes on row 0 at each fi
 
 ![Butterflies](plots/butterflies.png)
 
-Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse with WBLB low, and the write butterfly at the kept code (code 1), tt, nominal devices (snm and wm benches at 44489d8, extracted cell). The snm run gives 353.97 mV of hold SNM and 254.58 mV of half-select SNM, and the wm run 380.93 mV of write margin at VDDC 772.96 mV.
+Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse with WBLB low, and the write butterfly at the kept code (code 1), tt, nominal devices (snm and wm benches at aa3b7de, extracted cell). The snm run gives 353.97 mV of hold SNM and 254.58 mV of half-select SNM, and the wm run 380.91 mV of write margin at VDDC 773.09 mV.
 
 ![Leakage against temperature](plots/leakage_temperature.png)
 
-Array retention leakage against temperature at 0.8 V with the word lines off and the bitlines precharged (leakage bench at 44489d8, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponential at tt (model leakage record of 587f72e). At 85 C the array leaks 0.084 uA at tt and 0.575 uA at ff.
+Array retention leakage against temperature at 0.8 V with the word lines off and the bitlines precharged (leakage bench at aa3b7de, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponential at tt (model leakage record of 587f72e). At 85 C the array leaks 0.084 uA at tt and 0.575 uA at ff.
 
 ![Offset histogram](plots/offset_histogram.png)
 
-Input offset of the sense amplifier, 100 mismatch samples at tt (offset bench at 44489d8, schematic), sigma 8.50 mV and mean +1.80 mV.
+Input offset of the sense amplifier, 100 mismatch samples at tt (offset bench at aa3b7de, schematic), sigma 8.50 mV and mean +1.80 mV.
 
 ![The drawn array](sram_array_layout.png)
 
