@@ -35,7 +35,7 @@ Inputs should change at CLK fall, so they have half a period of setup and of hol
 - **Calibration.** After RST_N rises, the controller writes 0xAAAA, 0x5555 and 0xAAAA to row 0 with a stressed write, reads each back, and steps the code from 0 until all three reads pass. It keeps that code plus one (7 stays 7) and raises READY. When code 7 fails, CAL_FAIL rises with code 7 kept. Row 0 holds 0xAAAA afterwards. The stress holds the low write bitline up through an NMOS follower in each write driver, which takes 100 to 213 mV out of the write margin at 0.8 V, more than the 76 mV by which the array's weakest cell can fall short of row 0's weakest (doc/calibration.md).
 - **Recalibration.** A rising edge of RECAL while READY is high completes the access in flight, lowers READY at the next CLK fall, saves row 0, repeats the search and writes row 0 back, after a CAL_FAIL too, before READY rises again. READY is low for 8 cycles when code 0 passes and at most 50. A level held high does not start it again, and an edge while READY is low is dropped.
 
-In the model, a calibration made anywhere in 0.8 to 1.0 V and -20 to 85 C keeps code 1 on every one of 200 dies at every corner, and a normal write at that code still has at least 286.2 mV of margin on the weakest of the 256 cells after any drift inside the range (sf_cold, used at 0.8 V and -20 C; model drift record of revision 587f72e). No drift inside the operating range therefore requires RECAL. RECAL is for a supply or temperature that leaves the range the macro was calibrated for, and for a host that wants the code taken again after a long idle period. The model gives no figure outside the range.
+In the model, a calibration made anywhere in 0.8 to 1.0 V and -20 to 85 C keeps code 1 on every one of 200 dies at every corner, and a normal write at that code still has at least 286.2 mV of margin on the weakest of the 256 cells after any drift inside the range (sf_cold, used at 0.8 V and -20 C; model drift record of revision aa3b7de). No drift inside the operating range therefore requires RECAL. RECAL is for a supply or temperature that leaves the range the macro was calibrated for, and for a host that wants the code taken again after a long idle period. The model gives no figure outside the range.
 
 ## Timing
 
@@ -112,7 +112,7 @@ Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse with W
 
 ![Leakage against temperature](plots/leakage_temperature.png)
 
-Array retention leakage against temperature at 0.8 V with the word lines off and the bitlines precharged (leakage bench at aa3b7de, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponential at tt (model leakage record of 587f72e). At 85 C the array leaks 0.084 uA at tt and 0.575 uA at ff.
+Array retention leakage against temperature at 0.8 V with the word lines off and the bitlines precharged (leakage bench at aa3b7de, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponential at tt (model leakage record of aa3b7de). At 85 C the array leaks 0.084 uA at tt and 0.575 uA at ff.
 
 ![Offset histogram](plots/offset_histogram.png)
 

@@ -41,7 +41,7 @@ Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml
 
 ## Records
 
-`make model_records` runs the model under Icarus with the five parameter files above, 200 dies where dies are drawn, at revision 587f72e. Every figure below is from the model. The records are in doc/model/, typed out by scripts/model_records.py.
+`make model_records` runs the model under Icarus with the five parameter files above, 200 dies where dies are drawn, at revision aa3b7de, with the stress of the 0.8/0.13 follower (the model bench's stress_mv of 94.0 mV at tt to 155.9 mV at sf_cold). Every figure below is from the model. The records are in doc/model/, typed out by scripts/model_records.py.
 
 | Record | Contents |
 |---|---|
@@ -51,15 +51,15 @@ Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml
 | failure.csv | normal and stressed write failure rates of one cell against code at 0.8 V, -20, 27 and 85 C |
 
 - Drift. No die fails calibration, every die keeps code 1 at every calibration point and corner, and no write at the kept code fails. The least margin over a die's 256 cells is lowest at 0.8 V and -20 C whatever the calibration point: 286.2 mV at sf_cold, 300.1 mV at ss_cold and 315.1 to 327.8 mV at the other corners. At sf_cold the fall from 1.0 V to 0.8 V costs 86.5 mV of it, and the fall from 85 C to -20 C 9.4 mV.
-- Boundary. At tt every die ends in CAL_FAIL while the stressed margin at code 0 is -40 mV or less. That is right, because code 7 stands only 45.7 mV above code 0, so its stressed margin is at most 5.7 mV at the mean and sixteen cells of 13.2 mV sigma seldom all pass. At -35 mV the model lets 4 dies through, where the normal tail predicts 4.6. Calibration stops failing at +5 mV (tt and sf_cold) to +25 mV (ff_hot and fs_hot). The normal margin at the kept code reaches 60 mV at mean minus 4 sigma only once the stressed margin at code 0 is 55 mV (tt) to 95 mV (ss_cold), because most code steps are 2 to 5 mV, far less than the 20 to 50 mV of the plan, so the stress alone sets the margin. Single steps of 17 to 24 mV occur at tt, ss_cold and sf_cold, and ss_cold has one step of -1.3 mV (code 1 to 2), so the margin is not monotonic in the code there.
+- Boundary. At tt every die ends in CAL_FAIL while the stressed margin at code 0 is -40 mV or less, because code 7 stands only 45.7 mV above code 0, so its stressed margin is at most 5.7 mV at the mean and sixteen cells of 13.2 mV sigma seldom all pass; at -35 mV the model lets 4 dies through. Calibration stops failing at +5 mV (tt and sf_cold), +15 mV (ss_cold) and +25 mV (ff_hot and fs_hot). Wherever every die calibrates, the normal margin at the kept code is at least 72.5 mV (fs_hot) at mean minus 4 sigma, above the specification's 60 mV, because the stress takes more out of the margin than the one sigma by which the array's weakest cell falls below row 0's. Most code steps are 2 to 5 mV, single steps of 17 to 24 mV occur at tt, ss_cold and sf_cold, and ss_cold has one step of -1.3 mV (code 1 to 2), so the margin is not monotonic in the code there. With the earlier stress of about 42 mV at tt the same 60 mV needed a stressed margin of 55 mV (tt) to 95 mV (ss_cold) at code 0 (record of 587f72e).
 - Leakage. 0.58 uA at ff_hot, 0.8 V and 85 C, as the leakage bench gives, and 0.64 uA at 1.0 V. At -20 C ss_cold leaks 0.08 nA and sf_cold 0.52 nA.
-- Failure. With margins of 338 to 407 mV at 0.8 V and sigmas of 10.8 to 21.6 mV, the largest failure rate of a stressed write at any code is 1.4e-43 (sf_cold, code 0, -20 C).
+- Failure. With margins of 338 to 407 mV at 0.8 V and sigmas of 10.8 to 21.6 mV, the largest failure rate of a stressed write at any code is 3.2e-19 a cell (sf_cold, code 0, -20 C), against 1.4e-43 with the earlier stress. The macro's sf_cold mismatch sample 2 in the CI run of 866381a failed the stressed write at code 0 on row 0 (it kept code 2), which a rate of that size does not predict; the model's stressed margin at sf_cold is taken from nominal block runs, and the difference is not located.
 
 ## Recalibration
 
 Within the operating range (0.8 to 1.0 V, -20 to 85 C) no drift after calibration makes a write at the kept code fail in the model, so RECAL is not needed for writes after supply or temperature drift inside the range. Every calibration point keeps the same code, and the least margin left is 286.2 mV (sf_cold, used at 0.8 V and -20 C). The model's margins are linear fits over the range and give no drift figure outside it.
 
-The stressed calibration write is still to be set against the present cell's margin. Once it is, the kept code can depend on the calibration point, and the drift record must be run again.
+The drift record was run again with the stress of the 0.8/0.13 follower (revision aa3b7de) and gives the same kept code and least margins as before, to 0.01 mV.
 
 ## Planted fault
 
