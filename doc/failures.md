@@ -216,7 +216,7 @@ In the wm bench, noopiter sends the operating point straight to gmin stepping, a
 
 The CI run of bb16635, with these changes, xtrtol of 4 (next section) and the addressing passes in four runs, took 79.5 minutes for 564 core-minutes; the wm runs took 130.5 core-minutes against 202.1. It is still over the budget (own pending row ci_time).
 
-The CI run of af9f8af took 72.4 minutes for 479 core-minutes, within the budget. The CI run of 866381a, on the machine of a later session, took 119.8 minutes for 808 core-minutes: macro runs of 41.3 to 49.3 minutes, wm runs of 18 to 37 s. Every bench was slower by 1.4 to 2 times, snm (20.8 to 39.6 core-minutes) and offset (14.7 to 22.1), whose circuits and decks had not changed, among them, and one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a side by side on that machine, so the machine's speed is read as the main cause. The macro deck's own saving of about 9% of the iterations (next section) and the replica's added stacks do not show against it. At that speed the benches need 808 / 8 = 101 minutes of the eight cores, so the budget can be met only with fewer core-minutes, and most of them are the nine macro runs (415) and the 500 wm runs (207). Not met at 866381a.
+The CI run of af9f8af took 72.4 minutes for 479 core-minutes, within the budget. The CI run of 866381a, on the machine of a later session, took 119.8 minutes for 808 core-minutes: macro runs of 41.3 to 49.3 minutes, wm runs of 18 to 37 s. Every bench was slower by 1.4 to 2 times, snm (20.8 to 39.6 core-minutes) and offset (14.7 to 22.1), whose circuits and decks had not changed, among them, and, side by side on that machine after CI, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt 42.1 and 39.5 minutes, so the machine's speed is read as the cause, and the macro deck of 866381a is about 6% faster than that of af9f8af. At that speed the benches need 808 / 8 = 101 minutes of the eight cores, so the budget can be met only with fewer core-minutes, and most of them are the nine macro runs (415) and the 500 wm runs (207). Not met at 866381a.
 
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
 
