@@ -24,7 +24,7 @@ Each cell of the table gives the margin taken out in mV, with the bitline level 
 
 - The follower and the stack are both NMOS, so the level moves little with the skewed corners. What it costs does move, because the cell's pull-up and access devices do not track it. The cost is far from linear in the level at the cold corners. At sf_cold it doubles between 0.2 and 0.4 um, where the old state's lobe closes.
 - The corner that gets the least from a given follower changes with the size (ss_cold at 0.2 um, fs_hot at 0.6 um and above).
-- We chose 0.8 um. Its least cost is 99.9 mV at fs_hot, 24 mV above the need. At 0.6 um the least is 84.9 mV, less than 10 mV above it.
+- The follower is 0.8 um. Its least cost is 99.9 mV at fs_hot, 24 mV above the need. At 0.6 um the least is 84.9 mV, less than 10 mV above it.
 - At the crossings 0.8 um takes 173.9 mV (ss_cold_bcs), 115.7 mV (ff_hot_wcs), 166.2 mV (sf_hot) and 87.5 mV (fs_cold), so fs_cold is the least, still 11 mV above the need if its sigma matches the others. Run: `signoff sim crossings/sram10t_crossings.toml wm --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0`, with and without `--at butterfly_stress=1`.
 - At 1.0 V the level rises to 218 mV at ff_hot and 182 mV at tt and takes 149.2 and 142.2 mV out of 465.0 and 470.3 mV. The stressed write keeps more than 315 mV there.
 
@@ -109,7 +109,7 @@ The bench spends its time in device evaluation, at about 6 ms a Newton iteration
 | Butterfly's operating point | 205 | 1.3 |
 | 81 further butterfly points | 265 | 1.7 |
 
-With every die now passing at code 0, the search already takes the fewest cycles it can, one write of each polarity. We tried three cuts, and none is kept.
+With every die now passing at code 0, the search already takes the fewest cycles it can, one write of each polarity. Three cuts were tried, and none is kept.
 
 - trtol of 20 in place of 7 cut the time points to 148 and the iterations by 11 to 19%, with the kept code unchanged and the margin 0.6 to 1.2 mV lower at tt and sf_cold. It took CPU time from 18.0 and 15.1 s to 13.3 and 12.3 s at tt, and from 17.7 and 15.8 s to 15.0 and 14.4 s at sf_cold (two runs of each deck in turn, ngspice alone). In 20 fixed-seed samples at sf_cold, however, samples 16 and 17 stopped with "timestep too small" in the first write (at 7.02 ns on the bench's clock buffer and at 5.52 ns on its input), where the bench with trtol 7 ran all 20.
 - The trapezoidal method with trtol of 20 took 26% fewer iterations at tt, but the gear method is what cured the timestep stops on this kit.

@@ -62,6 +62,6 @@ The power bench (benches/power.sp) simulates the routed controller as kit-cell t
 
 Run: `signoff sim signoff/sram10t.toml power --corner tt --samples 0 -j 1 --at vdd=0.9` on revision 44489d8, extracted array, schematic periphery, routed controller netlist (with RECAL, tied low through a kit buffer) without wire loads. The run took 15.0 minutes of wall time on a machine shared with four other runs, over the bench's 5-minute budget, because calibration adds ten cycles to the eighteen of the core-only run and the controller adds its cells as transistors.
 
-The controller before RECAL (220 cells, 15 registers, revision 07c8130) gave 115.3 uW in the same bench. We take the 20 uW more to be the fifteen registers added for the saved row and the RECAL samples, which are clocked every cycle, but no run separated them.
+The controller before RECAL (220 cells, 15 registers, revision 07c8130) gave 115.3 uW in the same bench. The 20 uW more are read as the fifteen registers added for the saved row and the RECAL samples, which are clocked every cycle, but no run separated them.
 
 The controller's share is not separated. A zero-volt source in its supply, tried for that, made the run exceed signoff's 30-minute limit, so it was taken out again.

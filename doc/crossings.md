@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The five sign-off corners pair slow devices with cold and fast devices with hot. We also ran each block's shortest bench once at the four crossings that the specification's ranges allow, all at 0.8 V:
+The five sign-off corners pair slow devices with cold and fast devices with hot. Each block's shortest bench was also run once at the four crossings that the specification's ranges allow, all at 0.8 V:
 
 | Crossing | MOS | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|

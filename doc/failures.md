@@ -41,7 +41,7 @@ Attempts, each on a copy of the sf_cold deck:
 - A 0.5 ns step cap in place of 1 ns: passes 450 ns (stopped there), 266 s.
 - reltol of 5e-4 in place of 1e-3: passes 450 ns (stopped there), 300 s.
 
-We then read the time steps of the sf_cold deck from 410 ns to the stop, saved with every node. The last accepted steps were 21, 42 and 83 ps and growing, while the eight odd cells of row 0 and the third stage of the write delay line swung by 100 to 300 mV a step. The next point was then refused again and again, the step falling from 83 ps to ngspice's floor of 1e-20 s and once more to 1.25e-21 s. Cuts by eight down to the floor are ngspice's answer to a Newton iteration that does not converge within its limit (itl4, ten iterations a time point by default). A truncation-error rejection would shrink the step by the error ratio instead, and ngspice recorded no node. The cause is therefore the Newton limit at a point where many strongly coupled nodes switch at once. The step cap and the tighter reltol only moved the step sequence off that point, because the failing step of 83 ps was already under either cap.
+The time steps of the sf_cold deck were then read from 410 ns to the stop, saved with every node. The last accepted steps were 21, 42 and 83 ps and growing, while the eight odd cells of row 0 and the third stage of the write delay line swung by 100 to 300 mV a step. The next point was then refused again and again, the step falling from 83 ps to ngspice's floor of 1e-20 s and once more to 1.25e-21 s. Cuts by eight down to the floor are ngspice's answer to a Newton iteration that does not converge within its limit (itl4, ten iterations a time point by default). A truncation-error rejection would shrink the step by the error ratio instead, and ngspice recorded no node. The cause is therefore the Newton limit at a point where many strongly coupled nodes switch at once. The step cap and the tighter reltol only moved the step sequence off that point, because the failing step of 83 ps was already under either cap.
 
 The same deck with itl4 raised to 40 and nothing else changed ran through 423.154 ns to 430 ns. Every macro bench (macro and addressing) now sets itl4=40 in benches/macro_body.spi and keeps the 1 ns step limit. With it, on the extracted array, the three runs that stopped before finish: sf_cold nominal and both mismatch samples (`signoff sim signoff/sram10t.toml macro --corner sf_cold --at vdd=0.8 --samples 2`, 0 bit errors in all three) and tt at 0.7 V (0 bit errors, access 5.25 ns). These runs were made before the replica and assist changes below, and every corner runs again in CI.
 
@@ -92,7 +92,7 @@ Still open: the split is larger than the plan's 100 mV to 170 mV, because the de
 
 ## Stressed calibration write failed at every code in the sf_cold mismatch samples
 
-We read the calibration window (0 to 820 ns) of both fixed-seed mismatch samples at sf_cold and 0.8 V with row 0's latch nodes, VDDC, WEN, AEN and WWL0 saved (schematic, a copy of the macro deck that stops after READY). The failing cells are written, not read, wrong. In sample 1 column 7 and in sample 2 columns 3 and 7 hold 0 after every write of 0xAAAA, at every code from 0 to 7, and the read-back reports exactly these bits. Every other cell of row 0 is written at code 0.
+The calibration window (0 to 820 ns) of both fixed-seed mismatch samples at sf_cold and 0.8 V was read with row 0's latch nodes, VDDC, WEN, AEN and WWL0 saved (schematic, a copy of the macro deck that stops after READY). The failing cells are written, not read, wrong. In sample 1 column 7 and in sample 2 columns 3 and 7 hold 0 after every write of 0xAAAA, at every code from 0 to 7, and the read-back reports exactly these bits. Every other cell of row 0 is written at code 0.
 
 The cause is the cut timing, not the level of the code. WWL0 rises 0.6 ns after WEN, and the cut AEN (CLKD to TAP1) falls at that moment (702.68 ns against 702.63 ns at code 7 in sample 1). VDDC7 reaches its lowest, 0.681 V, before the word line is up, and it is back at 0.77 to 0.79 V while WWL0 is high. The cut WEN (CLKD to TAP2) then releases WBLB7 0.6 ns after WWL0 reaches the supply, so the bitline floats back from 0.05 to 0.15 V while WWL0 stays up for another 0.8 ns. Q of column 7 rises to 0.17 V and falls back. With the assist gone before the write starts, code 7 and code 0 give the same write, so no code can pass.
 
@@ -172,7 +172,7 @@ Both options stay in the macro benches, because they cost little and cured the r
 
 The CI run of the previous revision gave the goal write_margin_m4s as -124.3 mV (at least 60), from the lowest mean and the highest sigma over the corners. The 20-sample wm run at sf_cold (`signoff sim signoff/sram10t.toml wm --corner sf_cold --samples 20`, extracted cell, lumped columns) had a mean of 121.9 mV and a sigma of 50.2 mV, with kept codes from 1 to 6, and the nominal sf_cold run gave 98.6 mV at code 1.
 
-We read the seventeenth cell's two half-cell curves of the nominal run. With QB forced to 0 and the write bitline low, Q stayed at 652 mV: the minimum-length pull-up (0.15/0.13, a fast PMOS at sf_cold) held Q against the minimum access NMOS with VDDC at 778 mV, the level that code 1 reaches within the pulse. The lobe of the old state closes only by 98.6 mV. The earlier bench had given 314 to 368 mV at code 1 because it took the butterfly with VDDC driven by its own assist in a DC operating point, where the cell's write current pulled the weak keeper further down than any pulse does; the present bench holds VDDC at its in-pulse level, which is the right figure. The assist cannot make up for it, because at sf_cold a code step moves VDDC by 15 to 25 mV and code 7 only to about 620 mV, and the spread of the kept code across samples then adds its own steps of margin to the cell's mismatch.
+The seventeenth cell's two half-cell curves of the nominal run were read. With QB forced to 0 and the write bitline low, Q stayed at 652 mV: the minimum-length pull-up (0.15/0.13, a fast PMOS at sf_cold) held Q against the minimum access NMOS with VDDC at 778 mV, the level that code 1 reaches within the pulse. The lobe of the old state closes only by 98.6 mV. The earlier bench had given 314 to 368 mV at code 1 because it took the butterfly with VDDC driven by its own assist in a DC operating point, where the cell's write current pulled the weak keeper further down than any pulse does; the present bench holds VDDC at its in-pulse level, which is the right figure. The assist cannot make up for it, because at sf_cold a code step moves VDDC by 15 to 25 mV and code 7 only to about 620 mV, and the spread of the kept code across samples then adds its own steps of margin to the cell's mismatch.
 
 A study deck of the six latch devices alone at sf_cold (kit devices, VDDC held at 778 mV, WBL driven low through the write driver's stack, not committed) gave the nominal write margin and its change for a 30 mV threshold shift of each device:
 
@@ -216,13 +216,13 @@ In the wm bench, noopiter sends the operating point straight to gmin stepping, a
 
 The CI run of bb16635, with these changes, xtrtol of 4 (next section) and the addressing passes in four runs, took 79.5 minutes for 564 core-minutes; the wm runs took 130.5 core-minutes against 202.1. It is still over the budget (own pending row ci_time).
 
-The CI run of af9f8af took 72.4 minutes for 479 core-minutes, within the budget. The CI run of 866381a, on the machine of a later session, took 119.8 minutes for 808 core-minutes: macro runs of 41.3 to 49.3 minutes, wm runs of 18 to 37 s. Every bench was slower by 1.4 to 2 times, snm (20.8 to 39.6 core-minutes) and offset (14.7 to 22.1), whose circuits and decks had not changed, among them, and, side by side on that machine after CI, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt 42.1 and 39.5 minutes, so the machine's speed is read as the cause, and the macro deck of 866381a is about 6% faster than that of af9f8af. At that speed the benches need 808 / 8 = 101 minutes of the eight cores, so the budget can be met only with fewer core-minutes, and most of them are the nine macro runs (415) and the 500 wm runs (207). Not met at 866381a.
+The CI run of af9f8af took 72.4 minutes for 479 core-minutes, within the budget. The CI run of 866381a, on a slower machine, took 119.8 minutes for 808 core-minutes: macro runs of 41.3 to 49.3 minutes, wm runs of 18 to 37 s. Every bench was slower by 1.4 to 2 times, snm (20.8 to 39.6 core-minutes) and offset (14.7 to 22.1), whose circuits and decks had not changed, among them, and, side by side on that machine after CI, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt 42.1 and 39.5 minutes, so the machine's speed is read as the cause, and the macro deck of 866381a is about 6% faster than that of af9f8af. At that speed the benches need 808 / 8 = 101 minutes of the eight cores, so the budget can be met only with fewer core-minutes, and most of them are the nine macro runs (415) and the 500 wm runs (207). Not met at 866381a.
 
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
 
 ## Timestep stops with the new pulse line
 
-The CI run of fecb294 (line started by WR and cleared by CLKD, assist units with m), stopped by hand once the macro runs had ended, ran through at tt, ff_hot, fs_hot and tt at 0.7 V (which had stopped at 310.8 ns before), but stopped with timestep too small at sf_cold (1864.95 ns) and at ss_cold (2226.82 ns), both 5 to 7 ns after the CLK rise of a write, inside the pulse line's ripple.
+The CI run of fecb294 (line started by WR and cleared by CLKD, assist units with m), stopped once the macro runs had ended, ran through at tt, ff_hot, fs_hot and tt at 0.7 V (which had stopped at 310.8 ns before), but stopped with timestep too small at sf_cold (1864.95 ns) and at ss_cold (2226.82 ns), both 5 to 7 ns after the CLK rise of a write, inside the pulse line's ripple.
 
 A copy of the sf_cold deck with a shunt of 1e11 ohm stopped earlier, at 504.945 ns, 4.9 ns after a write's CLK rise, and a rerun of it that saved every node shows the step: in the last accepted step (0.26 ns) the and2 output IN4 went from -0.084 to 0.723 V while WEN rose, and no step after it converged. We read it so: the output of a small gate carries less charge than chgtol (10 fC), so the default truncation-error test, with trtol overridden to xtrtol = 7 by the A devices, does not hold the step on its edge. This reading was not tested apart from the xtrtol run below.
 
@@ -316,7 +316,7 @@ Fix, in the bench alone:
 - chk is launched with the read at the CLK fall before it, together with the port.
 - vntol is 0.1 mV and the step limit 2 ns.
 
-The changed bench (189e02a, `signoff sim signoff/sram10t.toml macro --corner C --samples 0 --at vdd=0.8 -j 1`, extracted array, schematic periphery) ran through at the corners that stopped before, with no timestep stop. Sample 2 at sf_cold was run by hand from the sf_cold deck with the mismatch libraries and seed 2, as signoff writes it. The wall times are from this machine with four to six other ngspice runs beside each.
+The changed bench (189e02a, `signoff sim signoff/sram10t.toml macro --corner C --samples 0 --at vdd=0.8 -j 1`, extracted array, schematic periphery) ran through at the corners that stopped before, with no timestep stop. Sample 2 at sf_cold was run outside signoff from the sf_cold deck with the mismatch libraries and seed 2, as signoff writes it. The wall times are from this machine with four to six other ngspice runs beside each.
 
 | Run | Bits | Code | Access (ns) | Split (mV) | READY (ns) | Wall (min) | Points | Iterations |
 |---|---|---|---|---|---|---|---|---|
@@ -374,7 +374,7 @@ Fix: trtol is back at 7. The longer steps let a gate edge jump far enough that N
 
 ### Least read split at 100 mV in the sf_cold mismatch sample
 
-The macro's least read split at SAE was 223.3 mV in the nominal sf_cold run but 100.49 mV in the first fixed-seed mismatch sample and 122.7 mV in the second (CI run of af9f8af, extracted array, code 1). We ran the first sample again by hand from signoff's own deck at 2dec1b0, with a `write` added and the replica nodes saved, and got 100.491 mV again. The instance parameters of every read stack were printed from the same netlist and seed.
+The macro's least read split at SAE was 223.3 mV in the nominal sf_cold run but 100.49 mV in the first fixed-seed mismatch sample and 122.7 mV in the second (CI run of af9f8af, extracted array, code 1). The first sample was run again outside signoff from signoff's own deck at 2dec1b0, with a `write` added and the replica nodes saved, and gave 100.491 mV again. The instance parameters of every read stack were printed from the same netlist and seed.
 
 The worst read is the 14th (row 13, a one, so RBL falls), column 7. At SAE its RBL was at 0.664 V against 0.531 V in the nominal run, while RBLB was at 0.764 V in both runs (0.5 mV apart). The access device of that read stack has a delvto of +99.7 mV (3.6 sigma of the kit's 27.9 mV for 0.15/0.13 um), and its data device -4.1 mV. Over all 512 read accesses of the sample, the low level's shift from nominal follows 1.18 mV per mV of the access device's delvto and 0.83 mV per mV of the data device's (R2 of 0.90), with a sigma of 43 mV. The other terms are small:
 - Replica stacks and SAE path: the sample's four replica access devices sit at -20.3, +16.6, -21.1 and -24.5 mV, and SAE came 26 ps early on average over the 32 reads (3% of 0.84 ns), 6 ps early in the worst read.
@@ -386,7 +386,7 @@ Fix, in replica_bl: four stacks on against the load of three columns (48 stacks,
 
 Added devices in replica_bl come before the array in the netlist, so a fixed seed gives the array other draws than before. The mismatch samples after the fix are therefore new draws, not the old ones with a new replica.
 
-Macro runs after the fix (revision 25cd37f, extracted array, decks typed out by `signoff sim signoff/sram10t.toml macro --corner sf_cold --samples 2` and run by hand with ngspice, the mismatch samples with the kit's mismatch libraries and seeds 1 and 2 as CI runs them, ss_cold nominal with its corner's libraries):
+Macro runs after the fix (revision 25cd37f, extracted array, decks typed out by `signoff sim signoff/sram10t.toml macro --corner sf_cold --samples 2` and run with ngspice outside signoff, the mismatch samples with the kit's mismatch libraries and seeds 1 and 2 as CI runs them, ss_cold nominal with its corner's libraries):
 
 | Run | split_min_mv | t_access_ns | bit_errors | cal_code | RWL to SAE (ns) |
 |---|---|---|---|---|---|
@@ -394,10 +394,10 @@ Macro runs after the fix (revision 25cd37f, extracted array, decks typed out by 
 | sf_cold sample 2 | 226.1 | 3.557 | 0 | 1 | 1.50 to 1.56 |
 | ss_cold | 473.9 | 5.587 | 0 | 1 | 2.36 to 2.43 |
 
-Before the fix the same runs gave 100.5 mV at 2.287 ns, 122.7 mV at 2.428 ns and 255.8 mV at 3.678 ns (CI run of af9f8af). The ss_cold access grew by 1.9 ns while SAE moved by only 1.04 ns. The low side there ends at 0.21 V on average, and we read the rest as the latch deciding more slowly with one input that low, which was not checked on the latch's own nodes. The access stays within 6 ns, half the specification's 12 ns, by 0.41 ns.
+Before the fix the same runs gave 100.5 mV at 2.287 ns, 122.7 mV at 2.428 ns and 255.8 mV at 3.678 ns (CI run of af9f8af). The ss_cold access grew by 1.9 ns while SAE moved by only 1.04 ns. The low side there ends at 0.21 V on average, and the rest is read as the latch deciding more slowly with one input that low, which was not checked on the latch's own nodes. The access stays within 6 ns, half the specification's 12 ns, by 0.41 ns.
 
 In the new sample 1 the worst split (read 9, column 14) has its high side 143 mV down through the neighbour coupling, so that coupling, which the array's layout sets, is now as large a term as the weak stack.
 
 ### Timestep stops in the read_split mismatch runs
 
-Three of the forty runs of `make read_split_mc` at revision 9681ab8 stopped with timestep too small in the second read, at 61.8 ns (sf_cold sample 14) and at 22.5 and 64.9 ns (ss_cold samples 6 and 8), with ngspice naming the clock buffer's input or its first stage. The deck ran with the default trtol of 7. We ran copies of the three decks by hand. itl4 of 40 with rshunt (the macro bench's cure) carried ss_cold sample 6 to the end but not the other two, and adding reltol of 1e-4 or gmin of 1e-10 to it did not carry sf_cold sample 14 either. trtol of 4 alone carried all three to the end. The bench now runs with trtol of 4, and its two CI samples at sf_cold read 356.6 and 380.6 mV (revision 3413e2a).
+Three of the forty runs of `make read_split_mc` at revision 9681ab8 stopped with timestep too small in the second read, at 61.8 ns (sf_cold sample 14) and at 22.5 and 64.9 ns (ss_cold samples 6 and 8), with ngspice naming the clock buffer's input or its first stage. The deck ran with the default trtol of 7. Copies of the three decks were run outside signoff. itl4 of 40 with rshunt (the macro bench's cure) carried ss_cold sample 6 to the end but not the other two, and adding reltol of 1e-4 or gmin of 1e-10 to it did not carry sf_cold sample 14 either. trtol of 4 alone carried all three to the end. The bench now runs with trtol of 4, and its two CI samples at sf_cold read 356.6 and 380.6 mV (revision 3413e2a).
