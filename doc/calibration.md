@@ -97,6 +97,14 @@ Run: `make macro_stress`, that is `signoff sim signoff/sram10t.toml macro_stress
 - The checkerboard and its inverse then read back without error at code 7, so the fifteen half-selected rows of every column held through the stressed calibration writes and the pattern's writes at the strongest code.
 - The macro needed four codes more than the wm bench at the same width. Under this stress the margin changes steeply with the level, so a few mV of difference between the lumped columns and the extracted array move the first pass by several codes. The waveforms of this run were not saved, so the difference is not located.
 
+## Code 2 kept in the macro's sf_cold sample 2
+
+The deck of that CI run (866381a, sf_cold, seed 2, extracted array, schematic periphery) was run again outside signoff up to 660 ns, after READY, with row 0's Q and QB and every column's WBL, WBLB and VDDC saved. The three calibration writes at code 0 gave 0xAAAA, 0x5555 and then 0xAEAA: the cell of column 10 kept its one in the third write, the first that asked it to flip from one to zero. Power-up had left it at zero, so the first write of 0xAAAA asked nothing of it. At code 1 every cell flipped both ways and the controller kept code 2.
+
+In that third write the driver held WBL10 at 186 mV through the follower, and Q fell only to 0.59 V while QB rose to 0.22 V, where the cell stalled until WWL fell and it went back. The high bitline is not driven in a write: WBLB10 floated from its precharge and the cell's low node pulled it down through the access device, from 0.86 V to 0.27 V by the end of the pulse, so the access device on the QB side gave less and less help. In column 8, which flipped, WBLB fell only to 0.42 V, because QB rose and stopped the pull within 1.5 ns. Both bitlines also start the write about 50 mV above VDD (0.85 V), which the STRESS edge couples in through the followers.
+
+The search thus did what it is for: a weak cell of row 0 failed the stressed write at code 0 and passed at code 1, and the pattern then passed at code 2. No wm sample at sf_cold failed code 0 (100 samples of 16 cells), which makes that cell's draw rare, but the cell's own mismatch parameters were not printed. A driven high bitline, held at VDD through the write, would keep the help on the QB side in every write; it is not built.
+
 ## wm bench cost
 
 The bench spends its time in device evaluation, at about 6 ms a Newton iteration (tt, nominal, ngspice's resource report):
