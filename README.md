@@ -135,7 +135,7 @@ Times are from the CI run of 866381a: each run's wall time on a full machine, fr
 
 The benches took 808 core-minutes, the three planted faults 11.5 minutes of wall time after them, and the whole `.ci/run` 119.8 minutes (7189.4 s) of wall time on 8 cores. That is over the budget of 75 minutes, which this revision does not meet. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
-signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 41.6 to 49.5 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 90.8 minutes, while snm, wm and offset fill the other cores. Power starts at 85.3 minutes and the four addressing runs at 87.6 to 91.8, and they end at 105.0 to 107.6; the planted faults take the machine from 107.6 to 119.1 minutes. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the fs_hot run of this CI gives 2159 s of its 2455 s of analysis to loading the matrix, over 49,371 Newton iterations at 11,582 time points.
+signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 41.6 to 49.5 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 90.8 minutes, while snm, wm and offset fill the other cores. Power starts at 85.3 minutes and the four addressing runs at 87.6 to 91.8, and they end at 105.0 to 107.6; the planted faults take the machine from 107.6 to 119.1 minutes, side by side on two threads each, the sense amplifier fault's 500 offset runs setting the end. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the fs_hot run of this CI gives 2159 s of its 2455 s of analysis to loading the matrix, over 49,371 Newton iterations at 11,582 time points.
 
 The same benches took 479 core-minutes in the CI run of af9f8af (72.4 minutes in all, macro runs of 25.6 to 29.7 minutes, wm runs of 10 to 16 s). Every bench is slower here, by 1.4 to 2 times, the benches whose circuits and decks did not change too (snm 20.8 to 39.6 core-minutes, offset 14.7 to 22.1). Run side by side on this machine after CI, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt took 42.1 minutes at af9f8af and 39.5 minutes at 866381a, started together beside four to seven other runs. The decks of this revision are therefore not the cause, and the difference is read as this machine's speed. CI still needs about 808 / 8 = 101 minutes of cores at this machine's speed, so the budget is not met by the scheduling alone.
 
