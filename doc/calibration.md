@@ -101,7 +101,7 @@ Run: `make macro_stress`, that is `signoff sim signoff/sram10t.toml macro_stress
 
 The deck of that CI run (866381a, sf_cold, seed 2, extracted array, schematic periphery) was run again outside signoff up to 660 ns, after READY, with row 0's Q and QB and every column's WBL, WBLB and VDDC saved. The three calibration writes at code 0 gave 0xAAAA, 0x5555 and then 0xAEAA: the cell of column 10 kept its one in the third write, the first that asked it to flip from one to zero. Power-up had left it at zero, so the first write of 0xAAAA asked nothing of it. At code 1 every cell flipped both ways and the controller kept code 2.
 
-In that third write the driver held WBL10 at 186 mV through the follower, and Q fell only to 0.59 V while QB rose to 0.22 V, where the cell stalled until WWL fell and it went back. The high bitline is not driven in a write: WBLB10 floated from its precharge and the cell's low node pulled it down through the access device, from 0.86 V to 0.27 V by the end of the pulse, so the access device on the QB side gave less and less help. In column 8, which flipped, WBLB fell only to 0.42 V, because QB rose and stopped the pull within 1.5 ns. Both bitlines also start the write about 50 mV above VDD (0.85 V), which the STRESS edge couples in through the followers.
+In that third write the driver held WBL10 at 186 mV through the follower, and Q fell only to 0.59 V while QB rose to 0.22 V, where the cell stalled until WWL fell and it went back. The high bitline is not driven in a write: WBLB10 floated from its precharge and the cell's low node pulled it down through the access device, from 0.86 V to 0.27 V within 3 ns of WWL rising, while WWL was still up, so the access device on the QB side gave less and less help. In column 8, which flipped, WBLB fell only to 0.42 V, because QB rose and stopped the pull within 1.5 ns. Both bitlines also start the write about 50 mV above VDD (0.85 V): they rise by 25 mV in the half nanosecond after CLK rises, before STRESS does, and by as much again while STRESS and AEN rise. Which couplings carry the rise was not separated, because the precharge gates were not saved.
 
 The search thus did what it is for: a weak cell of row 0 failed the stressed write at code 0 and passed at code 1, and the pattern then passed at code 2. No wm sample at sf_cold failed code 0 (100 samples of 16 cells). Whether that cell's draw is rare, or the macro's stressed write is harder than the wm bench's, as in the raised-stress run above where the macro needed four codes more, is not known: the cell's mismatch parameters were not printed. A driven high bitline, held at VDD through the write, would keep the help on the QB side in every write; it is not built.
 
