@@ -44,15 +44,18 @@ let rail_low = 0.1 * vdd
 let rail_high = 0.9 * vdd
 
 * SEARCH
-* Each trial resets the circuit but keeps the sample's mismatch. The window is
-* long because at ss_cold the latch regenerates with a time constant near 0.7 ns
-* when the split is within a microvolt of the offset. A trial whose outputs do
-* not reach the rails by the end of the window ends the run with no figure.
+* Each trial moves RBL with alter, which keeps the sample's mismatch and, unlike a reset, does
+* not parse the circuit again. The window is long because at ss_cold the latch regenerates with
+* a time constant near 0.7 ns when the split is within a microvolt of the offset, but a trial
+* halts once all four outputs sit at the rails one way or the other, most within 2 ns. A trial
+* whose outputs do not reach the rails by the end of the window ends the run with no figure.
+stop when v(xdut.sa) < $&rail_low when v(xdut.sab) > $&rail_high when v(q) < $&rail_low when v(qb) > $&rail_high
+stop when v(xdut.sab) < $&rail_low when v(xdut.sa) > $&rail_high when v(q) > $&rail_high when v(qb) < $&rail_low
 let trial = 0
 while trial < 12
   let middle = (low + high) / 2
-  alterparam split = $&middle
-  reset
+  let rbl_level = vdd + middle * 1e-3
+  alter vrbl dc = $&rbl_level
   tran 50p 15n
   let last = length(time) - 1
   let sa_end = v(xdut.sa)[last]
