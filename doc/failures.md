@@ -220,6 +220,37 @@ The CI run of af9f8af took 72.4 minutes for 479 core-minutes, within the budget.
 
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
 
+### Offset search parsed the circuit again in every trial
+
+The offset bench set each trial's split with alterparam and reset, and ngspice's reset reads the whole circuit again, so each of the twelve trials spent about 0.1 s in parsing and its operating point before a 15 ns transient that ran to its end after the latch had decided. One run took 2.3 s alone on the machine (ss_cold sample 1). signoff reruns the 500 offset runs on two threads for the planted sense amplifier fault after the spec, and in the CI run of 866381a they set its last 11.5 minutes.
+
+Fix: each trial moves RBL's source with alter, which keeps the sample's mismatch, and two stop conditions end a trial once SA, SAB, Q and QB all sit beyond 10% and 90% of the supply, one way or the other. Eight copies of CI decks of 866381a (all five corners) then took 0.71 to 0.99 s alone on the machine and printed the same offsets to the last digit, and `signoff sim signoff/sram10t.toml offset --corner ss_cold --samples 100` at a8b766c gave the same sigma, 8.060 mV.
+
+### Simulator settings tried on the macro and wm decks
+
+Copies of the CI decks of 866381a, changed one setting at a time. The macro runs are the first 1.3 us of the tt deck (reset, calibration, the sixteen checkerboard writes and seven reads), seven side by side with one wm run beside them:
+
+| Change | Time points | Rejected | Iterations | Analysis (s) |
+|---|---|---|---|---|
+| none | 5278 | 1094 | 23,373 | 1031 |
+| xtrtol 7 in place of 4 | 3880 | 619 | 19,162 | 829 |
+| abstol 1e-10 | 5274 | 1093 | 23,243 | 1044 |
+| step limit 4 ns in place of 2 ns | 5121 | 1095 | 22,961 | 1027 |
+| reltol 2e-3 | stopped, timestep too small at 229.0 ns | | | |
+| reltol 2e-3 and abstol 1e-10 | stopped, timestep too small at 149.1 ns | | | |
+| method=trap | stopped, timestep too small at 750.3 ns | | | |
+
+xtrtol 7 moved every read timing by at most 54 ps and the bitline levels at SAE by at most 9.4 mV, but it is the setting that stopped the cold corners (see Timestep stops with the new pulse line), so the macro benches keep 4.
+
+On the wm deck (tt sample 1 and sf_cold sample 22, and for itl4 also sf_cold samples 16 and 17, ss_cold 5, ff_hot 9 and fs_hot 3):
+- itl4 of 10, 20 and 40 gave the same iteration counts in all seven samples, so no time point needs more than ten Newton iterations and the rejected points are truncation-error rejections.
+- vntol 1e-4 took 3.4% (tt) and 8.9% (sf_cold) of the iterations out and moved the margin by 0 and -0.26 mV.
+- A 2 ns step limit in place of 1 ns took 0.7% and 14% out and moved the margin by -0.10 and +0.70 mV.
+- Butterfly steps of 40 mV moved the tt margin from 385.41 to 378.46 mV and were dropped.
+- The butterfly's cold operating point takes 218 Newton iterations at tt and 703 at sf_cold sample 22, of 1940 and 2475 in the run. Without the nodeset on the forced cell's QB (which points the other way once Q is forced low) it takes 534 at sf_cold and the same 218 at tt, and still needs gmin stepping.
+
+None of the wm changes was taken, because each changes every one of the 500 sign-off runs and none was run over them, and trtol 20 had passed single samples before it stopped two of twenty (see Timestep stops in the wm bench with trtol 20).
+
 ## Timestep stops with the new pulse line
 
 The CI run of fecb294 (line started by WR and cleared by CLKD, assist units with m), stopped once the macro runs had ended, ran through at tt, ff_hot, fs_hot and tt at 0.7 V (which had stopped at 310.8 ns before), but stopped with timestep too small at sf_cold (1864.95 ns) and at ss_cold (2226.82 ns), both 5 to 7 ns after the CLK rise of a write, inside the pulse line's ripple.
