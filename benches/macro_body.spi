@@ -111,7 +111,7 @@ cdone done_late 0 50f
 
 * SIMULATOR
 * Against the timestep stops met in write cycles, itl4 allows 40 Newton iterations a time point
-* and rshunt gives each node 1 pS to ground. The stops at sf_cold remain (see Design failures).
+* and rshunt gives each node 1 pS to ground.
 * vntol of 0.1 mV in place of 1 uV ends Newton sooner on the nodes near ground.
 .options noinit klu reltol=1e-3 maxord=2 itl4=40 rshunt=1e12 vntol=1e-4
 .csparam vmid={vdd/2}
