@@ -170,7 +170,7 @@ met while building the first cut are added at the end.
      - CI was over its 75-minute budget
      - Every macro cycle, read or write, rippled the seven-stage write delay line at CLK rise and again at CLK fall, and a third of a wm run's Newton iterations went into three cold-start operating points; the CI run of 1a3e3b1 took 92.9 minutes
      - costs CI time
-     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep; the addressing passes run as four runs of half the reads. The CI run of bb16635 took 79.5 minutes for 564 core-minutes, still over the budget. The CI run of af9f8af, with the model, the controller's flow and the controller in the power bench added and the macro unchanged, took 72.4 minutes for 479 core-minutes of benches, its macro runs 25.6 to 29.7 minutes on that machine. The macro deck's port inside the Icarus image, chk at the launching fall, vntol of 0.1 mV and a 2 ns step limit took about 9% of the iterations out of a tt run (189e02a) with no wall-time gain that a loaded machine shows. The CI run of 866381a took 119.8 minutes for 808 core-minutes, every bench 1.4 to 2 times slower, unchanged ones too, on a slower machine, where the tt macro deck of af9f8af took 42.1 minutes beside that of 866381a at 39.5: over the budget again and at the 120-minute cut of a CI run. Open
+     - The delay line starts only in a write cycle and CLK fall clears every tap at once (also no line power in reads); the assist's units are written with m; the wm butterfly takes both half-cell curves in one DC sweep; the addressing passes run as four runs of half the reads. The CI run of bb16635 took 79.5 minutes for 564 core-minutes, still over the budget. The CI run of af9f8af, with the model, the controller's flow and the controller in the power bench added and the macro unchanged, took 72.4 minutes for 479 core-minutes of benches, its macro runs 25.6 to 29.7 minutes on that machine. The macro deck's port inside the Icarus image, chk at the launching fall, vntol of 0.1 mV and a 2 ns step limit took about 9% of the iterations out of a tt run (189e02a) with no wall-time gain that a loaded machine shows. The CI run of 866381a took 119.8 minutes for 808 core-minutes, every bench 1.4 to 2 times slower, unchanged ones too, on a slower machine, where the tt macro deck of af9f8af took 42.1 minutes beside that of 866381a at 39.5: over the budget again and at the 120-minute cut of a CI run. The offset search then moved RBL with alter in place of a reset, which parsed the circuit again in every trial, and halted each trial once the latch had decided: the CI run of a8b766c took 109.6 minutes for 784 core-minutes, the planted faults 3.3 minutes after the spec in place of 11.5. Two macro runs back to back still set a floor near 90 minutes. Open
      - README bench table and CI wall time, pending row ci_time
    * - 27
      - The controller's timing at 0.8 V has no Liberty

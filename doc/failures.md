@@ -218,13 +218,15 @@ The CI run of bb16635, with these changes, xtrtol of 4 (next section) and the ad
 
 The CI run of af9f8af took 72.4 minutes for 479 core-minutes, within the budget. The CI run of 866381a, on a slower machine, took 119.8 minutes for 808 core-minutes: macro runs of 41.3 to 49.3 minutes, wm runs of 18 to 37 s. Every bench was slower by 1.4 to 2 times, snm (20.8 to 39.6 core-minutes) and offset (14.7 to 22.1), whose circuits and decks had not changed, among them, and, side by side on that machine after CI, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt 42.1 and 39.5 minutes, so the machine's speed is read as the cause, and the macro deck of 866381a is about 6% faster than that of af9f8af. At that speed the benches need 808 / 8 = 101 minutes of the eight cores, so the budget can be met only with fewer core-minutes, and most of them are the nine macro runs (415) and the 500 wm runs (207). Not met at 866381a.
 
+The CI run of a8b766c, with the faster offset search below and no other change to the benches, took 109.6 minutes (6578.5 s) for 784 core-minutes and ended in SIGNOFF PASS. Its macro runs took 43.1 to 49.7 minutes, and the ninth, started when the first ended, ran until 89.9 minutes, so two macro runs back to back set a floor near 90 minutes on this machine. Not met.
+
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
 
 ### Offset search parsed the circuit again in every trial
 
 The offset bench set each trial's split with alterparam and reset, and ngspice's reset reads the whole circuit again, so each of the twelve trials spent about 0.1 s in parsing and its operating point before a 15 ns transient that ran to its end after the latch had decided. One run took 2.3 s alone on the machine (ss_cold sample 1). signoff reruns the 500 offset runs on two threads for the planted sense amplifier fault after the spec, and in the CI run of 866381a they set its last 11.5 minutes.
 
-Fix: each trial moves RBL's source with alter, which keeps the sample's mismatch, and two stop conditions end a trial once SA, SAB, Q and QB all sit beyond 10% and 90% of the supply, one way or the other. Eight copies of CI decks of 866381a (all five corners) then took 0.71 to 0.99 s alone on the machine and printed the same offsets to the last digit, and `signoff sim signoff/sram10t.toml offset --corner ss_cold --samples 100` at a8b766c gave the same sigma, 8.060 mV.
+Fix: each trial moves RBL's source with alter, which keeps the sample's mismatch, and two stop conditions end a trial once SA, SAB, Q and QB all sit beyond 10% and 90% of the supply, one way or the other. Eight copies of CI decks of 866381a (all five corners) then took 0.71 to 0.99 s alone on the machine and printed the same offsets to the last digit, and `signoff sim signoff/sram10t.toml offset --corner ss_cold --samples 100` at a8b766c gave the same sigma, 8.060 mV. In the CI run of a8b766c one of the 500 samples (ff_hot sample 6) moved by one search step, from -15.186 to -15.283 mV, which we read as a trial that close to the offset falling the other way now that each operating point starts from the last trial's solution in place of a fresh parse (not tested apart), and the ff_hot sigma went from 9.166 to 9.168 mV. The 500 runs took 6.9 core-minutes in place of 22.1, and the planted faults 3.3 minutes after the spec in place of 11.5.
 
 ### Simulator settings tried on the macro and wm decks
 
