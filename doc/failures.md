@@ -253,6 +253,8 @@ On the wm deck (tt sample 1 and sf_cold sample 22, and for itl4 also sf_cold sam
 
 None of the wm changes was taken, because each changes every one of the 500 sign-off runs and none was run over them, and trtol 20 had passed single samples before it stopped two of twenty (see Timestep stops in the wm bench with trtol 20).
 
+xtrtol 7 was tried again on whole macro decks of a8b766c (ss_cold, sf_cold and its samples 1 and 2, each with and without wire loads, eight runs side by side), because the cell, stress and replica have changed since it last stopped. It still stops with timestep too small at sf_cold (784.9 ns) and in sf_cold sample 2 (341.8 ns), and with 2 fF of estimated wire load on every net inside ctrl_pulses at sf_cold sooner, at 182.0 ns, each 1.8 to 4.9 ns after a CLK rise of calibration. ss_cold and sample 1 ran through, with 0 bits at code 1, access 5.632 and 3.501 ns and least splits 474.9 and 225.4 mV (5.602 and 3.484 ns, 477.4 and 225.6 mV in CI), in 49,576 and 49,434 Newton iterations against 58,220 and 59,861 in CI, 15% and 17% fewer; with the wire loads they also ran through (5.628 and 3.479 ns), and so did sample 2 (code 2, 0 bits, 3.559 ns), while the nominal sf_cold run stopped. Sample 2, run again to the stop with every node saved, stops in a calibration read: in the last accepted step (0.265 ns) REN went from 0.03 to 0.45 V while RENN fell, and no step after it converged, down to 2.5e-21 s. The middle nodes of the unselected write-word-line NAND3 gates (rd_nand3, node n2) sit at -0.16 to -0.18 V from about 200 ns on, where only leakage reaches them. What keeps Newton from converging at any step after such a step is not found, and it is where a cheaper macro run would have to start.
+
 ## Timestep stops with the new pulse line
 
 The CI run of fecb294 (line started by WR and cleared by CLKD, assist units with m), stopped once the macro runs had ended, ran through at tt, ff_hot, fs_hot and tt at 0.7 V (which had stopped at 310.8 ns before), but stopped with timestep too small at sf_cold (1864.95 ns) and at ss_cold (2226.82 ns), both 5 to 7 ns after the CLK rise of a write, inside the pulse line's ripple.
