@@ -1,8 +1,8 @@
 sense amplifier input offset, binary search of the bitline split
 
-.param split = 0
 .param common = {vdd}
 .csparam vdd = {vdd}
+.csparam common = {common}
 
 * SUPPLY
 VSUP vsup 0 {vdd}
@@ -15,7 +15,7 @@ CSUP VDD 0 1p
 VRBLB rblb_src 0 {common}
 RRBLB rblb_src RBLB 50k
 XCRBLB RBLB 0 cparasitic c=20f
-VRBL rbl_src 0 {common + split * 1m}
+VRBL rbl_src 0 {common}
 RRBL rbl_src RBL 50k
 XCRBL RBL 0 cparasitic c=20f
 
@@ -54,7 +54,7 @@ stop when v(xdut.sab) < $&rail_low when v(xdut.sa) > $&rail_high when v(q) > $&r
 let trial = 0
 while trial < 12
   let middle = (low + high) / 2
-  let rbl_level = vdd + middle * 1e-3
+  let rbl_level = common + middle * 1e-3
   alter vrbl dc = $&rbl_level
   tran 50p 15n
   let last = length(time) - 1
