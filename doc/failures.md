@@ -222,6 +222,26 @@ The CI run of a8b766c, with the faster offset search below and no other change t
 
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
 
+Tried again, on copies of CI decks of a8b766c (extracted array), one setting at a time. The window is the first 900 ns of the tt macro deck (reset, calibration and the first checkerboard writes); alone on the machine it took 16,071 Newton iterations over 2853 accepted and 742 rejected time points, and 503 s of device load, 31 ms an iteration against 46 ms in CI with eight runs side by side.
+
+| Change on the 900 ns tt window | Iterations | Against the CI settings |
+|---|---|---|
+| none (xtrtol 4, vntol 1e-4, itl4 40) | 16,071 | |
+| itl4 15 | 16,071 | the same points |
+| vntol 1e-3 | 15,317 | -4.7% |
+| xtrtol 5 | 14,576 | -9.3% |
+| xtrtol 7 and chgtol 1e-15 | 26,139 | +63% |
+
+The saved points of that window show where a write cycle's points go: about 80 in the 10 ns after CLK rise, about 43 in the 5 ns after CLK fall, and 2 or 3 in every other 5 ns. Some 60 of the 80 are the ripple of the write pulse line (seven dlygate4sd3 of four stages and seven and2), at 100 to 190 ps a step; the bench's clock source and buffer take about 8 points an edge.
+
+xtrtol 5 with vntol 1e-3 on whole decks: sf_cold and its samples 1 and 2 ran through, in 52,461, 55,035 and 59,015 iterations against 58,998, 59,861 and 64,769 in CI (11%, 8% and 9% fewer), with 0 bits at codes 1, 1 and 2 as in CI, access 3.193, 3.467 and 3.534 ns (3.161, 3.484 and 3.539 in CI) and least splits 411.2, 224.7 and 223.7 mV (407.0, 225.6 and 223.6). ss_cold stopped with timestep too small at 426.657 ns, cause unrecorded. A rerun of it that saved every node shows the same kind of step as before, inside a calibration write's pulse line: TAP3 went from -0.105 to 0.627 V in one step of 0.240 ns, then IN4 from -0.144 to 0.624 V in the next, of 0.237 ns, while WEN rose, and no step after it converged.
+
+Both are outputs of small gates, whose charge sits under chgtol, so the truncation-error test does not hold the step on their edges (see Timestep stops with the new pulse line). chgtol of 1e-15 in place of 1e-14 confirms the reading: the ss_cold deck above ran past 426.657 ns to 520 ns, and sf_cold sample 2 with xtrtol 7, which had stopped at 341.8 ns, ran to 520 ns. But with the small nodes held the pulse line's ripple takes many more points, and the tt window then took 63% more iterations than with the CI settings. So the settings that hold these edges cost more than the looser xtrtol saves, and the ones that save stop a cold corner. The macro benches keep xtrtol 4 and vntol 1e-4.
+
+Also tried: `option noopiter=0` before the wm bench's DC sweep left its operating point on gmin stepping, with the same iterations at tt and sf_cold sample 22. The power bench with a 2 ns step limit in place of the 0.5 ns that its print step implies gave 136.767 uW (136.76 in CI) in 19,523 iterations, under load; its count with the CI settings was not taken, so it was not changed.
+
+A list-scheduling model of the CI run of a8b766c (its 1524 runs, in signoff's order and with their measured times, on 8 cores) ends the spec at 105.1 minutes against the 105.3 measured. In that model 9 or 12 workers in place of 8 end later (106.9 and 107.3 minutes), because the power run (22.6 minutes) and the four addressing runs (16.5 to 17.7) start only once the 1500 snm, wm and offset runs have been handed out; the wm runs 45% cheaper end it at 92.4 minutes, and only macro, addressing and wm runs a quarter to a half cheaper and a power run 40% cheaper together bring it near 77 minutes. No setting tried here gives such cuts without stopping a run, so the budget stays unmet with these circuits.
+
 ### Offset search parsed the circuit again in every trial
 
 The offset bench set each trial's split with alterparam and reset, and ngspice's reset reads the whole circuit again, so each of the twelve trials spent about 0.1 s in parsing and its operating point before a 15 ns transient that ran to its end after the latch had decided. One run took 2.3 s alone on the machine (ss_cold sample 1). signoff reruns the 500 offset runs on two threads for the planted sense amplifier fault after the spec, and in the CI run of 866381a they set its last 11.5 minutes.
