@@ -27,7 +27,7 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic; signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 866381a, which ended in SIGNOFF PASS for both configurations. The CI run of a8b766c, whose only change to the benches is a faster offset search, also ended in SIGNOFF PASS (109.6 minutes on 8 cores, over the 75-minute budget; see Benches) and gave the same figures, except that the ff_hot offset sigma is 9.168 mV in place of 9.166 because one of its 100 samples moved by one search step (0.098 mV).
+Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic; signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 866381a, which ended in SIGNOFF PASS for both configurations. The CI run of a8b766c, whose only change to the benches is a faster offset search, also ended in SIGNOFF PASS (109.6 minutes on 8 cores, over the 75-minute budget; see Benches) and gave the same figures, except that the ff_hot offset sigma is 9.168 mV in place of 9.166 because one of its 100 samples moved by one search step (0.098 mV). The CI run of 774ddcc, whose benches differ from those of a8b766c only in the offset bench's parameter clean-up, ended in SIGNOFF PASS for both configurations (102.3 minutes) with every figure of report.json equal to that of a8b766c.
 
 | Row (specification) | Limit | Figure | Run and source |
 |---|---|---|---|
@@ -117,27 +117,27 @@ The project needs the installed `signoff` command, which judges every row of the
 
 ## Benches
 
-Times are from the CI run of a8b766c: each run's wall time on a full machine, from its netlist to its last log, and the bench's sum over its runs.
+Times are from the CI run of 774ddcc: each run's wall time on a full machine, from its netlist to its simulator log, and the bench's sum over its runs.
 
 | Bench | Kind | Rows | Time a run | Runs in CI | Core-minutes in CI |
 |---|---|---|---|---|---|
-| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch, split_min_mismatch_macro | 43.1 to 49.7 min | 9 | 412.1 |
-| addressing_one_low, addressing_one_high, addressing_zero_low, addressing_zero_high | deck, the macro bench writing walking-one or walking-zero words to all rows and reading back rows 0 to 7 or 8 to 15 | pattern_addressing_one_low, _one_high, _zero_low, _zero_high (own rows) | 16.5 to 17.7 min | 4 | 68.1 |
-| power | deck, core and routed controller at 50 MHz | active_power | 22.6 min | 1 | 22.6 |
-| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.9 to 2.1 min | 2, and 2 for the planted replica fault | 4.0 |
-| leakage | deck, array alone | retention_leakage | 15 s | 1 | 0.2 |
-| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 2 to 10 s | 500 | 38.2 |
-| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 18 to 36 s | 500 | 195.3 |
-| offset | deck, binary search | sa_offset_sigma | under 1 to 2 s | 500, and 500 for the planted fault | 6.9 |
+| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch, split_min_mismatch_macro | 37.7 to 47.7 min | 9 | 392.0 |
+| addressing_one_low, addressing_one_high, addressing_zero_low, addressing_zero_high | deck, the macro bench writing walking-one or walking-zero words to all rows and reading back rows 0 to 7 or 8 to 15 | pattern_addressing_one_low, _one_high, _zero_low, _zero_high (own rows) | 15.2 to 16.4 min | 4 | 63.4 |
+| power | deck, core and routed controller at 50 MHz | active_power | 20.0 min | 1 | 20.0 |
+| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 1.7 min | 2, and 2 for the planted replica fault | 3.5 |
+| leakage | deck, array alone | retention_leakage | 13 s | 1 | 0.2 |
+| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 3 to 11 s | 500 | 38.3 |
+| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 17 to 34 s | 500 | 172.7 |
+| offset | deck, binary search | sa_offset_sigma | under 1 to 2 s | 500, and 500 for the planted fault | 7.0 |
 | ctrl_sim | command, Icarus | ctrl_bench_errors, ctrl_reset_unknowns | under 1 s | 1, and 1 for the planted logic fault | 0 |
-| model | command, block runs and a read of the extracted core, then the model under Icarus | model_access_agreement | 6.6 to 7.2 min | 5 | 34.1 |
-| ctrl_flow | command, the kit's ORFS flow on two threads | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations, ctrl_derate | 115 s | 1 | 1.9 of wall time, on up to 2 threads |
+| model | command, block runs and a read of the extracted core, then the model under Icarus | model_access_agreement | 5.8 to 6.4 min | 5 | 30.3 |
+| ctrl_flow | command, the kit's ORFS flow on two threads | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations, ctrl_derate | 113 s | 1 | 1.9 of wall time, on up to 2 threads |
 
-The benches took 784 core-minutes, the three planted faults 3.3 minutes of wall time after them, and the whole `.ci/run` 109.6 minutes (6578.5 s) of wall time on 8 cores. That is over the budget of 75 minutes, which this revision does not meet. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
+The benches took 729 core-minutes, the three planted faults 3.2 minutes of wall time after them, and the whole `.ci/run` 102.3 minutes (6138.9 s) of wall time on 8 cores. That is over the budget of 75 minutes, which this revision does not meet. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
-signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 43.1 to 49.7 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 89.9 minutes, while snm (43 to 52 minutes) and wm (51 to 80) fill the other cores. The offset runs take 80 to 81 minutes, power runs from 81.4 to 104.0, and the four addressing runs start at 83.6 to 88.2 and end at 101.3 to 105.3. The planted faults take the machine from 105.4 to 108.7 minutes, side by side on two threads each. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the tt run of the CI of 866381a gives 2359 s of its 2673 s of analysis to loading the matrix, over 53,858 Newton iterations at 12,276 time points. An iteration takes about 44 ms of analysis with eight runs on the machine (the first 1.3 us of the tt deck of 866381a, 23,373 iterations in 1031 s) and about 26 ms with the run alone (the first 1.2 us of the tt deck of f0b75b0, 24,125 iterations in 624 s of CPU).
+signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 37.7 to 47.7 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 82.5 minutes, while snm (41 to 50 minutes) and wm (50 to 75) fill the other cores. The offset runs take 75 to 76 minutes, power runs from 76.3 to 96.4, and the four addressing runs start at 78.4 to 82.3 and end at 94.8 to 98.2. The planted faults then take the machine for 3.2 minutes, side by side on two threads each. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the tt run of the CI of 866381a gives 2359 s of its 2673 s of analysis to loading the matrix, over 53,858 Newton iterations at 12,276 time points. An iteration takes about 44 ms of analysis with eight runs on the machine (the first 1.3 us of the tt deck of 866381a, 23,373 iterations in 1031 s) and about 26 ms with the run alone (the first 1.2 us of the tt deck of f0b75b0, 24,125 iterations in 624 s of CPU).
 
-The CI run of 866381a took 119.8 minutes for 808 core-minutes, with the same decks except the offset search, whose 500 runs took 22.1 core-minutes there and whose rerun for the planted sense amplifier fault set the last 11.5 minutes. The faster search (doc/failures.md, CI section) took 10.2 minutes off the whole run. The same benches took 479 core-minutes in the CI run of af9f8af (72.4 minutes in all, macro runs of 25.6 to 29.7 minutes, wm runs of 10 to 16 s). Every bench is slower on this machine, by 1.4 to 2 times, the benches whose circuits and decks did not change too. Run side by side after the CI of 866381a, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt took 42.1 minutes at af9f8af and 39.5 minutes at 866381a, started together beside four to seven other runs. The decks are therefore not the cause, and the difference is read as the machine's speed. The nine macro runs on eight cores set a floor of two macro runs back to back, about 90 minutes here, so the budget needs cheaper macro runs, and the simulator settings that would give them stop the integrator at the cold corners (doc/failures.md).
+The CI run of a8b766c, with the same decks but for the offset bench's parameter clean-up, took 109.6 minutes (6578.5 s) for 784 core-minutes, its macro runs 43.1 to 49.7 minutes and its wm runs 18 to 36 s, so the machine was about 7% slower then. The CI run of 866381a took 119.8 minutes for 808 core-minutes, with the same decks except the offset search, whose 500 runs took 22.1 core-minutes there and whose rerun for the planted sense amplifier fault set the last 11.5 minutes. The faster search (doc/failures.md, CI section) took 10.2 minutes off the whole run. The same benches took 479 core-minutes in the CI run of af9f8af (72.4 minutes in all, macro runs of 25.6 to 29.7 minutes, wm runs of 10 to 16 s). Every bench is slower on this machine, by 1.4 to 2 times, the benches whose circuits and decks did not change too. Run side by side after the CI of 866381a, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt took 42.1 minutes at af9f8af and 39.5 minutes at 866381a, started together beside four to seven other runs. The decks are therefore not the cause, and the difference is read as the machine's speed. The nine macro runs on eight cores set a floor of two macro runs back to back, 82.5 and 89.9 minutes in the CI runs of 774ddcc and a8b766c, so the budget needs cheaper macro runs, and the simulator settings that would give them stop the integrator at the cold corners, while the settings that hold those steps cost more than the looser ones save (doc/failures.md). A scheduling model of these runs shows that the power run and the four addressing runs, which start only after the 1500 snm, wm and offset runs, also set the end, so a budget of 75 minutes needs the macro, addressing, wm and power runs all a quarter to a half cheaper.
 
 ## Layout of the sources
 

@@ -62,7 +62,7 @@ The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V)
 
 ## Results
 
-Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 866381a, with the array as Magic extracts it (capacitance only) and the periphery as schematic. The CI run of a8b766c, which changed only the offset search, gave the same figures except the ff_hot offset sigma, 9.168 mV in place of 9.166. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
+Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 866381a, with the array as Magic extracts it (capacitance only) and the periphery as schematic. The CI run of a8b766c, which changed only the offset search, gave the same figures except the ff_hot offset sigma, 9.168 mV in place of 9.166. The CI run of 774ddcc gave every figure of a8b766c again. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
 
 | Figure | tt 27 C | ss_cold -20 C | ff_hot 85 C | sf_cold -20 C | fs_hot 85 C | Limit | Source |
 |---|---|---|---|---|---|---|---|

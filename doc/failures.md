@@ -220,6 +220,8 @@ The CI run of af9f8af took 72.4 minutes for 479 core-minutes, within the budget.
 
 The CI run of a8b766c, with the faster offset search below and no other change to the benches, took 109.6 minutes (6578.5 s) for 784 core-minutes and ended in SIGNOFF PASS. Its macro runs took 43.1 to 49.7 minutes, and the ninth, started when the first ended, ran until 89.9 minutes, so two macro runs back to back set a floor near 90 minutes on this machine. Not met.
 
+The CI run of 774ddcc, with the same decks but for the offset bench's parameter clean-up, took 102.3 minutes (6138.9 s) for 729 core-minutes and ended in SIGNOFF PASS with every figure of report.json equal to that of a8b766c. Its macro runs took 37.7 to 47.7 minutes and the ninth ended at 82.5, so the machine ran about 7% faster than for a8b766c. Not met.
+
 Tried and dropped: chgtol of 2e-14 in place of 1e-14 cut a wm run's Newton iterations by 10% (VDDC 1.5 mV higher, margin 0.3 mV lower), but a copy of the tt macro deck with it stopped with timestep too small at 428.4 ns. The macro benches keep the default.
 
 Tried again, on copies of CI decks of a8b766c (extracted array), one setting at a time. The window is the first 900 ns of the tt macro deck (reset, calibration and the first checkerboard writes); alone on the machine it took 16,071 Newton iterations over 2853 accepted and 742 rejected time points, and 503 s of device load, 31 ms an iteration against 46 ms in CI with eight runs side by side.
