@@ -238,9 +238,9 @@ The saved points of that window show where a write cycle's points go: about 80 i
 
 xtrtol 5 with vntol 1e-3 on whole decks: sf_cold and its samples 1 and 2 ran through, in 52,461, 55,035 and 59,015 iterations against 58,998, 59,861 and 64,769 in CI (11%, 8% and 9% fewer), with 0 bits at codes 1, 1 and 2 as in CI, access 3.193, 3.467 and 3.534 ns (3.161, 3.484 and 3.539 in CI) and least splits 411.2, 224.7 and 223.7 mV (407.0, 225.6 and 223.6). ss_cold stopped with timestep too small at 426.657 ns, cause unrecorded. A rerun of it that saved every node shows the same kind of step as before, inside a calibration write's pulse line: TAP3 went from -0.105 to 0.627 V in one step of 0.240 ns, then IN4 from -0.144 to 0.624 V in the next, of 0.237 ns, while WEN rose, and no step after it converged.
 
-Both are outputs of small gates, whose charge sits under chgtol, so the truncation-error test does not hold the step on their edges (see Timestep stops with the new pulse line). chgtol of 1e-15 in place of 1e-14 confirms the reading: the ss_cold deck above ran past 426.657 ns to 520 ns, and sf_cold sample 2 with xtrtol 7, which had stopped at 341.8 ns, ran to 520 ns. But with the small nodes held the pulse line's ripple takes many more points, and the tt window then took 63% more iterations than with the CI settings. So the settings that hold these edges cost more than the looser xtrtol saves, and the ones that save stop a cold corner. The macro benches keep xtrtol 4 and vntol 1e-4.
+Both are outputs of small gates, whose charge sits under chgtol, so the truncation-error test does not hold the step on their edges (see Timestep stops with the new pulse line). chgtol of 1e-15 in place of 1e-14 confirms the reading: the ss_cold deck above ran past 426.657 ns to 520 ns, and sf_cold sample 2 with xtrtol 7, which had stopped at 341.8 ns, ran to 520 ns. But with the small nodes held the pulse line's ripple takes many more points, and the tt window with xtrtol 7 and chgtol 1e-15 took 63% more iterations than with the CI settings. So the settings that hold these edges cost more than the looser xtrtol saves, and the ones that save stop a cold corner. The macro benches keep xtrtol 4 and vntol 1e-4.
 
-Also tried: `option noopiter=0` before the wm bench's DC sweep left its operating point on gmin stepping, with the same iterations at tt and sf_cold sample 22. The power bench with a 2 ns step limit in place of the 0.5 ns that its print step implies gave 136.767 uW (136.76 in CI) in 19,523 iterations, under load; its count with the CI settings was not taken, so it was not changed.
+On the wm bench, vntol 1e-4 and a 2 ns step limit were run again on one sample at each corner (tt 1, ss_cold 1, ff_hot 1, sf_cold 22, fs_hot 1), alone and together. Alone they moved the iterations by -2.4% to -8.9% and by +0.1% to -14.0%, together by +0.3% to -11.3%, and the margins by at most 0.70 mV; the gain is uneven and not additive, and it was not run over the 500 sign-off samples, so the wm deck is unchanged. Also tried: `option noopiter=0` before the wm bench's DC sweep left its operating point on gmin stepping, with the same iterations at tt and sf_cold sample 22. The power bench with a 2 ns step limit in place of the 0.5 ns that its print step implies gave 136.767 uW (136.76 in CI) in 19,523 iterations, under load; its count with the CI settings was not taken, so it was not changed.
 
 A list-scheduling model of the CI run of a8b766c (its 1524 runs, in signoff's order and with their measured times, on 8 cores) ends the spec at 105.1 minutes against the 105.3 measured. In that model 9 or 12 workers in place of 8 end later (106.9 and 107.3 minutes), because the power run (22.6 minutes) and the four addressing runs (16.5 to 17.7) start only once the 1500 snm, wm and offset runs have been handed out; the wm runs 45% cheaper end it at 92.4 minutes, and only macro, addressing and wm runs a quarter to a half cheaper and a power run 40% cheaper together bring it near 77 minutes. No setting tried here gives such cuts without stopping a run, so the budget stays unmet with these circuits.
 
