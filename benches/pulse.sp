@@ -66,6 +66,7 @@ XMRENP VDD REN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=16
 XMRENN 0 REN 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=16
 
 .include $ROOT/benches/column_load.spi
+.include $ROOT/benches/row_lines.spi
 
 * ROW 0 AND COLUMNS
 XR0C0 WWL0 0 WBL0 WBLB0 RBL0 RBLB0 VDDC0 VDD 0 sram_cell10t

@@ -31,12 +31,12 @@ XWP WPH CLKD WR VDD VSS sg13g2_and2_1
 * The long NMOS are 0.3u wide, so their threshold mismatch is under 6 mV, about 3% of the delay.
 XMSP SLOW1 WPH VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ reset
 XMSN SLOW1 WPH VSS VSS sg13_lv_nmos w=0.3u l=2.0u ng=1 m=1 $ starved pull-down
-XCS1 SLOW1 VSS cap_cmim w=4.0u l=4.0u
+XCS1 SLOW1 VSS cap_cmim w=3.6u l=3.6u
 XSI1 SETTLED SLOW1 VDD VSS sg13g2_inv_1
 
 XMLP SLOW2 SETTLED VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1 $ reset
 XMLN SLOW2 SETTLED VSS VSS sg13_lv_nmos w=0.3u l=2.0u ng=1 m=1 $ starved pull-down
-XCS2 SLOW2 VSS cap_cmim w=7.0u l=7.0u
+XCS2 SLOW2 VSS cap_cmim w=6.5u l=6.5u
 XSI2 EXPIRED SLOW2 VDD VSS sg13g2_inv_1
 
 * The word line falls one buffer after the header is back on, so the written cell regenerates
@@ -60,5 +60,27 @@ XWENB WEN WENN VDD VSS sg13g2_inv_8
 XSTR STRESSW EXPIRED_LATE CLK WR VDD VSS sg13g2_nand3b_1
 XSTRC STRESSC STRESSW CALL VDD VSS sg13g2_nor2b_1
 XSTRB STRESS STRESSC VDD VSS sg13g2_buf_4
+
+* WIRES
+* Metal2 at 0.462 fF/um, for the pulse cells in two rows about 49 um wide (Estimated wire
+* loads, in the design notes); the outputs' runs across the columns are in sram_core.
+XCWCLK CLK VSS cparasitic c=18.5f $ 40 um
+XCWCKD1 CKD1 VSS cparasitic c=1.4f $ 3 um
+XCWCKD2 CKD2 VSS cparasitic c=1.4f $ 3 um
+XCWCKD3 CKD3 VSS cparasitic c=1.4f $ 3 um
+XCWCLKD CLKD VSS cparasitic c=4.6f $ 10 um
+XCWRD RD VSS cparasitic c=2.3f $ 5 um
+XCWWR WR VSS cparasitic c=13.9f $ 30 um
+XCWRENN RENN VSS cparasitic c=1.4f $ 3 um
+XCWWPH WPH VSS cparasitic c=2.3f $ 5 um
+XCWSLOW1 SLOW1 VSS cparasitic c=2.3f $ 5 um
+XCWSETTLED SETTLED VSS cparasitic c=4.6f $ 10 um
+XCWSLOW2 SLOW2 VSS cparasitic c=2.3f $ 5 um
+XCWEXPIRED EXPIRED VSS cparasitic c=3.7f $ 8 um
+XCWEXPIREDL EXPIRED_LATE VSS cparasitic c=3.7f $ 8 um
+XCWAENN AENN VSS cparasitic c=1.4f $ 3 um
+XCWWENN WENN VSS cparasitic c=1.4f $ 3 um
+XCWSTRESSW STRESSW VSS cparasitic c=1.4f $ 3 um
+XCWSTRESSC STRESSC VSS cparasitic c=1.4f $ 3 um
 
 .ends ctrl_pulses

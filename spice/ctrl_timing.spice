@@ -37,4 +37,59 @@ XLD15 DL15 D15 CLKB VDD VSS sg13g2_dlhq_1
 * PULSES
 XPU CLK CEL WEL CALL SAE REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS ctrl_pulses
 
+* WIRES
+* The latches stand in four rows of six (the last of five) at 8.16 um, 49 um wide, with the pulse
+* cells in the rows below. Inputs come in at one side and outputs leave at the other, so a latch's
+* input and output runs are half that width on average. Every run is Metal2 at 0.462 fF/um, a
+* minimum-width line between two neighbours at minimum spacing with the coupling counted to
+* ground, as Magic extracts it.
+XCWCLKB CLKB VSS cparasitic c=78.7f $ 170.4 um along the four rows and a trunk across them
+XCWCLK CLK VSS cparasitic c=9.2f $ 20 um to the inverter and the pulse cells
+XCWCEL CEL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
+XCWWEL WEL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
+XCWCALL CALL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
+XCWCE CE VSS cparasitic c=11.6f $ 25 um to the block's edge
+XCWWE WE VSS cparasitic c=11.6f
+XCWCAL CAL VSS cparasitic c=11.6f
+XCWA0 A0 VSS cparasitic c=11.6f
+XCWA1 A1 VSS cparasitic c=11.6f
+XCWA2 A2 VSS cparasitic c=11.6f
+XCWA3 A3 VSS cparasitic c=11.6f
+XCWD0 D0 VSS cparasitic c=11.6f
+XCWD1 D1 VSS cparasitic c=11.6f
+XCWD2 D2 VSS cparasitic c=11.6f
+XCWD3 D3 VSS cparasitic c=11.6f
+XCWD4 D4 VSS cparasitic c=11.6f
+XCWD5 D5 VSS cparasitic c=11.6f
+XCWD6 D6 VSS cparasitic c=11.6f
+XCWD7 D7 VSS cparasitic c=11.6f
+XCWD8 D8 VSS cparasitic c=11.6f
+XCWD9 D9 VSS cparasitic c=11.6f
+XCWD10 D10 VSS cparasitic c=11.6f
+XCWD11 D11 VSS cparasitic c=11.6f
+XCWD12 D12 VSS cparasitic c=11.6f
+XCWD13 D13 VSS cparasitic c=11.6f
+XCWD14 D14 VSS cparasitic c=11.6f
+XCWD15 D15 VSS cparasitic c=11.6f
+XCWAL0 AL0 VSS cparasitic c=11.6f
+XCWAL1 AL1 VSS cparasitic c=11.6f
+XCWAL2 AL2 VSS cparasitic c=11.6f
+XCWAL3 AL3 VSS cparasitic c=11.6f
+XCWDL0 DL0 VSS cparasitic c=11.6f
+XCWDL1 DL1 VSS cparasitic c=11.6f
+XCWDL2 DL2 VSS cparasitic c=11.6f
+XCWDL3 DL3 VSS cparasitic c=11.6f
+XCWDL4 DL4 VSS cparasitic c=11.6f
+XCWDL5 DL5 VSS cparasitic c=11.6f
+XCWDL6 DL6 VSS cparasitic c=11.6f
+XCWDL7 DL7 VSS cparasitic c=11.6f
+XCWDL8 DL8 VSS cparasitic c=11.6f
+XCWDL9 DL9 VSS cparasitic c=11.6f
+XCWDL10 DL10 VSS cparasitic c=11.6f
+XCWDL11 DL11 VSS cparasitic c=11.6f
+XCWDL12 DL12 VSS cparasitic c=11.6f
+XCWDL13 DL13 VSS cparasitic c=11.6f
+XCWDL14 DL14 VSS cparasitic c=11.6f
+XCWDL15 DL15 VSS cparasitic c=11.6f
+
 .ends ctrl_timing

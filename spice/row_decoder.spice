@@ -111,4 +111,19 @@ XWD13 WN13 WWL13 VDD VSS rd_driver
 XWD14 WN14 WWL14 VDD VSS rd_driver
 XWD15 WN15 WWL15 VDD VSS rd_driver
 
+* WIRES
+* The predecoders sit at the decoder's foot, so the predecoded lines and both enables run its
+* 16 rows of 3.10 um (49.6 um of Metal2). A minimum-width line between two neighbours at
+* minimum spacing is 0.462 fF/um with the coupling counted to ground, as Magic extracts it.
+XCWPL0 PL0 VSS cparasitic c=22.9f
+XCWPL1 PL1 VSS cparasitic c=22.9f
+XCWPL2 PL2 VSS cparasitic c=22.9f
+XCWPL3 PL3 VSS cparasitic c=22.9f
+XCWPH0 PH0 VSS cparasitic c=22.9f
+XCWPH1 PH1 VSS cparasitic c=22.9f
+XCWPH2 PH2 VSS cparasitic c=22.9f
+XCWPH3 PH3 VSS cparasitic c=22.9f
+XCWREN REN VSS cparasitic c=22.9f
+XCWWEN WEN VSS cparasitic c=22.9f
+
 .ends row_decoder

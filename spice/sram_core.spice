@@ -112,4 +112,38 @@ XWA15 AEN ACODE0 ACODE1 ACODE2 VDDC15 VDD VSS write_assist
 XSA15 SAE RBL15 RBLB15 SQ15 SQB15 VDD VSS sense_amp
 XQB15 Q15 SQ15 VDD VSS sg13g2_buf_2
 
+* WIRES
+* Estimated from the floorplan in scripts/gen_core.py. The runs inside the decoder and
+* ctrl_timing are in their own netlists.
+XCWPRE_RN PRE_RN VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
+XCWPRE_WN PRE_WN VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
+XCWAEN AEN VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
+XCWSTRESS STRESS VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
+XCWACODE0 ACODE0 VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
+XCWACODE1 ACODE1 VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
+XCWACODE2 ACODE2 VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
+XCWWEN WEN VSS cparasitic c=55.6f $ across 16 columns and into the decoder: 113.8 um of Metal3 and 10.0 um of Metal2
+XCWREN REN VSS cparasitic c=13.6f $ to the replica and into the decoder: 20.0 um of Metal3 and 10.0 um of Metal2
+XCWAL0 AL0 VSS cparasitic c=4.6f $ into the decoder: 10.0 um of Metal2
+XCWAL1 AL1 VSS cparasitic c=4.6f $ into the decoder: 10.0 um of Metal2
+XCWAL2 AL2 VSS cparasitic c=4.6f $ into the decoder: 10.0 um of Metal2
+XCWAL3 AL3 VSS cparasitic c=4.6f $ into the decoder: 10.0 um of Metal2
+XCWDL0 DL0 VSS cparasitic c=10.3f $ to column 0: 22.9 um of Metal3
+XCWDL1 DL1 VSS cparasitic c=12.9f $ to column 1: 28.8 um of Metal3
+XCWDL2 DL2 VSS cparasitic c=15.5f $ to column 2: 34.6 um of Metal3
+XCWDL3 DL3 VSS cparasitic c=18.1f $ to column 3: 40.5 um of Metal3
+XCWDL4 DL4 VSS cparasitic c=20.8f $ to column 4: 46.4 um of Metal3
+XCWDL5 DL5 VSS cparasitic c=23.4f $ to column 5: 52.2 um of Metal3
+XCWDL6 DL6 VSS cparasitic c=26.0f $ to column 6: 58.1 um of Metal3
+XCWDL7 DL7 VSS cparasitic c=28.6f $ to column 7: 64.0 um of Metal3
+XCWDL8 DL8 VSS cparasitic c=31.3f $ to column 8: 69.8 um of Metal3
+XCWDL9 DL9 VSS cparasitic c=33.9f $ to column 9: 75.7 um of Metal3
+XCWDL10 DL10 VSS cparasitic c=36.5f $ to column 10: 81.5 um of Metal3
+XCWDL11 DL11 VSS cparasitic c=39.2f $ to column 11: 87.4 um of Metal3
+XCWDL12 DL12 VSS cparasitic c=41.8f $ to column 12: 93.2 um of Metal3
+XCWDL13 DL13 VSS cparasitic c=44.4f $ to column 13: 99.1 um of Metal3
+XCWDL14 DL14 VSS cparasitic c=47.0f $ to column 14: 105.0 um of Metal3
+XCWDL15 DL15 VSS cparasitic c=49.7f $ to column 15: 110.8 um of Metal3
+XCWSAE SAE VSS cparasitic c=30.3f $ across 16 columns, less the 14.4f in replica_bl: 99.8 um of Metal3
+
 .ends sram_core
