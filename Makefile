@@ -87,6 +87,17 @@ macro: all
 macro_repeat_bits: all
 	signoff sim signoff/sram10t.toml macro_repeat_bits --corner tt --samples 0 --at vdd=0.8 -j 1 --out build/macro_repeat_bits
 
+# RANDOM WORDS
+# Seeded random words at the five corners, kept out of CI. The table is written whether or not
+# every run reached its last read, and a run that stopped early fails the target.
+.PHONY: macro_random
+
+macro_random: all
+	signoff sim signoff/sram10t.toml macro_random --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 5 \
+	    --out build/macro_random; status=$$?; \
+	$(PYTHON) scripts/random_words_table.py build/macro_random doc/random_words.csv doc/random_words.md \
+	    --revision $$(git rev-parse --short HEAD) || status=1; exit $$status
+
 # RECALIBRATION
 # One sf_cold run of the whole macro, kept out of CI: calibration at 1.0 V, supply down to 0.8 V,
 # pattern written, RECAL, pattern read back. doc/recalibration.md holds its figures.

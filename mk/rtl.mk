@@ -1,8 +1,7 @@
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-WALK_VVP := build/rtl/macro_stim_walk_one_low.vvp build/rtl/macro_stim_walk_one_high.vvp \
-            build/rtl/macro_stim_walk_zero_low.vvp build/rtl/macro_stim_walk_zero_high.vvp
-RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp $(WALK_VVP) build/rtl/recal_stim.vvp \
+WORD_VVP := build/rtl/macro_stim_addressing.vvp build/rtl/macro_stim_random.vvp
+RTL_VVP := build/rtl/sram_cal_ctrl.vvp build/rtl/macro_stim.vvp $(WORD_VVP) build/rtl/recal_stim.vvp \
            build/rtl/macro_stim_repeat_bits.vvp
 
 .PHONY: rtl ctrl_sim
@@ -18,14 +17,12 @@ build/rtl/macro_stim.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_c
 	mkdir -p build/rtl
 	$(IVERILOG) -s macro_stim_cosim -o $@ $^
 
-# The addressing builds: walking one or zero, rows 0 to 7 or 8 to 15 read back
-build/rtl/macro_stim_walk_one_low.vvp: WALK := -DWALK_ONE
-build/rtl/macro_stim_walk_one_high.vvp: WALK := -DWALK_ONE -DREAD_HIGH
-build/rtl/macro_stim_walk_zero_low.vvp: WALK := -DWALK_ZERO
-build/rtl/macro_stim_walk_zero_high.vvp: WALK := -DWALK_ZERO -DREAD_HIGH
-$(WALK_VVP): tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv
+# Seeded random words from tb/macro_words.svh: the addressing run and the random-word case
+build/rtl/macro_stim_addressing.vvp: WORDS := -DADDRESSING
+build/rtl/macro_stim_random.vvp: WORDS := -DRANDOM_WORDS
+$(WORD_VVP): tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv tb/macro_words.svh
 	mkdir -p build/rtl
-	$(IVERILOG) $(WALK) -s macro_stim_cosim -o $@ $^
+	$(IVERILOG) $(WORDS) -I tb -s macro_stim_cosim -o $@ $(filter %.sv,$^)
 
 # Reads of words that share bits, for the access measure's case
 build/rtl/macro_stim_repeat_bits.vvp: tb/macro_stim_cosim.sv tb/macro_stim.sv rtl/sram_cal_ctrl.sv

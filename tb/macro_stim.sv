@@ -14,30 +14,28 @@ module macro_stim (
 
     // PATTERN PLAN
     // Passes of 16 operations each: checkerboard write, read 0 to 15, inverse write,
-    // read 15 down to 0. The addressing builds run only the walking-one pass (WALK_ONE) or the
-    // walking-zero pass (WALK_ZERO), because the macro bench already runs the checkerboard at
-    // every corner: all 16 rows written, then rows 0 to 7 read back, or rows 8 to 15 with
-    // READ_HIGH. Four such runs side by side end sooner than two that each read all rows.
+    // read 15 down to 0.
     // REPEAT_BITS writes the row number into every nibble and reads rows 0, 0 and 1 to 7, so
     // consecutive words share bits, as a packet buffer's do: one read changes no bit and the
     // others four to twelve, none all sixteen.
-`ifdef WALK_ONE
-    localparam int FIRST = 4;
-    localparam int LAST = FIRST * 16 + 16 + 8 - 1;
-`elsif WALK_ZERO
-    localparam int FIRST = 6;
-    localparam int LAST = FIRST * 16 + 16 + 8 - 1;
+    // ADDRESSING and RANDOM_WORDS play a list of seeded random words from macro_words.svh in
+    // place of the passes.
+`ifdef ADDRESSING
+    `define WORD_TABLE addressing_op
+    `include "macro_words.svh"
+    localparam int FIRST = 0;
+    localparam int LAST = ADDRESSING_OPS - 1;
+`elsif RANDOM_WORDS
+    `define WORD_TABLE random_op
+    `include "macro_words.svh"
+    localparam int FIRST = 0;
+    localparam int LAST = RANDOM_OPS - 1;
 `elsif REPEAT_BITS
-    localparam int FIRST = 8;
+    localparam int FIRST = 4;
     localparam int LAST = FIRST * 16 + 16 + 9 - 1;
 `else
     localparam int FIRST = 0;
     localparam int LAST = 4 * 16 - 1;
-`endif
-`ifdef READ_HIGH
-    localparam int READ_BASE = 8;
-`else
-    localparam int READ_BASE = 0;
 `endif
 
     int  operation = -1;     // index of the operation on the port, -1 before ready
@@ -45,10 +43,6 @@ module macro_stim (
     // Calibration leaves 0xAAAA on Q, so row 0 holds 0x5555 and the first read flips every bit.
     function automatic logic [15:0] checkerboard(input int row);
         return row[0] ? 16'hAAAA : 16'h5555;
-    endfunction
-
-    function automatic logic [15:0] walking(input int row);
-        return 16'h0001 << row;
     endfunction
 
     function automatic logic [15:0] nibbles(input int row);
@@ -59,6 +53,21 @@ module macro_stim (
         return read == 0 ? 0 : read - 1;
     endfunction
 
+`ifdef WORD_TABLE
+    // Each entry is {write, row, word}, and a read's word is the one it must return.
+    task automatic launch(input int index);
+        logic [20:0] entry;
+        entry = `WORD_TABLE(index);
+        ext_ce <= 1'b1;
+        ext_we <= entry[20];
+        ext_a  <= entry[19:16];
+        if (entry[20])
+            ext_d <= entry[15:0];
+        else
+            expect_q <= entry[15:0];
+        chk <= !entry[20];
+    endtask
+`else
     task automatic launch(input int index);
         int pass, row;
         pass = index / 16;
@@ -69,15 +78,12 @@ module macro_stim (
             1: begin ext_we <= 1'b0; ext_a <= row;      expect_q <= checkerboard(row); end
             2: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= ~checkerboard(row); end
             3: begin ext_we <= 1'b0; ext_a <= 15 - row; expect_q <= ~checkerboard(15 - row); end
-            4: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= walking(row); end
-            5: begin ext_we <= 1'b0; ext_a <= READ_BASE + row; expect_q <= walking(READ_BASE + row); end
-            6: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= ~walking(row); end
-            7: begin ext_we <= 1'b0; ext_a <= READ_BASE + row; expect_q <= ~walking(READ_BASE + row); end
-            8: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= nibbles(row); end
+            4: begin ext_we <= 1'b1; ext_a <= row;      ext_d <= nibbles(row); end
             default: begin ext_we <= 1'b0; ext_a <= repeat_row(row); expect_q <= nibbles(repeat_row(row)); end
         endcase
         chk <= pass[0];
     endtask
+`endif
 
     // PORT SEQUENCE
     // chk marks a read from the CLK fall that launches it, beside the port, so that its bridge
