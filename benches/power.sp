@@ -68,7 +68,9 @@ save vcore#branch q0 q15 xcore.sae xcore.wen ready cal_fail acode0 acode1 acode2
 let t_port = calibration_cycles * tcycle
 let t_start = t_port + 2 * tcycle + tcycle / 2
 let t_stop = t_start + 16 * tcycle
-tran 0.5n $&t_stop uic
+* The step limit is 2 ns in place of the 0.5 ns that the print step implies. The edges set the
+* steps inside a cycle, and the limit only spaces the idle stretches, where the current is flat.
+tran 0.5n $&t_stop 0 2n uic
 meas tran i_core avg vcore#branch from=$&t_start to=$&t_stop
 let power_uw = -i_core * vsupply * 1e6
 

@@ -99,44 +99,7 @@ XMWENP VDD WEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=15 $ rd_nand3 XMPE, ro
 XMWENN 0 WEN 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=15 $ rd_nand3 XMNE, rows 1 to 15
 
 * COLUMN LOAD
-* Rows 1 to 15 of a column as one idle cell of kit devices with m=15, holding its data with both
-* word lines off. The devices copy the extracted cell, junctions included. Copies made with m share
-* one mismatch draw, which is the spread of the average that a load needs.
-* The capacitors are those of the extracted 16 x 16 array layout (capacitance only)
-* less row 0's own extracted cell, which the row instance carries. A column has 11.59 fF on
-* VDDC, 11.92 fF on WBL and 14.29 fF on WBLB, of which that cell holds 0.79, 0.76 and 0.69 fF.
-* Couplings between nets that move in a write are kept as such. The internal nodes of rows 1 to
-* 15 are lumped on q and qb, and VDD, the idle word lines and the read stack nodes on VSS.
-.subckt column_load VDDC WBL WBLB RBL RBLB VDD VSS
-XMWA1 WBL VSS q VSS sg13_lv_nmos ad=0.1035p pd=1.29u as=77.5f ps=0.895u w=0.3u l=0.18u m=15 pre_layout=0
-XMPU1 q qb VDDC VDD sg13_lv_pmos ad=0.10275p pd=1.37u as=0.1005p ps=1.34u w=0.15u l=0.28u m=15 pre_layout=0
-XMPU2 VDDC q qb VDD sg13_lv_pmos ad=0.1005p pd=1.34u as=0.10275p ps=1.37u w=0.15u l=0.28u m=15 pre_layout=0
-XMRA1 rn1 VSS RBL VSS sg13_lv_nmos ad=46.125f pd=0.765u as=0.1005p ps=1.34u w=0.15u l=0.13u m=15 pre_layout=0
-XMPD2 VSS q qb VSS sg13_lv_nmos ad=0.104p pd=1.34u as=0.137p ps=1.67u w=0.2u l=0.13u m=15 pre_layout=0
-XMPD1 q qb VSS VSS sg13_lv_nmos ad=77.5f pd=0.895u as=0.104p ps=1.34u w=0.2u l=0.13u m=15 pre_layout=0
-XMRD2 VSS qb rn2 VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=46.125f ps=0.765u w=0.15u l=0.13u m=15 pre_layout=0
-XMRA2 rn2 VSS RBLB VSS sg13_lv_nmos ad=46.125f pd=0.765u as=0.1005p ps=1.34u w=0.15u l=0.13u m=15 pre_layout=0
-XMWA2 WBLB VSS qb VSS sg13_lv_nmos ad=0.1035p pd=1.29u as=0.1035p ps=1.29u w=0.3u l=0.18u m=15 pre_layout=0
-XMRD1 VSS q rn1 VSS sg13_lv_nmos ad=0.1005p pd=1.34u as=46.125f ps=0.765u w=0.15u l=0.13u m=15 pre_layout=0
-
-XCVW VDDC WBL cparasitic c=2.75f
-XCVR VDDC RBL cparasitic c=0.79f
-XCVQ VDDC q cparasitic c=2.00f
-XCVQB VDDC qb cparasitic c=1.73f
-XCV VDDC VSS cparasitic c=3.58f
-XCWR WBL RBLB cparasitic c=4.93f
-XCWQ WBL q cparasitic c=0.73f
-XCW WBL VSS cparasitic c=2.76f
-XCBR WBLB RBL cparasitic c=5.49f
-XCBQB WBLB qb cparasitic c=0.85f
-XCB WBLB VSS cparasitic c=2.19f
-XCRQB RBL qb cparasitic c=0.83f
-XCR RBL VSS cparasitic c=2.94f
-XCRB RBLB VSS cparasitic c=2.56f
-XCQQB q qb cparasitic c=2.53f
-XCQ q VSS cparasitic c=7.39f
-XCQB qb VSS cparasitic c=11.51f
-.ends column_load
+.include $ROOT/benches/column_load.spi
 
 * ROW 0 AND COLUMNS
 * Sixteen real cells with their own drivers and assists, each with its own mismatch, because the
@@ -447,6 +410,23 @@ meas tran vddc_at_wwl find v(vddc16) at=$&wwl_rise
 let vddc_mv = vddc_low * 1000
 let vddc_wwl_mv = vddc_at_wwl * 1000
 print vddc_mv vddc_wwl_mv
+
+* WRITE PULSE AGAINST THE SLOWEST FLIP
+* Taken in the same write. Only a write without a wrong bit flips all sixteen cells, so a failed
+* last write (no code passed, or a failing fixed code) gives neither figure.
+if errors = 0
+  let write_start = lead + (cycle - 1) * period
+  let flip_times = vector(16)
+  foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran flip_at when v(xr0c{$cell}.q)=$&half cross=1 from=$&write_start
+    let flip_times[$cell] = flip_at
+  end
+  let wwl_width_ns = (wwl_fall - wwl_rise) * 1e9
+  let t_flip_max_ns = (vecmax(flip_times) - wwl_rise) * 1e9
+  print wwl_width_ns t_flip_max_ns
+else
+  echo no write pulse figures, because the last write left wrong bits
+end
 
 * WRITE BUTTERFLY
 * The halts on time would be errors in the DC analysis, so they go, and the save list with them.

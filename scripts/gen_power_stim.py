@@ -7,12 +7,14 @@ PERIOD_NS = 20.0
 EDGE_NS = 0.1
 PAIRS = 9
 WORDS = (0xAAAA, 0x5555)
-RESET_RELEASE_NS = 45.0
-CALIBRATION_CYCLES = 10
+# The controller's reset is asynchronous, so it is released before the first CLK rise, and the
+# calibration starts at that rise.
+RESET_RELEASE_NS = 5.0
+CALIBRATION_CYCLES = 8
 
 
 def cycles():
-    # At tt the controller passes code 0, keeps code 1 and raises READY at the ninth CLK fall.
+    # At tt the controller passes code 0, keeps code 1 and raises READY at the seventh CLK fall.
     # The external port stays idle until the fall after it.
     sequence = [(0, 0, 0)] * CALIBRATION_CYCLES
     for pair in range(PAIRS):
