@@ -244,6 +244,12 @@ On the wm bench, vntol 1e-4 and a 2 ns step limit were run again on one sample a
 
 A list-scheduling model of the CI run of a8b766c (its 1524 runs, in signoff's order and with their measured times, on 8 cores) ends the spec at 105.1 minutes against the 105.3 measured. In that model 9 or 12 workers in place of 8 end later (106.9 and 107.3 minutes), because the power run (22.6 minutes) and the four addressing runs (16.5 to 17.7) start only once the 1500 snm, wm and offset runs have been handed out; the wm runs 45% cheaper end it at 92.4 minutes, and only macro, addressing and wm runs a quarter to a half cheaper and a power run 40% cheaper together bring it near 77 minutes. No setting tried here gives such cuts without stopping a run, so the budget stays unmet with these circuits.
 
+### Where the CI run of 774ddcc spent its time
+
+signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 37.7 to 47.7 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 82.5 minutes, while snm (41 to 50 minutes) and wm (50 to 75) fill the other cores. The offset runs take 75 to 76 minutes, power runs from 76.3 to 96.4, and the four addressing runs start at 78.4 to 82.3 and end at 94.8 to 98.2. The planted faults then take the machine for 3.2 minutes, side by side on two threads each. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the tt run of the CI of 866381a gives 2359 s of its 2673 s of analysis to loading the matrix, over 53,858 Newton iterations at 12,276 time points. An iteration takes about 44 ms of analysis with eight runs on the machine (the first 1.3 us of the tt deck of 866381a, 23,373 iterations in 1031 s) and about 26 ms with the run alone (the first 1.2 us of the tt deck of f0b75b0, 24,125 iterations in 624 s of CPU).
+
+The CI run of a8b766c, with the same decks but for the offset bench's parameter clean-up, took 109.6 minutes (6578.5 s) for 784 core-minutes, its macro runs 43.1 to 49.7 minutes and its wm runs 18 to 36 s, so the machine was about 7% slower then. The CI run of 866381a took 119.8 minutes for 808 core-minutes, with the same decks except the offset search, whose 500 runs took 22.1 core-minutes there and whose rerun for the planted sense amplifier fault set the last 11.5 minutes. The faster search (below) took 10.2 minutes off the whole run. The same benches took 479 core-minutes in the CI run of af9f8af (72.4 minutes in all, macro runs of 25.6 to 29.7 minutes, wm runs of 10 to 16 s). Every bench is slower on this machine, by 1.4 to 2 times, the benches whose circuits and decks did not change too. Run side by side after the CI of 866381a, one nominal wm run at tt took 28.4 s at af9f8af and 19.8 s at 866381a, and one macro run at tt took 42.1 minutes at af9f8af and 39.5 minutes at 866381a, started together beside four to seven other runs. The decks are therefore not the cause, and the difference is read as the machine's speed. The nine macro runs on eight cores set a floor of two macro runs back to back, 82.5 and 89.9 minutes in the CI runs of 774ddcc and a8b766c, so the budget needs cheaper macro runs, and the simulator settings that would give them stop the integrator at the cold corners, while the settings that hold those steps cost more than the looser ones save. A scheduling model of these runs shows that the power run and the four addressing runs, which start only after the 1500 snm, wm and offset runs, also set the end, so a budget of 75 minutes needs the macro, addressing, wm and power runs all a quarter to a half cheaper.
+
 ### Offset search parsed the circuit again in every trial
 
 The offset bench set each trial's split with alterparam and reset, and ngspice's reset reads the whole circuit again, so each of the twelve trials spent about 0.1 s in parsing and its operating point before a 15 ns transient that ran to its end after the latch had decided. One run took 2.3 s alone on the machine (ss_cold sample 1). signoff reruns the 500 offset runs on two threads for the planted sense amplifier fault after the spec, and in the CI run of 866381a they set its last 11.5 minutes.
