@@ -100,6 +100,7 @@ XMWENN 0 WEN 0 0 sg13_lv_nmos w=0.9u l=0.13u ng=1 m=15 $ rd_nand3 XMNE, rows 1 t
 
 * COLUMN LOAD
 .include $ROOT/benches/column_load.spi
+.include $ROOT/benches/row_lines.spi
 
 * ROW 0 AND COLUMNS
 * Sixteen real cells with their own drivers and assists, each with its own mismatch, because the

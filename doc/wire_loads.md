@@ -54,7 +54,7 @@ The following lines carry no estimated load:
 - The replica's own lines (its word line, its bitline and the first 14.4 fF of SAE), which replica_bl loads itself.
 - The word lines and bitlines, which are part of the extracted array.
 
-The nets inside ctrl_pulses carry the loads written in its netlist (3 to 40 um of Metal2 each, 1.4 to 18.5 fF). The pulse and wm benches drive lumped columns with their own copy of the write path, and carry the sram_core loads of the lines that cross the columns (benches/row_lines.spi).
+The nets inside ctrl_pulses (the clock phases, the write delay line and the pulse gates) carry no estimated load yet; signoff/pending lists them. The pulse and wm benches drive lumped columns with their own copy of the write path, and carry the sram_core loads of the lines that cross the columns (benches/row_lines.spi).
 
 ## Effect on the read
 
