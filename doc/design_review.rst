@@ -196,3 +196,27 @@ met while building the first cut are added at the end.
      - cosmetic, both copies come from one source
      - The project's SPICE defines every subcircuit once and no kit cell, which tests/test_netlists.py checks; the copies are signoff's and stay in signoff/pending with a reason that starts with 'tool:'
      - tests/test_netlists.py, own pending row subckt_copies
+   * - 31
+     - The addressing check cost four runs and ran only at tt
+     - The four walking-word runs took 63 core-minutes at the end of CI, and the slow corner saw no data but the checkerboard, which passes a row aliased to another of the same parity and two swapped bits of the same parity
+     - costs CI time and coverage
+     - One run at ss_cold writes sixteen seeded random words, no two rows alike and no two bit columns alike over the rows, in a shuffled order and reads all sixteen back in another (about 14 core-minutes at be0134b, 0 bits). A logic simulation of the stimulus against a plain array shows a same-parity alias and a same-parity bit swap passing the checkerboard and failing this run
+     - own row pattern_addressing, tests/test_word_table.py
+   * - 32
+     - The periphery had no estimated wire loads
+     - The lines across the sixteen columns, the data and address lines and the nets inside ctrl_timing carried only their gates, against the specification's estimated wire loads
+     - costs every macro figure
+     - Loads from the drawn pitch and a worst-case 0.45 to 0.46 fF/um that Magic extracts from test lines with the kit's tech file, in sram_core, row_decoder, ctrl_timing and the pulse and wm benches (doc/wire_loads.md). The nets inside ctrl_pulses are still without loads. Open
+     - every bench that holds the core; own pending row periphery_wire_loads
+   * - 33
+     - The write pulse was never held against the cell's flip time
+     - No bench compared the word-line pulse with the time the slowest cell takes to flip, so a shorter pulse or a slower cell would show only as a failed pattern at some corner
+     - costs margin
+     - The pulse bench writes row 0 twice normally and twice stressed at code 1 and measures the word-line width, the slowest of sixteen flips, the assist's lead, VDDC's return before the word line falls and stray pulses; the wm bench prints the width and the slowest flip of each of its 500 samples
+     - own rows write_pulse_margin, write_vddc_restored, write_stray_pulses, write_in_high_phase
+   * - 34
+     - Timers in place of the delay line stopped the macro runs
+     - Two starved NMOS timers on MIM capacitors kept the write sequence at every corner, crossing and mismatch sample of the pulse bench with 16% less switching energy, but their constant-current ramps let ngspice take steps across an inverter's threshold, and the macro runs stopped at the CI settings at four of five corners; at the defaults they ran through but cost half as much again
+     - costs CI time
+     - The delay line stays. Three attempts are recorded in the failure notes (feedback on the timer node, the defaults, a 0.5 ns step limit). Open
+     - pending row ci_time

@@ -283,6 +283,21 @@ None of the wm changes was taken, because each changes every one of the 500 sign
 
 xtrtol 7 was tried again on whole macro decks of a8b766c (ss_cold, sf_cold and its samples 1 and 2, each with and without wire loads, eight runs side by side), because the cell, stress and replica have changed since it last stopped. It still stops with timestep too small at sf_cold (784.9 ns) and in sf_cold sample 2 (341.8 ns), and with 2 fF of estimated wire load on every net inside ctrl_pulses at sf_cold sooner, at 182.0 ns, each 1.8 to 4.9 ns after a CLK rise of calibration. ss_cold and sample 1 ran through, with 0 bits at code 1, access 5.632 and 3.501 ns and least splits 474.9 and 225.4 mV (5.602 and 3.484 ns, 477.4 and 225.6 mV in CI), in 49,576 and 49,434 Newton iterations against 58,220 and 59,861 in CI, 15% and 17% fewer; with the wire loads they also ran through (5.628 and 3.479 ns), and so did sample 2 (code 2, 0 bits, 3.559 ns), while the nominal sf_cold run stopped. Sample 2, run again to the stop with every node saved, stops in a calibration read: in the last accepted step (0.265 ns) REN went from 0.03 to 0.45 V while RENN fell, and no step after it converged, down to 2.5e-21 s. The middle nodes of the unselected write-word-line NAND3 gates (rd_nand3, node n2) sit at -0.16 to -0.18 V from about 200 ns on, where only leakage reaches them. What keeps Newton from converging at any step after such a step is not found, and it is where a cheaper macro run would have to start.
 
+## Write timers in place of the delay line
+
+We built the write timing from two timers in place of the seven-stage delay line (revisions 6399c1c and 8c05f96). Each timer is an inverter whose pull-down is one long NMOS (0.3/2.0) discharging a MIM capacitor (3.6 by 3.6 um for the assist lead, 6.5 by 6.5 um for the word-line pulse) into a kit inverter, so a write has two slow edges where the line had some thirty fast ones, and the delay follows an NMOS saturation current as the cell's write through its access device does. AEN ran from CLK rise to the second timer, WEN from the first timer to the second timer plus one buffer, and STRESS as before.
+
+In the pulse bench (row 0 of sixteen cells with their drivers, assists and column loads, and the estimated line loads across the columns, schematic periphery, extracted cell) the timers kept the sequence at every corner and crossing, and their stressed-write pulse outlasted the slowest of sixteen cells' flips by 3.19 ns (ff_hot) to 6.41 ns (ss_cold), against 3.39 to 5.69 ns for the delay line (run of 8ff7482). Over twenty mismatch samples at sf_cold and twenty at ss_cold the least margin was 3.39 and 5.66 ns, the slowest flips 1.50 and 2.37 ns. At the crossings it was 4.18 (fs_cold) to 5.31 ns (ss_cold with best-case passives), with the header back on 0.33 ns ahead of the word line's fall at ff_hot with worst-case passives. The pulse generator drew 452 fJ a write cycle from its own supply at tt and 0.8 V, against 538 fJ for the delay line, and 573 against 689 fJ at 0.9 V, the supply of the active power row.
+
+The macro runs did not carry the timers. At the CI settings (xtrtol 4, gear of order 2, itl4 40, rshunt 1e12, vntol 1e-4) the random-word case stopped with timestep too small at tt (308.6 ns), ss_cold (313.4 ns), ff_hot (945.9 ns) and fs_hot (508.6 ns), each 6 to 13 ns into a write; only sf_cold ran through (8c05f96, extracted array). A copy of the ss_cold deck run again with every node saved shows the cause. ngspice took steps of 1.2 ns along the timer's ramp, which falls at constant current and so gives the truncation error nothing to hold the step by. One such step carried the inverter into its switching region (EXPIRED from -0.002 to 0.184 V), the next took EXPIRED to 0.617 V and the AEN gate's inner node from 0.804 to 0.264 V, and no step after it converged, down to 2.5e-21 s.
+
+Attempts, each on copies of the decks of 8c05f96 with the extracted array:
+- A feedback NMOS on each timer node, turned on by the inverter's output, to snap the crossing. The ss_cold copy ran past 313.4 ns but stopped at 552.3 ns in the same way (EXPIRED from -0.001 to 0.179 V in a step of 1.13 ns). A tt copy stopped at 147.9 ns, and again at 147.9 ns with the MIM capacitors replaced by ideal ones, so the MIM model's series resistor is not the cause. The wm bench at sf_cold, which runs at xtrtol 7 with a 1 ns step limit, stopped at 50.9 ns. Dropped.
+- ngspice's defaults (xtrtol 7, no itl4, rshunt or vntol, gear of the default order), without the feedback. tt, ss_cold and both sf_cold mismatch samples ran through with 0 bits (access 2.484, 5.707, 3.295 and 3.434 ns; codes 1, 1, 2 and 2), but took 98,543, 107,241, 112,357 and 111,127 Newton iterations over 26,460 to 29,380 time points, 7465 to 8260 of them rejected. The delay line at the CI settings took 64,431 iterations over 15,569 points (3876 rejected) at tt, with the same wire loads, side by side on the same machine: 2213 s of analysis against 2751 s for the timers. On a 700 ns tt window with the feedback, gear of order 2 alone gave the same counts as the defaults (21,485 iterations), vntol 1e-4 took 5% out, and xtrtol 4 with order 2 stopped at 147.9 ns. chgtol 1e-15 with the defaults took an ss_cold window to 1200 ns in 74,140 iterations against 41,882.
+- A step limit of 0.5 ns at the CI settings, so that no step can cross a timer's threshold. The tt window with the feedback ran through 450 ns (8438 iterations), but the ss_cold copy of the timers without it stopped at 233.6 ns.
+
+So no setting tried both carries every run and costs no more than the delay line: the CI settings stop, and the settings that carry the runs cost half as much again, which puts two macro runs back to back near 100 minutes. The delay line stays as signed off, and the pulse bench and its rows now guard it. What keeps Newton from converging after the step is not found. The saved steps of the ss_cold window (380 to 553 ns, 631 accepted steps, 146 a cycle) also show that the write timing is not where most of a cycle's points go: the node that moved most in each step was the bench's clock path (its source, the 100 ohm resistor and the clock buffer) in 108 steps, ctrl_pulses' CLKD inverters in 84, the timers in 49, and the rest spread over WEN, AEN, the decoder and the latches. A cheaper macro run has to start at the clock edges.
+
 ## Timestep stops with the new pulse line
 
 The CI run of fecb294 (line started by WR and cleared by CLKD, assist units with m), stopped once the macro runs had ended, ran through at tt, ff_hot, fs_hot and tt at 0.7 V (which had stopped at 310.8 ns before), but stopped with timestep too small at sf_cold (1864.95 ns) and at ss_cold (2226.82 ns), both 5 to 7 ns after the CLK rise of a write, inside the pulse line's ripple.
