@@ -46,6 +46,8 @@ CE,WE,A,D  ------------X=====================X----------
                        launched at fall      registered at rise
 PRE_N ____/------------\____________/------------\______   precharge while CLK is low
 RWL   ______/--------\________________/--------\________   ends at SAE
+AEN   ____/------\______________________________________   write: assist, from CLK rise
+WWL   ______/---\_______________________________________   write: after VDDC settles, ends after AEN
 SAE   _______________/-\_____________________/-\________
 Q     ===============X===============================X====   valid access time after RWL
 READY ____________________________________/-------------   launched at fall
@@ -57,6 +59,18 @@ READY ____________________________________/-------------   launched at fall
 | Clock | 0.9 V, tt | 50 MHz | power run |
 | Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 5.60 ns (limit 12 ns) | CI, extracted array |
 | Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.5 ns (RST_N released at 90 ns, READY at 361.5 ns) | CI, extracted array |
+
+The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (run of 8ff7482, schematic periphery with estimated line loads, extracted cell):
+
+| Figure (ns) | tt | ss_cold | ff_hot | sf_cold | fs_hot | tt, 0.9 V |
+|---|---|---|---|---|---|---|
+| AEN rise to WWL rise (VDDC settling) | 3.82 | 5.82 | 2.65 | 4.14 | 3.51 | 2.60 |
+| WWL width, normal write | 5.23 | 7.21 | 3.86 | 5.17 | 5.13 | 3.79 |
+| Slowest flip of 16 cells, calibration write | 0.80 | 1.52 | 0.49 | 1.01 | 0.67 | 0.54 |
+| VDDC within 10 mV of VDD before WWL falls | 1.61 | 2.54 | 1.10 | 1.67 | 1.50 | 1.10 |
+| CLK rise to WWL fall | 9.95 | 14.58 | 7.13 | 10.47 | 9.52 | 7.03 of the 10 ns high phase |
+
+No write or assist pulse opens in a read cycle or at CLK fall.
 
 The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V). Its read-back compare has 2.28 ns of setup slack at 25 MHz and 0.8 V and would miss by 1.72 ns at 50 MHz, so the macro is clocked at 25 MHz at 0.8 V. The controller has run at 50 MHz on transistors only at 0.9 V and tt, in the power run, where it calibrates and then serves the port.
 
