@@ -17,4 +17,12 @@ No two rows hold the same word and no two bit columns read alike over the rows. 
 
 ## Results
 
-No run of the five corners has been recorded yet.
+The one run of the five corners so far (`signoff sim signoff/sram10t.toml macro_random --corner ss_cold,ff_hot,sf_cold,fs_hot,tt --samples 0` at 8c05f96, extracted array with the schematic periphery, 0.8 V) had the write timers of the failure notes in place of the delay line, and four of its five runs stopped with timestep too small, which is why the timers were taken out (Design failures, Write timers in place of the delay line). The case has not been run at the five corners with the delay line, which the macro now has; the addressing run, on the same kind of words, runs at ss_cold in CI.
+
+| Corner | Reached last read | Bit errors | Reads measured | Access (ns) | Calibration code | Verdict |
+|---|---|---|---|---|---|---|
+| tt | no | none | 0 | none | none | FAIL (timestep too small at 308.6 ns) |
+| ss_cold | no | none | 0 | none | none | FAIL (timestep too small at 313.4 ns) |
+| ff_hot | no | none | 1 | none | 1 | FAIL (timestep too small at 945.9 ns) |
+| sf_cold | yes | 0 | 18 | 3.2227 | 1 | pass |
+| fs_hot | no | none | 0 | none | 1 | FAIL (timestep too small at 508.6 ns) |
