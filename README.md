@@ -95,6 +95,10 @@ The calibration stress: the write Vmin of each fixed code at sf_cold and fs_cold
     make stress_vmin
     make macro_stress
 
+Seeded random words written and read back in shuffled orders at the five corners, kept out of CI (doc/random_words.md):
+
+    make macro_random
+
 The read split of twenty mismatch samples at sf_cold and ss_cold (doc/read_split.md), and the whole macro at tt reading words that repeat bits of the word before, both kept out of CI:
 
     make read_split_mc
