@@ -244,6 +244,10 @@ On the wm bench, vntol 1e-4 and a 2 ns step limit were run again on one sample a
 
 A list-scheduling model of the CI run of a8b766c (its 1524 runs, in signoff's order and with their measured times, on 8 cores) ends the spec at 105.1 minutes against the 105.3 measured. In that model 9 or 12 workers in place of 8 end later (106.9 and 107.3 minutes), because the power run (22.6 minutes) and the four addressing runs (16.5 to 17.7) start only once the 1500 snm, wm and offset runs have been handed out; the wm runs 45% cheaper end it at 92.4 minutes, and only macro, addressing and wm runs a quarter to a half cheaper and a power run 40% cheaper together bring it near 77 minutes. No setting tried here gives such cuts without stopping a run, so the budget stays unmet with these circuits.
 
+### The CI run of 8ff7482
+
+With the estimated wire loads, the one addressing run in place of four, the power bench's cut and the write delay line kept, the CI run of 8ff7482 on a clean clone took 68.9 minutes (4135 s) on 8 cores and ended in SIGNOFF PASS for both configurations. The benches took 470 core-minutes: macro 277.5 (nine runs of 28.5 to 33.7 minutes), wm 108.1, snm 20.7, model 18.6, addressing 14.5, power 13.6, offset 8.3 (with the planted fault's 500), read_split 4.9, pulse 1.9 and ctrl_flow 1.3. The tt macro run took 64,431 Newton iterations over 15,569 time points (3876 rejected), the same counts as the delay-line run beside the timer runs (Write timers in place of the delay line), so the macro decks and circuit are those of that comparison. The macro runs were 25 to 30% faster than in the CI run of 774ddcc on the same decks with the wire loads added, which we read as the machine's load and speed, as before, and not as a change in the decks. The ninth macro run (sf_cold sample 2, code 2 kept) ended at about 62 minutes and set the end of the spec phase with the addressing run, and the planted faults took 2.3 minutes after it. Not met: the 60-minute aim, the 360 core-minutes and the 20 minutes a macro run.
+
 ### Where the CI run of 774ddcc spent its time
 
 signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 37.7 to 47.7 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 82.5 minutes, while snm (41 to 50 minutes) and wm (50 to 75) fill the other cores. The offset runs take 75 to 76 minutes, power runs from 76.3 to 96.4, and the four addressing runs start at 78.4 to 82.3 and end at 94.8 to 98.2. The planted faults then take the machine for 3.2 minutes, side by side on two threads each. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the tt run of the CI of 866381a gives 2359 s of its 2673 s of analysis to loading the matrix, over 53,858 Newton iterations at 12,276 time points. An iteration takes about 44 ms of analysis with eight runs on the machine (the first 1.3 us of the tt deck of 866381a, 23,373 iterations in 1031 s) and about 26 ms with the run alone (the first 1.2 us of the tt deck of f0b75b0, 24,125 iterations in 624 s of CPU).
