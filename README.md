@@ -143,7 +143,7 @@ Times are from the CI run of 8ff7482 on a clean clone (8 cores, this machine): e
 | leakage | deck, array alone | retention_leakage | 9 s | 1, and 1 in sram_array | 0.3 |
 | ctrl_sim | command, Icarus | ctrl_bench_errors, ctrl_reset_unknowns | under 1 s | 1, and 1 for the planted logic fault | 0 |
 
-The benches took 470 core-minutes and the whole `.ci/run` 68.9 minutes (4135 s), over the 60-minute aim. The two macro runs back to back on one core (the ninth starts when the first of eight ends) set the end, and each macro run is over the 20 minutes that a 60-minute run needs. The scheduling model (`PYTHONPATH=python python3 scripts/ci_schedule.py build`, which hands the runs of a finished sign-off out in signoff's order to the first free core, with the run times measured on 8 cores, where a run is slower than alone, so the fewer-core figures are upper ones) gives 65.9 minutes for the benches on 8 cores against 68.4 measured, 122.4 minutes on 4 cores and 236.1 on 2, so a host with fewer than 8 cores cannot land a run within the 120-minute cut. The history of the CI time, and what was tried, is in the CI section of doc/failures.md. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
+The benches took 470 core-minutes and the whole `.ci/run` 68.9 minutes (4135 s), over the 60-minute aim. Two macro runs back to back on one core (the ninth starts when the first of eight ends, 28 to 60 minutes) and the addressing run, which starts after the 1500 snm, wm and offset runs (51 to 66 minutes), set the end, and each macro run is over the 20 minutes that a 60-minute run needs. The scheduling model (`PYTHONPATH=python python3 scripts/ci_schedule.py build`, which hands the runs of a finished sign-off out in signoff's order to the first free core, with the run times measured on 8 cores, where a run is slower than alone, so the fewer-core figures are upper ones) gives 65.9 minutes for the benches on 8 cores against 68.4 measured, 122.4 minutes on 4 cores and 236.1 on 2, so a host with fewer than 8 cores cannot land a run within the 120-minute cut. The history of the CI time, and what was tried, is in the CI section of doc/failures.md. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
 ## Layout of the sources
 

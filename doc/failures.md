@@ -246,7 +246,7 @@ A list-scheduling model of the CI run of a8b766c (its 1524 runs, in signoff's or
 
 ### The CI run of 8ff7482
 
-With the estimated wire loads, the one addressing run in place of four, the power bench's cut and the write delay line kept, the CI run of 8ff7482 on a clean clone took 68.9 minutes (4135 s) on 8 cores and ended in SIGNOFF PASS for both configurations. The benches took 470 core-minutes: macro 277.5 (nine runs of 28.5 to 33.7 minutes), wm 108.1, snm 20.7, model 18.6, addressing 14.5, power 13.6, offset 8.3 (with the planted fault's 500), read_split 4.9, pulse 1.9 and ctrl_flow 1.3. The tt macro run took 64,431 Newton iterations over 15,569 time points (3876 rejected), the same counts as the delay-line run beside the timer runs (Write timers in place of the delay line), so the macro decks and circuit are those of that comparison. The macro runs were 25 to 30% faster than in the CI run of 774ddcc on the same decks with the wire loads added, which we read as the machine's load and speed, as before, and not as a change in the decks. The ninth macro run (sf_cold sample 2, code 2 kept) ended at about 62 minutes and set the end of the spec phase with the addressing run, and the planted faults took 2.3 minutes after it. Not met: the 60-minute aim, the 360 core-minutes and the 20 minutes a macro run.
+With the estimated wire loads, the one addressing run in place of four, the power bench's cut and the write delay line kept, the CI run of 8ff7482 on a clean clone took 68.9 minutes (4135 s) on 8 cores and ended in SIGNOFF PASS for both configurations. The benches took 470 core-minutes: macro 277.5 (nine runs of 28.5 to 33.7 minutes), wm 108.1, snm 20.7, model 18.6, addressing 14.5, power 13.6, offset 8.3 (with the planted fault's 500), read_split 4.9, pulse 1.9 and ctrl_flow 1.3. The tt macro run took 64,431 Newton iterations over 15,569 time points (3876 rejected), the same counts as the delay-line run beside the timer runs (Write timers in place of the delay line), so the macro decks and circuit are those of that comparison. The macro runs were 25 to 30% faster than in the CI run of 774ddcc on the same decks with the wire loads added, which we read as the machine's load and speed, as before, and not as a change in the decks. The ninth macro run (sf_cold sample 2, code 2 kept) ran from 28 to 60 minutes, power from 50 to 63 and the addressing run, whose own row comes after the specification's, from 51 to 66, where the spec phase ended; the planted faults took 2.3 minutes after it. Not met: the 60-minute aim, the 360 core-minutes and the 20 minutes a macro run.
 
 ### Where the CI run of 774ddcc spent its time
 
