@@ -57,8 +57,8 @@ READY ____________________________________/-------------   launched at fall
 |---|---|---|---|
 | Clock | 0.8 V | 25 MHz | pattern runs |
 | Clock | 0.9 V, tt | 50 MHz | power run |
-| Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 5.60 ns (limit 12 ns) | CI, extracted array |
-| Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.5 ns (RST_N released at 90 ns, READY at 361.5 ns) | CI, extracted array |
+| Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 5.72 ns (limit 12 ns) | CI, extracted array |
+| Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.6 ns (RST_N released at 90 ns, READY at 361.6 ns) | CI, extracted array |
 
 The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (run of 8ff7482, schematic periphery with estimated line loads, extracted cell):
 
@@ -76,22 +76,22 @@ The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V)
 
 ## Results
 
-Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 866381a, with the array as Magic extracts it (capacitance only) and the periphery as schematic. The CI run of a8b766c, which changed only the offset search, gave the same figures except the ff_hot offset sigma, 9.168 mV in place of 9.166. The CI run of 774ddcc gave every figure of a8b766c again. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
+Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 8ff7482, with the array as Magic extracts it (capacitance only) and the periphery as schematic with estimated wire loads. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
 
 | Figure | tt 27 C | ss_cold -20 C | ff_hot 85 C | sf_cold -20 C | fs_hot 85 C | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | CI, extracted array |
 | Code kept at start-up | 1 | 1 | 1 | 1 | 1 | | CI, extracted array, nominal devices |
-| Read access (ns) | 2.44 | 5.60 | 1.41 | 3.16 | 1.99 | 12 | CI, extracted array |
-| Least read split at SAE (mV) | 447.1 | 477.4 | 400.2 | 407.0 | 471.3 | 100 | CI, extracted array |
+| Read access (ns) | 2.50 | 5.72 | 1.42 | 3.24 | 2.04 | 12 | CI, extracted array |
+| Least read split at SAE (mV) | 453.8 | 483.4 | 410.3 | 414.4 | 487.9 | 100 | CI, extracted array |
 | Read access, model (ns) | 2.268 | 4.860 | 1.360 | 2.896 | 1.896 | | model, parameters of the model bench in CI |
-| Read access, model bench's transistor read (ns) | 2.334 | 5.073 | 1.406 | 2.960 | 1.986 | | model bench in CI, extracted array |
-| Model against transistors (%) | 2.83 | 4.19 | 3.28 | 2.15 | 4.53 | 15 | model bench in CI |
+| Read access, model bench's transistor read (ns) | 2.390 | 5.183 | 1.426 | 3.022 | 2.027 | | model bench in CI, extracted array |
+| Model against transistors (%) | 5.10 | 6.23 | 4.62 | 4.18 | 6.47 | 15 | model bench in CI |
 | Sense amplifier offset sigma (mV) | 8.50 | 8.06 | 9.17 | 8.11 | 9.12 | 12 | CI, schematic, 100 samples a corner |
-| Write margin at the kept code, mean and sigma (mV) | 380.4, 16.0 | 371.2, 15.9 | 378.5, 14.9 | 355.1, 15.5 | 389.8, 15.1 | | CI, extracted cell, 100 samples a corner |
+| Write margin at the kept code, mean and sigma (mV) | 380.2, 15.9 | 370.8, 15.7 | 378.3, 14.8 | 354.8, 15.5 | 389.6, 15.1 | | CI, extracted cell, 100 samples a corner |
 | Half-select SNM at code 7, mean and sigma (mV) | 243.8, 10.0 | 280.4, 8.7 | 228.4, 12.8 | 278.9, 9.6 | 168.0, 12.8 | | CI, extracted cell, 100 samples a corner |
 
-The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.85 ns. In the two sf_cold mismatch samples of the macro the pattern passes, at code 1 in sample 1 and at code 2 in sample 2, where the stressed write at code 0 failed on row 0, with accesses of 3.48 and 3.54 ns. In those samples the least read split at SAE is 225.6 and 223.6 mV (own row split_min_mismatch_macro, at least 100 mV). Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (doc/read_split.md).
+The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.86 ns. In the two sf_cold mismatch samples of the macro the pattern passes, at code 1 in sample 1 and at code 2 in sample 2, where the stressed write at code 0 failed on row 0, with accesses of 3.53 and 3.59 ns. In those samples the least read split at SAE is 229.8 and 228.1 mV (own row split_min_mismatch_macro, at least 100 mV). Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (doc/read_split.md, at 3ce9258, before the wire loads).
 
 | Figure (100 samples a corner, worst corner) | Mean minus 4 sigma | Limit | Source |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The macro's access is the worst of 32 pattern reads, each taken from RWL to the 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Array retention leakage | ff_hot, 85 C | 0.575 uA | 1 uA | CI, extracted array |
-| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 136.8 uW | 250 uW | CI, extracted array, routed controller as kit-cell transistors |
+| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 156.2 uW | 250 uW | CI, extracted array, routed controller as kit-cell transistors |
 
 ## Curves
 
