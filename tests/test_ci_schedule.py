@@ -35,6 +35,15 @@ def test_runs_in_start_order(tmp_path):
     assert [seconds for _, seconds, _ in found] == [600, 20]
 
 
+def test_command_run_from_first_file_to_last_log(tmp_path):
+    path = tmp_path / "signoff" / "cfg" / "spec" / "model" / "tt"
+    path.mkdir(parents=True)
+    for name, when in (("read.sp", 100), ("read.log", 160), ("cap.sp", 170), ("cap.log", 400)):
+        (path / name).write_text("x\n")
+        os.utime(path / name, (when, when))
+    assert ci_schedule.runs(tmp_path) == [(100, 300, "model")]
+
+
 def test_run_without_log_fails(tmp_path):
     folder(tmp_path, "macro", "tt", 500, 600, log=False)
     with pytest.raises(FileNotFoundError):
