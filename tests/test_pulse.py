@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from sram10t.pulse import energy, falling, no_pulse, write_cycle
+from sram10t.model_fit import crossing
+from sram10t.pulse import FALL, energy, no_pulse, write_cycle
 
 VDD = 0.8
 NS = 1e-9
@@ -56,9 +57,9 @@ def test_missing_word_line_fails():
 def test_falling_and_no_pulse():
     time = np.arange(0, 10 * NS, 0.01 * NS)
     pulse = ramp(time, 2 * NS, 5 * NS)
-    assert falling(time, pulse, VDD / 2, 0.0) == pytest.approx(5.05 * NS, abs=0.02 * NS)
-    assert no_pulse(time, pulse, pulse, VDD, 6 * NS, 9 * NS)
-    assert not no_pulse(time, pulse, pulse, VDD, 1 * NS, 9 * NS)
+    assert crossing(time, pulse, VDD / 2, 0.0, FALL) == pytest.approx(5.05 * NS, abs=0.02 * NS)
+    assert no_pulse(time, pulse, VDD, 6 * NS, 9 * NS)
+    assert not no_pulse(time, pulse, VDD, 1 * NS, 9 * NS)
 
 
 def test_energy_of_a_known_charge():

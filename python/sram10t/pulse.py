@@ -1,24 +1,8 @@
 import numpy as np
 
-from sram10t.split import rising
+from sram10t.model_fit import crossing
 
-
-def falling(time, values, level, after):
-    """Time at which values first fall through level in a step that starts after the given time."""
-    return rising(time, -np.asarray(values, dtype=float), -level, after)
-
-
-def crossing(time, values, level, after):
-    """First crossing of level either way after the given time."""
-    found = []
-    for edge in (rising, falling):
-        try:
-            found.append(edge(time, values, level, after))
-        except ValueError:
-            pass
-    if not found:
-        raise ValueError(f"no crossing of {level:.3f} V after {after:.4g} s")
-    return min(found)
+RISE, FALL, EITHER = 1, -1, 0
 
 
 def write_cycle(time, clock, word_line, assist, vddc, cells, supply, after):
@@ -29,18 +13,18 @@ def write_cycle(time, clock, word_line, assist, vddc, cells, supply, after):
     before the word line falls raises ValueError.
     """
     half = supply / 2
-    clock_rise = rising(time, clock, half, after)
-    assist_rise = rising(time, assist, half, clock_rise)
-    word_rise = rising(time, word_line, half, clock_rise)
-    word_fall = falling(time, word_line, half, word_rise)
-    assist_fall = falling(time, assist, half, assist_rise)
-    flips = [crossing(time, cell, half, word_rise) for cell in cells]
+    clock_rise = crossing(time, clock, half, after, RISE)
+    assist_rise = crossing(time, assist, half, clock_rise, RISE)
+    word_rise = crossing(time, word_line, half, clock_rise, RISE)
+    word_fall = crossing(time, word_line, half, word_rise, FALL)
+    assist_fall = crossing(time, assist, half, assist_rise, FALL)
+    flips = [crossing(time, cell, half, word_rise, EITHER) for cell in cells]
     slowest = max(flips)
     if slowest > word_fall:
         raise ValueError(f"a cell flips {1e9 * (slowest - word_fall):.3f} ns after the word line falls")
     window = (time >= word_rise) & (time <= word_fall)
     lowest = float(np.min(vddc[window])) if window.any() else float(np.interp(word_rise, time, vddc))
-    restored = rising(time, vddc, supply - 0.01, assist_fall)
+    restored = crossing(time, vddc, supply - 0.01, assist_fall, RISE)
     return {
         "clock_rise": clock_rise,
         "word_rise": word_rise,
@@ -53,7 +37,7 @@ def write_cycle(time, clock, word_line, assist, vddc, cells, supply, after):
     }
 
 
-def no_pulse(time, clock, signal, supply, start, stop):
+def no_pulse(time, signal, supply, start, stop):
     """True when the signal stays below half supply between start and stop."""
     window = (time >= start) & (time <= stop)
     return bool(np.all(np.asarray(signal)[window] < supply / 2))
