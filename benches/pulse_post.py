@@ -39,7 +39,8 @@ def figures(plot):
     quiet &= no_pulse(time, plot["v(aen)"], supply, read_start, read_start + period * 0.95)
     for cycle in cycles.values():
         low_start = cycle["clock_rise"] + period / 2 + 0.5e-9
-        quiet &= no_pulse(time, plot["v(wen)"], supply, low_start, low_start + period / 2 - 1e-9)
+        for pulse in ("v(wen)", "v(aen)"):
+            quiet &= no_pulse(time, plot[pulse], supply, low_start, low_start + period / 2 - 1e-9)
     found["stray_pulses"] = 0 if quiet else 1
 
     start = cycles[1]["clock_rise"]
