@@ -248,6 +248,12 @@ A list-scheduling model of the CI run of a8b766c (its 1524 runs, in signoff's or
 
 With the estimated wire loads, the one addressing run in place of four, the power bench's cut and the write delay line kept, the CI run of 8ff7482 on a clean clone took 68.9 minutes (4135 s) on 8 cores and ended in SIGNOFF PASS for both configurations. The benches took 470 core-minutes: macro 277.5 (nine runs of 28.5 to 33.7 minutes), wm 108.1, snm 20.7, model 18.6, addressing 14.5, power 13.6, offset 8.3 (with the planted fault's 500), read_split 4.9, pulse 1.9 and ctrl_flow 1.3. The tt macro run took 64,431 Newton iterations over 15,569 time points (3876 rejected), the same counts as the delay-line run beside the timer runs (Write timers in place of the delay line), so the macro decks and circuit are those of that comparison. The macro runs were 25 to 30% faster than in the CI run of 774ddcc on the same decks with the wire loads added, which we read as the machine's load and speed, as before, and not as a change in the decks. The ninth macro run (sf_cold sample 2, code 2 kept) ran from 28 to 60 minutes, power from 50 to 63 and the addressing run, whose own row comes after the specification's, from 51 to 66, where the spec phase ended; the planted faults took 2.3 minutes after it. Not met: the 60-minute aim, the 360 core-minutes and the 20 minutes a macro run.
 
+### Where a wm run and a power run spend their time
+
+A nominal wm run at tt (1ea279a circuits, ngspice's resource report) took 10.3 s: 2.3 s of parsing and subcircuit expansion, because every kit device is a subcircuit with its own mismatch parameters, and 8.0 s of matrix load in 8.7 s of analysis. Of its 1977 Newton iterations, the transient's operating point (gmin stepping) took 201, the first write 375 (86 accepted and 21 rejected points), the low phase and the second write 730 (117 and 28), the butterfly's operating point 205 and its 82-point sweep 265. Every sample of a check set of three a corner kept code 1 in one trial, so no cycle is simulated that the figures do not use. Source stepping for the transient's operating point took it from 319 to 194 iterations on one tt sample but failed at all three ss_cold samples ("source stepping failed", then "Transient op failed"), and spice3 gmin or source stepping with fixed steps was slower or failed, so the deck keeps gmin stepping. Merging load devices was not tried, because the kit draws each device's mismatch in instance order and every later draw would move. The wm deck is unchanged but for the two printed figures wwl_width_ns and t_flip_max_ns, which left code, VDDC, margin and Newton iterations equal in fifteen samples (three a corner).
+
+The power run (tt, 0.9 V, 50 MHz) took 23,218 iterations over 3965 accepted and 974 rejected points, 831 s of its 947 s of analysis in matrix load, and everything before 250 ns (reset, calibration and two warm-up cycles) precedes its window. With a 2 ns step limit in place of 0.5 ns, reset released at 5 ns in place of 45 ns (the controller's reset is asynchronous, so calibration starts at the first CLK rise) and 8 calibration cycles in place of 10, it took 21,716 iterations and 750.5 s against 956.7 s under the same load, with 156.20 uW against 156.42 uW and READY 40 ns earlier at code 1; a 5 ns step limit saved nothing more and moved the figure by 0.7%. These runs had the wire loads of sram_core and ctrl_timing and the delay line, so 156 uW is not the figure of any one commit; the CI run of 8ff7482 gives 156.2 uW.
+
 ### Where the CI run of 774ddcc spent its time
 
 signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 37.7 to 47.7 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 82.5 minutes, while snm (41 to 50 minutes) and wm (50 to 75) fill the other cores. The offset runs take 75 to 76 minutes, power runs from 76.3 to 96.4, and the four addressing runs start at 78.4 to 82.3 and end at 94.8 to 98.2. The planted faults then take the machine for 3.2 minutes, side by side on two threads each. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the tt run of the CI of 866381a gives 2359 s of its 2673 s of analysis to loading the matrix, over 53,858 Newton iterations at 12,276 time points. An iteration takes about 44 ms of analysis with eight runs on the machine (the first 1.3 us of the tt deck of 866381a, 23,373 iterations in 1031 s) and about 26 ms with the run alone (the first 1.2 us of the tt deck of f0b75b0, 24,125 iterations in 624 s of CPU).
