@@ -302,7 +302,7 @@ In the pulse bench (row 0 of sixteen cells with their drivers, assists and colum
 The macro runs did not carry the timers. At the CI settings (xtrtol 4, gear of order 2, itl4 40, rshunt 1e12, vntol 1e-4) the random-word case stopped with timestep too small at tt (308.6 ns), ss_cold (313.4 ns), ff_hot (945.9 ns) and fs_hot (508.6 ns), each 6 to 13 ns into a write; only sf_cold ran through (8c05f96, extracted array). A copy of the ss_cold deck run again with every node saved shows the cause. ngspice took steps of 1.2 ns along the timer's ramp, which falls at constant current and so gives the truncation error nothing to hold the step by. One such step carried the inverter into its switching region (EXPIRED from -0.002 to 0.184 V), the next took EXPIRED to 0.617 V and the AEN gate's inner node from 0.804 to 0.264 V, and no step after it converged, down to 2.5e-21 s.
 
 Attempts, each on copies of the decks of 8c05f96 with the extracted array:
-- A feedback NMOS on each timer node, turned on by the inverter's output, to snap the crossing. The ss_cold copy ran past 313.4 ns but stopped at 552.3 ns in the same way (EXPIRED from -0.001 to 0.179 V in a step of 1.13 ns). A tt copy stopped at 147.9 ns, and again at 147.9 ns with the MIM capacitors replaced by ideal ones, so the MIM model's series resistor is not the cause. The wm bench at sf_cold, which runs at xtrtol 7 with a 1 ns step limit, stopped at 50.9 ns. Dropped.
+- A feedback NMOS on each timer node, turned on by the inverter's output, to snap the crossing. The ss_cold copy ran past 313.4 ns but stopped at 552.3 ns in the same way (EXPIRED from -0.001 to 0.179 V in a step of 1.13 ns). A tt copy stopped at 147.9 ns, and again at 147.9 ns with the MIM capacitors replaced by ideal ones, so the MIM model's series resistor is not the cause. The wm bench at sf_cold, which runs at xtrtol 7 with a 1 ns step limit, stopped at 50.9 ns, and the pulse bench, at ff_hot and fs_hot at 0.9 V (supplies that no row runs there), stopped at 23.7 and 69.2 ns. Dropped.
 - ngspice's defaults (xtrtol 7, no itl4, rshunt or vntol, gear of the default order), without the feedback. tt, ss_cold and both sf_cold mismatch samples ran through with 0 bits (access 2.484, 5.707, 3.295 and 3.434 ns; codes 1, 1, 2 and 2), but took 98,543, 107,241, 112,357 and 111,127 Newton iterations over 26,460 to 29,380 time points, 7465 to 8260 of them rejected. The delay line at the CI settings took 64,431 iterations over 15,569 points (3876 rejected) at tt, with the same wire loads, side by side on the same machine: 2213 s of analysis against 2751 s for the timers. On a 700 ns tt window with the feedback, gear of order 2 alone gave the same counts as the defaults (21,485 iterations), vntol 1e-4 took 5% out, and xtrtol 4 with order 2 stopped at 147.9 ns. chgtol 1e-15 with the defaults took an ss_cold window to 1200 ns in 74,140 iterations against 41,882.
 - A step limit of 0.5 ns at the CI settings, so that no step can cross a timer's threshold. The tt window with the feedback ran through 450 ns (8438 iterations), but the ss_cold copy of the timers without it stopped at 233.6 ns.
 
