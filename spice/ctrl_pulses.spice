@@ -61,4 +61,40 @@ XSTR STRESSW TAP7 CLK WR VDD VSS sg13g2_nand3b_1
 XSTRC STRESSC STRESSW CALL VDD VSS sg13g2_nor2b_1
 XSTRB STRESS STRESSC VDD VSS sg13g2_buf_4
 
+* WIRES
+* The pulse cells stand in the two cell rows under ctrl_timing's latches, each as wide as the
+* block (49 um): the delay line in one row, its seven and2 and seven dlygate4sd3 in order
+* (47.0 um), and the clock inverters, precharge buffers, decoding and pulse gates in the other
+* (49.0 um, cells in the order of this netlist). A net between neighbouring cells is taken as
+* 3 um with its pin drops, a net from one row to the other as its horizontal span plus 4 um.
+* Every run is Metal2 at 0.462 fF/um, a minimum-width line between two neighbours at minimum
+* spacing with the coupling counted to ground, as Magic extracts it. CLK, CEL, WEL and CALL come
+* down to this block on the loads of ctrl_timing; CLK's run along the gate row is here.
+XCWCLK CLK VSS cparasitic c=18.5f $ 40 um along the gate row, to XCD1, XPRR, XPRW, XAEN, XSTR
+XCWCLKD CLKD VSS cparasitic c=20.8f $ 41 um along the delay row to the seven and2, 4 um up to XREN
+XCWWR WR VSS cparasitic c=19.9f $ 39 um from XWR to XG1, XAEN, XWEN and XSTR, 4 um between rows
+XCWIN3 IN3 VSS cparasitic c=9.7f $ 17 um from XG3 to XWEN, 4 um between rows
+XCWTAP6 TAP6 VSS cparasitic c=9.2f $ 16 um from XDL6 to XAEN, 4 um between rows
+XCWTAP7 TAP7 VSS cparasitic c=9.2f $ 16 um from XDL7 to XWEN and XSTR, 4 um between rows
+XCWRD RD VSS cparasitic c=2.3f $ 5 um from XRD past XWR to XREN
+XCWCKD1 CKD1 VSS cparasitic c=1.4f $ 3 um, neighbours
+XCWCKD2 CKD2 VSS cparasitic c=1.4f
+XCWCKD3 CKD3 VSS cparasitic c=1.4f
+XCWRENN RENN VSS cparasitic c=1.4f
+XCWAENN AENN VSS cparasitic c=1.4f
+XCWWENN WENN VSS cparasitic c=1.4f
+XCWSTRW STRESSW VSS cparasitic c=1.4f
+XCWSTRC STRESSC VSS cparasitic c=1.4f
+XCWIN1 IN1 VSS cparasitic c=1.4f
+XCWIN2 IN2 VSS cparasitic c=1.4f
+XCWIN4 IN4 VSS cparasitic c=1.4f
+XCWIN5 IN5 VSS cparasitic c=1.4f
+XCWIN6 IN6 VSS cparasitic c=1.4f
+XCWIN7 IN7 VSS cparasitic c=1.4f
+XCWTAP1 TAP1 VSS cparasitic c=1.4f
+XCWTAP2 TAP2 VSS cparasitic c=1.4f
+XCWTAP3 TAP3 VSS cparasitic c=1.4f
+XCWTAP4 TAP4 VSS cparasitic c=1.4f
+XCWTAP5 TAP5 VSS cparasitic c=1.4f
+
 .ends ctrl_pulses

@@ -44,7 +44,7 @@ XPU CLK CEL WEL CALL SAE REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS ctrl_pulses
 * minimum-width line between two neighbours at minimum spacing with the coupling counted to
 * ground, as Magic extracts it.
 XCWCLKB CLKB VSS cparasitic c=78.7f $ 170.4 um along the four rows and a trunk across them
-XCWCLK CLK VSS cparasitic c=9.2f $ 20 um to the inverter and the pulse cells
+XCWCLK CLK VSS cparasitic c=9.2f $ 20 um to the latches' clock inverter and down to the pulse rows
 XCWCEL CEL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
 XCWWEL WEL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
 XCWCALL CALL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
