@@ -204,10 +204,10 @@ met while building the first cut are added at the end.
      - own row pattern_addressing, tests/test_word_table.py
    * - 32
      - The periphery had no estimated wire loads
-     - The lines across the sixteen columns, the data and address lines and the nets inside ctrl_timing carried only their gates, against the specification's estimated wire loads
+     - The lines across the sixteen columns, the data and address lines and the nets inside ctrl_timing and ctrl_pulses carried only their gates, against the specification's estimated wire loads
      - costs every macro figure
-     - Loads from the drawn pitch and a worst-case 0.45 to 0.46 fF/um that Magic extracts from test lines with the kit's tech file, in sram_core, row_decoder, ctrl_timing and the pulse and wm benches (doc/wire_loads.md). The nets inside ctrl_pulses are still without loads. Open
-     - every bench that holds the core; own pending row periphery_wire_loads
+     - Loads from the drawn pitch and a worst-case 0.45 to 0.46 fF/um that Magic extracts from test lines with the kit's tech file, in sram_core, row_decoder, ctrl_timing, ctrl_pulses (from a two-row placement of its cells under the latches) and the pulse and wm benches (Estimated wire loads). The loads inside ctrl_pulses lengthen the write pulses by 0.3 to 0.9 ns
+     - every bench that holds the core
    * - 33
      - The write pulse was never held against the cell's flip time
      - No bench compared the word-line pulse with the time the slowest cell takes to flip, so a shorter pulse or a slower cell would show only as a failed pattern at some corner

@@ -13,7 +13,7 @@ The corners are defined in crossings/sram10t_crossings.toml, and `make crossings
 
 ## Results
 
-The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devices. The offset figures come from the sense amplifier alone, which that change does not touch, and were not run again. The wm rows were run again after the write pulse line was changed (started only in a write cycle, cleared at once by CLK fall) and the assist units were written with m (`signoff sim crossings/sram10t_crossings.toml wm --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0`); the other benches do not contain the pulse line, and the assist change leaves nominal levels as they were, so they were not run again. Those figures predate the estimated wire loads of the periphery (Estimated wire loads, in the design notes) and were not run again with them.
+The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devices. The offset figures come from the sense amplifier alone, which that change does not touch, and were not run again. The wm, pulse and read_split rows were run again at ef7f0c6, with the write pulse line as signed off and every estimated wire load of the periphery, those inside the pulse line included (Estimated wire loads, in the design notes); before that run the read_split row held figures of an earlier replica (least splits of 218.2 to 321.1 mV). The snm and leakage rows, whose benches hold no periphery line, were not run again.
 
 | Bench, figure | Row and bar | ss_cold_bcs | ff_hot_wcs | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -21,17 +21,17 @@ The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devic
 | snm, vddc7_mv (code 7's VDDC) | | 636.0 | 593.3 | 664.7 | 352.7 |
 | snm, hs_snm_mv | half-select, 0 mV at mean minus 4 sigma | 290.8 | 242.7 | 293.6 | 90.8 |
 | wm, kept code | | 1 | 1 | 1 | 1 |
-| wm, vddc_mv (VDDC in the write at the kept code) | | 778.2 | 770.9 | 778.9 | 769.6 |
-| wm, wm_mv (write margin at the kept code) | write margin, mean at least 60 mV | 367.1 | 378.2 | 363.3 | 385.4 |
+| wm, vddc_mv (VDDC in the write at the kept code) | | 779.2 | 772.4 | 779.8 | 769.1 |
+| wm, wm_mv (write margin at the kept code) | write margin, mean at least 60 mV | 367.4 | 378.0 | 363.5 | 385.4 |
 | offset, sigma of 30 samples (mV) | 12 mV | 9.46 to 10.33 over the four, the largest at ff_hot_wcs | | | |
 | leakage, leak_ua | retention leakage, 1 uA at ff_hot | 0.00008 | 0.575 | 0.044 | 0.0012 |
-| read_split, split_min_mv | own row split_min, 100 mV | 241.1 | 269.2 | 218.2 | 321.1 |
-| read_split, sae_delay_ns (RWL to SAE) | | 1.26 | 0.45 | 0.68 | 0.76 |
-| pulse, flip_margin_stress_ns (word line past the slowest of 16 flips, calibration write) | own row write_pulse_margin, 1 ns | 5.76 | 3.41 | 4.15 | 4.56 |
-| pulse, restore_lead_ns (VDDC back before the word line falls) | own row write_vddc_restored, 0 ns | 2.53 | 1.09 | 1.47 | 1.73 |
+| read_split, split_min_mv | own row split_min, 100 mV | 449.4 | 448.6 | 394.4 | 522.6 |
+| read_split, sae_delay_ns (RWL to SAE) | | 2.22 | 0.74 | 1.17 | 1.22 |
+| pulse, flip_margin_stress_ns (word line past the slowest of 16 flips, calibration write) | own row write_pulse_margin, 1 ns | 6.43 | 3.74 | 4.59 | 5.05 |
+| pulse, restore_lead_ns (VDDC back before the word line falls) | own row write_vddc_restored, 0 ns | 2.79 | 1.20 | 1.64 | 1.92 |
 | pulse, stray_pulses | own row write_stray_pulses, 0 | 0 | 0 | 0 | 0 |
 
-Runs: `make crossings`, benches snm, wm, offset, leakage and read_split with `--samples 0`; the pulse rows from `signoff sim crossings/sram10t_crossings.toml pulse --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0` at 8ff7482, with the write delay line as signed off (the write timers of the failure notes gave 5.31, 4.21, 4.97 and 4.18 ns of margin at 8c05f96); `signoff sim crossings/sram10t_crossings.toml snm --corner fs_cold --samples 30` for the half-select spread at fs_cold; `signoff sim crossings/sram10t_crossings.toml offset --samples 30`, on the earlier cell, for the offset sigma. Extracted cell and array (capacitance only), schematic periphery.
+Runs: `make crossings`, benches snm, wm, offset, leakage and read_split with `--samples 0`; the pulse, wm and read_split rows from `signoff sim crossings/sram10t_crossings.toml pulse --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0` and the same command for wm and read_split at ef7f0c6, with the write delay line as signed off and its nets loaded (Estimated wire loads); before those loads, at 8ff7482, the pulse margins were 5.76, 3.41, 4.15 and 4.56 ns, and the write timers of the failure notes gave 5.31, 4.21, 4.97 and 4.18 ns at 8c05f96; `signoff sim crossings/sram10t_crossings.toml snm --corner fs_cold --samples 30` for the half-select spread at fs_cold; `signoff sim crossings/sram10t_crossings.toml offset --samples 30`, on the earlier cell, for the offset sigma. Extracted cell and array (capacitance only), schematic periphery.
 
 ## Findings
 

@@ -32,7 +32,7 @@ Inputs should change at CLK fall, so they have half a period of setup and of hol
 
 - **Read.** Precharge ends at CLK rise and the addressed read word line (RWL) rises. A replica column with four stacks on against the load of three data columns discharges at 4/3 the rate of a data column, and when it trips its detector the sense enable (SAE) fires all sixteen StrongARM latches and ends RWL. Q changes once the SR latch behind each StrongARM has flipped.
 - **Write.** The write drivers pull one write bitline of each column low, and the write word line (WWL) rises. Within the pulse each column's header opens and the code's pull-downs lower VDDC against a keeper, and the header restores VDDC before WWL falls. Half-selected cells in the same column see the lowered VDDC with their WWL off.
-- **Calibration.** After RST_N rises, the controller writes 0xAAAA, 0x5555 and 0xAAAA to row 0 with a stressed write, reads each back, and steps the code from 0 until all three reads pass. It keeps that code plus one (7 stays 7) and raises READY. When code 7 fails, CAL_FAIL rises with code 7 kept. Row 0 holds 0xAAAA afterwards. The stress holds the low write bitline up through an NMOS follower in each write driver, which takes 100 to 213 mV out of the write margin at 0.8 V, more than the 76 mV by which the array's weakest cell can fall short of row 0's weakest (doc/calibration.md).
+- **Calibration.** After RST_N rises, the controller writes 0xAAAA, 0x5555 and 0xAAAA to row 0 with a stressed write, reads each back, and steps the code from 0 until all three reads pass. It keeps that code plus one (7 stays 7) and raises READY. When code 7 fails, CAL_FAIL rises with code 7 kept. Row 0 holds 0xAAAA afterwards. The stress holds the low write bitline up through an NMOS follower in each write driver, which takes 100 to 213 mV out of the write margin at 0.8 V, more than the 76 mV by which the array's weakest cell can fall short of row 0's weakest (Calibration stress).
 - **Recalibration.** A rising edge of RECAL while READY is high completes the access in flight, lowers READY at the next CLK fall, saves row 0, repeats the search and writes row 0 back, after a CAL_FAIL too, before READY rises again. READY is low for 8 cycles when code 0 passes and at most 50. A level held high does not start it again, and an edge while READY is low is dropped.
 
 In the model, a calibration made anywhere in 0.8 to 1.0 V and -20 to 85 C keeps code 1 on every one of 200 dies at every corner, and a normal write at that code still has at least 286.2 mV of margin on the weakest of the 256 cells after any drift inside the range (sf_cold, used at 0.8 V and -20 C; model drift record of revision aa3b7de). No drift inside the operating range therefore requires RECAL. RECAL is for a supply or temperature that leaves the range the macro was calibrated for, and for a host that wants the code taken again after a long idle period. The model gives no figure outside the range.
@@ -91,7 +91,7 @@ Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a c
 | Write margin at the kept code, mean and sigma (mV) | 380.2, 15.9 | 370.8, 15.7 | 378.3, 14.8 | 354.8, 15.5 | 389.6, 15.1 | | CI, extracted cell, 100 samples a corner |
 | Half-select SNM at code 7, mean and sigma (mV) | 243.8, 10.0 | 280.4, 8.7 | 228.4, 12.8 | 278.9, 9.6 | 168.0, 12.8 | | CI, extracted cell, 100 samples a corner |
 
-The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.86 ns. In the two sf_cold mismatch samples of the macro the pattern passes, at code 1 in sample 1 and at code 2 in sample 2, where the stressed write at code 0 failed on row 0, with accesses of 3.53 and 3.59 ns. In those samples the least read split at SAE is 229.8 and 228.1 mV (own row split_min_mismatch_macro, at least 100 mV). Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (doc/read_split.md, at 3ce9258, before the wire loads).
+The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.86 ns. In the two sf_cold mismatch samples of the macro the pattern passes, at code 1 in sample 1 and at code 2 in sample 2, where the stressed write at code 0 failed on row 0, with accesses of 3.53 and 3.59 ns. In those samples the least read split at SAE is 229.8 and 228.1 mV (own row split_min_mismatch_macro, at least 100 mV). Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (Read bitline split, at 3ce9258, before the wire loads).
 
 | Figure (100 samples a corner, worst corner) | Mean minus 4 sigma | Limit | Source |
 |---|---|---|---|

@@ -442,7 +442,7 @@ A run that stopped before its last read still printed bit_errors = 0 and split_m
 
 With the 0.15/0.28 pull-ups and 0.30/0.18 access devices, the 0.2/0.13 follower took only 26 to 60 mV out of a write margin of 355 to 389 mV (seventeenth cell's butterfly with and without the stress, 0.8 V, nominal), so code 0 passed at every corner and calibration kept code 1 in every run. The stress had been set for the earlier, weaker cell.
 
-Fix: the follower is 0.8/0.13. It takes 100 to 213 mV over the five corners, against the 76 mV that the array's weakest cell needs (doc/calibration.md). Code 0 still passes at 0.8 V, which is expected of a cell with this much margin.
+Fix: the follower is 0.8/0.13. It takes 100 to 213 mV over the five corners, against the 76 mV that the array's weakest cell needs (Calibration stress). Code 0 still passes at 0.8 V, which is expected of a cell with this much margin.
 
 ### Fixed-code wm runs void below 0.6 V
 

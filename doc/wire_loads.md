@@ -11,6 +11,7 @@ The lengths follow from one placement of the blocks around the drawn array, whos
 - replica_bl takes three column pitches (17.6 um) between the decoder and column 0.
 - ctrl_timing sits in the corner below the decoder. Every line from it enters the columns at column 0 and runs right, with a stub of 20 um past the replica and down into the driver. Its lines into the decoder's foot are 10 um.
 - Inside ctrl_timing the 23 latches (sg13g2_dlhq_1, 8.16 um wide) stand in four rows of six, the last of five, so the block is 49 um wide. The pulse cells are in the rows below. Inputs come in at one side and outputs leave at the other, so a latch's input and output runs are half that width on average (25 um).
+- The pulse cells (ctrl_pulses) stand in the two rows below the latches, each as wide as the block. One row holds the write delay line, its seven and2 and seven dlygate4sd3 in order (47.0 um); the other holds the clock inverters, the two precharge buffers, the decoding of CE and WE and the pulse gates, in the order of the netlist (49.0 um). A net between neighbouring cells is taken as 3 um with its pin drops, a net from one row to the other as its horizontal span plus 4 um.
 - The macro's pins sit at ctrl_timing's edge, and each Q pin at the foot of its own column.
 
 Horizontal runs over the column periphery are taken on Metal3 and vertical runs and the runs inside a block on Metal2.
@@ -41,10 +42,17 @@ The tech file's sidewall terms (28.7, 41.0 and 37.7 aF/um over the spacing plus 
 | AL0 to AL3 (each) | sram_core | into the decoder, Metal2 | 10 | 0.462 | 4.6 |
 | PL0 to PL3, PH0 to PH3 (each) | row_decoder | 16 rows, Metal2 | 49.6 | 0.462 | 22.9 |
 | CLKB | ctrl_timing | along the four latch rows (five latch pitches in three, four in one), a trunk across three rows and a 4 um stub | 170.4 | 0.462 | 78.7 |
-| CLK | ctrl_timing | to the clock inverter and the pulse cells | 20 | 0.462 | 9.2 |
+| CLK | ctrl_timing | to the latches' clock inverter and down to the pulse rows | 20 | 0.462 | 9.2 |
 | CEL, WEL, CALL (each) | ctrl_timing | down to the pulse cells | 15 | 0.462 | 6.9 |
 | CE, WE, CAL, A0 to A3, D0 to D15 (each) | ctrl_timing | block edge to the latch | 25 | 0.462 | 11.6 |
 | AL0 to AL3, DL0 to DL15 (each) | ctrl_timing | latch to the block edge | 25 | 0.462 | 11.6 |
+| CLK | ctrl_pulses | along the gate row to the clock inverter, both precharge buffers and the AEN and STRESS gates | 40 | 0.462 | 18.5 |
+| CLKD | ctrl_pulses | along the delay row to the seven and2, and up to the REN gate | 41 and 4 | 0.462 | 20.8 |
+| WR | ctrl_pulses | from its gate to the first and2 and the AEN, WEN and STRESS gates | 39 and 4 | 0.462 | 19.9 |
+| IN3 | ctrl_pulses | from the third and2 up to the WEN gate | 17 and 4 | 0.462 | 9.7 |
+| TAP6, TAP7 (each) | ctrl_pulses | from the sixth or seventh delay cell up to the AEN gate, or to the WEN and STRESS gates | 16 and 4 | 0.462 | 9.2 |
+| RD | ctrl_pulses | from its gate past the WR gate to the REN gate | 5 | 0.462 | 2.3 |
+| CKD1 to CKD3, IN1, IN2, IN4 to IN7, TAP1 to TAP5, RENN, AENN, WENN, STRESSW, STRESSC (each) | ctrl_pulses | between neighbouring cells | 3 | 0.462 | 1.4 |
 
 A line that leaves ctrl_timing therefore carries both its local run and its run between the blocks. DL15, for example, carries 11.6 fF in ctrl_timing and 49.7 fF in sram_core.
 
@@ -54,7 +62,7 @@ The following lines carry no estimated load:
 - The replica's own lines (its word line, its bitline and the first 14.4 fF of SAE), which replica_bl loads itself.
 - The word lines and bitlines, which are part of the extracted array.
 
-The nets inside ctrl_pulses (the clock phases, the write delay line and the pulse gates) carry no estimated load yet; signoff/pending lists them. The pulse and wm benches drive lumped columns with their own copy of the write path, and carry the sram_core loads of the lines that cross the columns (benches/row_lines.spi).
+The pulse and wm benches drive lumped columns with their own copy of the write path, and carry the sram_core loads of the lines that cross the columns (benches/row_lines.spi).
 
 ## Effect on the read
 
@@ -71,3 +79,20 @@ The read_split bench at tt, nominal, on revision be0134b without and with the lo
 The heavier SAE line fires the latches about 20 ps later, so the bitlines split about 10 mV further.
 
 The model bench at tt on the same revisions (`signoff sim signoff/sram10t.toml model --corner tt --samples 0 -j 1`) reads the extracted core in 2.334 ns without the loads and 2.390 ns with them. Its block decks do not contain the core's wires, so the model's own access stays at 2.268 ns, and the disagreement grows from 2.83% to 5.10% against the 15% bar.
+
+## Effect on the write pulses
+
+The pulse bench without and with the loads inside ctrl_pulses (`signoff sim signoff/sram10t.toml pulse --corner tt,ss_cold --samples 0` on the tree of feb2db3 and at ef7f0c6, schematic periphery with the other estimated loads, extracted cell). Every stage of the delay line drives its next stage and now about 1.4 fF of wire, and CLKD, WR, IN3, TAP6 and TAP7 run across the block, so every tap comes later and the pulses grow longer:
+
+| Figure | Without | With |
+|---|---|---|
+| Word line up in a normal write, tt (ns) | 5.23 | 5.57 |
+| Word line up in a normal write, ss_cold (ns) | 7.21 | 8.09 |
+| CLK rise to the word line's fall, tt (ns) | 9.95 | 10.82 |
+| CLK rise to the word line's fall, ss_cold (ns) | 14.58 | 16.54 |
+| CLK rise to the word line's fall, tt at 0.9 V (ns), own row write_in_high_phase, at most 10 | 7.03 | 7.65 |
+| CLK rise to the word line's fall, ss_cold at 0.9 V (ns), no row | 9.23 | 10.23 |
+| Pulse generator's energy a write cycle, tt (fJ) | 538 | 582 |
+| Pulse generator's energy a write cycle, tt at 0.9 V (fJ) | 689 | 748 |
+
+At 0.8 V the 20 ns high phase at 25 MHz still holds the write at every corner. At 0.9 V the write now ends 0.23 ns after the 10 ns high phase of 50 MHz at ss_cold; 50 MHz is stated for tt alone, and the row write_in_high_phase holds it there.
