@@ -100,7 +100,7 @@ The calibration stress: the write Vmin of each fixed code at sf_cold and fs_cold
     make stress_vmin
     make macro_stress
 
-Seeded random words written and read back in shuffled orders at the five corners, kept out of CI (doc/random_words.md):
+Seeded random words written and read back in shuffled orders at the five corners, kept out of CI (doc/random_words.md). Its run at ef7f0c6 reached the last read at every corner with 0 bits, 18 of 18 reads measured and access from 1.43 ns (ff_hot) to 5.67 ns (ss_cold), extracted array:
 
     make macro_random
 

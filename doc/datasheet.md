@@ -60,15 +60,17 @@ READY ____________________________________/-------------   launched at fall
 | Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 5.72 ns (limit 12 ns) | CI, extracted array |
 | Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.6 ns (RST_N released at 90 ns, READY at 361.6 ns) | CI, extracted array |
 
-The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (run of 8ff7482, schematic periphery with estimated line loads, extracted cell):
+The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (`signoff sim signoff/sram10t.toml pulse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` at ef7f0c6, schematic periphery with estimated wire loads, the pulse line's own included, extracted cell):
 
 | Figure (ns) | tt | ss_cold | ff_hot | sf_cold | fs_hot | tt, 0.9 V |
 |---|---|---|---|---|---|---|
-| AEN rise to WWL rise (VDDC settling) | 3.82 | 5.82 | 2.65 | 4.14 | 3.51 | 2.60 |
-| WWL width, normal write | 5.23 | 7.21 | 3.86 | 5.17 | 5.13 | 3.79 |
-| Slowest flip of 16 cells, calibration write | 0.80 | 1.52 | 0.49 | 1.01 | 0.67 | 0.54 |
-| VDDC within 10 mV of VDD before WWL falls | 1.61 | 2.54 | 1.10 | 1.67 | 1.50 | 1.10 |
-| CLK rise to WWL fall | 9.95 | 14.58 | 7.13 | 10.47 | 9.52 | 7.03 of the 10 ns high phase |
+| AEN rise to WWL rise (VDDC settling) | 4.23 | 6.72 | 2.89 | 4.55 | 3.98 | 2.92 |
+| WWL width, normal write | 5.57 | 8.09 | 4.19 | 5.55 | 5.64 | 4.09 |
+| Slowest flip of 16 cells, calibration write | 0.80 | 1.51 | 0.48 | 1.01 | 0.67 | 0.54 |
+| VDDC within 10 mV of VDD before WWL falls | 1.74 | 2.82 | 1.19 | 1.86 | 1.70 | 1.20 |
+| CLK rise to WWL fall | 10.82 | 16.54 | 7.73 | 11.31 | 10.48 | 7.65 of the 10 ns high phase |
+
+At 0.9 V the other corners end the write 5.98 (ff_hot) to 10.23 ns (ss_cold) after CLK rise, so 50 MHz at 0.9 V holds at tt and not at ss_cold.
 
 No write or assist pulse opens in a read cycle or at CLK fall.
 

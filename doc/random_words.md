@@ -15,14 +15,16 @@ No two rows hold the same word and no two bit columns read alike over the rows. 
 
 `make macro_random` runs the case at tt, ss_cold, ff_hot, sf_cold and fs_hot, one run a corner, and scripts/random_words_table.py then writes doc/random_words.csv and the table below. A run passes when it reaches its last read with no bit error, an access figure for every read and no calibration failure. A run that stops early, on a timestep or at the time cap, prints no bit_errors and is entered as a failure with its stop, and any failed corner fails the target.
 
+The first run of the five corners, at 8c05f96, had the write timers of the failure notes in place of the delay line, and four of its five runs stopped with timestep too small (tt at 308.6 ns, ss_cold at 313.4 ns, ff_hot at 945.9 ns, fs_hot at 508.6 ns; sf_cold passed with an access of 3.2227 ns), which is why the timers were taken out (Design failures, Write timers in place of the delay line). The table below is the run with the delay line and its estimated wire loads. Each run took 928 to 1055 s of analysis (35,132 to 40,727 Newton iterations) with eight other macro runs on the eight cores.
+
 ## Results
 
-The one run of the five corners so far (`signoff sim signoff/sram10t.toml macro_random --corner ss_cold,ff_hot,sf_cold,fs_hot,tt --samples 0` at 8c05f96, extracted array with the schematic periphery, 0.8 V) had the write timers of the failure notes in place of the delay line, and four of its five runs stopped with timestep too small, which is why the timers were taken out (Design failures, Write timers in place of the delay line). The case has not been run at the five corners with the delay line, which the macro now has; the addressing run, on the same kind of words, runs at ss_cold in CI.
+Typed out by scripts/random_words_table.py from the macro_random runs in build/macro_random at revision ef7f0c6, extracted array with the schematic periphery, 0.8 V. Every run must reach its last read and measure all 18 reads.
 
 | Corner | Reached last read | Bit errors | Reads measured | Access (ns) | Calibration code | Verdict |
 |---|---|---|---|---|---|---|
-| tt | no | none | 0 | none | none | FAIL (timestep too small at 308.6 ns) |
-| ss_cold | no | none | 0 | none | none | FAIL (timestep too small at 313.4 ns) |
-| ff_hot | no | none | 1 | none | 1 | FAIL (timestep too small at 945.9 ns) |
-| sf_cold | yes | 0 | 18 | 3.2227 | 1 | pass |
-| fs_hot | no | none | 0 | none | 1 | FAIL (timestep too small at 508.6 ns) |
+| tt | yes | 0 | 18 | 2.4963 | 1 | pass |
+| ss_cold | yes | 0 | 18 | 5.6678 | 1 | pass |
+| ff_hot | yes | 0 | 18 | 1.425 | 1 | pass |
+| sf_cold | yes | 0 | 18 | 3.2298 | 1 | pass |
+| fs_hot | yes | 0 | 18 | 2.0509 | 1 | pass |
