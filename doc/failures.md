@@ -254,6 +254,18 @@ A nominal wm run at tt (1ea279a circuits, ngspice's resource report) took 10.3 s
 
 The power run (tt, 0.9 V, 50 MHz) took 23,218 iterations over 3965 accepted and 974 rejected points, 831 s of its 947 s of analysis in matrix load, and everything before 250 ns (reset, calibration and two warm-up cycles) precedes its window. With a 2 ns step limit in place of 0.5 ns, reset released at 5 ns in place of 45 ns (the controller's reset is asynchronous, so calibration starts at the first CLK rise) and 8 calibration cycles in place of 10, it took 21,716 iterations and 750.5 s against 956.7 s under the same load, with 156.20 uW against 156.42 uW and READY 40 ns earlier at code 1; a 5 ns step limit saved nothing more and moved the figure by 0.7%. These runs had the wire loads of sram_core and ctrl_timing and the delay line, so 156 uW is not the figure of any one commit; the CI run of 8ff7482 gives 156.2 uW.
 
+### The bench's clock edges
+
+The saved steps of the timer runs put the bench's clock path at the head of the nodes that move most in a step, so the clock source's edges were tried on an 800 ns window (reset, calibration and the first writes) of the tt random-word deck of ef7f0c6, extracted array, beside four macro runs on the machine:
+
+| Clock source | Newton iterations | Accepted points | Rejected points | Analysis (s) |
+|---|---|---|---|---|
+| pulse with 200 ps edges, as in the benches | 16,766 | 3210 | 964 | 400.9 |
+| pulse with 1 ns edges | 18,204 (+8.6%) | 3275 | 1177 | 408.4 |
+| a smooth square wave without breakpoints, vdd/2 (1 + tanh(70 sin(2 pi t / T))) | stopped with timestep too small at 138.2 ns | | | |
+
+Slower edges keep the buffer in its switching region longer, and a source without breakpoints lets a step run into the edge, so neither cuts the points. The benches keep the 200 ps edges through 100 ohm.
+
 ### Where the CI run of 774ddcc spent its time
 
 signoff starts the runs in the order of the rows, the specification's first, and own rows after them. Eight macro runs start together and end at 37.7 to 47.7 minutes; the ninth (sf_cold sample 2) starts when the first ends and runs until 82.5 minutes, while snm (41 to 50 minutes) and wm (50 to 75) fill the other cores. The offset runs take 75 to 76 minutes, power runs from 76.3 to 96.4, and the four addressing runs start at 78.4 to 82.3 and end at 94.8 to 98.2. The planted faults then take the machine for 3.2 minutes, side by side on two threads each. A macro run simulates calibration and 64 pattern cycles, about 3 us, and its cost is the number of devices times the Newton iterations: perf on 40 s of a tt run (revision 1a3e3b1) put about three quarters of the time in the PSP model's code, its evaluation, its maths library calls and its Jacobian loads, and ngspice's own count for the tt run of the CI of 866381a gives 2359 s of its 2673 s of analysis to loading the matrix, over 53,858 Newton iterations at 12,276 time points. An iteration takes about 44 ms of analysis with eight runs on the machine (the first 1.3 us of the tt deck of 866381a, 23,373 iterations in 1031 s) and about 26 ms with the run alone (the first 1.2 us of the tt deck of f0b75b0, 24,125 iterations in 624 s of CPU).
