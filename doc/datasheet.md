@@ -60,7 +60,7 @@ READY ____________________________________/-------------   launched at fall
 | Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 5.72 ns (limit 12 ns) | CI, extracted array |
 | Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.6 ns (RST_N released at 90 ns, READY at 361.6 ns) | CI, extracted array |
 
-The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (`signoff sim signoff/sram10t.toml pulse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` at ef7f0c6, schematic periphery with estimated wire loads, the pulse line's own included, extracted cell):
+The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (`signoff sim signoff/sram10t.toml pulse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` at ef7f0c6, schematic periphery with estimated wire loads, the pulse line's own included, extracted cell; the CI run of 7bc510f printed the same figures for the pulse rows):
 
 | Figure (ns) | tt | ss_cold | ff_hot | sf_cold | fs_hot | tt, 0.9 V |
 |---|---|---|---|---|---|---|
@@ -78,33 +78,33 @@ The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V)
 
 ## Results
 
-Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 8ff7482, with the array as Magic extracts it (capacitance only) and the periphery as schematic with estimated wire loads. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
+Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 7bc510f, with the array as Magic extracts it (capacitance only) and the periphery as schematic with estimated wire loads. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
 
 | Figure | tt 27 C | ss_cold -20 C | ff_hot 85 C | sf_cold -20 C | fs_hot 85 C | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | CI, extracted array |
 | Code kept at start-up | 1 | 1 | 1 | 1 | 1 | | CI, extracted array, nominal devices |
-| Read access (ns) | 2.50 | 5.72 | 1.42 | 3.24 | 2.04 | 12 | CI, extracted array |
-| Least read split at SAE (mV) | 453.8 | 483.4 | 410.3 | 414.4 | 487.9 | 100 | CI, extracted array |
+| Read access (ns) | 2.50 | 5.72 | 1.43 | 3.24 | 2.04 | 12 | CI, extracted array |
+| Least read split at SAE (mV) | 451.6 | 482.2 | 415.3 | 413.5 | 486.8 | 100 | CI, extracted array |
 | Read access, model (ns) | 2.268 | 4.860 | 1.360 | 2.896 | 1.896 | | model, parameters of the model bench in CI |
-| Read access, model bench's transistor read (ns) | 2.390 | 5.183 | 1.426 | 3.022 | 2.027 | | model bench in CI, extracted array |
-| Model against transistors (%) | 5.10 | 6.23 | 4.62 | 4.18 | 6.47 | 15 | model bench in CI |
+| Read access, model bench's transistor read (ns) | 2.396 | 5.190 | 1.426 | 3.024 | 2.027 | | model bench in CI, extracted array |
+| Model against transistors (%) | 5.35 | 6.36 | 4.61 | 4.22 | 6.45 | 15 | model bench in CI |
 | Sense amplifier offset sigma (mV) | 8.50 | 8.06 | 9.17 | 8.11 | 9.12 | 12 | CI, schematic, 100 samples a corner |
-| Write margin at the kept code, mean and sigma (mV) | 380.2, 15.9 | 370.8, 15.7 | 378.3, 14.8 | 354.8, 15.5 | 389.6, 15.1 | | CI, extracted cell, 100 samples a corner |
+| Write margin at the kept code, mean and sigma (mV) | 380.2, 15.9 | 370.9, 16.0 | 378.4, 14.9 | 355.1, 15.5 | 389.7, 15.1 | | CI, extracted cell, 100 samples a corner |
 | Half-select SNM at code 7, mean and sigma (mV) | 243.8, 10.0 | 280.4, 8.7 | 228.4, 12.8 | 278.9, 9.6 | 168.0, 12.8 | | CI, extracted cell, 100 samples a corner |
 
-The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.86 ns. In the two sf_cold mismatch samples of the macro the pattern passes, at code 1 in sample 1 and at code 2 in sample 2, where the stressed write at code 0 failed on row 0, with accesses of 3.53 and 3.59 ns. In those samples the least read split at SAE is 229.8 and 228.1 mV (own row split_min_mismatch_macro, at least 100 mV). Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (Read bitline split, at 3ce9258, before the wire loads).
+The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.86 ns. In the two sf_cold mismatch samples of the macro the pattern passes, at code 1 in sample 1 and at code 2 in sample 2, where the stressed write at code 0 failed on row 0, with accesses of 3.53 and 3.58 ns. In those samples the least read split at SAE is 230.3 and 227.0 mV (own row split_min_mismatch_macro, at least 100 mV). Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (Read bitline split, at 3ce9258, before the wire loads).
 
 | Figure (100 samples a corner, worst corner) | Mean minus 4 sigma | Limit | Source |
 |---|---|---|---|
 | Hold SNM | 271.8 mV | 80 mV | CI, extracted cell |
 | Half-select SNM at code 7's collapse | 116.6 mV | 0 mV | CI, extracted cell |
-| Write margin at the calibrated code | 291.2 mV | 60 mV | CI, extracted cell, lumped columns |
+| Write margin at the calibrated code | 291.1 mV | 60 mV | CI, extracted cell, lumped columns |
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Array retention leakage | ff_hot, 85 C | 0.575 uA | 1 uA | CI, extracted array |
-| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 156.2 uW | 250 uW | CI, extracted array, routed controller as kit-cell transistors |
+| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 158.8 uW | 250 uW | CI, extracted array, routed controller as kit-cell transistors |
 
 ## Curves
 
