@@ -35,12 +35,12 @@ def figures(plot):
 
     # The fifth cycle is a read: neither pulse may open in it, nor at any CLK fall.
     read_start = cycles[4]["clock_rise"] + period
-    quiet = no_pulse(time, plot["v(wen)"], supply, read_start, read_start + period * 0.95)
-    quiet &= no_pulse(time, plot["v(aen)"], supply, read_start, read_start + period * 0.95)
+    windows = [(read_start, read_start + period * 0.95)]
     for cycle in cycles.values():
         low_start = cycle["clock_rise"] + period / 2 + 0.5e-9
-        for pulse in ("v(wen)", "v(aen)"):
-            quiet &= no_pulse(time, plot[pulse], supply, low_start, low_start + period / 2 - 1e-9)
+        windows.append((low_start, low_start + period / 2 - 1e-9))
+    quiet = all(no_pulse(time, plot[pulse], supply, start, stop)
+                for start, stop in windows for pulse in ("v(wen)", "v(aen)"))
     found["stray_pulses"] = 0 if quiet else 1
 
     start = cycles[1]["clock_rise"]
