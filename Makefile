@@ -15,7 +15,8 @@ include mk/flow.mk
 # The committed copies are what the benches read. CI types them out again under build/gen,
 # and signoff's rebuilt check holds the two equal; `make regen` renews the committed copies.
 GENERATED := spice/sram_array.spice spice/sram_core.spice benches/powerup.spi \
-             benches/powerup_array.spi benches/power_stim.spi spice/sram_cal_ctrl_routed.spice
+             benches/powerup_array.spi benches/wake_bitlines.spi benches/power_stim.spi \
+             spice/sram_cal_ctrl_routed.spice
 
 spice: $(addprefix build/gen/,$(notdir $(GENERATED)))
 
@@ -34,6 +35,10 @@ build/gen/powerup.spi: scripts/gen_powerup.py
 build/gen/powerup_array.spi: scripts/gen_powerup.py
 	mkdir -p build/gen
 	$(PYTHON) $< --array-only $@
+
+build/gen/wake_bitlines.spi: scripts/gen_powerup.py
+	mkdir -p build/gen
+	$(PYTHON) $< --wake $@
 
 build/gen/power_stim.spi: scripts/gen_power_stim.py
 	mkdir -p build/gen

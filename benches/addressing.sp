@@ -9,5 +9,6 @@ sram10t whole macro: seeded random words in all rows, written and read back in s
 .model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_stim_addressing.vvp"] delay=1n
 .csparam reads=16
 .csparam tcap=6u
+.csparam retention=0
 .include $ROOT/benches/macro_checks.spi
 .end

@@ -1,11 +1,14 @@
-sram10t array retention leakage: word lines off, bitlines precharged
+sram10t array leakage: word lines off, bitlines precharged at the supply, then both pairs floating at 0.6 V in retention
 .include $ROOT/benches/powerup_array.spi
 
 * SUPPLIES
-* The array's pins are split over three sources, so the cells' supply, the bitlines and the
-* word lines are each measured.
-vcell vcell 0 {vdd}
-vbit vbit 0 {vdd}
+* The array's pins are split over four sources, so the cells' supply, each bitline pair and the
+* word lines are each measured. The supplies hold the corner's level for 50 ns and then fall to
+* the retention level over 200 ns, no faster than the system may lower VDD.
+.param ret_vdd=0.6
+vcell vcell 0 PWL(0 {vdd} 50n {vdd} 250n {ret_vdd})
+vread vread 0 PWL(0 {vdd} 50n {vdd} 250n {ret_vdd})
+vwrite vwrite 0 PWL(0 {vdd} 50n {vdd} 250n {ret_vdd})
 vword vword 0 0
 
 * WORD LINES OFF
@@ -42,25 +45,47 @@ rww13 vword wwl13 1k
 rww14 vword wwl14 1k
 rww15 vword wwl15 1k
 
-* BITLINES PRECHARGED
-* Each column's own precharge block holds its four bitlines from the bitline supply.
-vpre pre_n 0 0
-xpc0 pre_n pre_n rbl0 rblb0 wbl0 wblb0 vbit precharge
-xpc1 pre_n pre_n rbl1 rblb1 wbl1 wblb1 vbit precharge
-xpc2 pre_n pre_n rbl2 rblb2 wbl2 wblb2 vbit precharge
-xpc3 pre_n pre_n rbl3 rblb3 wbl3 wblb3 vbit precharge
-xpc4 pre_n pre_n rbl4 rblb4 wbl4 wblb4 vbit precharge
-xpc5 pre_n pre_n rbl5 rblb5 wbl5 wblb5 vbit precharge
-xpc6 pre_n pre_n rbl6 rblb6 wbl6 wblb6 vbit precharge
-xpc7 pre_n pre_n rbl7 rblb7 wbl7 wblb7 vbit precharge
-xpc8 pre_n pre_n rbl8 rblb8 wbl8 wblb8 vbit precharge
-xpc9 pre_n pre_n rbl9 rblb9 wbl9 wblb9 vbit precharge
-xpc10 pre_n pre_n rbl10 rblb10 wbl10 wblb10 vbit precharge
-xpc11 pre_n pre_n rbl11 rblb11 wbl11 wblb11 vbit precharge
-xpc12 pre_n pre_n rbl12 rblb12 wbl12 wblb12 vbit precharge
-xpc13 pre_n pre_n rbl13 rblb13 wbl13 wblb13 vbit precharge
-xpc14 pre_n pre_n rbl14 rblb14 wbl14 wblb14 vbit precharge
-xpc15 pre_n pre_n rbl15 rblb15 wbl15 wblb15 vbit precharge
+
+* PRECHARGE
+* Both pairs are precharged until 40 ns and then float, the gates following the supply.
+vpre_rn pre_rn 0 PWL(0 0 40n 0 41n {vdd} 50n {vdd} 250n {ret_vdd})
+vpre_wn pre_wn 0 PWL(0 0 40n 0 41n {vdd} 50n {vdd} 250n {ret_vdd})
+
+* The precharge block feeds both pairs from one pin, so each column has two blocks, one for its
+* read pair on vread and one for its write pair on vwrite. The unused devices of each block have
+* every terminal on that block's supply and carry no current.
+xpr0 pre_rn vread rbl0 rblb0 vread vread vread precharge
+xpr1 pre_rn vread rbl1 rblb1 vread vread vread precharge
+xpr2 pre_rn vread rbl2 rblb2 vread vread vread precharge
+xpr3 pre_rn vread rbl3 rblb3 vread vread vread precharge
+xpr4 pre_rn vread rbl4 rblb4 vread vread vread precharge
+xpr5 pre_rn vread rbl5 rblb5 vread vread vread precharge
+xpr6 pre_rn vread rbl6 rblb6 vread vread vread precharge
+xpr7 pre_rn vread rbl7 rblb7 vread vread vread precharge
+xpr8 pre_rn vread rbl8 rblb8 vread vread vread precharge
+xpr9 pre_rn vread rbl9 rblb9 vread vread vread precharge
+xpr10 pre_rn vread rbl10 rblb10 vread vread vread precharge
+xpr11 pre_rn vread rbl11 rblb11 vread vread vread precharge
+xpr12 pre_rn vread rbl12 rblb12 vread vread vread precharge
+xpr13 pre_rn vread rbl13 rblb13 vread vread vread precharge
+xpr14 pre_rn vread rbl14 rblb14 vread vread vread precharge
+xpr15 pre_rn vread rbl15 rblb15 vread vread vread precharge
+xpw0 vwrite pre_wn vwrite vwrite wbl0 wblb0 vwrite precharge
+xpw1 vwrite pre_wn vwrite vwrite wbl1 wblb1 vwrite precharge
+xpw2 vwrite pre_wn vwrite vwrite wbl2 wblb2 vwrite precharge
+xpw3 vwrite pre_wn vwrite vwrite wbl3 wblb3 vwrite precharge
+xpw4 vwrite pre_wn vwrite vwrite wbl4 wblb4 vwrite precharge
+xpw5 vwrite pre_wn vwrite vwrite wbl5 wblb5 vwrite precharge
+xpw6 vwrite pre_wn vwrite vwrite wbl6 wblb6 vwrite precharge
+xpw7 vwrite pre_wn vwrite vwrite wbl7 wblb7 vwrite precharge
+xpw8 vwrite pre_wn vwrite vwrite wbl8 wblb8 vwrite precharge
+xpw9 vwrite pre_wn vwrite vwrite wbl9 wblb9 vwrite precharge
+xpw10 vwrite pre_wn vwrite vwrite wbl10 wblb10 vwrite precharge
+xpw11 vwrite pre_wn vwrite vwrite wbl11 wblb11 vwrite precharge
+xpw12 vwrite pre_wn vwrite vwrite wbl12 wblb12 vwrite precharge
+xpw13 vwrite pre_wn vwrite vwrite wbl13 wblb13 vwrite precharge
+xpw14 vwrite pre_wn vwrite vwrite wbl14 wblb14 vwrite precharge
+xpw15 vwrite pre_wn vwrite vwrite wbl15 wblb15 vwrite precharge
 
 * ARRAY
 * VDDC is held at VDD, as the write assist's header holds it between writes.
@@ -73,20 +98,59 @@ xarr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 r
 + vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell vcell
 + vcell 0 sram_array
 
+
 .options klu
 .control
+* PRECHARGED
 * The state is set by .ic and held for 40 ns before the current is read, so no latch is left
 * in the metastable point that a failed operating point would give.
 tran 0.5n 40n uic
 meas tran i_cell avg i(vcell) from=30n to=40n
-meas tran i_bit avg i(vbit) from=30n to=40n
+meas tran i_read avg i(vread) from=30n to=40n
+meas tran i_write avg i(vwrite) from=30n to=40n
 meas tran i_word avg i(vword) from=30n to=40n
 let cell_ua = -i_cell * 1e6
-let bitline_ua = -i_bit * 1e6
+let bitline_ua = -(i_read + i_write) * 1e6
 let word_ua = abs(i_word) * 1e6
 let leak_ua = cell_ua + bitline_ua + word_ua
 echo "leak_ua = $&leak_ua"
 echo "cell_supply_ua = $&cell_ua"
 echo "bitline_ua = $&bitline_ua"
+
+* RETENTION
+* The floating bitlines settle where the current into them equals the current out. That takes
+* about 10 us at ff_hot, 1 ms at tt and half a second at ss_cold, so the run lasts a second and
+* each current is read over two windows. A part that still moves by more than 1% between them
+* leaves the retention figures unprinted, and every row that reads them fails.
+save i(vcell) i(vread) i(vwrite) i(vword)
+tran 10u 1 0 5m uic
+meas tran early_cell avg i(vcell) from=0.45 to=0.5
+meas tran early_read avg i(vread) from=0.45 to=0.5
+meas tran early_write avg i(vwrite) from=0.45 to=0.5
+meas tran early_word avg i(vword) from=0.45 to=0.5
+meas tran late_cell avg i(vcell) from=0.95 to=1
+meas tran late_read avg i(vread) from=0.95 to=1
+meas tran late_write avg i(vwrite) from=0.95 to=1
+meas tran late_word avg i(vword) from=0.95 to=1
+let ret_cell_ua = -late_cell * 1e6
+let ret_read_ua = -late_read * 1e6
+let ret_write_ua = -late_write * 1e6
+let ret_word_ua = abs(late_word) * 1e6
+let ret_leak_ua = ret_cell_ua + ret_read_ua + ret_write_ua + ret_word_ua
+let drift = vector(4)
+let drift[0] = abs(late_cell - early_cell) / abs(late_cell)
+let drift[1] = abs(late_read - early_read) / abs(late_read)
+let drift[2] = abs(late_write - early_write) / abs(late_write)
+let drift[3] = abs(late_word - early_word) / abs(late_word)
+let ret_drift_pct = 100 * maximum(drift)
+echo "ret_drift_pct = $&ret_drift_pct"
+if ret_drift_pct < 1
+  echo "ret_leak_ua = $&ret_leak_ua"
+  echo "ret_cell_supply_ua = $&ret_cell_ua"
+  echo "ret_read_bitline_ua = $&ret_read_ua"
+  echo "ret_write_bitline_ua = $&ret_write_ua"
+else
+  echo "retention current not settled after 1 s: its parts moved by up to $&ret_drift_pct % over the last half"
+end
 .endc
 .end

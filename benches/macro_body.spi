@@ -1,5 +1,7 @@
 * SUPPLY, CLOCK AND RESET
-vsupply vdd 0 {vdd}
+* The system's supply. In retention the stimulus asks for 0.6 V (lower), and the supply ramps
+* down and back at 2 V/us, the fastest slew that the datasheet allows.
+bsupply vdd 0 v = {vdd} - ({vdd} - 0.6) * v(lower)
 vclock clk_src 0 pulse(0 {vdd} 20n 200p 200p {period/2-200p} {period})
 rclock clk_src clk_in 100
 xbclk clk clk_in vdd 0 sg13g2_buf_4
@@ -9,29 +11,31 @@ rreset rst_src rst_n 100
 * BRIDGES
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+.model to_supply dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=100n t_fall=100n)
 
 * CONTROLLER AND STIMULUS
 * One Icarus image carries both, because libvvp runs one simulation a process. The stimulus
 * drives the controller's external port inside it.
 adigital [clk_d rst_n_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d
-+ q1_d q0_d clk_d ready_stim_d] [core_ce_d core_we_d core_cal_d core_a3_d core_a2_d core_a1_d
++ q1_d q0_d clk_d ready_stim_d] [core_ce_d core_we_d core_cal_d core_ret_d core_a3_d core_a2_d core_a1_d
 + core_a0_d core_d15_d core_d14_d core_d13_d core_d12_d core_d11_d core_d10_d core_d9_d core_d8_d
 + core_d7_d core_d6_d core_d5_d core_d4_d core_d3_d core_d2_d core_d1_d core_d0_d acode2_d acode1_d
 + acode0_d ready_d cal_fail_d chk_d expect15_d expect14_d expect13_d expect12_d expect11_d
 + expect10_d expect9_d expect8_d expect7_d expect6_d expect5_d expect4_d expect3_d expect2_d
-+ expect1_d expect0_d done_d] digital
++ expect1_d expect0_d done_d lower_d] digital
 apins_in [clk rst_n] [clk_d rst_n_d] to_logic
 aready_in [ready] [ready_stim_d] to_logic
 
 * CORE PORT
-acore_out [core_ce_d core_we_d core_cal_d core_a3_d core_a2_d core_a1_d core_a0_d core_d15_d
+acore_out [core_ce_d core_we_d core_cal_d core_ret_d core_a3_d core_a2_d core_a1_d core_a0_d core_d15_d
 + core_d14_d core_d13_d core_d12_d core_d11_d core_d10_d core_d9_d core_d8_d core_d7_d core_d6_d
 + core_d5_d core_d4_d core_d3_d core_d2_d core_d1_d core_d0_d acode2_d acode1_d acode0_d ready_d
-+ cal_fail_d] [ce_u we_u cal_u a3_u a2_u a1_u a0_u d15_u d14_u d13_u d12_u d11_u d10_u d9_u d8_u
++ cal_fail_d] [ce_u we_u cal_u ret_u a3_u a2_u a1_u a0_u d15_u d14_u d13_u d12_u d11_u d10_u d9_u d8_u
 + d7_u d6_u d5_u d4_u d3_u d2_u d1_u d0_u acode2_u acode1_u acode0_u ready_u cal_fail_u] to_analog
 xbce ce ce_u vdd 0 sg13g2_buf_1
 xbwe we we_u vdd 0 sg13g2_buf_1
 xbcal cal cal_u vdd 0 sg13g2_buf_1
+xbret ret ret_u vdd 0 sg13g2_buf_1
 xba0 a0 a0_u vdd 0 sg13g2_buf_1
 xba1 a1 a1_u vdd 0 sg13g2_buf_1
 xba2 a2 a2_u vdd 0 sg13g2_buf_1
@@ -59,7 +63,7 @@ xbready ready ready_u vdd 0 sg13g2_buf_1
 xbfail cal_fail cal_fail_u vdd 0 sg13g2_buf_1
 
 * CORE
-xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xcore clk ce we cal ret a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + acode0 acode1 acode2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sram_core
 
 * OUTPUT LOADS
@@ -105,6 +109,7 @@ astim_out [chk_d expect15_d expect14_d expect13_d expect12_d expect11_d expect10
 + expect8_d expect7_d expect6_d expect5_d expect4_d expect3_d expect2_d expect1_d expect0_d done_d]
 + [chk exp15 exp14 exp13 exp12 exp11 exp10 exp9 exp8 exp7 exp6 exp5 exp4 exp3 exp2 exp1 exp0 done]
 + to_analog
+alower [lower_d] [lower] to_supply
 * End of run, a few ns after done, so the last read's strobe has fallen through vmid first
 rdone done done_late 100k
 cdone done_late 0 50f

@@ -1,9 +1,11 @@
 .control
-save clk ready cal_fail acode0 acode1 acode2 chk done done_late xcore.sae
+save vdd clk ret ready cal_fail acode0 acode1 acode2 chk done done_late xcore.sae
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + exp0 exp1 exp2 exp3 exp4 exp5 exp6 exp7 exp8 exp9 exp10 exp11 exp12 exp13 exp14 exp15
 + xcore.rwl0 xcore.rwl1 xcore.rwl2 xcore.rwl3 xcore.rwl4 xcore.rwl5 xcore.rwl6 xcore.rwl7
 + xcore.rwl8 xcore.rwl9 xcore.rwl10 xcore.rwl11 xcore.rwl12 xcore.rwl13 xcore.rwl14 xcore.rwl15
++ xcore.wwl0 xcore.wwl1 xcore.wwl2 xcore.wwl3 xcore.wwl4 xcore.wwl5 xcore.wwl6 xcore.wwl7
++ xcore.wwl8 xcore.wwl9 xcore.wwl10 xcore.wwl11 xcore.wwl12 xcore.wwl13 xcore.wwl14 xcore.wwl15
 + xcore.rbl0 xcore.rbl1 xcore.rbl2 xcore.rbl3 xcore.rbl4 xcore.rbl5 xcore.rbl6 xcore.rbl7
 + xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
 + xcore.rblb0 xcore.rblb1 xcore.rblb2 xcore.rblb3 xcore.rblb4 xcore.rblb5 xcore.rblb6 xcore.rblb7
@@ -174,6 +176,24 @@ end
 let t_access_ns = t_access * 1e9
 let split_min_mv = split_min * 1e3
 
+* RETENTION
+* The window runs from RET's rise to a quarter period after its fall, ahead of the word line
+* of the first read after it. Every word line must stay low in it, with CE high throughout.
+if retention gt 0
+  let wwl_any = v(xcore.wwl0) + v(xcore.wwl1) + v(xcore.wwl2) + v(xcore.wwl3) + v(xcore.wwl4)
++ + v(xcore.wwl5) + v(xcore.wwl6) + v(xcore.wwl7) + v(xcore.wwl8) + v(xcore.wwl9) + v(xcore.wwl10)
++ + v(xcore.wwl11) + v(xcore.wwl12) + v(xcore.wwl13) + v(xcore.wwl14) + v(xcore.wwl15)
+  meas tran t_ret_rise when v(ret)=$&vmid rise=1
+  meas tran t_ret_fall when v(ret)=$&vmid fall=1 td=$&t_ret_rise
+  let t_window_end = t_ret_fall + tcycle / 4
+  meas tran rwl_peak max rwl_any from=$&t_ret_rise to=$&t_window_end
+  meas tran wwl_peak max wwl_any from=$&t_ret_rise to=$&t_window_end
+  meas tran vdd_low min v(vdd) from=$&t_ret_rise to=$&t_ret_fall
+  let ret_wordline_high = (rwl_peak gt vmid) + (wwl_peak gt vmid)
+  let ret_vdd_min_mv = vdd_low * 1e3
+  let ret_cycles = (t_ret_fall - t_ret_rise) / tcycle
+end
+
 * FIGURES
 * A run that ended before its last read prints no read figure, and a read without an access
 * figure leaves out the access time, so their rows fail in place of passing a start value.
@@ -185,6 +205,11 @@ if reads_measured eq reads
   echo "t_access_ns = $&t_access_ns"
 end
 echo "reads_measured = $&reads_measured"
+if retention gt 0
+  echo "ret_wordline_high = $&ret_wordline_high"
+  echo "ret_vdd_min_mv = $&ret_vdd_min_mv"
+  echo "ret_cycles = $&ret_cycles"
+end
 echo "cal_fail = $&cal_fail"
 echo "cal_code = $&cal_code"
 echo "ready_ns = $&ready_ns"

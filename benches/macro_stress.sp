@@ -46,5 +46,6 @@ alter @n.xcore.xwd15.xmst0.nsg13_lv_nmos[w] = 4.5u
 alter @n.xcore.xwd15.xmst1.nsg13_lv_nmos[w] = 4.5u
 .endc
 
+.csparam retention=1
 .include $ROOT/benches/macro_checks.spi
 .end

@@ -15,13 +15,17 @@ rclock clk_src clk_in 100
 xbclk clk clk_in vbench 0 sg13g2_buf_4
 
 * CONTROLLER
-xctrl cal_fail pin_ce clk cal ce we ready recal rst_n pin_we pin_a0 pin_a1 pin_a2 pin_a3 acode0 acode1 acode2
-+ a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* RET is held low through a bench buffer, so this run has no retention. CORE_RET drives the core.
+rret ret_in 0 100
+xbret pin_ret ret_in vbench 0 sg13g2_buf_1
+
+xctrl cal_fail pin_ce clk cal ce ret we ready recal pin_ret rst_n pin_we pin_a0 pin_a1 pin_a2 pin_a3
++ acode0 acode1 acode2 a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + pin_d0 pin_d1 pin_d2 pin_d3 pin_d4 pin_d5 pin_d6 pin_d7 pin_d8 pin_d9 pin_d10 pin_d11 pin_d12
 + pin_d13 pin_d14 pin_d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vcore 0 sram_cal_ctrl
 
 * CORE
-xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xcore clk ce we cal ret a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + acode0 acode1 acode2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vcore 0 sram_core
 
 * OUTPUT LOADS

@@ -50,7 +50,9 @@ XCKB CLKB CLK VDD 0 sg13g2_inv_4
 XLCE CEL CE CLKB VDD 0 sg13g2_dlhq_1
 XLWE WEL WE CLKB VDD 0 sg13g2_dlhq_1
 XLCAL CALL CAL CLKB VDD 0 sg13g2_dlhq_1
-XPU CLK CEL WEL CALL SAE REN WEN AEN STRESS PRE_RN PRE_WN VDDP 0 ctrl_pulses
+XLRET RETL 0 CLKB VDD 0 sg13g2_dlhq_1
+XPU CLK CEL WEL CALL RETL SAE REN WEN AEN STRESS PRE_RN PRE_WN PRE_BN VDDP 0 ctrl_pulses
+XCPRB PRE_BN 0 cparasitic c=11.5f $ the replica's precharge gates and its wire
 
 * ROW 0 DATA TO THE DRIVERS
 XBDE DLE DEVEN VDD 0 sg13g2_buf_4

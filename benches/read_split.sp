@@ -1,13 +1,23 @@
-sram10t read path: bitline split at SAE over three reads of the core
+sram10t read path: bitline split at SAE over three reads of the core, the first one out of retention
 .param period=40n
 .include $ROOT/spice/sram_core.spice
 .include $ROOT/benches/powerup.spi
+.include $ROOT/benches/wake_bitlines.spi
 
 * SUPPLY AND CLOCK
 vsupply vdd 0 {vdd}
 vclock clk_src 0 pulse(0 {vdd} {period/2} 200p 200p {period/2-200p} {period})
 rclock clk_src clk_in 100
 xbclk clk clk_in vdd 0 sg13g2_buf_4
+
+* RETENTION
+* The run starts in retention with the bitlines where a long retention can leave them, and RET
+* is launched low at the first CLK fall, with the read of row 0. The precharge gates start off,
+* as RET holds them.
+vret ret_src 0 pwl(0 {vdd} {period} {vdd} {period+200p} 0)
+xbret ret ret_src vdd 0 sg13g2_buf_1
+.ic v(xcore.pre_rn)={vdd} v(xcore.pre_wn)={vdd} v(xcore.xct.retl)={vdd}
+.ic v(xcore.xct.xpu.pre_rnn)=0 v(xcore.xct.xpu.pre_wnn)=0
 
 * CONTROLS
 * Every cycle is a read at assist code 0.
@@ -37,18 +47,18 @@ xbd14 d14 low vdd 0 sg13g2_buf_1
 xbd15 d15 low vdd 0 sg13g2_buf_1
 
 * ADDRESS
-* Rows 0, 5 and 10, each set at the CLK fall ahead of its read.
-va0 a0_src 0 pwl(0 0 {period} 0 {period+200p} {vdd} {2*period} {vdd} {2*period+200p} 0)
-va1 a1_src 0 pwl(0 0 {2*period} 0 {2*period+200p} {vdd})
-va2 a2_src 0 pwl(0 0 {period} 0 {period+200p} {vdd} {2*period} {vdd} {2*period+200p} 0)
-va3 a3_src 0 pwl(0 0 {2*period} 0 {2*period+200p} {vdd})
+* Rows 0, 5 and 10, each set at the CLK fall ahead of its read, after the cycle in retention.
+va0 a0_src 0 pwl(0 0 {2*period} 0 {2*period+200p} {vdd} {3*period} {vdd} {3*period+200p} 0)
+va1 a1_src 0 pwl(0 0 {3*period} 0 {3*period+200p} {vdd})
+va2 a2_src 0 pwl(0 0 {2*period} 0 {2*period+200p} {vdd} {3*period} {vdd} {3*period+200p} 0)
+va3 a3_src 0 pwl(0 0 {3*period} 0 {3*period+200p} {vdd})
 xba0 a0 a0_src vdd 0 sg13g2_buf_1
 xba1 a1 a1_src vdd 0 sg13g2_buf_1
 xba2 a2 a2_src vdd 0 sg13g2_buf_1
 xba3 a3 a3_src vdd 0 sg13g2_buf_1
 
 * CORE
-xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xcore clk ce we cal ret a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + acode0 acode1 acode2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sram_core
 
 * OUTPUT LOADS
@@ -90,7 +100,7 @@ cq15 q15 0 10f
 .options noinit klu reltol=1e-3 maxord=2 trtol=4
 
 .control
-save vdd clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.rwl5 xcore.rwl10
+save vdd clk ret q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xcore.rwl5 xcore.rwl10
 + xcore.xarr.xr0c0_q xcore.xarr.xr0c1_q xcore.xarr.xr0c2_q xcore.xarr.xr0c3_q xcore.xarr.xr0c4_q xcore.xarr.xr0c5_q xcore.xarr.xr0c6_q xcore.xarr.xr0c7_q
 + xcore.xarr.xr0c8_q xcore.xarr.xr0c9_q xcore.xarr.xr0c10_q xcore.xarr.xr0c11_q xcore.xarr.xr0c12_q xcore.xarr.xr0c13_q xcore.xarr.xr0c14_q xcore.xarr.xr0c15_q
 + xcore.xarr.xr5c0_q xcore.xarr.xr5c1_q xcore.xarr.xr5c2_q xcore.xarr.xr5c3_q xcore.xarr.xr5c4_q xcore.xarr.xr5c5_q xcore.xarr.xr5c6_q xcore.xarr.xr5c7_q
@@ -101,7 +111,11 @@ save vdd clk xcore.sae xcore.xrb.rrwl xcore.xrb.rblr xcore.xrb.det xcore.rwl0 xc
 + xcore.rbl8 xcore.rbl9 xcore.rbl10 xcore.rbl11 xcore.rbl12 xcore.rbl13 xcore.rbl14 xcore.rbl15
 + xcore.rblb0 xcore.rblb1 xcore.rblb2 xcore.rblb3 xcore.rblb4 xcore.rblb5 xcore.rblb6 xcore.rblb7
 + xcore.rblb8 xcore.rblb9 xcore.rblb10 xcore.rblb11 xcore.rblb12 xcore.rblb13 xcore.rblb14 xcore.rblb15
-tran 1n 115n uic
++ xcore.wbl0 xcore.wbl1 xcore.wbl2 xcore.wbl3 xcore.wbl4 xcore.wbl5 xcore.wbl6 xcore.wbl7
++ xcore.wbl8 xcore.wbl9 xcore.wbl10 xcore.wbl11 xcore.wbl12 xcore.wbl13 xcore.wbl14 xcore.wbl15
++ xcore.wblb0 xcore.wblb1 xcore.wblb2 xcore.wblb3 xcore.wblb4 xcore.wblb5 xcore.wblb6 xcore.wblb7
++ xcore.wblb8 xcore.wblb9 xcore.wblb10 xcore.wblb11 xcore.wblb12 xcore.wblb13 xcore.wblb14 xcore.wblb15
+tran 1n 155n uic
 rusage totaltime
 write read_split.raw
 .endc

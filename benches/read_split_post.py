@@ -6,19 +6,21 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
 
-from sram10t import rawfile  # noqa: E402
+from sram10t import rawfile, wake  # noqa: E402
 from sram10t.split import rising, signed_split  # noqa: E402
 from sram10t.worst import least  # noqa: E402
 
 ROWS = (0, 5, 10)
 COLUMNS = 16
+BITLINES = [f"xcore.{name}{column}" for name in ("rbl", "rblb", "wbl", "wblb") for column in range(COLUMNS)]
 
 
 def figures(plot):
     time = plot.scale
     level = plot["v(vdd)"].max() / 2
     splits, delays = {}, []
-    clock_rise = -np.inf
+    # The run starts in retention, so the reads are the clock rises after RET falls.
+    clock_rise = wake.falling(time, plot["v(ret)"], level, -np.inf)
     for row in ROWS:
         clock_rise = rising(time, plot["v(clk)"], level, clock_rise)
         word_line = rising(time, plot[f"v(xcore.rwl{row})"], level, clock_rise)
@@ -42,6 +44,7 @@ def figures(plot):
 def main():
     plot = rawfile.read_plot(Path(os.environ["SIGNOFF_DIR"]) / "read_split.raw", "transient")
     where, found = figures(plot)
+    found.update(wake.figures(plot, ROWS, BITLINES))
     print(f"least split at {where}")
     for name, value in found.items():
         print(f"{name} = {value:.2f}")

@@ -85,7 +85,9 @@ set full_top = "$&supply"
 * BUTTERFLIES
 * Hold at full VDDC with the header on, then three half-selects at code 7's level:
 * precharged bitlines, and either write bitline low as in a write of another row.
-foreach condition 0 1 2 3
+* Last, hold again in retention, with the supply lowered to 0.6 V. The write bitlines float low
+* there, so both are taken to 0 V, where each access device leaks from its node at zero gate voltage.
+foreach condition 0 1 2 3 4
   set name = precharged
   set top = $collapsed_top
   alter vaen dc = $&supply
@@ -102,6 +104,14 @@ foreach condition 0 1 2 3
   end
   if $condition = 3
     set name = wblb_low
+    alter vwblb dc = 0
+  end
+  if $condition = 4
+    set name = retention
+    set top = 0.6
+    alter vsup dc = 0.6
+    alter vaen dc = 0
+    alter vwbl dc = 0
     alter vwblb dc = 0
   end
 

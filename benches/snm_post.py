@@ -39,6 +39,9 @@ def main():
     print(f"hold_one_mv = {hold.one * 1e3:.2f}")
     print(f"hold_snm_mv = {hold.smaller * 1e3:.2f}")
 
+    retention = lobes(butterfly(found, "retention"))
+    print(f"retention_snm_mv = {retention.smaller * 1e3:.2f}")
+
     # Each half-select condition gives its smaller lobe, and the worst condition is the figure.
     parts = {condition: lobes(butterfly(found, condition)).smaller for condition in HALF_SELECTS}
     for condition, value in parts.items():

@@ -220,3 +220,73 @@ met while building the first cut are added at the end.
      - costs CI time
      - The delay line stays. Three attempts are recorded in the failure notes (feedback on the timer node, the defaults, a 0.5 ns step limit). Open
      - pending row ci_time
+
+Retention mode
+--------------
+
+The plan of the 0.6 V retention mode (Retention mode) was reviewed before its design by one
+reviewer who had no part in it and was given only the specification and the plan. The reviewer
+worked supply ramps with a write in flight, RET in each state of the calibration and of a
+recalibration, RET with CE high, one-cycle pulses, RET with RECAL, the clock stopping, the supply
+returning before and after RET falls, and the first access after the mode. A write in flight, RET
+with CE high, one-cycle pulses, the floating nodes and the clock running in retention worked
+through without a fault. Eight faults were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 28 10 22 14
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The plan did not say which RET reaches the core
+     - If the core's RET and the CE gate came from the controller's register, RET launched low at a fall would still read high at the next rise, the access launched with it would be dropped with no precharge before it, and at the following fall the controller would advance as if it had run; in SAVE it would capture Q from a read that never ran and RESTORE would write that stale word into row 0
+     - blocks release
+     - CORE_RET and the CE gate come straight from the pin and are latched by the core at the same rise as CE; the register drives only the controller's hold
+     - ctrl_sim cases for RET in SAVE (row 0 different from the last user read, checked after RESTORE) and in RESTORE
+   * - R2
+     - The precharge window after RET falls is shorter than half a period, and its worst start was not simulated
+     - Precharge starts at RETL's fall, after the launch, input buffer and latch delays. A column whose stay-high bitline has leaked to 0 V while its falling one is still at the supply reads with a split of the wrong sign if the precharge is incomplete, and a first write with both write bitlines at 0 V has nothing to pull against
+     - costs a row
+     - read_split starts in retention with every column in that worst read state for its first row and every write bitline at 0 V, drives RET through a kit buffer with a 200 ps edge, and measures the first read and the bitlines' shortfall from the supply at the first rise
+     - own rows wake_read_cycles and wake_precharge_short at tt, ss_cold and ff_hot
+   * - R3
+     - The first-read row was looser than the promise
+     - With a limit of 2 cycles, a first read that is wrong followed by a right second one passes while the datasheet and the model say the first is right
+     - costs a row
+     - The row is held to 1 cycle, the datasheet's figure, inside the mode's limit of 2
+     - own row wake_read_cycles
+   * - R4
+     - The leakage arithmetic was wrong
+     - The 0.8 V row left out 0.006 uA of word-line current, and the 14 nA left for the bitlines used the cell current of the precharged write bitlines; with both pairs floating the cell supply alone (0.178 uA) is above the 0.15 uA limit, so two of the three planned attempts were known misses
+     - costs a row
+     - Table corrected with the word lines; the attempts are ordered around the cell supply, each with its expected figure, and the limit's source is given as the mode's own figure list
+     - leakage bench figures ret_leak_ua and its parts; the attempts in the failure notes
+   * - R5
+     - Retention figures were taken at nominal bias
+     - The hold SNM sweep held the write bitlines at the supply, where in the mode they float near 0 V and each one node's access device leaks toward them at zero gate voltage; the retention band's lower end was not named
+     - costs a row
+     - The band is 0.60 to 0.63 V, so 0.6 V is its worst end for hold; the SNM sweep takes both write bitlines to 0 V; leakage is given at 0.6 V from transistors and at 0.63 V from the model; the two corners of least hold SNM at 0.6 V are named from the snm runs, and the macro bench runs the retention at all five corners
+     - rows retention_snm_mean and retention_snm_sigma, goal retention_snm_m4s; macro runs
+   * - R6
+     - The earliest entry and exit were not simulated, and the hold was registered below the full supply
+     - With VDD free to fall right after the first rise, the controller's hold at the next fall would be taken at 0.76 V, below the supply at which its timing is signed off
+     - costs margin
+     - VDD may leave only after the fall at which the hold is registered; the macro bench lowers the supply at that fall and launches RET low at the first fall half a period after the supply is back, the datasheet's earliest times
+     - macro runs
+   * - R7
+     - A RECAL request inside a retention could be lost
+     - RECAL high at entry (already taken), low and high again inside the retention: the held edge detector still holds its 1 and sees no edge
+     - documentation
+     - RECAL keeps being sampled in retention, and a request seen while the controller is ready but held sets a flag that is taken after RET falls
+     - ctrl_sim cases for RECAL inside a retention
+   * - R8
+     - The sequence text contradicted itself
+     - Step 4 and the timing table gave different exit times; a RET falling while the clock is stopped low opens the latch and turns on both precharges; Q was held in one section and not guaranteed in another; the current estimate held only with the clock stopped; "leaving 0.8 V" was ambiguous at 0.9 V
+     - documentation
+     - One timing table; RET may change only while the clock runs; Q is held in a pulse at the operating supply and not guaranteed after the ramps; the retention current is given with the clock stopped low, with the clock-running estimate beside it; times are counted from the operating value
+     - datasheet, Retention mode

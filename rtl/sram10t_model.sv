@@ -1,9 +1,10 @@
-// Real-number behavioural model of the sram10t core: access time, assist-dependent writes and leakage.
+// Real-number behavioural model of the sram10t core: access time, assist-dependent writes, leakage and retention.
 `timescale 1ns / 1ps
 
 module sram10t_model (
     input  logic        clk,      // core registers its inputs at CLK rise
     input  logic        ce, we, cal,
+    input  logic        ret,      // retention: no access while high at CLK rise
     input  logic [3:0]  a,
     input  logic [15:0] d,
     input  logic [2:0]  acode,
@@ -38,6 +39,8 @@ module sram10t_model (
     real stress_mv;                         // margin taken by a calibration write
 
     real leakage_ref_ua, leakage_per_v, leakage_per_c;
+    real ret_leak_ua, ret_leak_per_c;       // array in retention at 0.6 V, both bitline pairs floating
+    real wake_ns, wake_per_v, wake_per_c;   // read bitline precharged from 0 V to 90% of the supply
 
     bit  loaded = 0;
 
@@ -121,6 +124,15 @@ module sram10t_model (
         return leakage_ref_ua * drift(leakage_per_v, leakage_per_c);
     endfunction
 
+    // The retention supply is fixed at 0.6 V, so only the temperature moves this figure.
+    function automatic real ret_leakage_ua();
+        return ret_leak_ua * $exp(ret_leak_per_c * (temp_c - ref_temp_c));
+    endfunction
+
+    function automatic real wake_up_ns();
+        return wake_ns * drift(wake_per_v, wake_per_c);
+    endfunction
+
     // SETTINGS
     task automatic set_conditions(input real vdd, input real temp);
         vdd_v = vdd;
@@ -141,14 +153,15 @@ module sram10t_model (
     // PARAMETER FILE
     // One "name value" pair a line, with # comments. Every name must be known and every
     // parameter given, so that a stale or cut file stops the run.
-    localparam int SCALARS = 20;
+    localparam int SCALARS = 25;
     localparam int PER_CODE = 5;
     localparam int NAMES = SCALARS + PER_CODE * CODES;
 
     string scalar_names [SCALARS] = '{"ref_vdd_v", "ref_temp_c", "stacks", "rbl_cap_ff", "det_drop_mv",
         "det_drop_per_v", "det_drop_per_c", "read_current_ua", "read_current_per_v", "read_current_per_c",
         "det_delay_ns", "sae_delay_ns", "latch_delay_ns", "gate_delay_per_v", "gate_delay_per_c",
-        "stress_mv", "leakage_ref_ua", "leakage_per_v", "leakage_per_c", "wl_delay_ns"};
+        "stress_mv", "leakage_ref_ua", "leakage_per_v", "leakage_per_c", "wl_delay_ns",
+        "ret_leak_ua", "ret_leak_per_c", "wake_ns", "wake_per_v", "wake_per_c"};
     string code_names [PER_CODE] = '{"wm_mv", "wm_sigma_mv", "wm_per_v_mv", "wm_per_c_mv", "vddc_mv"};
 
     // Icarus 13 crashes on a return from inside nested loops, so the search runs to the end.
@@ -226,6 +239,11 @@ module sram10t_model (
         leakage_per_v = values[17];
         leakage_per_c = values[18];
         wl_delay_ns = values[19];
+        ret_leak_ua = values[20];
+        ret_leak_per_c = values[21];
+        wake_ns = values[22];
+        wake_per_v = values[23];
+        wake_per_c = values[24];
         for (int code = 0; code < CODES; code++) begin
             wm_mv[code] = values[SCALARS + code];
             wm_sigma_mv[code] = values[SCALARS + CODES + code];
@@ -236,11 +254,32 @@ module sram10t_model (
         loaded = 1;
     endtask
 
+    // RETENTION
+    // RET is taken at CLK rise like CE. Both bitline pairs float while it is high, and their
+    // precharge starts again once CLK and RET are both low, so a read at the first rise with RET
+    // low sees correct bitlines only if the wake-up time fits between that start and the rise.
+    bit      retained = 0;
+    bit      waking;
+    realtime clock_fall = 0, ret_fall = 0;
+
+    always @(negedge clk) clock_fall = $realtime;
+    always @(negedge ret) ret_fall = $realtime;
+
+    function automatic bit bitlines_ready();
+        realtime start;
+        start = (clock_fall > ret_fall) ? clock_fall : ret_fall;
+        return !waking || wake_up_ns() <= $realtime - start;
+    endfunction
+
     // CORE CYCLE
     // A write lands bit by bit where the cell's own margin at the present code clears zero.
     // A read takes the word at CLK rise and shows it on Q after the access time.
     always @(posedge clk) begin
-        if (ce === 1'b1) begin
+        if (ce === 1'b1 && ret === 1'bx)
+            $fatal(1, "sram10t_model: RET unknown at a CLK rise with CE high");
+        waking = retained && ret !== 1'b1;
+        retained = ret === 1'b1;
+        if (ce === 1'b1 && !retained) begin
             if (!loaded)
                 $fatal(1, "sram10t_model: accessed before any parameters were loaded");
             if (we === 1'b1) begin
@@ -248,7 +287,10 @@ module sram10t_model (
                     if (margin_mv(acode, cal) + offset[a][bit_index] * wm_sigma_mv[acode] > 0.0)
                         memory[a][bit_index] <= d[bit_index];
             end else if (we === 1'b0) begin
-                q <= #(access_ns()) memory[a];
+                if (bitlines_ready())
+                    q <= #(access_ns()) memory[a];
+                else
+                    q <= #(access_ns()) 'x;
             end else begin
                 $fatal(1, "sram10t_model: WE unknown at a CLK rise with CE high");
             end

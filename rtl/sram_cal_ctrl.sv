@@ -3,6 +3,7 @@ module sram_cal_ctrl (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        recal,
+    input  logic        ret,
     input  logic        ce,
     input  logic        we,
     input  logic [3:0]  a,
@@ -11,6 +12,7 @@ module sram_cal_ctrl (
     output logic        core_ce,
     output logic        core_we,
     output logic        core_cal,
+    output logic        core_ret,
     output logic [3:0]  core_a,
     output logic [15:0] core_d,
     output logic [2:0]  acode,
@@ -32,6 +34,8 @@ module sram_cal_ctrl (
     logic        recal_sampled;
     logic        recal_seen;
     logic        recal_request;
+    logic        recal_pending;  // a request met while RET held DONE
+    logic        ret_sampled;
 
     // STEP PATTERN
     // Steps 0 to 5 are write A, read, write B, read, write A, read.
@@ -41,8 +45,8 @@ module sram_cal_ctrl (
 
     // RECAL EDGE
     // RECAL is taken at CLK rise like the core's inputs and compared at the fall with the copy
-    // of the rise before. The copy follows RECAL in every state, so a level held high through
-    // reset, a calibration or a recalibration never counts as a new request.
+    // of the rise before. The copy follows RECAL in every state and in retention, so a level
+    // held high through reset, a calibration or a recalibration never counts as a new request.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             recal_sampled <= 1'b0;
@@ -56,6 +60,16 @@ module sram_cal_ctrl (
             recal_seen <= recal_sampled;
 
     assign recal_request = recal_sampled && !recal_seen;
+
+    // RETENTION
+    // RET is taken at CLK rise like RECAL. The core's CE is gated with RET at that same rise, so
+    // the fall after a rise with RET high holds the sequence and the blocked command is issued
+    // again, unchanged, at the first rise with RET low.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            ret_sampled <= 1'b0;
+        else
+            ret_sampled <= ret;
 
     // END OF SEARCH
     // A recalibration writes row 0 back before READY rises.
@@ -80,6 +94,11 @@ module sram_cal_ctrl (
             saved         <= '0;
             ready         <= 1'b0;
             cal_fail      <= 1'b0;
+            recal_pending <= 1'b0;
+        end else if (ret_sampled) begin
+            // RECAL keeps being sampled in retention, and a request met in DONE waits for RET to fall.
+            if (state == DONE && recal_request)
+                recal_pending <= 1'b1;
         end else begin
             case (state)
                 START: begin
@@ -124,10 +143,11 @@ module sram_cal_ctrl (
                 end
 
                 DONE: begin
-                    if (recal_request) begin
+                    if (recal_request || recal_pending) begin
                         state         <= SAVE;
                         ready         <= 1'b0;
                         recalibrating <= 1'b1;
+                        recal_pending <= 1'b0;
                     end
                 end
 
@@ -139,10 +159,11 @@ module sram_cal_ctrl (
     // PORT MUX
     // Away from DONE the core takes the controller's commands, all decoded from registers
     // launched at the fall. Row 0 is read in SAVE, written in RESTORE with a normal write at
-    // the new code, and used with stressed writes in RUN.
-    assign core_ce  = ready ? ce : (state != START && state != DONE);
+    // the new code, and used with stressed writes in RUN. RET blocks every access at the core.
+    assign core_ce  = !ret && (ready ? ce : (state != START && state != DONE));
     assign core_we  = ready ? we : ((state == RUN && !step[0]) || state == RESTORE);
     assign core_cal = !ready && state == RUN;
+    assign core_ret = ret;
     assign core_a   = ready ? a : 4'd0;
     assign core_d   = ready ? d : (state == RESTORE ? saved : pattern(step));
 

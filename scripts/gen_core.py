@@ -47,6 +47,7 @@ def wires():
                       "across 16 columns and into the decoder"))
     lines.append(wire("REN", [("Metal3", REPLICA_STUB), ("Metal2", DECODER_STUB)],
                       "to the replica and into the decoder"))
+    lines.append(wire("PRE_BN", [("Metal3", REPLICA_STUB)], "to the replica"))
     for index in range(4):
         lines.append(wire(f"AL{index}", [("Metal2", DECODER_STUB)], "into the decoder"))
     for column in range(COLUMNS):
@@ -65,18 +66,18 @@ def netlist():
     lines = [
         "* sram_core: the leaf blocks of sram10t wired together",
         "* Typed out by scripts/gen_core.py; edit the script, not this file.",
-        ".subckt sram_core CLK CE WE CAL A0 A1 A2 A3",
+        ".subckt sram_core CLK CE WE CAL RET A0 A1 A2 A3",
         f"+ {numbered('D', COLUMNS)}",
         "+ ACODE0 ACODE1 ACODE2",
         f"+ {numbered('Q', COLUMNS)}",
         "+ VDD VSS",
         "",
         "* TIMING",
-        "XCT CLK CE WE CAL A0 A1 A2 A3",
+        "XCT CLK CE WE CAL RET A0 A1 A2 A3",
         f"+ {numbered('D', COLUMNS)} SAE",
         f"+ AL0 AL1 AL2 AL3 {numbered('DL', COLUMNS)}",
-        "+ REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS ctrl_timing",
-        "XRB REN PRE_RN SAE VDD VSS replica_bl",
+        "+ REN WEN AEN STRESS PRE_RN PRE_WN PRE_BN VDD VSS ctrl_timing",
+        "XRB REN PRE_BN SAE VDD VSS replica_bl",
         "",
         "* ROWS",
         "XRD AL0 AL1 AL2 AL3 REN WEN",

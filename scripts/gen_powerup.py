@@ -30,12 +30,40 @@ def netlist(prefix="xcore.", vdd_name="vdd"):
     return "\n".join(lines) + "\n"
 
 
+def stored(row):
+    """The bits that netlist() gives one row, column 0 first."""
+    generator = random.Random(SEED)
+    bits = [generator.randint(0, 1) for _ in range(ROWS * COLUMNS)]
+    return bits[row * COLUMNS:(row + 1) * COLUMNS]
+
+
+def wake(row=0, prefix="xcore.", vdd_name="vdd"):
+    """Bitlines left floating by a retention, at their worst for the first read of one row.
+
+    A one reads with RBL falling, so RBL starts at the supply and RBLB, which must stay high, at
+    0 V, and the other way round for a zero. Every write bitline starts at 0 V.
+    """
+    lines = [
+        f"* floating bitlines after a retention, the worst start for a first read of row {row}",
+        f"* Typed out by scripts/gen_powerup.py (seed {SEED}); edit the script, not this file.",
+    ]
+    for column, bit in enumerate(stored(row)):
+        falling, staying = ("rbl", "rblb") if bit else ("rblb", "rbl")
+        lines.append(f".ic v({prefix}{falling}{column})={{{vdd_name}}} v({prefix}{staying}{column})=0"
+                     f" v({prefix}wbl{column})=0 v({prefix}wblb{column})=0")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("output", nargs="?", default="benches/powerup.spi")
     parser.add_argument("--array-only", action="store_true", help="state of an array instance xarr alone")
+    parser.add_argument("--wake", action="store_true", help="bitlines after a retention, for the first read of row 0")
     arguments = parser.parse_args()
-    Path(arguments.output).write_text(netlist("" if arguments.array_only else "xcore."))
+    if arguments.wake:
+        Path(arguments.output).write_text(wake())
+    else:
+        Path(arguments.output).write_text(netlist("" if arguments.array_only else "xcore."))
 
 
 if __name__ == "__main__":

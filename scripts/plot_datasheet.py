@@ -2,6 +2,7 @@
 """Draws the datasheet's curves from the runs that `make datasheet` leaves under build/datasheet."""
 import argparse
 import csv
+import re
 import subprocess
 import tempfile
 from pathlib import Path
@@ -137,27 +138,37 @@ def plot_access(build, out):
 
 
 # LEAKAGE
+def leakage_points(build, corner):
+    """(temperature, standby at 0.8 V, retention at 0.6 V) of each leakage run at a corner."""
+    points = []
+    for folder in sorted(path for path in (build / "leakage" / "spec" / "leakage").glob(f"{corner}*") if path.is_dir()):
+        temp = re.search(r"(?m)^\.temp\s+(\S+)", (folder / "run.sp").read_text())
+        found = model_fit.figures((folder / "run.log").read_text(), ["leak_ua", "ret_leak_ua"])
+        points.append((float(temp.group(1)), found["leak_ua"], found["ret_leak_ua"]))
+    if len(points) < 2:
+        raise ValueError(f"fewer than two leakage runs at {corner} under {build}")
+    return sorted(points)
+
+
 def plot_leakage(build, out):
-    rows = list(csv.DictReader((build / "leakage" / "spec" / "values.csv").open()))
-    figure, axis = plt.subplots(figsize=(5, 3.4))
-    for corner, label in (("ss_cold", "ss"), ("tt", "tt"), ("ff_hot", "ff")):
-        points = sorted((float(row["where"].split("temp=")[1]), float(row["value"]))
-                        for row in rows if row["row"] == "retention_leakage" and row["where"].startswith(corner + " "))
-        if len(points) < 2:
-            raise ValueError(f"fewer than two leakage points at {corner}")
-        axis.semilogy(*zip(*points), marker="o", label=f"{label}, transistors")
+    figure, axis = plt.subplots(figsize=(5.4, 3.6))
+    for index, (corner, label) in enumerate((("ss_cold", "ss"), ("tt", "tt"), ("ff_hot", "ff"))):
+        temps, standby, retention = zip(*leakage_points(build, corner))
+        axis.semilogy(temps, standby, marker="o", color=f"C{index}", label=f"{label}, 0.8 V standby")
+        axis.semilogy(temps, retention, marker="s", linestyle="--", color=f"C{index}", label=f"{label}, 0.6 V retention")
     with (ROOT / "doc" / "model" / "leakage.csv").open() as record:
-        model = list(csv.DictReader(line for line in record if not line.startswith("#")))
-    typical = [(float(row["temp_c"]), float(row["leakage_ua"])) for row in model
-               if row["corner"] == "tt" and abs(float(row["vdd_v"]) - 0.8) < 1e-6]
-    if len(typical) < 2:
-        raise ValueError("the model's leakage record has fewer than two tt points at 0.8 V")
-    axis.semilogy(*zip(*typical), "--", color="black", label="tt, model")
+        model = [row for row in csv.DictReader(line for line in record if not line.startswith("#")) if row["corner"] == "tt"]
+    for mode, vdd, style in (("standby", 0.8, "-"), ("retention", 0.6, "--")):
+        curve = [(float(row["temp_c"]), float(row["leakage_ua"])) for row in model
+                 if row["mode"] == mode and abs(float(row["vdd_v"]) - vdd) < 1e-6]
+        if len(curve) < 2:
+            raise ValueError(f"the model's leakage record has fewer than two tt {mode} points at {vdd} V")
+        axis.semilogy(*zip(*curve), style, color="black", linewidth=0.8, label=f"tt model, {mode}")
     axis.set_xlabel("Temperature [C]")
-    axis.set_ylabel("Retention leakage [uA]")
-    axis.set_title("Array retention leakage at 0.8 V")
+    axis.set_ylabel("Array leakage [uA]")
+    axis.set_title("Array leakage, word lines off", fontsize=10)
     axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=6.5, ncol=2)
     save(figure, out / "leakage_temperature.png")
 
 
@@ -192,8 +203,12 @@ def main():
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "datasheet")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     parser.add_argument("--only-vmin", action="store_true", help="draw the write Vmin plot alone, from its committed table")
+    parser.add_argument("--only-leakage", action="store_true", help="draw the leakage plot alone, from the leakage runs")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
+    if args.only_leakage:
+        plot_leakage(args.build, args.out)
+        return
     plot_write_vmin(args.out)
     if args.only_vmin:
         return

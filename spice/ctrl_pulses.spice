@@ -1,13 +1,23 @@
 * clock phases, word-line, write and assist pulses of ctrl_timing, from kit cells
-.subckt ctrl_pulses CLK CEL WEL CALL SAE REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS
+.subckt ctrl_pulses CLK CEL WEL CALL RETL SAE REN WEN AEN STRESS PRE_RN PRE_WN PRE_BN VDD VSS
 
 * CLOCK PHASES
 XCD1 CKD1 CLK VDD VSS sg13g2_inv_1
 XCD2 CKD2 CKD1 VDD VSS sg13g2_inv_1
 XCD3 CKD3 CKD2 VDD VSS sg13g2_inv_1
 XCD4 CLKD CKD3 VDD VSS sg13g2_inv_2
-XPRR PRE_RN CLK VDD VSS sg13g2_buf_4
-XPRW PRE_WN CLK VDD VSS sg13g2_buf_4
+
+* PRECHARGE
+* In retention (RETL high) neither bitline pair is precharged, so the read stacks and write
+* access devices leak only what the off precharge devices feed them. The replica's precharge
+* stays on instead: a replica bitline left to leak down would trip the detector, fire SAE and
+* hold the detector's inverter near its threshold. Each gate keeps the two stages of the buffer
+* it replaced, so the precharge still ends at the same point after CLK rise.
+XPRRN PRE_RNN CLK RETL VDD VSS sg13g2_nor2_2
+XPRR PRE_RN PRE_RNN VDD VSS sg13g2_inv_4
+XPRWN PRE_WNN CLK RETL VDD VSS sg13g2_nor2_2
+XPRW PRE_WN PRE_WNN VDD VSS sg13g2_inv_4
+XPRB PRE_BN RETL CLK VDD VSS sg13g2_nor2b_1 $ CLK and not RETL, three precharge pairs of the replica
 
 * OPERATION
 XRD RD WEL CEL VDD VSS sg13g2_nor2b_1
@@ -70,16 +80,19 @@ XSTRB STRESS STRESSC VDD VSS sg13g2_buf_4
 * Every run is Metal2 at 0.462 fF/um, a minimum-width line between two neighbours at minimum
 * spacing with the coupling counted to ground, as Magic extracts it. CLK, CEL, WEL and CALL come
 * down to this block on the loads of ctrl_timing; CLK's run along the gate row is here.
-XCWCLK CLK VSS cparasitic c=18.5f $ 40 um along the gate row, to XCD1, XPRR, XPRW, XAEN, XSTR
+XCWCLK CLK VSS cparasitic c=18.5f $ 40 um along the gate row, to XCD1, XPRRN, XPRWN, XPRB, XAEN, XSTR
 XCWCLKD CLKD VSS cparasitic c=20.8f $ 41 um along the delay row to the seven and2, 4 um up to XREN
 XCWWR WR VSS cparasitic c=19.9f $ 39 um from XWR to XG1, XAEN, XWEN and XSTR, 4 um between rows
 XCWIN3 IN3 VSS cparasitic c=9.7f $ 17 um from XG3 to XWEN, 4 um between rows
 XCWTAP6 TAP6 VSS cparasitic c=9.2f $ 16 um from XDL6 to XAEN, 4 um between rows
 XCWTAP7 TAP7 VSS cparasitic c=9.2f $ 16 um from XDL7 to XWEN and XSTR, 4 um between rows
 XCWRD RD VSS cparasitic c=2.3f $ 5 um from XRD past XWR to XREN
+XCWRETL RETL VSS cparasitic c=4.6f $ 10 um along the gate row to XPRRN, XPRWN and XPRB
 XCWCKD1 CKD1 VSS cparasitic c=1.4f $ 3 um, neighbours
 XCWCKD2 CKD2 VSS cparasitic c=1.4f
 XCWCKD3 CKD3 VSS cparasitic c=1.4f
+XCWPRRN PRE_RNN VSS cparasitic c=1.4f
+XCWPRWN PRE_WNN VSS cparasitic c=1.4f
 XCWRENN RENN VSS cparasitic c=1.4f
 XCWAENN AENN VSS cparasitic c=1.4f
 XCWWENN WENN VSS cparasitic c=1.4f

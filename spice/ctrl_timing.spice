@@ -1,8 +1,8 @@
 * input latches and the pulse generator, from kit cells
-.subckt ctrl_timing CLK CE WE CAL A0 A1 A2 A3
+.subckt ctrl_timing CLK CE WE CAL RET A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS
++ REN WEN AEN STRESS PRE_RN PRE_WN PRE_BN VDD VSS
 
 * INPUT CLOCK
 * The latches are open while CLK is low and close at its rise. Inputs launched at CLK fall
@@ -13,6 +13,7 @@ XCKB CLKB CLK VDD VSS sg13g2_inv_4
 XLCE CEL CE CLKB VDD VSS sg13g2_dlhq_1
 XLWE WEL WE CLKB VDD VSS sg13g2_dlhq_1
 XLCAL CALL CAL CLKB VDD VSS sg13g2_dlhq_1
+XLRET RETL RET CLKB VDD VSS sg13g2_dlhq_1
 XLA0 AL0 A0 CLKB VDD VSS sg13g2_dlhq_1
 XLA1 AL1 A1 CLKB VDD VSS sg13g2_dlhq_1
 XLA2 AL2 A2 CLKB VDD VSS sg13g2_dlhq_1
@@ -35,22 +36,24 @@ XLD14 DL14 D14 CLKB VDD VSS sg13g2_dlhq_1
 XLD15 DL15 D15 CLKB VDD VSS sg13g2_dlhq_1
 
 * PULSES
-XPU CLK CEL WEL CALL SAE REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS ctrl_pulses
+XPU CLK CEL WEL CALL RETL SAE REN WEN AEN STRESS PRE_RN PRE_WN PRE_BN VDD VSS ctrl_pulses
 
 * WIRES
-* The latches stand in four rows of six (the last of five) at 8.16 um, 49 um wide, with the pulse
-* cells in the rows below. Inputs come in at one side and outputs leave at the other, so a latch's
+* The latches stand in four rows of six at 8.16 um, 49 um wide, with the pulse cells in the rows
+* below. Inputs come in at one side and outputs leave at the other, so a latch's
 * input and output runs are half that width on average. Every run is Metal2 at 0.462 fF/um, a
 * minimum-width line between two neighbours at minimum spacing with the coupling counted to
 * ground, as Magic extracts it.
-XCWCLKB CLKB VSS cparasitic c=78.7f $ 170.4 um along the four rows and a trunk across them
+XCWCLKB CLKB VSS cparasitic c=82.5f $ 178.6 um along the four rows and a trunk across them
 XCWCLK CLK VSS cparasitic c=9.2f $ 20 um to the latches' clock inverter and down to the pulse rows
 XCWCEL CEL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
 XCWWEL WEL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
 XCWCALL CALL VSS cparasitic c=6.9f $ 15 um down to the pulse cells
+XCWRETL RETL VSS cparasitic c=6.9f
 XCWCE CE VSS cparasitic c=11.6f $ 25 um to the block's edge
 XCWWE WE VSS cparasitic c=11.6f
 XCWCAL CAL VSS cparasitic c=11.6f
+XCWRET RET VSS cparasitic c=11.6f
 XCWA0 A0 VSS cparasitic c=11.6f
 XCWA1 A1 VSS cparasitic c=11.6f
 XCWA2 A2 VSS cparasitic c=11.6f

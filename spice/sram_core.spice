@@ -1,17 +1,17 @@
 * sram_core: the leaf blocks of sram10t wired together
 * Typed out by scripts/gen_core.py; edit the script, not this file.
-.subckt sram_core CLK CE WE CAL A0 A1 A2 A3
+.subckt sram_core CLK CE WE CAL RET A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + ACODE0 ACODE1 ACODE2
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
 + VDD VSS
 
 * TIMING
-XCT CLK CE WE CAL A0 A1 A2 A3
+XCT CLK CE WE CAL RET A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SAE
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
-+ REN WEN AEN STRESS PRE_RN PRE_WN VDD VSS ctrl_timing
-XRB REN PRE_RN SAE VDD VSS replica_bl
++ REN WEN AEN STRESS PRE_RN PRE_WN PRE_BN VDD VSS ctrl_timing
+XRB REN PRE_BN SAE VDD VSS replica_bl
 
 * ROWS
 XRD AL0 AL1 AL2 AL3 REN WEN
@@ -124,6 +124,7 @@ XCWACODE1 ACODE1 VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
 XCWACODE2 ACODE2 VSS cparasitic c=51.0f $ across 16 columns: 113.8 um of Metal3
 XCWWEN WEN VSS cparasitic c=55.6f $ across 16 columns and into the decoder: 113.8 um of Metal3 and 10.0 um of Metal2
 XCWREN REN VSS cparasitic c=13.6f $ to the replica and into the decoder: 20.0 um of Metal3 and 10.0 um of Metal2
+XCWPRE_BN PRE_BN VSS cparasitic c=9.0f $ to the replica: 20.0 um of Metal3
 XCWAL0 AL0 VSS cparasitic c=4.6f $ into the decoder: 10.0 um of Metal2
 XCWAL1 AL1 VSS cparasitic c=4.6f $ into the decoder: 10.0 um of Metal2
 XCWAL2 AL2 VSS cparasitic c=4.6f $ into the decoder: 10.0 um of Metal2

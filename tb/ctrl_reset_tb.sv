@@ -8,11 +8,12 @@ module ctrl_reset_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        recal;
+    logic        ret;
     logic        ce, we;
     logic [3:0]  a;
     logic [15:0] d;
     logic [15:0] q;
-    logic        core_ce, core_we, core_cal;
+    logic        core_ce, core_we, core_cal, core_ret;
     logic [3:0]  core_a;
     logic [15:0] core_d;
     logic [2:0]  acode;
@@ -51,9 +52,9 @@ module ctrl_reset_tb;
 
     // UNKNOWN COUNT
     task automatic check_outputs(input string label);
-        logic [27:0] outputs;
+        logic [28:0] outputs;
         int          unknown;
-        outputs = {core_ce, core_we, core_cal, core_a, core_d, acode, ready, cal_fail};
+        outputs = {core_ce, core_we, core_cal, core_ret, core_a, core_d, acode, ready, cal_fail};
         unknown = 0;
         for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
             if ($isunknown(outputs[bit_index]))
@@ -77,7 +78,8 @@ module ctrl_reset_tb;
     endtask
 
     // EXTERNAL PORT
-    // Left unknown through reset to show that the mux holds it off the core until ready.
+    // Left unknown through reset to show that the mux holds it off the core until ready. RET
+    // reaches CORE_RET straight, so it is driven throughout, high through the first reset.
     task automatic release_port;
         recal = 1'b0;
         ce = 1'b0;
@@ -96,6 +98,7 @@ module ctrl_reset_tb;
 
     initial begin
         float_port();
+        ret = 1'b1;
         power_up(7);
         weakest_code = 2;
 
@@ -110,10 +113,17 @@ module ctrl_reset_tb;
         #7 rst_n = 1'b1;
         #1 check_outputs("at release");
         @(negedge clk);
-        #1 check_outputs("first fall after release");
+        #1 check_outputs("first fall after release, RET high");
         repeat (2) @(negedge clk);
         release_port();
+        ret = 1'b0;
         #1 check_outputs("in calibration");
+        repeat (4) @(negedge clk);
+        ret = 1'b1;
+        #1 check_outputs("retention in calibration");
+        @(negedge clk);
+        ret = 1'b0;
+        #1 check_outputs("after retention in calibration");
 
         wait_ready("passing core");
         #1 check_outputs("at ready");
@@ -123,7 +133,11 @@ module ctrl_reset_tb;
         a  = 4'd0;
         #1 check_outputs("external read");
         @(negedge clk);
+        ret = 1'b1;
+        #1 check_outputs("external read in retention");
+        @(negedge clk);
         release_port();
+        ret = 1'b0;
         #1 check_outputs("idle after ready");
 
         // Reset again mid-cycle, with a core that never writes

@@ -7,6 +7,8 @@ module ctrl_tb;
     localparam int  NONE = 8;               // no code passes
     localparam logic [15:0] PATTERN_A = 16'hAAAA;
     localparam logic [15:0] PATTERN_B = 16'h5555;
+    localparam int  RUN = 1, SAVE = 2, RESTORE = 3;     // the controller's state encoding
+    localparam int  ANY = -1;
 
     // Margins a chosen code is set up with: 10 mV above zero at that code under the stress,
     // 10 mV below at the code under it, and a sigma far below both, so that every cell of
@@ -18,12 +20,13 @@ module ctrl_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        recal = 1'b0;
+    logic        ret = 1'b0;
     logic        ce = 1'b0;
     logic        we = 1'b0;
     logic [3:0]  a = '0;
     logic [15:0] d = '0;
     logic [15:0] q;
-    logic        core_ce, core_we, core_cal;
+    logic        core_ce, core_we, core_cal, core_ret;
     logic [3:0]  core_a;
     logic [15:0] core_d;
     logic [2:0]  acode;
@@ -36,6 +39,7 @@ module ctrl_tb;
         .ce    (core_ce),
         .we    (core_we),
         .cal   (core_cal),
+        .ret   (core_ret),
         .a     (core_a),
         .d     (core_d),
         .acode (acode),
@@ -104,6 +108,7 @@ module ctrl_tb;
     int         expect_first = NONE;
     logic [2:0] expect_code;
     logic       expect_fail;
+    int         planned_accesses;
 
     function automatic access_t access(input bit write, input bit stressed, input logic [15:0] data,
                                        input int code);
@@ -143,30 +148,67 @@ module ctrl_tb;
         expect_code = (expect_first >= 7) ? 3'd7 : 3'(expect_first + 1);
         if (recalibration)
             expected.push_back(access(1'b1, 1'b0, shadow[0], expect_code));
+        planned_accesses = expected.size();
     endtask
 
     // CORE PORT MONITOR
     // At every rise the core takes either the external port (READY high, passed through
-    // unchanged) or the next access of the planned sequence (READY low).
+    // unchanged) or the next access of the planned sequence (READY low). With RET high it takes
+    // nothing, and the sequence's command must come back unchanged at the next rise.
     bit          sequence_started = 1'b0;
     bit          read_due = 1'b0;
     int          read_row;
     logic [15:0] read_expect;
     bit          recal_last = 1'b0;     // RECAL at the rise before
+    bit          recal_waiting = 1'b0;  // an edge met with READY and RET high
     bit          fall_due = 1'b0;       // a RECAL edge was taken with READY high
+    bit          blocked_due = 1'b0;    // RET blocked the sequence's command at the rise before
+    logic [24:0] blocked;
     int          recal_starts = 0;
     int          calibrations = 0;
     access_t     next;
 
+    function automatic logic [24:0] command;
+        return {core_we, core_cal, core_a, core_d, acode};
+    endfunction
+
     always @(posedge clk) begin
+        if (core_ret !== ret)
+            fail($sformatf("CORE_RET %b with RET %b", core_ret, ret));
+
         if (rst_n !== 1'b1) begin
             recal_last = 1'b0;
+            recal_waiting = 1'b0;
+            blocked_due = 1'b0;
         end else begin
-            if (recal === 1'b1 && !recal_last && ready === 1'b1)
-                fall_due = 1'b1;
+            // An edge met in retention is taken at the first rise with RET low.
+            if (ready === 1'b1) begin
+                if (recal === 1'b1 && !recal_last)
+                    recal_waiting = 1'b1;
+                if (recal_waiting && ret !== 1'b1) begin
+                    fall_due = 1'b1;
+                    recal_waiting = 1'b0;
+                end
+            end
             recal_last = (recal === 1'b1);
 
-            if (ready === 1'b1) begin
+            if (blocked_due && ready === 1'b0 && command() !== blocked)
+                fail($sformatf("command %h blocked by RET changed to %h before it was served", blocked, command()));
+            blocked_due = 1'b0;
+
+            if (ret === 1'b1) begin
+                if (core_ce !== 1'b0)
+                    fail($sformatf("CE %b reached the core with RET high", core_ce));
+                if (ready === 1'b0) begin
+                    blocked_due = 1'b1;
+                    blocked = command();
+                end else if (ready !== 1'b1) begin
+                    fail("READY unknown");
+                end else if ({core_we, core_a, core_d} !== {we, a, d} || core_cal !== 1'b0) begin
+                    fail($sformatf("core port %b %0d %h cal %b in retention, external %b %0d %h",
+                                   core_we, core_a, core_d, core_cal, we, a, d));
+                end
+            end else if (ready === 1'b1) begin
                 if ({core_ce, core_we, core_a, core_d} !== {ce, we, a, d} || core_cal !== 1'b0)
                     fail($sformatf("core port %b %b %0d %h cal %b with READY, external %b %b %0d %h",
                                    core_ce, core_we, core_a, core_d, core_cal, ce, we, a, d));
@@ -209,6 +251,32 @@ module ctrl_tb;
         end
     end
 
+    // HOLD IN RETENTION
+    // Every register of the sequence keeps its value at a fall that follows a rise with RET high.
+    bit          hold_due = 1'b0;
+    logic [27:0] held;
+    int          held_falls = 0;
+
+    function automatic logic [27:0] sequence_registers;
+        return {3'(dut.state), dut.step, dut.acode, dut.recalibrating, dut.saved, dut.ready, dut.cal_fail};
+    endfunction
+
+    always @(posedge clk) begin
+        hold_due = (rst_n === 1'b1 && ret === 1'b1);
+        held = sequence_registers();
+    end
+
+    always @(negedge rst_n)
+        hold_due = 1'b0;
+
+    always @(negedge clk)
+        if (hold_due) begin
+            #1;
+            held_falls++;
+            if (rst_n === 1'b1 && sequence_registers() !== held)
+                fail($sformatf("sequence moved from %h to %h at a fall held by RET", held, sequence_registers()));
+        end
+
     // READ DATA AND THE RECAL EDGE
     realtime last_fall = -1.0;
 
@@ -228,8 +296,13 @@ module ctrl_tb;
     end
 
     // READY
+    realtime reset_released_at = 0.0;
+    realtime ready_fell_at = 0.0;
+    realtime ready_rose_at = 0.0;
+
     always @(negedge ready)
         if (rst_n === 1'b1) begin
+            ready_fell_at = $realtime;
             recal_starts++;
             if (!fall_due)
                 fail("READY fell with no RECAL edge");
@@ -238,6 +311,7 @@ module ctrl_tb;
         end
 
     always @(posedge ready) begin
+        ready_rose_at = $realtime;
         calibrations++;
         if (expected.size() != 0)
             fail($sformatf("READY rose with %0d accesses of the sequence left", expected.size()));
@@ -249,6 +323,7 @@ module ctrl_tb;
     end
 
     always @(posedge rst_n) begin
+        reset_released_at = $realtime;
         plan(1'b0);
         sequence_started = 1'b0;
     end
@@ -260,7 +335,7 @@ module ctrl_tb;
     always @(negedge rst_n)
         reset_seen = 1'b1;
 
-    always @(core_ce or core_we or core_cal or core_a or core_d or acode or ready or cal_fail)
+    always @(core_ce or core_we or core_cal or core_ret or core_a or core_d or acode or ready or cal_fail)
         if (reset_seen && rst_n === 1'b1 && !(clk === 1'b0 && $realtime == last_fall))
             fail("controller output changed away from a CLK fall");
 
@@ -377,6 +452,93 @@ module ctrl_tb;
             fail($sformatf("%0d %s, expected %0d", seen, what, wanted));
     endtask
 
+    // RETENTION
+    // RET is launched at a fall like the port. enter_retention is called at that fall and returns
+    // at the first rise with RET high, and ret_fall returns at the fall that launches RET low, so
+    // that an access can be launched with it.
+    logic [4:0] kept;           // READY, CAL_FAIL and ACODE at entry
+    logic       entry_we;       // the first command RET blocked
+    int         entry_state;
+    int         retentions = 0;
+
+    task automatic enter_retention;
+        ret <= 1'b1;
+        @(posedge clk);
+        kept = {ready, cal_fail, acode};
+        entry_we = core_we;
+        entry_state = int'(dut.state);
+        retentions++;
+    endtask
+
+    task automatic ret_rise;
+        @(negedge clk);
+        enter_retention();
+    endtask
+
+    task automatic ret_fall;
+        @(negedge clk);
+        ret <= 1'b0;
+        if ({ready, cal_fail, acode} !== kept)
+            fail($sformatf("READY, CAL_FAIL and ACODE went from %b to %b in retention", kept,
+                           {ready, cal_fail, acode}));
+    endtask
+
+    // RET high for this many rises
+    task automatic retention(input int rises);
+        ret_rise();
+        repeat (rises - 1) @(posedge clk);
+        ret_fall();
+    endtask
+
+    // Returns 1 ns after the fall that puts the sequence in this state, step and code (ANY: any),
+    // so that RET launched at the next fall blocks the command that follows.
+    task automatic wait_sequence(input int state, input int step, input int code);
+        int count;
+        count = 0;
+        do begin
+            @(negedge clk);
+            #1 count++;
+        end while (!(int'(dut.state) == state && (step == ANY || dut.step == step)
+                     && (code == ANY || dut.acode == code)) && count < CYCLE_LIMIT);
+        if (count >= CYCLE_LIMIT)
+            fail($sformatf("the sequence never reached state %0d, step %0d, code %0d", state, step, code));
+    endtask
+
+    // REFERENCE RUNS
+    // A run without RET under the same margins gives the code and CAL_FAIL an interrupted run must
+    // keep, and its length less its planned accesses, which RET must lengthen by its rises alone.
+    // The count of accesses depends on row 0 at the start, the overhead does not.
+    logic [3:0] reference_result;
+    int         reference_overhead;
+
+    function automatic int cycles_between(input realtime from, input realtime to);
+        return $rtoi((to - from) / PERIOD + 0.5);
+    endfunction
+
+    function automatic int startup_cycles;
+        return cycles_between(reset_released_at, ready_rose_at);
+    endfunction
+
+    function automatic int recal_cycles;
+        return cycles_between(ready_fell_at, ready_rose_at);
+    endfunction
+
+    task automatic keep_reference(input int length, input int accesses);
+        reference_result = {cal_fail, acode};
+        reference_overhead = length - accesses;
+        $display("%s: reference without RET, code %0d, CAL_FAIL %b, %0d cycles for %0d accesses", case_name,
+                 acode, cal_fail, length, accesses);
+    endtask
+
+    task automatic expect_reference(input int length, input int accesses, input int rises);
+        if ({cal_fail, acode} !== reference_result)
+            fail($sformatf("code %0d, CAL_FAIL %b after RET; without RET code %0d, CAL_FAIL %b", acode, cal_fail,
+                           reference_result[2:0], reference_result[3]));
+        if (length - accesses != reference_overhead + rises)
+            fail($sformatf("%0d cycles for %0d accesses with RET high for %0d rises; without RET %0d more than the accesses",
+                           length, accesses, rises, reference_overhead));
+    endtask
+
     // CONDITIONS
     // Margins set so that code first_code is the first to pass the stressed write at vdd_v and
     // temp_c (NONE: not even code 7). Each code's own drift from the model's reference
@@ -413,7 +575,7 @@ module ctrl_tb;
 
     // CASES
     initial begin
-        int starts, done;
+        int starts, done, accesses;
         #1;
         for (int row = 0; row < 16; row++) begin
             shadow[row] = core.memory[row];
@@ -638,7 +800,252 @@ module ctrl_tb;
         check_rows("after the next recalibration");
         end_case();
 
+        // RET AT THE CALIBRATION'S COMMANDS
+        // A write at code 3 is blocked for three rises, with a RECAL edge inside that READY low drops
+        begin_case("ret_calibration_write");
+        reset_with_first(3);
+        wait_ready("reference");
+        keep_reference(startup_cycles(), planned_accesses);
+        starts = recal_starts;
+        reset_with_first(3);
+        accesses = planned_accesses;
+        wait_sequence(RUN, 1, 3);
+        ret_rise();
+        if (entry_we !== 1'b1)
+            fail("bench set-up: RET did not block a write");
+        raise_recal();
+        drop_recal();
+        ret_fall();
+        wait_ready("RET on a write");
+        expect_reference(startup_cycles(), accesses, 3);
+        cycles(5);
+        expect_count("recalibrations", recal_starts - starts, 0);
+        end_case();
+
+        begin_case("ret_calibration_read");
+        reset_with_first(2);
+        wait_ready("reference");
+        keep_reference(startup_cycles(), planned_accesses);
+        reset_with_first(2);
+        accesses = planned_accesses;
+        wait_sequence(RUN, 2, 2);
+        retention(2);
+        if (entry_we !== 1'b0)
+            fail("bench set-up: RET did not block a read-back");
+        wait_ready("RET on a read-back");
+        expect_reference(startup_cycles(), accesses, 2);
+        end_case();
+
+        // One-rise pulses at two points of a calibration, the port noisy
+        begin_case("ret_pulse_calibration");
+        reset_with_first(5);
+        wait_ready("reference");
+        keep_reference(startup_cycles(), planned_accesses);
+        reset_with_first(5);
+        accesses = planned_accesses;
+        noise = 1'b1;
+        cycles(7);
+        retention(1);
+        cycles(10);
+        retention(1);
+        wait_ready("two RET pulses");
+        noise = 1'b0;
+        expect_reference(startup_cycles(), accesses, 2);
+        end_case();
+
+        // RET IN A RECALIBRATION
+        begin_case("ret_recal_search");
+        fill_rows(81);
+        choose_first(4, core.ref_vdd_v, core.ref_temp_c);
+        recalibrate("reference");
+        keep_reference(recal_cycles(), planned_accesses);
+        raise_recal();
+        drop_recal();
+        wait_not_ready();
+        accesses = planned_accesses;
+        wait_sequence(RUN, 1, 2);
+        retention(4);
+        wait_ready("RET in the search");
+        expect_reference(recal_cycles(), accesses, 4);
+        check_rows("after RET in the search");
+        end_case();
+
+        // Row 0 differs from the last word on Q when the read of SAVE is blocked, so a word taken
+        // from the blocked read would be written back wrong.
+        begin_case("ret_save");
+        choose_first(3, core.ref_vdd_v, core.ref_temp_c);
+        recalibrate("reference");
+        keep_reference(recal_cycles(), planned_accesses);
+        port_write(0, 16'h9C63);
+        port_write(5, 16'h3A17);
+        port_read(5);
+        port_idle();
+        raise_recal();
+        ret_rise();
+        if (entry_state != SAVE)
+            fail($sformatf("bench set-up: RET blocked state %0d, not SAVE", entry_state));
+        if (q === shadow[0])
+            fail("bench set-up: Q already holds row 0");
+        accesses = planned_accesses;
+        drop_recal();
+        repeat (2) @(posedge clk);
+        ret_fall();
+        wait_ready("RET on the read of SAVE");
+        expect_reference(recal_cycles(), accesses, 3);
+        check_rows("after RET in SAVE");
+        end_case();
+
+        begin_case("ret_restore");
+        choose_first(2, core.ref_vdd_v, core.ref_temp_c);
+        recalibrate("reference");
+        keep_reference(recal_cycles(), planned_accesses);
+        port_write(0, 16'h4DB2);
+        port_idle();
+        raise_recal();
+        drop_recal();
+        wait_not_ready();
+        accesses = planned_accesses;
+        wait_sequence(RUN, 5, 2);
+        retention(3);
+        if (entry_state != RESTORE)
+            fail($sformatf("bench set-up: RET blocked state %0d, not RESTORE", entry_state));
+        wait_ready("RET on the write-back");
+        expect_reference(recal_cycles(), accesses, 3);
+        check_rows("after RET in RESTORE");
+        end_case();
+
+        // RET WITH READY HIGH
+        // After a failed calibration, so that CAL_FAIL and code 7 are held high. A write and a read
+        // launched with RET high are not taken, and Q keeps the word of the read before.
+        begin_case("ret_port_blocked");
+        reset_with_first(NONE);
+        wait_ready("no code passes");
+        fill_rows(93);
+        port_read(3);
+        port_write(7, ~written[7]);
+        enter_retention();
+        port_read(9);
+        port_write(11, ~written[11]);
+        @(posedge clk);
+        ret_fall();
+        ce <= 1'b0;
+        we <= 1'b0;
+        cycles(1);
+        if (core.memory[7] !== written[7] || core.memory[11] !== written[11])
+            fail("a write launched with RET high reached the array");
+        if (q !== written[3])
+            fail($sformatf("Q changed to %h in retention, the last read gave %h", q, written[3]));
+        if (cal_fail !== 1'b1 || acode !== 3'd7)
+            fail("CAL_FAIL or code 7 lost in retention");
+        check_rows("after accesses in retention");
+        end_case();
+
+        // A read blocked by a one-rise pulse is launched again with RET's fall and served
+        begin_case("ret_pulse_done");
+        reset_with_first(1);
+        wait_ready("start-up, code 1 first");
+        fill_rows(105);
+        port_read(2);
+        port_write(4, 16'h1E2D);
+        port_read(4);
+        enter_retention();
+        ret_fall();
+        if (q !== written[2])
+            fail($sformatf("Q changed to %h under the pulse, the read before gave %h", q, written[2]));
+        port_idle();
+        if (q !== 16'h1E2D)
+            fail($sformatf("the read after the pulse gave %h, expected 1e2d", q));
+        check_rows("after the pulse");
+        end_case();
+
+        // An access launched with RET's fall is served at the next rise
+        begin_case("access_at_ret_fall");
+        port_read(6);
+        port_idle();
+        retention(3);
+        ce <= 1'b1;
+        we <= 1'b0;
+        a  <= 4'd12;
+        port_idle();
+        if (q !== written[12])
+            fail($sformatf("the read launched with RET's fall gave %h, expected %h", q, written[12]));
+        retention(2);
+        ce <= 1'b1;
+        we <= 1'b1;
+        a  <= 4'd14;
+        d  <= 16'h6B59;
+        port_idle();
+        if (core.memory[14] !== 16'h6B59)
+            fail("the write launched with RET's fall did not land");
+        check_rows("after accesses at RET's fall");
+        end_case();
+
+        // RECAL IN RETENTION
+        // An edge that rises and falls inside a retention is taken at the first fall after RET falls.
+        begin_case("recal_inside_retention");
+        starts = recal_starts;
+        choose_first(3, core.ref_vdd_v, core.ref_temp_c);
+        ret_rise();
+        raise_recal();
+        drop_recal();
+        cycles(2);
+        ret_fall();
+        wait_not_ready();
+        wait_ready("recalibration after the retention");
+        expect_count("recalibrations", recal_starts - starts, 1);
+        check_rows("after a RECAL pulse in retention");
+        end_case();
+
+        // RECAL high at entry, low and high again inside: one recalibration on the new edge
+        begin_case("recal_high_at_entry");
+        starts = recal_starts;
+        choose_first(2, core.ref_vdd_v, core.ref_temp_c);
+        raise_recal();
+        wait_not_ready();
+        wait_ready("recalibration on the first edge");
+        cycles(3);
+        ret_rise();
+        drop_recal();
+        cycles(1);
+        raise_recal();
+        cycles(2);
+        ret_fall();
+        wait_not_ready();
+        wait_ready("recalibration on the edge inside the retention");
+        drop_recal();
+        cycles(5);
+        expect_count("recalibrations", recal_starts - starts, 2);
+        check_rows("after RECAL toggled in retention");
+        end_case();
+
+        // A reset in retention drops a RECAL request met there, and RET high at the release holds
+        // the start-up calibration for as many rises
+        begin_case("reset_in_retention");
+        reset_with_first(3);
+        wait_ready("reference");
+        keep_reference(startup_cycles(), planned_accesses);
+        starts = recal_starts;
+        ret_rise();
+        raise_recal();
+        drop_recal();
+        @(negedge clk);
+        #5 rst_n = 1'b0;
+        cycles(2);
+        #7 rst_n = 1'b1;
+        #1 accesses = planned_accesses;
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        ret <= 1'b0;
+        wait_ready("start-up after RET fell");
+        expect_reference(startup_cycles(), accesses, 3);
+        cycles(5);
+        expect_count("recalibrations", recal_starts - starts, 0);
+        fill_rows(117);
+        check_rows("after a reset in retention");
+        end_case();
+
         // SUMMARY
+        $display("retentions %0d, falls held %0d", retentions, held_falls);
         foreach (results[index])
             $display("%s", results[index]);
         $display("errors = %0d", errors);

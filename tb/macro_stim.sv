@@ -9,7 +9,9 @@ module macro_stim (
     output logic [15:0] ext_d      = '0,
     output logic        chk        = 1'b0,
     output logic [15:0] expect_q   = '0,
-    output logic        done       = 1'b0
+    output logic        done       = 1'b0,
+    output logic        ret        = 1'b0,
+    output logic        lower      = 1'b0     // asks the bench's supply for 0.6 V
 );
 
     // PATTERN PLAN
@@ -36,7 +38,20 @@ module macro_stim (
 `else
     localparam int FIRST = 0;
     localparam int LAST = 4 * 16 - 1;
+    `define RETENTION
 `endif
+
+    // RETENTION
+    // Between the inverse write and the inverse read the macro holds its data in retention, at
+    // the datasheet's earliest times. RET is launched at a CLK fall with a read that must not be
+    // taken, and reads go on with CE high throughout. The supply is lowered from the next fall and
+    // raised again six cycles later; its 100 ns ramp ends 20 ns before the fall ten cycles after
+    // RET rose, where RET is launched low with the first read of the inverse pass.
+    localparam int RET_AFTER   = 3 * 16 - 1;    // the last inverse write
+    localparam int LOWER_AT    = 1;
+    localparam int RAISE_AT    = 7;
+    localparam int RET_CYCLES  = 10;
+    int  ret_cycle = -1;     // cycles since RET rose, -1 outside the retention
 
     int  operation = -1;     // index of the operation on the port, -1 before ready
 
@@ -94,6 +109,21 @@ module macro_stim (
                 operation <= FIRST * 16;
                 launch(FIRST * 16);
             end
+`ifdef RETENTION
+        end else if (operation == RET_AFTER && ret_cycle < RET_CYCLES - 1) begin
+            ret_cycle <= ret_cycle + 1;
+            ret       <= 1'b1;
+            lower     <= ret_cycle + 1 >= LOWER_AT && ret_cycle + 1 < RAISE_AT;
+            ext_ce    <= 1'b1;
+            ext_we    <= 1'b0;
+            ext_a     <= 4'd15 - ret_cycle[3:0];
+            chk       <= 1'b0;
+        end else if (operation == RET_AFTER) begin
+            ret_cycle <= -1;
+            ret       <= 1'b0;
+            operation <= operation + 1;
+            launch(operation + 1);
+`endif
         end else if (operation < LAST) begin
             operation <= operation + 1;
             launch(operation + 1);

@@ -2,6 +2,7 @@
 
 // The recalibration run's image: the controller with its RECAL pin, and a stimulus that
 // raises RECAL. Both reach the circuit only through the deck's bridges, as in macro_stim_cosim.
+// The run has no retention, so RET is tied low here and CORE_RET is left open.
 //   inputs  (43 nodes)
 //     ctrl_in   : clk rst_n recal ce we a[3:0] d[15:0]            nodes 0 to 24
 //     ctrl_q    : q[15:0]                                          nodes 25 to 40
@@ -24,6 +25,7 @@ module recal_stim_cosim (
         .clk      (ctrl_in[24]),
         .rst_n    (ctrl_in[23]),
         .recal    (ctrl_in[22]),
+        .ret      (1'b0),
         .ce       (ctrl_in[21]),
         .we       (ctrl_in[20]),
         .a        (ctrl_in[19:16]),
@@ -32,6 +34,7 @@ module recal_stim_cosim (
         .core_ce  (ctrl_out[27]),
         .core_we  (ctrl_out[26]),
         .core_cal (ctrl_out[25]),
+        .core_ret (),
         .core_a   (ctrl_out[24:21]),
         .core_d   (ctrl_out[20:5]),
         .acode    (ctrl_out[4:2]),

@@ -74,3 +74,26 @@ def test_a_bit_that_never_moves_fails(tmp_path):
     plot.vectors["v(q5)"] = np.zeros_like(plot.scale)
     with pytest.raises(FitError):
         model_bench.read_access_ns(plot, VDD)
+
+
+class LogRunner:
+    """Answers every deck with the same log."""
+
+    def __init__(self, log):
+        self.log = log
+
+    def run(self, name, header, body):
+        return self.log
+
+
+def test_leakage_gives_standby_and_retention():
+    log = "leak_ua = 0.574775\ncell_supply_ua = 0.148601\nret_drift_pct = 0\nret_leak_ua = 0.269175\n"
+    assert model_bench.leakage(LogRunner(log), "reference", HEADER) == {"leak_ua": 0.574775, "ret_leak_ua": 0.269175}
+    assert model_bench.wake_up(LogRunner("wake_ns = 0.763544\n"), "reference", HEADER) == pytest.approx(0.763544)
+
+
+def test_an_unsettled_retention_run_fails():
+    log = ("leak_ua = 0.574775\nret_drift_pct = 3.2\n"
+           "retention current not settled after 1 s: its parts moved by up to 3.2 % over the last half\n")
+    with pytest.raises(FitError):
+        model_bench.leakage(LogRunner(log), "reference", HEADER)

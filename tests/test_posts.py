@@ -52,16 +52,19 @@ PASSING = write_cases()[0][0]
 
 @pytest.mark.parametrize("worst", ["precharged", "wbl_low", "wblb_low"])
 def test_snm_post(tmp_path, monkeypatch, capsys, worst):
-    """The half-select figure is the worst condition's smaller lobe wherever that condition stands."""
+    """The half-select figure is the worst condition's smaller lobe wherever that condition stands, and the
+    retention sweep gives its own figure."""
     others = iter([RAMPS, MIRRORED])
     plots = [("Operating Point", {"v(vddc)": [0.35]})] + sweeps("hold", STEPS)
     for condition in ("precharged", "wbl_low", "wblb_low"):
         plots += sweeps(condition, PASSING if condition == worst else next(others))
+    plots += sweeps("retention", RAMPS)
     (tmp_path / "snm.raw").write_text(ascii_raw(plots))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post("snm_post").main()
     found = figures(capsys.readouterr().out)
     assert found["hold_snm_mv"] == pytest.approx(300, abs=1)
+    assert found["retention_snm_mv"] == pytest.approx(270, abs=1)
     assert found[f"hs_{worst}_mv"] == pytest.approx(-50, abs=1)
     assert found["hs_snm_mv"] == pytest.approx(-50, abs=1)
     assert min(found[f"hs_{condition}_mv"] for condition in ("precharged", "wbl_low", "wblb_low") if condition != worst) > 200

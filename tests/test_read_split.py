@@ -43,6 +43,7 @@ def synthetic(slow_row, slow_column):
         return VDD * np.minimum(rise, fall)
 
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD),
+               "v(ret)": np.where(time < 10e-9, VDD, 0.0),
                "v(clk)": sum(step(edge, 20e-9) for edge in edges),
                "v(xcore.sae)": sum(step(edge + 2e-9, 10e-9) for edge in edges)}
     rbl = {column: np.full_like(time, VDD) for column in range(16)}

@@ -3,14 +3,14 @@
 
 module model_access_tb;
 
-    logic        clk = 0, ce = 0, we = 0, cal = 0;
+    logic        clk = 0, ce = 0, we = 0, cal = 0, ret = 0;
     logic [3:0]  a = 0;
     logic [15:0] d = 0;
     logic [2:0]  acode = 0;
     logic [15:0] q;
     real         vdd_v, temp_c, clock_rise, settled;
 
-    sram10t_model model (.clk, .ce, .we, .cal, .a, .d, .acode, .q);
+    sram10t_model model (.clk, .ce, .we, .cal, .ret, .a, .d, .acode, .q);
 
     always #20 clk = ~clk;
 
@@ -39,6 +39,8 @@ module model_access_tb;
         $display("model_access_ns = %.4f", settled - clock_rise);
         $display("model_equation_ns = %.4f", model.access_ns());
         $display("model_leakage_ua = %.6f", model.leakage_ua());
+        $display("model_ret_leakage_ua = %.6e", model.ret_leakage_ua());
+        $display("model_wake_ns = %.4f", model.wake_up_ns());
         $finish;
     end
 

@@ -48,7 +48,10 @@ xba2 a2 a2_src vdd 0 sg13g2_buf_1
 xba3 a3 a3_src vdd 0 sg13g2_buf_1
 
 * CORE
-xcore clk ce we cal a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+* RET held low, no retention in this run
+vret ret 0 0
+
+xcore clk ce we cal ret a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + acode0 acode1 acode2 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 sram_core
 
 * OUTPUT LOADS

@@ -7,7 +7,7 @@ module model_records_tb;
     localparam logic [15:0] PATTERN_B = 16'h5555;
     localparam int          CODES = 8;
 
-    logic        clk = 0, ce = 0, we = 0, cal = 0;
+    logic        clk = 0, ce = 0, we = 0, cal = 0, ret = 0;
     logic [3:0]  a = 0;
     logic [15:0] d = 0;
     logic [2:0]  acode = 0;
@@ -17,7 +17,7 @@ module model_records_tb;
     int    dies;
     real   ref_vdd, ref_temp;
 
-    sram10t_model model (.clk, .ce, .we, .cal, .a, .d, .acode, .q);
+    sram10t_model model (.clk, .ce, .we, .cal, .ret, .a, .d, .acode, .q);
 
     always #20 clk = ~clk;
 
@@ -171,13 +171,18 @@ module model_records_tb;
         return variance > 0.0 ? $sqrt(variance) : 0.0;
     endfunction
 
+    // Standby with the bitlines precharged from 0.8 to 1.0 V, then retention at 0.6 V.
     task automatic leakage_record();
-        $display("record,vdd_v,temp_c,leakage_ua");
+        $display("record,mode,vdd_v,temp_c,leakage_ua");
         for (int supply_step = 0; supply_step <= 2; supply_step++)
             for (int temp = -20; temp <= 85; temp += 5) begin
                 model.set_conditions(0.8 + 0.1 * supply_step, temp);
-                $display("row,%.1f,%0d,%.6e", 0.8 + 0.1 * supply_step, temp, model.leakage_ua());
+                $display("row,standby,%.1f,%0d,%.6e", 0.8 + 0.1 * supply_step, temp, model.leakage_ua());
             end
+        for (int temp = -20; temp <= 85; temp += 5) begin
+            model.set_conditions(ref_vdd, temp);
+            $display("row,retention,0.6,%0d,%.6e", temp, model.ret_leakage_ua());
+        end
     endtask
 
     task automatic failure_record();

@@ -5,9 +5,11 @@ module sram_cal_ctrl (cal_fail,
     clk,
     core_cal,
     core_ce,
+    core_ret,
     core_we,
     ready,
     recal,
+    ret,
     rst_n,
     we,
     a,
@@ -21,9 +23,11 @@ module sram_cal_ctrl (cal_fail,
  input clk;
  output core_cal;
  output core_ce;
+ output core_ret;
  output core_we;
  output ready;
  input recal;
+ input ret;
  input rst_n;
  input we;
  input [3:0] a;
@@ -62,9 +66,10 @@ module sram_cal_ctrl (cal_fail,
  wire _026_;
  wire _027_;
  wire _028_;
+ wire _029_;
  wire _032_;
  wire _033_;
- wire _035_;
+ wire _034_;
  wire _036_;
  wire _037_;
  wire _038_;
@@ -110,12 +115,14 @@ module sram_cal_ctrl (cal_fail,
  wire _078_;
  wire _079_;
  wire _080_;
+ wire _081_;
  wire _082_;
  wire _083_;
  wire _084_;
  wire _085_;
  wire _086_;
  wire _087_;
+ wire _088_;
  wire _089_;
  wire _090_;
  wire _091_;
@@ -123,20 +130,19 @@ module sram_cal_ctrl (cal_fail,
  wire _093_;
  wire _094_;
  wire _095_;
+ wire _096_;
  wire _097_;
+ wire _098_;
  wire _099_;
  wire _100_;
+ wire _101_;
  wire _102_;
  wire _103_;
- wire _104_;
- wire _105_;
  wire _106_;
- wire _107_;
  wire _108_;
  wire _109_;
- wire _110_;
+ wire _111_;
  wire _112_;
- wire _113_;
  wire _114_;
  wire _115_;
  wire _116_;
@@ -144,7 +150,6 @@ module sram_cal_ctrl (cal_fail,
  wire _118_;
  wire _119_;
  wire _120_;
- wire _121_;
  wire _122_;
  wire _123_;
  wire _124_;
@@ -154,7 +159,6 @@ module sram_cal_ctrl (cal_fail,
  wire _128_;
  wire _129_;
  wire _130_;
- wire _131_;
  wire _132_;
  wire _133_;
  wire _134_;
@@ -184,16 +188,30 @@ module sram_cal_ctrl (cal_fail,
  wire _158_;
  wire _159_;
  wire _160_;
+ wire _161_;
+ wire _162_;
+ wire _163_;
+ wire _164_;
+ wire _165_;
+ wire _166_;
+ wire _167_;
+ wire _168_;
+ wire _169_;
+ wire _170_;
+ wire _171_;
+ wire _172_;
+ wire _173_;
+ wire _174_;
+ wire _175_;
  wire net1;
  wire net2;
  wire net3;
  wire net4;
- wire net41;
  wire net42;
  wire net43;
  wire net44;
- wire net5;
  wire net45;
+ wire net5;
  wire net46;
  wire net47;
  wire net48;
@@ -216,6 +234,7 @@ module sram_cal_ctrl (cal_fail,
  wire net65;
  wire net66;
  wire net67;
+ wire net68;
  wire net6;
  wire net7;
  wire net8;
@@ -248,12 +267,15 @@ module sram_cal_ctrl (cal_fail,
  wire net35;
  wire net36;
  wire net37;
- wire net68;
+ wire net69;
  wire net38;
+ wire recal_pending;
  wire recal_sampled;
  wire recal_seen;
  wire recalibrating;
  wire net39;
+ wire ret_sampled;
+ wire net40;
  wire \saved[0] ;
  wire \saved[10] ;
  wire \saved[11] ;
@@ -276,37 +298,34 @@ module sram_cal_ctrl (cal_fail,
  wire \step[0] ;
  wire \step[1] ;
  wire \step[2] ;
- wire net40;
- wire net109;
- wire net111;
- wire net115;
- wire net112;
+ wire net41;
  wire net113;
- wire net114;
- wire net130;
- wire net129;
- wire net127;
- wire net126;
- wire net125;
  wire net131;
- wire net124;
- wire net128;
- wire net110;
- wire net107;
- wire net119;
- wire net117;
- wire net118;
- wire net108;
+ wire net114;
+ wire net115;
+ wire net125;
  wire net116;
- wire net120;
- wire net121;
- wire net122;
+ wire net124;
+ wire net126;
  wire net123;
+ wire net129;
+ wire net136;
+ wire net121;
+ wire net130;
+ wire net128;
+ wire net127;
+ wire net135;
+ wire net122;
+ wire net110;
+ wire net119;
+ wire net118;
+ wire net111;
+ wire net120;
+ wire net117;
+ wire net112;
+ wire net134;
  wire net132;
  wire net133;
- wire net134;
- wire net135;
- wire net136;
  wire net137;
  wire net138;
  wire net139;
@@ -323,6 +342,10 @@ module sram_cal_ctrl (cal_fail,
  wire net150;
  wire net151;
  wire net152;
+ wire net153;
+ wire net154;
+ wire net155;
+ wire net156;
  wire clknet_3_0__leaf_clk;
  wire clknet_3_1__leaf_clk;
  wire clknet_3_2__leaf_clk;
@@ -331,695 +354,760 @@ module sram_cal_ctrl (cal_fail,
  wire clknet_3_5__leaf_clk;
  wire clknet_3_6__leaf_clk;
  wire clknet_3_7__leaf_clk;
- wire net153;
+ wire net157;
+ wire net158;
 
- sg13g2_nand2b_1 _164_ (.Y(_032_),
-    .B(net112),
-    .A_N(net111));
- sg13g2_nor2_2 _165_ (.A(net113),
+ sg13g2_or2_1 _178_ (.X(_032_),
+    .B(\state[2] ),
+    .A(ret_sampled));
+ sg13g2_nor2_1 _179_ (.A(net115),
     .B(_032_),
     .Y(_033_));
- sg13g2_mux2_1 _167_ (.A0(\saved[4] ),
-    .A1(net32),
+ sg13g2_nand2_2 _180_ (.Y(_034_),
+    .A(net114),
+    .B(_033_));
+ sg13g2_mux2_1 _182_ (.A0(net25),
+    .A1(\saved[12] ),
     .S(net110),
     .X(_015_));
- sg13g2_mux2_1 _168_ (.A0(\saved[5] ),
-    .A1(net33),
-    .S(net109),
+ sg13g2_mux2_1 _183_ (.A0(net26),
+    .A1(\saved[13] ),
+    .S(net110),
     .X(_014_));
- sg13g2_mux2_1 _169_ (.A0(\saved[6] ),
-    .A1(net34),
-    .S(net109),
+ sg13g2_mux2_1 _184_ (.A0(net27),
+    .A1(\saved[14] ),
+    .S(net110),
     .X(_013_));
- sg13g2_mux2_1 _170_ (.A0(\saved[7] ),
-    .A1(net35),
-    .S(net109),
-    .X(_012_));
- sg13g2_mux2_1 _171_ (.A0(\saved[8] ),
-    .A1(net36),
-    .S(net110),
-    .X(_011_));
- sg13g2_mux2_1 _172_ (.A0(\saved[9] ),
-    .A1(net37),
-    .S(net110),
-    .X(_010_));
- sg13g2_mux2_1 _173_ (.A0(\saved[10] ),
-    .A1(net23),
-    .S(net110),
-    .X(_009_));
- sg13g2_mux2_1 _174_ (.A0(\saved[11] ),
-    .A1(net24),
-    .S(net110),
-    .X(_008_));
- sg13g2_mux2_1 _175_ (.A0(\saved[12] ),
-    .A1(net25),
-    .S(_033_),
-    .X(_007_));
- sg13g2_mux2_1 _176_ (.A0(\saved[13] ),
-    .A1(net26),
-    .S(net110),
-    .X(_006_));
- sg13g2_mux2_1 _177_ (.A0(\saved[14] ),
-    .A1(net27),
-    .S(net110),
-    .X(_005_));
- sg13g2_nor2b_1 _178_ (.A(\state[2] ),
-    .B_N(\state[0] ),
-    .Y(_035_));
- sg13g2_nand2b_1 _179_ (.Y(_036_),
-    .B(_035_),
-    .A_N(net112));
- sg13g2_nor2b_1 _180_ (.A(net23),
-    .B_N(net24),
-    .Y(_037_));
- sg13g2_nor2b_1 _181_ (.A(net36),
-    .B_N(net37),
-    .Y(_038_));
- sg13g2_nor2b_1 _182_ (.A(net27),
-    .B_N(net31),
-    .Y(_039_));
- sg13g2_nor2b_1 _183_ (.A(net32),
-    .B_N(net26),
-    .Y(_040_));
- sg13g2_nand4_1 _184_ (.B(_038_),
-    .C(_039_),
-    .A(_037_),
-    .Y(_041_),
-    .D(_040_));
- sg13g2_nand2b_1 _185_ (.Y(_042_),
-    .B(net28),
-    .A_N(net22));
- sg13g2_nand2b_1 _186_ (.Y(_043_),
-    .B(net29),
-    .A_N(net30));
- sg13g2_inv_1 _187_ (.Y(_044_),
-    .A(net34));
- sg13g2_nand2b_1 _188_ (.Y(_045_),
+ sg13g2_inv_1 _185_ (.Y(_036_),
+    .A(\step[1] ));
+ sg13g2_inv_1 _186_ (.Y(_037_),
+    .A(\step[2] ));
+ sg13g2_nand2b_1 _187_ (.Y(_038_),
+    .B(net32),
+    .A_N(net31));
+ sg13g2_nand2b_1 _188_ (.Y(_039_),
+    .B(net30),
+    .A_N(net29));
+ sg13g2_or2_1 _189_ (.X(_040_),
+    .B(net37),
+    .A(net35));
+ sg13g2_nand2_1 _190_ (.Y(_041_),
+    .A(net25),
+    .B(net34));
+ sg13g2_nor4_1 _191_ (.A(_038_),
+    .B(_039_),
+    .C(_040_),
+    .D(_041_),
+    .Y(_042_));
+ sg13g2_nor2b_1 _192_ (.A(net24),
+    .B_N(net36),
+    .Y(_043_));
+ sg13g2_nor2b_1 _193_ (.A(net28),
+    .B_N(net23),
+    .Y(_044_));
+ sg13g2_nand2b_2 _194_ (.Y(_045_),
     .B(\step[1] ),
     .A_N(\step[2] ));
- sg13g2_nor2b_1 _189_ (.A(net25),
-    .B_N(net35),
-    .Y(_046_));
- sg13g2_nand4_1 _190_ (.B(_044_),
+ sg13g2_nand2_1 _195_ (.Y(_046_),
+    .A(net27),
+    .B(net22));
+ sg13g2_nor4_2 _196_ (.A(net26),
+    .B(net33),
     .C(_045_),
-    .A(net33),
     .Y(_047_),
     .D(_046_));
- sg13g2_nor4_1 _191_ (.A(_041_),
-    .B(_042_),
-    .C(_043_),
-    .D(_047_),
-    .Y(_048_));
- sg13g2_nor2_2 _192_ (.A(\state[0] ),
-    .B(\state[2] ),
-    .Y(_049_));
- sg13g2_nand3b_1 _193_ (.B(\step[2] ),
-    .C(\step[0] ),
-    .Y(_050_),
-    .A_N(\step[1] ));
- sg13g2_nor2b_1 _194_ (.A(_049_),
-    .B_N(_050_),
-    .Y(_051_));
- sg13g2_nand2b_1 _195_ (.Y(_052_),
-    .B(net25),
-    .A_N(net35));
- sg13g2_or4_1 _196_ (.A(net33),
-    .B(_044_),
-    .C(_045_),
+ sg13g2_nand4_1 _197_ (.B(_043_),
+    .C(_044_),
+    .A(_042_),
+    .Y(_048_),
+    .D(_047_));
+ sg13g2_nand2b_1 _198_ (.Y(_049_),
+    .B(net31),
+    .A_N(net32));
+ sg13g2_nand2b_1 _199_ (.Y(_050_),
+    .B(net29),
+    .A_N(net30));
+ sg13g2_nand2_1 _200_ (.Y(_051_),
+    .A(net35),
+    .B(net37));
+ sg13g2_or2_1 _201_ (.X(_052_),
+    .B(net34),
+    .A(net25));
+ sg13g2_nor4_1 _202_ (.A(_049_),
+    .B(_050_),
+    .C(_051_),
     .D(_052_),
-    .X(_053_));
- sg13g2_nor2b_1 _197_ (.A(_053_),
-    .B_N(_051_),
+    .Y(_053_));
+ sg13g2_nor2b_1 _203_ (.A(net36),
+    .B_N(net24),
     .Y(_054_));
- sg13g2_nor2b_1 _198_ (.A(net24),
-    .B_N(net23),
+ sg13g2_nor2b_1 _204_ (.A(net23),
+    .B_N(net28),
     .Y(_055_));
- sg13g2_nor2b_1 _199_ (.A(net37),
-    .B_N(net36),
+ sg13g2_nor2_1 _205_ (.A(net27),
+    .B(net22),
     .Y(_056_));
- sg13g2_nor2b_1 _200_ (.A(net31),
-    .B_N(net27),
-    .Y(_057_));
- sg13g2_nor2b_1 _201_ (.A(net26),
-    .B_N(net32),
-    .Y(_058_));
- sg13g2_nand4_1 _202_ (.B(_056_),
-    .C(_057_),
-    .A(_055_),
-    .Y(_059_),
-    .D(_058_));
- sg13g2_inv_1 _203_ (.Y(_060_),
-    .A(net29));
- sg13g2_inv_1 _204_ (.Y(_061_),
-    .A(net28));
- sg13g2_nand4_1 _205_ (.B(net30),
-    .C(net22),
-    .A(_060_),
-    .Y(_062_),
-    .D(_061_));
- sg13g2_nor2_1 _206_ (.A(_059_),
-    .B(_062_),
-    .Y(_063_));
- sg13g2_nand2b_1 _207_ (.Y(_064_),
-    .B(\step[0] ),
-    .A_N(net112));
- sg13g2_and3_1 _208_ (.X(_065_),
-    .A(net42),
-    .B(net43),
-    .C(net41));
- sg13g2_nor3_1 _209_ (.A(net111),
-    .B(_064_),
-    .C(_065_),
-    .Y(_066_));
- sg13g2_nor2_1 _210_ (.A(_049_),
-    .B(_066_),
-    .Y(_067_));
- sg13g2_a221oi_1 _211_ (.B2(_063_),
-    .C1(_067_),
-    .B1(_054_),
-    .A1(_048_),
-    .Y(_068_),
-    .A2(_051_));
- sg13g2_o21ai_1 _212_ (.B1(_068_),
-    .Y(_069_),
-    .A1(net41),
-    .A2(_036_));
- sg13g2_inv_1 _213_ (.Y(_070_),
-    .A(net41));
- sg13g2_nor3_1 _214_ (.A(net42),
-    .B(_070_),
-    .C(_036_),
-    .Y(_071_));
- sg13g2_and2_1 _215_ (.A(_068_),
-    .B(_071_),
-    .X(_072_));
- sg13g2_a21o_1 _216_ (.A2(_069_),
-    .A1(net42),
-    .B1(_072_),
-    .X(_004_));
- sg13g2_or4_1 _217_ (.A(_041_),
-    .B(_042_),
-    .C(_043_),
-    .D(_047_),
-    .X(_073_));
- sg13g2_or3_1 _218_ (.A(_059_),
-    .B(_062_),
-    .C(_053_),
-    .X(_074_));
- sg13g2_nand2_2 _219_ (.Y(_075_),
-    .A(_073_),
-    .B(_074_));
- sg13g2_nand2b_1 _220_ (.Y(_076_),
-    .B(net113),
-    .A_N(net111));
- sg13g2_nor2_1 _221_ (.A(_076_),
-    .B(_064_),
-    .Y(_077_));
- sg13g2_a21oi_1 _222_ (.A1(_077_),
-    .A2(_065_),
-    .Y(_078_),
-    .B1(net44));
- sg13g2_or2_1 _223_ (.X(_079_),
-    .B(_064_),
-    .A(_076_));
- sg13g2_o21ai_1 _224_ (.B1(net153),
-    .Y(_080_),
-    .A1(_079_),
-    .A2(_050_));
- sg13g2_o21ai_1 _225_ (.B1(_080_),
-    .Y(_003_),
-    .A1(_075_),
-    .A2(_078_));
- sg13g2_inv_1 _227_ (.Y(_082_),
-    .A(net114));
- sg13g2_nor2b_1 _228_ (.A(recalibrating),
-    .B_N(\step[0] ),
-    .Y(_083_));
- sg13g2_nand2_1 _229_ (.Y(_084_),
-    .A(_065_),
-    .B(_083_));
- sg13g2_nand2b_1 _230_ (.Y(_085_),
-    .B(_083_),
-    .A_N(_050_));
- sg13g2_mux2_1 _231_ (.A0(_084_),
-    .A1(_085_),
-    .S(_075_),
-    .X(_086_));
- sg13g2_nor2_1 _232_ (.A(net114),
-    .B(net112),
-    .Y(_087_));
- sg13g2_inv_1 _234_ (.Y(_089_),
-    .A(recal_sampled));
- sg13g2_nand2b_1 _235_ (.Y(_090_),
-    .B(net111),
-    .A_N(net112));
- sg13g2_nor3_1 _236_ (.A(recal_seen),
-    .B(_089_),
-    .C(_090_),
-    .Y(_091_));
- sg13g2_inv_1 _237_ (.Y(_092_),
-    .A(_091_));
- sg13g2_a21oi_1 _238_ (.A1(net114),
-    .A2(_092_),
-    .Y(_093_),
-    .B1(net113));
- sg13g2_a221oi_1 _239_ (.B2(_087_),
-    .C1(_093_),
-    .B1(_086_),
-    .A1(_082_),
-    .Y(_002_),
-    .A2(net111));
- sg13g2_inv_1 _240_ (.Y(_094_),
-    .A(net43));
- sg13g2_nand3_1 _241_ (.B(net41),
-    .C(_068_),
-    .A(net42),
-    .Y(_095_));
- sg13g2_a21oi_1 _242_ (.A1(_094_),
-    .A2(_095_),
-    .Y(_001_),
-    .B1(_049_));
- sg13g2_and2_1 _244_ (.A(net116),
-    .B(net3),
-    .X(net47));
- sg13g2_and2_1 _245_ (.A(net119),
-    .B(net1),
-    .X(net45));
- sg13g2_and2_1 _246_ (.A(\state[1] ),
-    .B(_035_),
-    .X(_097_));
- sg13g2_nor2_1 _248_ (.A(_045_),
-    .B(_097_),
-    .Y(_099_));
- sg13g2_a21oi_1 _249_ (.A1(\saved[14] ),
-    .A2(net108),
-    .Y(_100_),
-    .B1(_099_));
- sg13g2_nand2_1 _251_ (.Y(_102_),
-    .A(net119),
-    .B(net11));
- sg13g2_o21ai_1 _252_ (.B1(_102_),
-    .Y(net56),
-    .A1(net119),
-    .A2(_100_));
- sg13g2_nand2_2 _253_ (.Y(_103_),
+ sg13g2_and4_1 _206_ (.A(net26),
+    .B(net33),
+    .C(_045_),
+    .D(_056_),
+    .X(_057_));
+ sg13g2_nand4_1 _207_ (.B(_054_),
+    .C(_055_),
+    .A(_053_),
+    .Y(_058_),
+    .D(_057_));
+ sg13g2_nand2_1 _208_ (.Y(_059_),
+    .A(_048_),
+    .B(_058_));
+ sg13g2_nand2b_1 _209_ (.Y(_060_),
+    .B(\state[0] ),
+    .A_N(\state[2] ));
+ sg13g2_nor2_1 _210_ (.A(net114),
+    .B(_060_),
+    .Y(_061_));
+ sg13g2_nand2_1 _211_ (.Y(_062_),
     .A(\state[1] ),
-    .B(_035_));
- sg13g2_nand2b_1 _254_ (.Y(_104_),
-    .B(_103_),
-    .A_N(_045_));
- sg13g2_o21ai_1 _255_ (.B1(_104_),
-    .Y(_105_),
-    .A1(\saved[13] ),
-    .A2(net107));
- sg13g2_nand2_1 _256_ (.Y(_106_),
-    .A(net117),
-    .B(net10));
- sg13g2_o21ai_1 _257_ (.B1(_106_),
-    .Y(net55),
-    .A1(net117),
-    .A2(_105_));
- sg13g2_a21oi_1 _258_ (.A1(\saved[12] ),
-    .A2(net108),
-    .Y(_107_),
-    .B1(_099_));
- sg13g2_nand2_1 _259_ (.Y(_108_),
-    .A(net116),
-    .B(net9));
- sg13g2_o21ai_1 _260_ (.B1(_108_),
-    .Y(net54),
-    .A1(net116),
-    .A2(_107_));
- sg13g2_o21ai_1 _261_ (.B1(_104_),
-    .Y(_109_),
-    .A1(\saved[11] ),
-    .A2(net107));
- sg13g2_nand2_1 _262_ (.Y(_110_),
-    .A(net118),
-    .B(net8));
- sg13g2_o21ai_1 _263_ (.B1(_110_),
-    .Y(net53),
-    .A1(net118),
-    .A2(_109_));
- sg13g2_a21oi_1 _265_ (.A1(\saved[10] ),
-    .A2(net108),
-    .Y(_112_),
-    .B1(_099_));
- sg13g2_nand2_1 _266_ (.Y(_113_),
-    .A(net119),
-    .B(net7));
- sg13g2_o21ai_1 _267_ (.B1(_113_),
-    .Y(net52),
-    .A1(net118),
-    .A2(_112_));
- sg13g2_o21ai_1 _268_ (.B1(_104_),
-    .Y(_114_),
-    .A1(\saved[9] ),
-    .A2(net107));
- sg13g2_nand2_1 _269_ (.Y(_115_),
-    .A(net117),
-    .B(net21));
- sg13g2_o21ai_1 _270_ (.B1(_115_),
-    .Y(net66),
-    .A1(net117),
-    .A2(_114_));
- sg13g2_a21oi_1 _271_ (.A1(\saved[8] ),
-    .A2(net108),
-    .Y(_116_),
-    .B1(_099_));
- sg13g2_nand2_1 _272_ (.Y(_117_),
-    .A(net119),
-    .B(net20));
- sg13g2_o21ai_1 _273_ (.B1(_117_),
-    .Y(net65),
-    .A1(net118),
-    .A2(_116_));
- sg13g2_o21ai_1 _274_ (.B1(_104_),
-    .Y(_118_),
-    .A1(\saved[7] ),
-    .A2(net107));
- sg13g2_nand2_1 _275_ (.Y(_119_),
-    .A(net117),
-    .B(net19));
- sg13g2_o21ai_1 _276_ (.B1(_119_),
-    .Y(net64),
-    .A1(net117),
-    .A2(_118_));
- sg13g2_a21oi_1 _277_ (.A1(\saved[6] ),
-    .A2(net108),
-    .Y(_120_),
-    .B1(_099_));
- sg13g2_nand2_1 _278_ (.Y(_121_),
-    .A(net116),
-    .B(net18));
- sg13g2_o21ai_1 _279_ (.B1(_121_),
-    .Y(net63),
-    .A1(net116),
-    .A2(_120_));
- sg13g2_o21ai_1 _280_ (.B1(_104_),
-    .Y(_122_),
+    .B(\state[0] ));
+ sg13g2_nor2b_1 _212_ (.A(_032_),
+    .B_N(_062_),
+    .Y(_063_));
+ sg13g2_and2_1 _213_ (.A(\step[0] ),
+    .B(_063_),
+    .X(_064_));
+ sg13g2_and2_1 _214_ (.A(_061_),
+    .B(_064_),
+    .X(_065_));
+ sg13g2_nand3_1 _215_ (.B(_059_),
+    .C(_065_),
+    .A(_037_),
+    .Y(_066_));
+ sg13g2_nand2b_1 _216_ (.Y(_067_),
+    .B(\step[0] ),
+    .A_N(net114));
+ sg13g2_a21oi_1 _217_ (.A1(net115),
+    .A2(_067_),
+    .Y(_068_),
+    .B1(_032_));
+ sg13g2_and2_1 _218_ (.A(\step[1] ),
+    .B(_068_),
+    .X(_069_));
+ sg13g2_and3_1 _219_ (.X(_070_),
+    .A(_036_),
+    .B(\step[2] ),
+    .C(\step[0] ));
+ sg13g2_a21o_2 _220_ (.A2(_058_),
+    .A1(_048_),
+    .B1(_070_),
+    .X(_071_));
+ sg13g2_nand3_1 _221_ (.B(net43),
+    .C(net44),
+    .A(net42),
+    .Y(_072_));
+ sg13g2_nand3_1 _222_ (.B(_058_),
+    .C(_072_),
+    .A(_048_),
+    .Y(_073_));
+ sg13g2_nand4_1 _223_ (.B(_061_),
+    .C(_071_),
+    .A(\step[0] ),
+    .Y(_074_),
+    .D(_073_));
+ sg13g2_a22oi_1 _224_ (.Y(_012_),
+    .B1(_069_),
+    .B2(_074_),
+    .A2(_066_),
+    .A1(_036_));
+ sg13g2_nand3_1 _225_ (.B(\step[2] ),
+    .C(\step[0] ),
+    .A(_036_),
+    .Y(_075_));
+ sg13g2_nand2_1 _226_ (.Y(_076_),
+    .A(_061_),
+    .B(_075_));
+ sg13g2_a21oi_1 _227_ (.A1(_048_),
+    .A2(_058_),
+    .Y(_077_),
+    .B1(_076_));
+ sg13g2_and4_1 _228_ (.A(_061_),
+    .B(_048_),
+    .C(_058_),
+    .D(_072_),
+    .X(_078_));
+ sg13g2_or2_1 _229_ (.X(_079_),
+    .B(_078_),
+    .A(_077_));
+ sg13g2_inv_1 _230_ (.Y(_080_),
+    .A(recalibrating));
+ sg13g2_or2_1 _231_ (.X(_081_),
+    .B(_060_),
+    .A(_080_));
+ sg13g2_nand2b_1 _232_ (.Y(_082_),
+    .B(\state[2] ),
+    .A_N(net115));
+ sg13g2_a21oi_1 _233_ (.A1(_081_),
+    .A2(_082_),
+    .Y(_083_),
+    .B1(net114));
+ sg13g2_nand2b_1 _234_ (.Y(_084_),
+    .B(\state[2] ),
+    .A_N(net114));
+ sg13g2_nor2b_1 _235_ (.A(recal_seen),
+    .B_N(recal_sampled),
+    .Y(_085_));
+ sg13g2_nor4_1 _236_ (.A(\state[0] ),
+    .B(recal_pending),
+    .C(_084_),
+    .D(_085_),
+    .Y(_086_));
+ sg13g2_nor3_1 _237_ (.A(\state[1] ),
+    .B(\step[0] ),
+    .C(_060_),
+    .Y(_087_));
+ sg13g2_nor3_1 _238_ (.A(ret_sampled),
+    .B(_086_),
+    .C(_087_),
+    .Y(_088_));
+ sg13g2_nand2_1 _239_ (.Y(_089_),
+    .A(_083_),
+    .B(_088_));
+ sg13g2_nand2_1 _240_ (.Y(_090_),
+    .A(net114),
+    .B(ret_sampled));
+ sg13g2_o21ai_1 _241_ (.B1(_090_),
+    .Y(_011_),
+    .A1(_079_),
+    .A2(_089_));
+ sg13g2_a21oi_1 _242_ (.A1(_071_),
+    .A2(_064_),
+    .Y(_091_),
+    .B1(net42));
+ sg13g2_nand2_1 _243_ (.Y(_092_),
+    .A(net43),
+    .B(net44));
+ sg13g2_and4_1 _244_ (.A(net42),
+    .B(_092_),
+    .C(_071_),
+    .D(_064_),
+    .X(_093_));
+ sg13g2_nor3_2 _245_ (.A(_033_),
+    .B(_091_),
+    .C(_093_),
+    .Y(_010_));
+ sg13g2_and2_1 _246_ (.A(net42),
+    .B(_068_),
+    .X(_094_));
+ sg13g2_a21oi_1 _247_ (.A1(_071_),
+    .A2(_094_),
+    .Y(_095_),
+    .B1(net43));
+ sg13g2_inv_1 _248_ (.Y(_096_),
+    .A(net44));
+ sg13g2_and3_1 _249_ (.X(_097_),
+    .A(net43),
+    .B(_096_),
+    .C(_094_));
+ sg13g2_a21oi_1 _250_ (.A1(_071_),
+    .A2(_097_),
+    .Y(_098_),
+    .B1(_033_));
+ sg13g2_nor2b_1 _251_ (.A(_095_),
+    .B_N(_098_),
+    .Y(_009_));
+ sg13g2_nor2_1 _252_ (.A(_077_),
+    .B(_078_),
+    .Y(_099_));
+ sg13g2_nand2b_1 _253_ (.Y(_100_),
+    .B(recalibrating),
+    .A_N(net114));
+ sg13g2_a21oi_1 _254_ (.A1(net115),
+    .A2(_100_),
+    .Y(_101_),
+    .B1(\state[2] ));
+ sg13g2_nor2b_1 _255_ (.A(_101_),
+    .B_N(_088_),
+    .Y(_102_));
+ sg13g2_nor2_1 _256_ (.A(\state[0] ),
+    .B(_088_),
+    .Y(_103_));
+ sg13g2_a21oi_1 _257_ (.A1(_099_),
+    .A2(_102_),
+    .Y(_008_),
+    .B1(_103_));
+ sg13g2_mux2_1 _258_ (.A0(net22),
+    .A1(\saved[0] ),
+    .S(net110),
+    .X(_007_));
+ sg13g2_mux2_1 _259_ (.A0(net29),
+    .A1(\saved[1] ),
+    .S(net111),
+    .X(_006_));
+ sg13g2_mux2_1 _260_ (.A0(net30),
+    .A1(\saved[2] ),
+    .S(_034_),
+    .X(_005_));
+ sg13g2_mux2_1 _261_ (.A0(net31),
+    .A1(\saved[3] ),
+    .S(net111),
+    .X(_004_));
+ sg13g2_mux2_1 _262_ (.A0(net32),
+    .A1(\saved[4] ),
+    .S(net110),
+    .X(_003_));
+ sg13g2_mux2_1 _263_ (.A0(net33),
     .A1(\saved[5] ),
-    .A2(net107));
- sg13g2_nand2_1 _281_ (.Y(_123_),
-    .A(net118),
-    .B(net17));
- sg13g2_o21ai_1 _282_ (.B1(_123_),
-    .Y(net62),
-    .A1(net117),
-    .A2(_122_));
- sg13g2_a21oi_1 _283_ (.A1(\saved[4] ),
-    .A2(net108),
-    .Y(_124_),
-    .B1(_099_));
- sg13g2_nand2_1 _284_ (.Y(_125_),
-    .A(net119),
-    .B(net16));
- sg13g2_o21ai_1 _285_ (.B1(_125_),
-    .Y(net61),
-    .A1(net118),
-    .A2(_124_));
- sg13g2_o21ai_1 _286_ (.B1(_104_),
-    .Y(_126_),
-    .A1(\saved[15] ),
-    .A2(net107));
- sg13g2_nand2_1 _287_ (.Y(_127_),
-    .A(net68),
-    .B(net12));
- sg13g2_o21ai_1 _288_ (.B1(_127_),
+    .S(net110),
+    .X(_002_));
+ sg13g2_mux2_1 _264_ (.A0(net34),
+    .A1(\saved[6] ),
+    .S(net110),
+    .X(_001_));
+ sg13g2_and2_1 _267_ (.A(net117),
+    .B(net2),
+    .X(net47));
+ sg13g2_and2_1 _268_ (.A(net117),
+    .B(net1),
+    .X(net46));
+ sg13g2_nor2_1 _269_ (.A(\state[2] ),
+    .B(_062_),
+    .Y(_106_));
+ sg13g2_nor2_1 _271_ (.A(_045_),
+    .B(_106_),
+    .Y(_108_));
+ sg13g2_a21oi_1 _272_ (.A1(\saved[14] ),
+    .A2(net113),
+    .Y(_109_),
+    .B1(_108_));
+ sg13g2_nand2_1 _274_ (.Y(_111_),
+    .A(net116),
+    .B(net11));
+ sg13g2_o21ai_1 _275_ (.B1(_111_),
     .Y(net57),
     .A1(net116),
-    .A2(_126_));
- sg13g2_o21ai_1 _289_ (.B1(_104_),
-    .Y(_128_),
-    .A1(\saved[3] ),
-    .A2(net107));
- sg13g2_nand2_1 _290_ (.Y(_129_),
-    .A(net118),
-    .B(net15));
- sg13g2_o21ai_1 _291_ (.B1(_129_),
-    .Y(net60),
-    .A1(net117),
-    .A2(_128_));
- sg13g2_a21oi_1 _292_ (.A1(\saved[2] ),
-    .A2(net108),
-    .Y(_130_),
-    .B1(_099_));
- sg13g2_nand2_1 _293_ (.Y(_131_),
-    .A(net115),
-    .B(net14));
- sg13g2_o21ai_1 _294_ (.B1(_131_),
-    .Y(net59),
-    .A1(net115),
-    .A2(_130_));
- sg13g2_o21ai_1 _295_ (.B1(_104_),
-    .Y(_132_),
-    .A1(\saved[1] ),
-    .A2(net107));
- sg13g2_nand2_1 _296_ (.Y(_133_),
-    .A(net115),
-    .B(net13));
- sg13g2_o21ai_1 _297_ (.B1(_133_),
-    .Y(net58),
-    .A1(net115),
-    .A2(_132_));
- sg13g2_a21oi_1 _298_ (.A1(\saved[0] ),
-    .A2(net108),
-    .Y(_134_),
-    .B1(_099_));
- sg13g2_nand2_1 _299_ (.Y(_135_),
+    .A2(_109_));
+ sg13g2_or2_1 _276_ (.X(_112_),
+    .B(_062_),
+    .A(\state[2] ));
+ sg13g2_nand2b_1 _278_ (.Y(_114_),
+    .B(_112_),
+    .A_N(_045_));
+ sg13g2_o21ai_1 _279_ (.B1(_114_),
+    .Y(_115_),
+    .A1(\saved[13] ),
+    .A2(net112));
+ sg13g2_nand2_1 _280_ (.Y(_116_),
     .A(net116),
-    .B(net6));
- sg13g2_o21ai_1 _300_ (.B1(_135_),
-    .Y(net51),
+    .B(net10));
+ sg13g2_o21ai_1 _281_ (.B1(_116_),
+    .Y(net56),
     .A1(net116),
-    .A2(_134_));
- sg13g2_inv_1 _301_ (.Y(_136_),
-    .A(net40));
- sg13g2_nand3_1 _302_ (.B(_035_),
-    .C(_064_),
-    .A(_082_),
-    .Y(_137_));
- sg13g2_o21ai_1 _303_ (.B1(_137_),
+    .A2(_115_));
+ sg13g2_a21oi_1 _282_ (.A1(\saved[12] ),
+    .A2(net113),
+    .Y(_117_),
+    .B1(_108_));
+ sg13g2_nand2_1 _283_ (.Y(_118_),
+    .A(net116),
+    .B(net9));
+ sg13g2_o21ai_1 _284_ (.B1(_118_),
+    .Y(net55),
+    .A1(net116),
+    .A2(_117_));
+ sg13g2_o21ai_1 _285_ (.B1(_114_),
+    .Y(_119_),
+    .A1(\saved[11] ),
+    .A2(net112));
+ sg13g2_nand2_1 _286_ (.Y(_120_),
+    .A(net119),
+    .B(net8));
+ sg13g2_o21ai_1 _287_ (.B1(_120_),
+    .Y(net54),
+    .A1(net118),
+    .A2(_119_));
+ sg13g2_a21oi_1 _289_ (.A1(\saved[10] ),
+    .A2(net113),
+    .Y(_122_),
+    .B1(_108_));
+ sg13g2_nand2_1 _290_ (.Y(_123_),
+    .A(net119),
+    .B(net7));
+ sg13g2_o21ai_1 _291_ (.B1(_123_),
+    .Y(net53),
+    .A1(net118),
+    .A2(_122_));
+ sg13g2_o21ai_1 _292_ (.B1(_114_),
+    .Y(_124_),
+    .A1(\saved[9] ),
+    .A2(net112));
+ sg13g2_nand2_1 _293_ (.Y(_125_),
+    .A(net120),
+    .B(net21));
+ sg13g2_o21ai_1 _294_ (.B1(_125_),
     .Y(net67),
-    .A1(_082_),
-    .A2(_136_));
- sg13g2_nor2_1 _304_ (.A(net114),
-    .B(_036_),
-    .Y(net49));
- sg13g2_inv_1 _305_ (.Y(_138_),
-    .A(net5));
- sg13g2_nor3_1 _306_ (.A(net114),
-    .B(\state[0] ),
-    .C(net112),
-    .Y(_139_));
- sg13g2_a21oi_1 _307_ (.A1(net115),
-    .A2(_138_),
-    .Y(net50),
-    .B1(_139_));
- sg13g2_and2_1 _308_ (.A(net68),
+    .A1(net120),
+    .A2(_124_));
+ sg13g2_a21oi_1 _295_ (.A1(\saved[8] ),
+    .A2(net113),
+    .Y(_126_),
+    .B1(_108_));
+ sg13g2_nand2_1 _296_ (.Y(_127_),
+    .A(net119),
+    .B(net20));
+ sg13g2_o21ai_1 _297_ (.B1(_127_),
+    .Y(net66),
+    .A1(net118),
+    .A2(_126_));
+ sg13g2_o21ai_1 _298_ (.B1(_114_),
+    .Y(_128_),
+    .A1(\saved[7] ),
+    .A2(net112));
+ sg13g2_nand2_1 _299_ (.Y(_129_),
+    .A(net120),
+    .B(net19));
+ sg13g2_o21ai_1 _300_ (.B1(_129_),
+    .Y(net65),
+    .A1(net120),
+    .A2(_128_));
+ sg13g2_a21oi_1 _301_ (.A1(\saved[6] ),
+    .A2(net113),
+    .Y(_130_),
+    .B1(_108_));
+ sg13g2_nand2_1 _303_ (.Y(_132_),
+    .A(net121),
+    .B(net18));
+ sg13g2_o21ai_1 _304_ (.B1(_132_),
+    .Y(net64),
+    .A1(net121),
+    .A2(_130_));
+ sg13g2_o21ai_1 _305_ (.B1(_114_),
+    .Y(_133_),
+    .A1(\saved[5] ),
+    .A2(net112));
+ sg13g2_nand2_1 _306_ (.Y(_134_),
+    .A(net121),
+    .B(net17));
+ sg13g2_o21ai_1 _307_ (.B1(_134_),
+    .Y(net63),
+    .A1(net121),
+    .A2(_133_));
+ sg13g2_a21oi_1 _308_ (.A1(\saved[4] ),
+    .A2(net113),
+    .Y(_135_),
+    .B1(_108_));
+ sg13g2_nand2_1 _309_ (.Y(_136_),
+    .A(net121),
+    .B(net16));
+ sg13g2_o21ai_1 _310_ (.B1(_136_),
+    .Y(net62),
+    .A1(net118),
+    .A2(_135_));
+ sg13g2_o21ai_1 _311_ (.B1(_114_),
+    .Y(_137_),
+    .A1(\saved[3] ),
+    .A2(net112));
+ sg13g2_nand2_1 _312_ (.Y(_138_),
+    .A(net119),
+    .B(net15));
+ sg13g2_o21ai_1 _313_ (.B1(_138_),
+    .Y(net61),
+    .A1(net121),
+    .A2(_137_));
+ sg13g2_and2_1 _314_ (.A(net117),
     .B(net4),
-    .X(net48));
- sg13g2_inv_1 _309__124 (.Y(net124),
-    .A(clknet_3_4__leaf_clk));
- sg13g2_inv_1 _309__125 (.Y(net125),
-    .A(clknet_3_4__leaf_clk));
- sg13g2_inv_1 _309__126 (.Y(net126),
-    .A(clknet_3_4__leaf_clk));
- sg13g2_inv_1 _309__127 (.Y(net127),
-    .A(clknet_3_7__leaf_clk));
- sg13g2_inv_1 _309__128 (.Y(net128),
-    .A(clknet_3_6__leaf_clk));
- sg13g2_inv_1 _309__129 (.Y(net129),
-    .A(clknet_3_7__leaf_clk));
- sg13g2_inv_1 _309__130 (.Y(net130),
-    .A(clknet_3_0__leaf_clk));
- sg13g2_inv_1 _309__131 (.Y(net131),
-    .A(clknet_3_0__leaf_clk));
- sg13g2_inv_1 _309__132 (.Y(net132),
-    .A(clknet_3_1__leaf_clk));
- sg13g2_inv_1 _309__133 (.Y(net133),
-    .A(clknet_3_2__leaf_clk));
- sg13g2_inv_1 _309__134 (.Y(net134),
-    .A(clknet_3_1__leaf_clk));
- sg13g2_inv_1 _309__135 (.Y(net135),
-    .A(clknet_3_2__leaf_clk));
- sg13g2_inv_1 _309__136 (.Y(net136),
-    .A(clknet_3_0__leaf_clk));
- sg13g2_inv_1 _309__137 (.Y(net137),
-    .A(clknet_3_3__leaf_clk));
- sg13g2_inv_1 _309__138 (.Y(net138),
-    .A(clknet_3_1__leaf_clk));
- sg13g2_inv_1 _309__139 (.Y(net139),
-    .A(clknet_3_6__leaf_clk));
- sg13g2_inv_1 _309__140 (.Y(net140),
-    .A(clknet_3_2__leaf_clk));
- sg13g2_inv_1 _309__141 (.Y(net141),
-    .A(clknet_3_0__leaf_clk));
- sg13g2_inv_1 _309__142 (.Y(net142),
-    .A(clknet_3_3__leaf_clk));
- sg13g2_inv_1 _309__143 (.Y(net143),
-    .A(clknet_3_1__leaf_clk));
- sg13g2_inv_1 _309__144 (.Y(net144),
-    .A(clknet_3_2__leaf_clk));
- sg13g2_inv_1 _309__145 (.Y(net145),
-    .A(clknet_3_3__leaf_clk));
- sg13g2_inv_1 _309__146 (.Y(net146),
-    .A(clknet_3_6__leaf_clk));
- sg13g2_inv_1 _309__147 (.Y(net147),
-    .A(clknet_3_5__leaf_clk));
- sg13g2_inv_1 _309__148 (.Y(net148),
-    .A(clknet_3_6__leaf_clk));
- sg13g2_inv_1 _309__149 (.Y(net149),
-    .A(clknet_3_5__leaf_clk));
- sg13g2_inv_1 _309__150 (.Y(net150),
-    .A(clknet_3_4__leaf_clk));
- sg13g2_inv_1 _309__151 (.Y(net151),
-    .A(clknet_3_5__leaf_clk));
- sg13g2_inv_1 _309__152 (.Y(net152),
-    .A(clknet_3_5__leaf_clk));
- sg13g2_mux2_1 _310_ (.A0(\saved[15] ),
-    .A1(net28),
-    .S(net109),
-    .X(_028_));
- sg13g2_inv_1 _311_ (.Y(_140_),
-    .A(recalibrating));
- sg13g2_nand2_1 _312_ (.Y(_141_),
-    .A(recalibrating),
-    .B(_032_));
- sg13g2_a22oi_1 _313_ (.Y(_027_),
-    .B1(_141_),
-    .B2(net113),
-    .A2(_092_),
-    .A1(_140_));
- sg13g2_nand3_1 _314_ (.B(net43),
-    .C(net41),
-    .A(net42),
-    .Y(_142_));
- sg13g2_mux2_1 _315_ (.A0(\step[1] ),
-    .A1(_142_),
-    .S(_073_),
-    .X(_143_));
- sg13g2_a21oi_1 _316_ (.A1(net113),
-    .A2(_064_),
-    .Y(_144_),
-    .B1(net111));
- sg13g2_o21ai_1 _317_ (.B1(_144_),
-    .Y(_145_),
-    .A1(_079_),
+    .X(net49));
+ sg13g2_a21oi_1 _315_ (.A1(\saved[2] ),
+    .A2(net113),
+    .Y(_139_),
+    .B1(_108_));
+ sg13g2_nand2_1 _316_ (.Y(_140_),
+    .A(net119),
+    .B(net14));
+ sg13g2_o21ai_1 _317_ (.B1(_140_),
+    .Y(net60),
+    .A1(net118),
+    .A2(_139_));
+ sg13g2_o21ai_1 _318_ (.B1(_114_),
+    .Y(_141_),
+    .A1(\saved[1] ),
+    .A2(net112));
+ sg13g2_nand2_1 _319_ (.Y(_142_),
+    .A(net120),
+    .B(net13));
+ sg13g2_o21ai_1 _320_ (.B1(_142_),
+    .Y(net59),
+    .A1(net120),
+    .A2(_141_));
+ sg13g2_a21oi_1 _321_ (.A1(\saved[0] ),
+    .A2(net113),
+    .Y(_143_),
+    .B1(_108_));
+ sg13g2_nand2_1 _322_ (.Y(_144_),
+    .A(net69),
+    .B(net6));
+ sg13g2_o21ai_1 _323_ (.B1(_144_),
+    .Y(net52),
+    .A1(net116),
     .A2(_143_));
- sg13g2_nor2_1 _318_ (.A(_079_),
-    .B(_074_),
-    .Y(_146_));
- sg13g2_a21o_1 _319_ (.A2(_145_),
-    .A1(\step[2] ),
-    .B1(_146_),
-    .X(_026_));
- sg13g2_mux2_2 _320_ (.A0(_142_),
-    .A1(_050_),
-    .S(_075_),
-    .X(_147_));
- sg13g2_nor2_1 _321_ (.A(net112),
-    .B(net111),
+ sg13g2_nor3_1 _324_ (.A(\state[1] ),
+    .B(net122),
+    .C(_060_),
+    .Y(net50));
+ sg13g2_o21ai_1 _325_ (.B1(_114_),
+    .Y(_145_),
+    .A1(\saved[15] ),
+    .A2(net112));
+ sg13g2_nand2_1 _326_ (.Y(_146_),
+    .A(net120),
+    .B(net12));
+ sg13g2_o21ai_1 _327_ (.B1(_146_),
+    .Y(net58),
+    .A1(net120),
+    .A2(_145_));
+ sg13g2_nor3_1 _328_ (.A(\state[1] ),
+    .B(\state[0] ),
+    .C(net122),
+    .Y(_147_));
+ sg13g2_nor2b_1 _329_ (.A(net5),
+    .B_N(net122),
     .Y(_148_));
- sg13g2_inv_1 _322_ (.Y(_149_),
-    .A(_049_));
- sg13g2_o21ai_1 _323_ (.B1(_149_),
-    .Y(_150_),
-    .A1(\step[0] ),
-    .A2(_148_));
- sg13g2_a21oi_1 _324_ (.A1(_144_),
-    .A2(_147_),
-    .Y(_025_),
+ sg13g2_nor3_1 _330_ (.A(net39),
+    .B(_147_),
+    .C(_148_),
+    .Y(net51));
+ sg13g2_inv_1 _331_ (.Y(_149_),
+    .A(net41));
+ sg13g2_nor3_1 _332_ (.A(net122),
+    .B(_087_),
+    .C(_106_),
+    .Y(_150_));
+ sg13g2_a21oi_1 _333_ (.A1(net117),
+    .A2(_149_),
+    .Y(net68),
     .B1(_150_));
- sg13g2_nor2b_1 _325_ (.A(net112),
-    .B_N(net113),
-    .Y(_151_));
- sg13g2_inv_1 _326_ (.Y(_152_),
-    .A(recal_seen));
- sg13g2_a21oi_1 _327_ (.A1(_152_),
-    .A2(recal_sampled),
+ sg13g2_inv_1 _334__128 (.Y(net127),
+    .A(clknet_3_6__leaf_clk));
+ sg13g2_inv_1 _334__129 (.Y(net128),
+    .A(clknet_3_3__leaf_clk));
+ sg13g2_inv_1 _334__130 (.Y(net129),
+    .A(clknet_3_2__leaf_clk));
+ sg13g2_inv_1 _334__131 (.Y(net130),
+    .A(clknet_3_3__leaf_clk));
+ sg13g2_inv_1 _334__132 (.Y(net131),
+    .A(clknet_3_1__leaf_clk));
+ sg13g2_inv_1 _334__133 (.Y(net132),
+    .A(clknet_3_2__leaf_clk));
+ sg13g2_inv_1 _334__134 (.Y(net133),
+    .A(clknet_3_7__leaf_clk));
+ sg13g2_inv_1 _334__135 (.Y(net134),
+    .A(clknet_3_3__leaf_clk));
+ sg13g2_inv_1 _334__136 (.Y(net135),
+    .A(clknet_3_7__leaf_clk));
+ sg13g2_inv_1 _334__137 (.Y(net136),
+    .A(clknet_3_4__leaf_clk));
+ sg13g2_inv_1 _334__138 (.Y(net137),
+    .A(clknet_3_5__leaf_clk));
+ sg13g2_inv_1 _334__139 (.Y(net138),
+    .A(clknet_3_4__leaf_clk));
+ sg13g2_inv_1 _334__140 (.Y(net139),
+    .A(clknet_3_7__leaf_clk));
+ sg13g2_inv_1 _334__141 (.Y(net140),
+    .A(clknet_3_4__leaf_clk));
+ sg13g2_inv_1 _334__142 (.Y(net141),
+    .A(clknet_3_7__leaf_clk));
+ sg13g2_inv_1 _334__143 (.Y(net142),
+    .A(clknet_3_6__leaf_clk));
+ sg13g2_inv_1 _334__144 (.Y(net143),
+    .A(clknet_3_5__leaf_clk));
+ sg13g2_inv_1 _334__145 (.Y(net144),
+    .A(clknet_3_1__leaf_clk));
+ sg13g2_inv_1 _334__146 (.Y(net145),
+    .A(clknet_3_5__leaf_clk));
+ sg13g2_inv_1 _334__147 (.Y(net146),
+    .A(clknet_3_4__leaf_clk));
+ sg13g2_inv_1 _334__148 (.Y(net147),
+    .A(clknet_3_6__leaf_clk));
+ sg13g2_inv_1 _334__149 (.Y(net148),
+    .A(clknet_3_5__leaf_clk));
+ sg13g2_inv_1 _334__150 (.Y(net149),
+    .A(clknet_3_1__leaf_clk));
+ sg13g2_inv_1 _334__151 (.Y(net150),
+    .A(clknet_3_0__leaf_clk));
+ sg13g2_inv_1 _334__152 (.Y(net151),
+    .A(clknet_3_0__leaf_clk));
+ sg13g2_inv_1 _334__153 (.Y(net152),
+    .A(clknet_3_1__leaf_clk));
+ sg13g2_inv_1 _334__154 (.Y(net153),
+    .A(clknet_3_6__leaf_clk));
+ sg13g2_inv_1 _334__155 (.Y(net154),
+    .A(clknet_3_2__leaf_clk));
+ sg13g2_inv_1 _334__156 (.Y(net155),
+    .A(clknet_3_2__leaf_clk));
+ sg13g2_inv_1 _334__157 (.Y(net156),
+    .A(clknet_3_3__leaf_clk));
+ sg13g2_mux2_1 _335_ (.A0(net35),
+    .A1(\saved[7] ),
+    .S(net111),
+    .X(_029_));
+ sg13g2_mux2_1 _336_ (.A0(net36),
+    .A1(\saved[8] ),
+    .S(net111),
+    .X(_028_));
+ sg13g2_mux2_1 _337_ (.A0(net37),
+    .A1(\saved[9] ),
+    .S(net111),
+    .X(_027_));
+ sg13g2_mux2_1 _338_ (.A0(net23),
+    .A1(\saved[10] ),
+    .S(net111),
+    .X(_026_));
+ sg13g2_inv_1 _339_ (.Y(_151_),
+    .A(ret_sampled));
+ sg13g2_nor2_1 _340_ (.A(\state[0] ),
+    .B(_084_),
+    .Y(_152_));
+ sg13g2_a21oi_1 _341_ (.A1(_152_),
+    .A2(_085_),
     .Y(_153_),
-    .B1(_090_));
- sg13g2_nor2_1 _328_ (.A(\state[0] ),
-    .B(_153_),
-    .Y(_154_));
- sg13g2_a221oi_1 _329_ (.B2(_151_),
-    .C1(_154_),
-    .B1(_086_),
-    .A1(\state[0] ),
-    .Y(_024_),
-    .A2(net111));
- sg13g2_a21o_1 _330_ (.A2(_086_),
-    .A1(_148_),
-    .B1(_049_),
-    .X(_023_));
- sg13g2_nand2_1 _331_ (.Y(_155_),
-    .A(recalibrating),
-    .B(_077_));
- sg13g2_nand2b_1 _332_ (.Y(_156_),
-    .B(_091_),
-    .A_N(net113));
- sg13g2_o21ai_1 _333_ (.B1(_156_),
-    .Y(_022_),
-    .A1(_147_),
-    .A2(_155_));
- sg13g2_and3_1 _334_ (.X(_157_),
-    .A(_077_),
-    .B(_050_),
-    .C(_075_));
- sg13g2_nand2_1 _335_ (.Y(_158_),
-    .A(_077_),
-    .B(_065_));
- sg13g2_o21ai_1 _336_ (.B1(_144_),
-    .Y(_159_),
+    .B1(net157));
+ sg13g2_a21oi_1 _342_ (.A1(_151_),
+    .A2(_152_),
+    .Y(_025_),
+    .B1(_153_));
+ sg13g2_mux2_1 _343_ (.A0(net28),
+    .A1(\saved[15] ),
+    .S(net111),
+    .X(_024_));
+ sg13g2_o21ai_1 _344_ (.B1(_151_),
+    .Y(_154_),
+    .A1(recal_pending),
+    .A2(_085_));
+ sg13g2_a21oi_1 _345_ (.A1(_151_),
+    .A2(_106_),
+    .Y(_155_),
+    .B1(_080_));
+ sg13g2_nor2_1 _346_ (.A(_152_),
+    .B(_155_),
+    .Y(_156_));
+ sg13g2_a21oi_1 _347_ (.A1(_080_),
+    .A2(_154_),
+    .Y(_023_),
+    .B1(_156_));
+ sg13g2_nand3_1 _348_ (.B(_059_),
+    .C(_065_),
+    .A(\step[1] ),
+    .Y(_157_));
+ sg13g2_and2_1 _349_ (.A(\step[2] ),
+    .B(_068_),
+    .X(_158_));
+ sg13g2_a22oi_1 _350_ (.Y(_022_),
+    .B1(_158_),
+    .B2(_074_),
+    .A2(_157_),
+    .A1(_037_));
+ sg13g2_nand2_1 _351_ (.Y(_159_),
+    .A(_071_),
+    .B(_073_));
+ sg13g2_inv_1 _352_ (.Y(_160_),
+    .A(_033_));
+ sg13g2_o21ai_1 _353_ (.B1(_160_),
+    .Y(_161_),
+    .A1(\step[0] ),
+    .A2(_063_));
+ sg13g2_a21oi_1 _354_ (.A1(_159_),
+    .A2(_064_),
+    .Y(_021_),
+    .B1(_161_));
+ sg13g2_a21oi_1 _355_ (.A1(_080_),
+    .A2(_061_),
+    .Y(_162_),
+    .B1(_106_));
+ sg13g2_nor2_1 _356_ (.A(\state[2] ),
+    .B(_088_),
+    .Y(_163_));
+ sg13g2_a221oi_1 _357_ (.B2(_162_),
+    .C1(_163_),
+    .B1(_088_),
+    .A1(_061_),
+    .Y(_020_),
+    .A2(_159_));
+ sg13g2_and3_1 _358_ (.X(_164_),
+    .A(net42),
+    .B(net43),
+    .C(net44));
+ sg13g2_a21oi_1 _359_ (.A1(_164_),
+    .A2(_065_),
+    .Y(_165_),
+    .B1(net45));
+ sg13g2_nand2_1 _360_ (.Y(_166_),
+    .A(_061_),
+    .B(_064_));
+ sg13g2_o21ai_1 _361_ (.B1(net158),
+    .Y(_167_),
     .A1(_075_),
-    .A2(_158_));
- sg13g2_mux2_2 _337_ (.A0(_157_),
-    .A1(_159_),
-    .S(\step[1] ),
-    .X(_021_));
- sg13g2_nor2_1 _338_ (.A(net41),
-    .B(_036_),
-    .Y(_160_));
- sg13g2_mux2_2 _339_ (.A0(net41),
-    .A1(_160_),
-    .S(_068_),
-    .X(_020_));
- sg13g2_mux2_1 _340_ (.A0(\saved[0] ),
-    .A1(net22),
-    .S(net109),
-    .X(_019_));
- sg13g2_mux2_1 _341_ (.A0(\saved[1] ),
-    .A1(net29),
-    .S(net109),
-    .X(_018_));
- sg13g2_mux2_1 _342_ (.A0(\saved[2] ),
-    .A1(net30),
-    .S(net109),
+    .A2(_166_));
+ sg13g2_o21ai_1 _362_ (.B1(_167_),
+    .Y(_019_),
+    .A1(_059_),
+    .A2(_165_));
+ sg13g2_nand3b_1 _363_ (.B(recalibrating),
+    .C(net115),
+    .Y(_168_),
+    .A_N(net122));
+ sg13g2_o21ai_1 _364_ (.B1(_168_),
+    .Y(_169_),
+    .A1(_082_),
+    .A2(_154_));
+ sg13g2_nand2b_1 _365_ (.Y(_170_),
+    .B(_169_),
+    .A_N(net114));
+ sg13g2_o21ai_1 _366_ (.B1(_060_),
+    .Y(_171_),
+    .A1(net115),
+    .A2(_084_));
+ sg13g2_nand3_1 _367_ (.B(_170_),
+    .C(_171_),
+    .A(_088_),
+    .Y(_172_));
+ sg13g2_nand2_1 _368_ (.Y(_173_),
+    .A(net122),
+    .B(_170_));
+ sg13g2_o21ai_1 _369_ (.B1(_173_),
+    .Y(_018_),
+    .A1(_079_),
+    .A2(_172_));
+ sg13g2_nand2_1 _370_ (.Y(_174_),
+    .A(net43),
+    .B(_094_));
+ sg13g2_o21ai_1 _371_ (.B1(_096_),
+    .Y(_175_),
+    .A1(_077_),
+    .A2(_174_));
+ sg13g2_and2_1 _372_ (.A(_160_),
+    .B(_175_),
     .X(_017_));
- sg13g2_mux2_1 _343_ (.A0(\saved[3] ),
-    .A1(net31),
-    .S(net110),
+ sg13g2_mux2_1 _373_ (.A0(net24),
+    .A1(\saved[11] ),
+    .S(net111),
     .X(_016_));
- sg13g2_and2_1 _344_ (.A(net119),
-    .B(net2),
-    .X(net46));
- sg13g2_dfrbpq_1 \acode[0]$_DFFE_NN0P_  (.RESET_B(net123),
-    .D(_020_),
-    .Q(net41),
-    .CLK(net152));
- sg13g2_dfrbpq_1 \acode[1]$_DFFE_NN0P_  (.RESET_B(net123),
-    .D(_004_),
+ sg13g2_and2_1 _374_ (.A(net117),
+    .B(net3),
+    .X(net48));
+ sg13g2_dfrbpq_1 \acode[0]$_DFFE_NN0P_  (.RESET_B(net124),
+    .D(_010_),
     .Q(net42),
-    .CLK(net151));
- sg13g2_dfrbpq_1 \acode[2]$_DFFE_NN0P_  (.RESET_B(net123),
-    .D(_001_),
+    .CLK(net156));
+ sg13g2_dfrbpq_1 \acode[1]$_DFFE_NN0P_  (.RESET_B(net125),
+    .D(_009_),
     .Q(net43),
-    .CLK(net150));
- sg13g2_dfrbpq_1 \cal_fail$_DFFE_NN0P_  (.RESET_B(net123),
-    .D(_003_),
+    .CLK(net155));
+ sg13g2_dfrbpq_1 \acode[2]$_DFFE_NN0P_  (.RESET_B(net125),
+    .D(_017_),
     .Q(net44),
-    .CLK(net149));
+    .CLK(net154));
+ sg13g2_dfrbpq_1 \cal_fail$_DFFE_NN0P_  (.RESET_B(net124),
+    .D(_019_),
+    .Q(net45),
+    .CLK(net153));
  sg13g2_buf_4 clkbuf_0_clk (.X(clknet_0_clk),
     .A(clk));
  sg13g2_buf_4 clkbuf_3_0__f_clk (.X(clknet_3_0__leaf_clk),
@@ -1038,10 +1126,17 @@ module sram_cal_ctrl (cal_fail,
     .A(clknet_0_clk));
  sg13g2_buf_4 clkbuf_3_7__f_clk (.X(clknet_3_7__leaf_clk),
     .A(clknet_0_clk));
- sg13g2_inv_1 clkload0 (.A(clknet_3_3__leaf_clk));
- sg13g2_inv_1 clkload1 (.A(clknet_3_7__leaf_clk));
- sg13g2_dlygate4sd3_1 hold153 (.A(net44),
-    .X(net153));
+ sg13g2_buf_1 clkload0 (.A(clknet_3_1__leaf_clk));
+ sg13g2_buf_1 clkload1 (.A(clknet_3_2__leaf_clk));
+ sg13g2_buf_1 clkload2 (.A(clknet_3_3__leaf_clk));
+ sg13g2_buf_1 clkload3 (.A(clknet_3_4__leaf_clk));
+ sg13g2_buf_1 clkload4 (.A(clknet_3_5__leaf_clk));
+ sg13g2_buf_1 clkload5 (.A(clknet_3_6__leaf_clk));
+ sg13g2_buf_1 clkload6 (.A(clknet_3_7__leaf_clk));
+ sg13g2_dlygate4sd3_1 hold158 (.A(recal_pending),
+    .X(net157));
+ sg13g2_dlygate4sd3_1 hold159 (.A(net45),
+    .X(net158));
  sg13g2_buf_1 input1 (.A(a[0]),
     .X(net1));
  sg13g2_buf_1 input10 (.A(d[13]),
@@ -1106,12 +1201,14 @@ module sram_cal_ctrl (cal_fail,
     .X(net37));
  sg13g2_buf_1 input38 (.A(recal),
     .X(net38));
- sg13g2_buf_1 input39 (.A(rst_n),
+ sg13g2_buf_1 input39 (.A(ret),
     .X(net39));
  sg13g2_buf_1 input4 (.A(a[3]),
     .X(net4));
- sg13g2_buf_1 input40 (.A(we),
+ sg13g2_buf_1 input40 (.A(rst_n),
     .X(net40));
+ sg13g2_buf_1 input41 (.A(we),
+    .X(net41));
  sg13g2_buf_1 input5 (.A(ce),
     .X(net5));
  sg13g2_buf_1 input6 (.A(d[0]),
@@ -1122,198 +1219,208 @@ module sram_cal_ctrl (cal_fail,
     .X(net8));
  sg13g2_buf_1 input9 (.A(d[12]),
     .X(net9));
- sg13g2_buf_1 output41 (.A(net41),
-    .X(acode[0]));
  sg13g2_buf_1 output42 (.A(net42),
-    .X(acode[1]));
+    .X(acode[0]));
  sg13g2_buf_1 output43 (.A(net43),
-    .X(acode[2]));
+    .X(acode[1]));
  sg13g2_buf_1 output44 (.A(net44),
-    .X(cal_fail));
+    .X(acode[2]));
  sg13g2_buf_1 output45 (.A(net45),
-    .X(core_a[0]));
+    .X(cal_fail));
  sg13g2_buf_1 output46 (.A(net46),
-    .X(core_a[1]));
+    .X(core_a[0]));
  sg13g2_buf_1 output47 (.A(net47),
-    .X(core_a[2]));
+    .X(core_a[1]));
  sg13g2_buf_1 output48 (.A(net48),
-    .X(core_a[3]));
+    .X(core_a[2]));
  sg13g2_buf_1 output49 (.A(net49),
-    .X(core_cal));
+    .X(core_a[3]));
  sg13g2_buf_1 output50 (.A(net50),
-    .X(core_ce));
+    .X(core_cal));
  sg13g2_buf_1 output51 (.A(net51),
-    .X(core_d[0]));
+    .X(core_ce));
  sg13g2_buf_1 output52 (.A(net52),
-    .X(core_d[10]));
+    .X(core_d[0]));
  sg13g2_buf_1 output53 (.A(net53),
-    .X(core_d[11]));
+    .X(core_d[10]));
  sg13g2_buf_1 output54 (.A(net54),
-    .X(core_d[12]));
+    .X(core_d[11]));
  sg13g2_buf_1 output55 (.A(net55),
-    .X(core_d[13]));
+    .X(core_d[12]));
  sg13g2_buf_1 output56 (.A(net56),
-    .X(core_d[14]));
+    .X(core_d[13]));
  sg13g2_buf_1 output57 (.A(net57),
-    .X(core_d[15]));
+    .X(core_d[14]));
  sg13g2_buf_1 output58 (.A(net58),
-    .X(core_d[1]));
+    .X(core_d[15]));
  sg13g2_buf_1 output59 (.A(net59),
-    .X(core_d[2]));
+    .X(core_d[1]));
  sg13g2_buf_1 output60 (.A(net60),
-    .X(core_d[3]));
+    .X(core_d[2]));
  sg13g2_buf_1 output61 (.A(net61),
-    .X(core_d[4]));
+    .X(core_d[3]));
  sg13g2_buf_1 output62 (.A(net62),
-    .X(core_d[5]));
+    .X(core_d[4]));
  sg13g2_buf_1 output63 (.A(net63),
-    .X(core_d[6]));
+    .X(core_d[5]));
  sg13g2_buf_1 output64 (.A(net64),
-    .X(core_d[7]));
+    .X(core_d[6]));
  sg13g2_buf_1 output65 (.A(net65),
-    .X(core_d[8]));
+    .X(core_d[7]));
  sg13g2_buf_1 output66 (.A(net66),
-    .X(core_d[9]));
+    .X(core_d[8]));
  sg13g2_buf_1 output67 (.A(net67),
+    .X(core_d[9]));
+ sg13g2_buf_1 output68 (.A(net39),
+    .X(core_ret));
+ sg13g2_buf_1 output69 (.A(net68),
     .X(core_we));
- sg13g2_buf_1 output68 (.A(net115),
+ sg13g2_buf_1 output70 (.A(net117),
     .X(ready));
- sg13g2_buf_1 place107 (.A(_103_),
-    .X(net107));
- sg13g2_buf_1 place108 (.A(_097_),
-    .X(net108));
- sg13g2_buf_1 place109 (.A(_033_),
-    .X(net109));
- sg13g2_buf_1 place110 (.A(_033_),
+ sg13g2_buf_1 place111 (.A(_034_),
     .X(net110));
- sg13g2_buf_1 place111 (.A(\state[2] ),
+ sg13g2_buf_1 place112 (.A(_034_),
     .X(net111));
- sg13g2_buf_1 place112 (.A(\state[1] ),
+ sg13g2_buf_1 place113 (.A(_112_),
     .X(net112));
- sg13g2_buf_1 place113 (.A(\state[0] ),
+ sg13g2_buf_1 place114 (.A(_106_),
     .X(net113));
- sg13g2_buf_1 place114 (.A(net68),
+ sg13g2_buf_1 place115 (.A(\state[1] ),
     .X(net114));
- sg13g2_buf_1 place115 (.A(net68),
+ sg13g2_buf_1 place116 (.A(\state[0] ),
     .X(net115));
- sg13g2_buf_1 place116 (.A(net68),
+ sg13g2_buf_1 place117 (.A(net117),
     .X(net116));
- sg13g2_buf_1 place117 (.A(net118),
+ sg13g2_buf_1 place118 (.A(net69),
     .X(net117));
- sg13g2_buf_1 place118 (.A(net119),
+ sg13g2_buf_1 place119 (.A(net119),
     .X(net118));
- sg13g2_buf_1 place119 (.A(net68),
+ sg13g2_buf_1 place120 (.A(net121),
     .X(net119));
- sg13g2_buf_1 place120 (.A(net122),
+ sg13g2_buf_1 place121 (.A(net121),
     .X(net120));
- sg13g2_buf_1 place121 (.A(net122),
+ sg13g2_buf_1 place122 (.A(net69),
     .X(net121));
- sg13g2_buf_1 place122 (.A(net39),
+ sg13g2_buf_1 place123 (.A(net69),
     .X(net122));
- sg13g2_buf_1 place123 (.A(net39),
+ sg13g2_buf_1 place124 (.A(net124),
     .X(net123));
- sg13g2_dfrbpq_1 \ready$_DFFE_NN0P_  (.RESET_B(net122),
-    .D(_002_),
-    .Q(net68),
-    .CLK(net148));
- sg13g2_dfrbpq_1 \recal_sampled$_DFF_PN0_  (.RESET_B(net39),
+ sg13g2_buf_1 place125 (.A(net126),
+    .X(net124));
+ sg13g2_buf_1 place126 (.A(net126),
+    .X(net125));
+ sg13g2_buf_1 place127 (.A(net40),
+    .X(net126));
+ sg13g2_dfrbpq_1 \ready$_DFFE_NN0P_  (.RESET_B(net125),
+    .D(_018_),
+    .Q(net69),
+    .CLK(net152));
+ sg13g2_dfrbpq_1 \recal_pending$_DFFE_NN0P_  (.RESET_B(net40),
+    .D(_025_),
+    .Q(recal_pending),
+    .CLK(net151));
+ sg13g2_dfrbpq_1 \recal_sampled$_DFF_PN0_  (.RESET_B(net40),
     .D(net38),
     .Q(recal_sampled),
-    .CLK(clknet_3_7__leaf_clk));
- sg13g2_dfrbpq_1 \recal_seen$_DFF_NN0_  (.RESET_B(net123),
+    .CLK(clknet_3_0__leaf_clk));
+ sg13g2_dfrbpq_1 \recal_seen$_DFF_NN0_  (.RESET_B(net40),
     .D(recal_sampled),
     .Q(recal_seen),
-    .CLK(net147));
- sg13g2_dfrbpq_1 \recalibrating$_DFFE_NN0P_  (.RESET_B(net122),
-    .D(_027_),
-    .Q(recalibrating),
-    .CLK(net146));
- sg13g2_dfrbpq_1 \saved[0]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_019_),
-    .Q(\saved[0] ),
-    .CLK(net145));
- sg13g2_dfrbpq_1 \saved[10]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_009_),
-    .Q(\saved[10] ),
-    .CLK(net144));
- sg13g2_dfrbpq_1 \saved[11]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_008_),
-    .Q(\saved[11] ),
-    .CLK(net143));
- sg13g2_dfrbpq_1 \saved[12]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_007_),
-    .Q(\saved[12] ),
-    .CLK(net142));
- sg13g2_dfrbpq_1 \saved[13]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_006_),
-    .Q(\saved[13] ),
-    .CLK(net141));
- sg13g2_dfrbpq_1 \saved[14]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_005_),
-    .Q(\saved[14] ),
-    .CLK(net140));
- sg13g2_dfrbpq_1 \saved[15]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_028_),
-    .Q(\saved[15] ),
-    .CLK(net139));
- sg13g2_dfrbpq_1 \saved[1]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_018_),
-    .Q(\saved[1] ),
-    .CLK(net138));
- sg13g2_dfrbpq_1 \saved[2]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_017_),
-    .Q(\saved[2] ),
-    .CLK(net137));
- sg13g2_dfrbpq_1 \saved[3]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_016_),
-    .Q(\saved[3] ),
-    .CLK(net136));
- sg13g2_dfrbpq_1 \saved[4]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_015_),
-    .Q(\saved[4] ),
-    .CLK(net135));
- sg13g2_dfrbpq_1 \saved[5]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_014_),
-    .Q(\saved[5] ),
-    .CLK(net134));
- sg13g2_dfrbpq_1 \saved[6]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_013_),
-    .Q(\saved[6] ),
-    .CLK(net133));
- sg13g2_dfrbpq_1 \saved[7]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_012_),
-    .Q(\saved[7] ),
-    .CLK(net132));
- sg13g2_dfrbpq_1 \saved[8]$_DFFE_NN0P_  (.RESET_B(net121),
-    .D(_011_),
-    .Q(\saved[8] ),
-    .CLK(net131));
- sg13g2_dfrbpq_1 \saved[9]$_DFFE_NN0P_  (.RESET_B(net120),
-    .D(_010_),
-    .Q(\saved[9] ),
-    .CLK(net130));
- sg13g2_dfrbpq_1 \state[0]$_DFFE_NN0P_  (.RESET_B(net39),
+    .CLK(net150));
+ sg13g2_dfrbpq_1 \recalibrating$_DFFE_NN0P_  (.RESET_B(net125),
     .D(_023_),
-    .Q(\state[0] ),
-    .CLK(net129));
- sg13g2_dfrbpq_1 \state[1]$_DFFE_NN0P_  (.RESET_B(net122),
-    .D(_022_),
-    .Q(\state[1] ),
-    .CLK(net128));
- sg13g2_dfrbpq_1 \state[2]$_DFFE_NN0P_  (.RESET_B(net39),
-    .D(_024_),
-    .Q(\state[2] ),
-    .CLK(net127));
- sg13g2_dfrbpq_1 \step[0]$_DFFE_NN0P_  (.RESET_B(net122),
-    .D(_025_),
-    .Q(\step[0] ),
-    .CLK(net126));
- sg13g2_dfrbpq_1 \step[1]$_DFFE_NN0P_  (.RESET_B(net122),
-    .D(_021_),
-    .Q(\step[1] ),
-    .CLK(net125));
- sg13g2_dfrbpq_1 \step[2]$_DFFE_NN0P_  (.RESET_B(net123),
+    .Q(recalibrating),
+    .CLK(net149));
+ sg13g2_dfrbpq_1 \ret_sampled$_DFF_PN0_  (.RESET_B(net40),
+    .D(net39),
+    .Q(ret_sampled),
+    .CLK(clknet_3_0__leaf_clk));
+ sg13g2_dfrbpq_1 \saved[0]$_DFFE_NN0P_  (.RESET_B(net126),
+    .D(_007_),
+    .Q(\saved[0] ),
+    .CLK(net148));
+ sg13g2_dfrbpq_1 \saved[10]$_DFFE_NN0P_  (.RESET_B(net123),
     .D(_026_),
+    .Q(\saved[10] ),
+    .CLK(net147));
+ sg13g2_dfrbpq_1 \saved[11]$_DFFE_NN0P_  (.RESET_B(net123),
+    .D(_016_),
+    .Q(\saved[11] ),
+    .CLK(net146));
+ sg13g2_dfrbpq_1 \saved[12]$_DFFE_NN0P_  (.RESET_B(net126),
+    .D(_015_),
+    .Q(\saved[12] ),
+    .CLK(net145));
+ sg13g2_dfrbpq_1 \saved[13]$_DFFE_NN0P_  (.RESET_B(net126),
+    .D(_014_),
+    .Q(\saved[13] ),
+    .CLK(net144));
+ sg13g2_dfrbpq_1 \saved[14]$_DFFE_NN0P_  (.RESET_B(net126),
+    .D(_013_),
+    .Q(\saved[14] ),
+    .CLK(net143));
+ sg13g2_dfrbpq_1 \saved[15]$_DFFE_NN0P_  (.RESET_B(net123),
+    .D(_024_),
+    .Q(\saved[15] ),
+    .CLK(net142));
+ sg13g2_dfrbpq_1 \saved[1]$_DFFE_NN0P_  (.RESET_B(net123),
+    .D(_006_),
+    .Q(\saved[1] ),
+    .CLK(net141));
+ sg13g2_dfrbpq_1 \saved[2]$_DFFE_NN0P_  (.RESET_B(net124),
+    .D(_005_),
+    .Q(\saved[2] ),
+    .CLK(net140));
+ sg13g2_dfrbpq_1 \saved[3]$_DFFE_NN0P_  (.RESET_B(net123),
+    .D(_004_),
+    .Q(\saved[3] ),
+    .CLK(net139));
+ sg13g2_dfrbpq_1 \saved[4]$_DFFE_NN0P_  (.RESET_B(net124),
+    .D(_003_),
+    .Q(\saved[4] ),
+    .CLK(net138));
+ sg13g2_dfrbpq_1 \saved[5]$_DFFE_NN0P_  (.RESET_B(net126),
+    .D(_002_),
+    .Q(\saved[5] ),
+    .CLK(net137));
+ sg13g2_dfrbpq_1 \saved[6]$_DFFE_NN0P_  (.RESET_B(net126),
+    .D(_001_),
+    .Q(\saved[6] ),
+    .CLK(net136));
+ sg13g2_dfrbpq_1 \saved[7]$_DFFE_NN0P_  (.RESET_B(net123),
+    .D(_029_),
+    .Q(\saved[7] ),
+    .CLK(net135));
+ sg13g2_dfrbpq_1 \saved[8]$_DFFE_NN0P_  (.RESET_B(net124),
+    .D(_028_),
+    .Q(\saved[8] ),
+    .CLK(net134));
+ sg13g2_dfrbpq_1 \saved[9]$_DFFE_NN0P_  (.RESET_B(net123),
+    .D(_027_),
+    .Q(\saved[9] ),
+    .CLK(net133));
+ sg13g2_dfrbpq_1 \state[0]$_DFFE_NN0P_  (.RESET_B(net125),
+    .D(_008_),
+    .Q(\state[0] ),
+    .CLK(net132));
+ sg13g2_dfrbpq_1 \state[1]$_DFFE_NN0P_  (.RESET_B(net125),
+    .D(_011_),
+    .Q(\state[1] ),
+    .CLK(net131));
+ sg13g2_dfrbpq_1 \state[2]$_DFFE_NN0P_  (.RESET_B(net125),
+    .D(_020_),
+    .Q(\state[2] ),
+    .CLK(net130));
+ sg13g2_dfrbpq_1 \step[0]$_DFFE_NN0P_  (.RESET_B(net125),
+    .D(_021_),
+    .Q(\step[0] ),
+    .CLK(net129));
+ sg13g2_dfrbpq_1 \step[1]$_DFFE_NN0P_  (.RESET_B(net124),
+    .D(_012_),
+    .Q(\step[1] ),
+    .CLK(net128));
+ sg13g2_dfrbpq_1 \step[2]$_DFFE_NN0P_  (.RESET_B(net124),
+    .D(_022_),
     .Q(\step[2] ),
-    .CLK(net124));
+    .CLK(net127));
 endmodule

@@ -108,8 +108,14 @@ def read_path(runner, tag, header, vdd):
 
 
 def leakage(runner, tag, header):
+    """Standby current at the header's supply and retention current at 0.6 V, from one run."""
     log = runner.run(f"leakage_{tag}", header, (ROOT / "benches" / "leakage.sp").read_text())
-    return model_fit.figures(log, ["leak_ua"])["leak_ua"]
+    return model_fit.figures(log, ["leak_ua", "ret_leak_ua"])
+
+
+def wake_up(runner, tag, header):
+    log = runner.run(f"wake_{tag}", header, (DECKS / "wake.sp").read_text())
+    return model_fit.figures(log, ["wake_ns"])["wake_ns"]
 
 
 def assist_levels(runner, tag, header):
@@ -246,7 +252,8 @@ def model_access(work, params_path, vdd, temp):
     (work / "model_access.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"vvp exit {result.returncode}: {result.stdout.strip()[-300:]}")
-    return model_fit.figures(result.stdout, ["model_access_ns", "model_equation_ns", "model_leakage_ua"])
+    return model_fit.figures(result.stdout, ["model_access_ns", "model_equation_ns", "model_leakage_ua",
+                                             "model_ret_leakage_ua", "model_wake_ns"])
 
 
 # PARAMETERS
@@ -261,10 +268,11 @@ def parameters(runner, header, vdd, temp, stacks):
     # The capacitance is taken once, at the corner's own supply and temperature, and held at
     # the other conditions.
     cap_time, cap_level = replica_capacitance(runner, header)
-    read, leak, levels, margins, stressed = {}, {}, {}, {}, {}
+    read, leak, wake, levels, margins, stressed = {}, {}, {}, {}, {}, {}
     for tag, text in conditions.items():
         read[tag] = read_path(runner, tag, text, supplies[tag])
         leak[tag] = leakage(runner, tag, text)
+        wake[tag] = wake_up(runner, tag, text)
         levels[tag] = assist_levels(runner, tag, text)
         trials = [(level, False) for level in levels[tag]] + [(level, True) for level in levels[tag]]
         found = write_trials(runner, f"write_{tag}", text, supplies[tag], trials)
@@ -295,9 +303,14 @@ def parameters(runner, header, vdd, temp, stacks):
         "gate_delay_per_v": model_fit.log_slope(gate["reference"], gate["supply"], dv),
         "gate_delay_per_c": model_fit.log_slope(gate["reference"], gate["temperature"], dt),
         "stress_mv": float(np.mean(np.subtract(margins["reference"], stressed["reference"]))),
-        "leakage_ref_ua": leak["reference"],
-        "leakage_per_v": model_fit.log_slope(leak["reference"], leak["supply"], dv),
-        "leakage_per_c": model_fit.log_slope(leak["reference"], leak["temperature"], dt),
+        "leakage_ref_ua": leak["reference"]["leak_ua"],
+        "leakage_per_v": model_fit.log_slope(leak["reference"]["leak_ua"], leak["supply"]["leak_ua"], dv),
+        "leakage_per_c": model_fit.log_slope(leak["reference"]["leak_ua"], leak["temperature"]["leak_ua"], dt),
+        "ret_leak_ua": leak["reference"]["ret_leak_ua"],
+        "ret_leak_per_c": model_fit.log_slope(leak["reference"]["ret_leak_ua"], leak["temperature"]["ret_leak_ua"], dt),
+        "wake_ns": wake["reference"],
+        "wake_per_v": model_fit.log_slope(wake["reference"], wake["supply"], dv),
+        "wake_per_c": model_fit.log_slope(wake["reference"], wake["temperature"], dt),
     }
 
     # MISMATCH
@@ -367,6 +380,8 @@ def main():
     print(f"transistor_access_ns = {transistor_ns:.4f}")
     print(f"access_err_pct = {error_pct:.3f}")
     print(f"leakage_ua = {model['model_leakage_ua']:.5g}")
+    print(f"ret_leakage_ua = {model['model_ret_leakage_ua']:.5g}")
+    print(f"wake_ns = {model['model_wake_ns']:.4f}")
     print(f"ngspice_cpu_s = {runner.seconds:.1f}")
     return 0
 

@@ -8,5 +8,6 @@ sram10t whole macro: calibration, then seeded random words written and read back
 .model digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/macro_stim_random.vvp"] delay=1n
 .csparam reads=18
 .csparam tcap=6u
+.csparam retention=0
 .include $ROOT/benches/macro_checks.spi
 .end

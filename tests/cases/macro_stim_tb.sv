@@ -7,7 +7,7 @@ module macro_stim_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
-    logic        ext_ce, ext_we, chk, done;
+    logic        ext_ce, ext_we, chk, done, ret;
     logic [3:0]  ext_a;
     logic [15:0] ext_d, expect_q;
     logic        core_ce, core_we, core_cal, ready, cal_fail;
@@ -21,12 +21,12 @@ module macro_stim_tb;
     int          reads = 0, bit_errors = 0;
 
     sram_cal_ctrl ctrl (
-        .clk, .rst_n, .recal(1'b0), .ce(ext_ce), .we(ext_we), .a(ext_a), .d(ext_d), .q,
-        .core_ce, .core_we, .core_cal, .core_a, .core_d, .acode, .ready, .cal_fail
+        .clk, .rst_n, .recal(1'b0), .ret, .ce(ext_ce), .we(ext_we), .a(ext_a), .d(ext_d), .q,
+        .core_ce, .core_we, .core_cal, .core_ret(), .core_a, .core_d, .acode, .ready, .cal_fail
     );
 
     macro_stim stim (
-        .clk, .ready, .ext_ce, .ext_we, .ext_a, .ext_d, .chk, .expect_q, .done
+        .clk, .ready, .ext_ce, .ext_we, .ext_a, .ext_d, .chk, .expect_q, .done, .ret, .lower()
     );
 
     always #(PERIOD / 2) clk = !clk;

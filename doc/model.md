@@ -1,10 +1,11 @@
 # Real-number model
 
-rtl/sram10t_model.sv models the core for the controller's bench and for the datasheet: the read access time, writes that land or fail with the assist code, and retention leakage. It holds no transistor figure of its own. The model bench measures every parameter at a corner through that corner's header and netlist, and the model reads them from a parameter file (doc/model/params_CORNER.txt, typed out by python/sram10t/model_bench.py).
+rtl/sram10t_model.sv models the core for the controller's bench and for the datasheet: the read access time, writes that land or fail with the assist code, standby and retention leakage, and the wake-up from retention. It holds no transistor figure of its own. The model bench measures every parameter at a corner through that corner's header and netlist, and the model reads them from a parameter file (doc/model/params_CORNER.txt, typed out by python/sram10t/model_bench.py).
 
 - Read access is the replica's discharge plus four stages, C ΔV / (k I) + t_wl + t_det + t_sae + t_latch. C is the replica bitline, ΔV the detector's drop from one step below the supply to its trip, I the current of one read stack over that swing and k the replica stacks that are on, counted from the netlist. The drop, the current and the sum of the four stages each move as exp(a ΔV + b ΔT).
 - A write at code c lands in a cell where its margin, wm_c plus linear supply and temperature terms, less the stress of a calibration write, plus the cell's own offset times sigma_c, stays above zero. A die draws the offsets of its 256 cells from one seed.
-- Leakage is exponential in supply and temperature.
+- Standby leakage, with the bitlines precharged, is exponential in supply and temperature. Retention leakage at 0.6 V is exponential in temperature alone.
+- While RET is high at a CLK rise the model takes no access and Q keeps its value. A read at the first CLK rise with RET low returns unknown data when the wake-up time, the read bitlines' precharge from 0 V, does not fit between the later of CLK's and RET's fall and that rise.
 
 ## Parameter runs
 
@@ -18,7 +19,9 @@ Every run is made at the corner's supply and temperature. The drift coefficients
 | latch_delay_ns | read of row 0 of the extracted array, SAE from the replica |
 | wm_mv_c, stress_mv, vddc_mv_c | write butterflies of one cell at each code's settled VDDC, normal and stressed |
 | wm_sigma_mv_c | 16 cells and 16 assists a code with the kit's mismatch models (seed 1) |
-| leakage_ref_ua | the leakage bench's array |
+| leakage_ref_ua | the leakage bench's array, bitlines precharged at the corner's supply |
+| ret_leak_ua | the same run, both bitline pairs floating at 0.6 V (no supply drift coefficient) |
+| wake_ns | benches/model/wake.sp: one read column's precharge, sixteen idle read stacks, its wire and the latch inputs, both bitlines from 0 V, PRE_RN's fall to the later bitline at 90% of the supply |
 
 ## Access agreement
 
@@ -47,7 +50,7 @@ Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml
 |---|---|
 | drift.csv | calibration at 0.8, 0.9 and 1.0 V and at -20, 27 and 85 C, then normal writes at the kept code from 0.8 to 1.0 V and -20 to 85 C |
 | boundary.csv | a corner's margins shifted together so that the stressed margin at code 0 sweeps from -100 to +100 mV |
-| leakage.csv | retention leakage from -20 to 85 C at 0.8, 0.9 and 1.0 V |
+| leakage.csv | standby leakage from -20 to 85 C at 0.8, 0.9 and 1.0 V, and retention leakage at 0.6 V over the same range |
 | failure.csv | normal and stressed write failure rates of one cell against code at 0.8 V, -20, 27 and 85 C |
 
 - Drift. No die fails calibration, every die keeps code 1 at every calibration point and corner, and no write at the kept code fails. The least margin over a die's 256 cells is lowest at 0.8 V and -20 C whatever the calibration point: 286.2 mV at sf_cold, 300.1 mV at ss_cold and 315.1 to 327.8 mV at the other corners. At sf_cold the fall from 1.0 V to 0.8 V costs 86.5 mV of it, and the fall from 85 C to -20 C 9.4 mV.
@@ -60,6 +63,38 @@ Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml
 Within the operating range (0.8 to 1.0 V, -20 to 85 C) no drift after calibration makes a write at the kept code fail in the model, so RECAL is not needed for writes after supply or temperature drift inside the range. Every calibration point keeps the same code, and the least margin left is 286.2 mV (sf_cold, used at 0.8 V and -20 C). The model's margins are linear fits over the range and give no drift figure outside it.
 
 The drift record was run again with the stress of the 0.8/0.13 follower (revision aa3b7de) and gives the same kept code and least margins as before, to 0.01 mV.
+
+## Retention
+
+The leakage bench measures the array in standby and in retention in one run. For the first 40 ns both bitline pairs are precharged at the corner's supply, and leak_ua, cell_supply_ua and bitline_ua are read as before. Then the read and write precharge gates, which have their own sources, are raised, the supplies fall to 0.6 V over 200 ns and both pairs float with every word line off. Each column's precharge block is placed twice, once feeding its read pair from one supply and once its write pair from another, so that the two bitline currents are measured apart. The standby figures are unchanged by this to the fifth digit.
+
+The floating bitlines take about 10 us to settle at ff_hot, 1 ms at tt and half a second at ss_cold, so the transient runs for 1 s and every current is averaged over 0.45 to 0.5 s and over 0.95 to 1 s. When any part moves by more than 1% between the two windows the retention figures are not printed, and every row or model run that reads them fails. The largest move seen is 0.28% (ss_cold, -20 C). A run costs about 14 s of one core, against 8 s before.
+
+| Figure | ff_hot, 85 C | tt, 27 C |
+|---|---|---|
+| Standby at 0.8 V, leak_ua | 0.575 uA | 5.37 nA |
+| Retention at 0.6 V, ret_leak_ua | 0.269 uA | 2.38 nA |
+| Cell supply, ret_cell_supply_ua | 0.178 uA | 1.46 nA |
+| Read bitline supply, ret_read_bitline_ua | 0.039 uA | 0.38 nA |
+| Write bitline supply, ret_write_bitline_ua | 0.052 uA | 0.53 nA |
+
+Runs: `signoff sim signoff/sram10t.toml leakage --corner ff_hot --out build/model/leak` and the same at tt, extracted array with the schematic precharge. The word lines carry the rest of the total (0.04 nA at ff_hot).
+
+The model takes ret_leak_ua at the corner's temperature and its coefficient from the same deck at the other end of the range, as it does for standby. The wake-up is taken from wake.sp at the corner's supply, at 1.0 V and at the other temperature.
+
+| Corner | ret_leak_ua | ret_leak_per_c (1/C) | wake_ns | wake_per_v (1/V) | wake_per_c (1/C) |
+|---|---|---|---|---|---|
+| tt | 2.38e-3 | 0.0470 | 0.764 | -3.11 | -0.00142 |
+| ss_cold | 1.40e-5 | 0.0524 | 1.337 | -4.33 | -0.00184 |
+| ff_hot | 0.269 | 0.0442 | 0.462 | -2.32 | -0.00098 |
+| sf_cold | 2.37e-4 | 0.0484 | 0.660 | -3.15 | -0.00113 |
+| fs_hot | 0.0620 | 0.0501 | 0.848 | -3.04 | -0.00156 |
+
+Run: `signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 3 --out build/model/params`, whose parameter files are the committed ones. Every access and write parameter came out as before. The standby leakage moved in the fifth digit at the cold corners and at tt, where the currents are below 6 nA.
+
+- The longest wake-up is 1.34 ns at ss_cold, against a low phase of 20 ns at 25 MHz, so the model's first read after RET is correct at every corner.
+- The leakage bench swept over temperature (`signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85 --samples 0 -j 2 --out build/model/datasheet/leakage`) shows where the single exponential departs from the transistors. Between its two temperatures the model's retention current is 14 to 20% low at ff_hot and up to 31% high at ss_cold. At tt the model extrapolates below 27 C and is 48% high at -20 C, where the bench gives 0.18 nA.
+- Retention cuts the array's current at ff_hot, 85 C by 53% against standby, and the 0.269 uA stays above the mode's 0.15 uA.
 
 ## Planted fault
 
