@@ -45,12 +45,13 @@ module macro_stim (
     // Between the inverse write and the inverse read the macro holds its data in retention, at
     // the datasheet's earliest times. RET is launched at a CLK fall with a read that must not be
     // taken, and reads go on with CE high throughout. The supply is lowered from the next fall and
-    // raised again six cycles later; its 100 ns ramp ends 20 ns before the fall ten cycles after
-    // RET rose, where RET is launched low with the first read of the inverse pass.
+    // raised again three cycles later, after 20 ns at 0.6 V; its 100 ns ramp ends 20 ns before the
+    // fall seven cycles after RET rose, where RET is launched low with the first read of the
+    // inverse pass.
     localparam int RET_AFTER   = 3 * 16 - 1;    // the last inverse write
     localparam int LOWER_AT    = 1;
-    localparam int RAISE_AT    = 7;
-    localparam int RET_CYCLES  = 10;
+    localparam int RAISE_AT    = 4;
+    localparam int RET_CYCLES  = 7;
     int  ret_cycle = -1;     // cycles since RET rose, -1 outside the retention
 
     int  operation = -1;     // index of the operation on the port, -1 before ready

@@ -1,21 +1,22 @@
 # sram10t
 
-sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells for the packet buffer of a battery-powered radio on IHP SG13G2. It runs from one supply of 0.8 to 1.0 V over -20 to 85 C and uses sg13_lv devices only. A write assist collapses the selected column's cell supply (VDDC) through a strong header, a weak keeper and binary pull-down units set by a 3-bit code. The macro calibrates that code itself at start-up: it takes the weakest code that writes and reads back row 0 under a stressed write, plus one step of guard, and then raises READY.
+sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells for the packet buffer of a battery-powered radio on IHP SG13G2. It runs from one supply of 0.8 to 1.0 V over -20 to 85 C and uses sg13_lv devices only. A write assist collapses the selected column's cell supply (VDDC) through a strong header, a weak keeper and binary pull-down units set by a 3-bit code. The macro calibrates that code itself at start-up: it takes the weakest code that writes and reads back row 0 under a stressed write, plus one step of guard, and then raises READY. Between bursts the system can hold the data in a retention mode: with RET high the macro takes no access and leaves its bitlines floating, the controller holds its state, and VDD may be lowered to 0.6 V (Retention mode).
 
 ```
-            A[3:0] CE WE D[15:0]                          CLK RST_N
+            A[3:0] CE WE D[15:0] RET                   CLK RST_N RECAL
                   |                                           |
           +-------v-------------------------------------------v------+
           |  sram_cal_ctrl (SystemVerilog): start-up calibration,    |
-          |  port mux, READY, CAL_FAIL, ACODE[2:0]                   |
+          |  port mux, READY, CAL_FAIL, ACODE[2:0], RET hold         |
           +-------+------------------------------------------+-------+
-                  | core port, launched at CLK fall          | ACODE
+                  | core port and RET, launched at CLK fall  | ACODE
    +--------------v---------+   +----------------------------v-----+
    | ctrl_timing            |   | 16 columns:  precharge           |
    | input latches, phases, |   |  write_driver  write_assist      |
-   | REN WEN AEN PRE        |   |  sense_amp (StrongARM + SR)      |
-   +--+-------------+-------+   +--+---------------+----------+----+
-      |             |              | WBL/WBLB      | RBL/RBLB | VDDC
+   | REN WEN AEN PRE; RET   |   |  sense_amp (StrongARM + SR)      |
+   | stops the precharge    |   +--+---------------+----------+----+
+   +--+-------------+-------+      | WBL/WBLB      | RBL/RBLB | VDDC
+      |             |              |               |          |
    +--v---------+ +-v-----------+  |               |          |
    | row_decoder| | replica_bl  +--+--- SAE -------+          |
    | 2x 2-to-4  | | 4 of 48     |  +----------------------------------+

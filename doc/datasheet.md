@@ -13,6 +13,7 @@ sram10t is a 256-bit single-port SRAM macro (16 words of 16 bits) in 10T cells o
 | A[3:0] | in | registered at CLK rise | Word address |
 | D[15:0] | in | registered at CLK rise | Write data |
 | RECAL | in | sampled at CLK rise | A rising edge while READY is high starts a recalibration |
+| RET | in | registered at CLK rise | Retention. While high, no access is taken, the bitlines are not precharged and the controller holds its state, so VDD may be lowered to 0.6 V |
 | Q[15:0] | out | valid in the high phase of the read | Read data, held until the next read |
 | READY | out | launched at CLK fall | High once a calibration has ended, pass or fail |
 | CAL_FAIL | out | launched at CLK fall | High when no code passed the last calibration |
@@ -23,12 +24,13 @@ Inputs should change at CLK fall, so they have half a period of setup and of hol
 
 ## Operation
 
-| READY | CE | WE | Cycle |
-|---|---|---|---|
-| 0 | x | x | Ignored; the controller owns the core |
-| 1 | 0 | x | Idle, bitlines precharged |
-| 1 | 1 | 0 | Read of word A, Q valid one access time after CLK rise |
-| 1 | 1 | 1 | Write of D to word A |
+| RET | READY | CE | WE | Cycle |
+|---|---|---|---|---|
+| 1 | x | x | x | Retention: no access, bitlines floating, calibration held where it stands |
+| 0 | 0 | x | x | Ignored; the controller owns the core |
+| 0 | 1 | 0 | x | Idle, bitlines precharged |
+| 0 | 1 | 1 | 0 | Read of word A, Q valid one access time after CLK rise |
+| 0 | 1 | 1 | 1 | Write of D to word A |
 
 - **Read.** Precharge ends at CLK rise and the addressed read word line (RWL) rises. A replica column with four stacks on against the load of three data columns discharges at 4/3 the rate of a data column, and when it trips its detector the sense enable (SAE) fires all sixteen StrongARM latches and ends RWL. Q changes once the SR latch behind each StrongARM has flipped.
 - **Write.** The write drivers pull one write bitline of each column low, and the write word line (WWL) rises. Within the pulse each column's header opens and the code's pull-downs lower VDDC against a keeper, and the header restores VDDC before WWL falls. Half-selected cells in the same column see the lowered VDDC with their WWL off.
@@ -75,6 +77,33 @@ At 0.9 V the other corners end the write 5.98 (ff_hot) to 10.23 ns (ss_cold) aft
 No write or assist pulse opens in a read cycle or at CLK fall.
 
 The controller's own timing at 0.8 V is in the controller notes (Delay at 0.8 V). Its read-back compare has 2.28 ns of setup slack at 25 MHz and 0.8 V and would miss by 1.72 ns at 50 MHz, so the macro is clocked at 25 MHz at 0.8 V. The controller has run at 50 MHz on transistors only at 0.9 V and tt, in the power run, where it calibrates and then serves the port.
+
+## Retention
+
+Between bursts the system can hold the buffer's data at 0.6 V. RET is launched high at a CLK fall like any other input, and the access launched with it is not taken. From the CLK fall after that, VDD may be lowered, and the clock may run or stop low. The core takes no access and precharges neither bitline pair, so the read stacks and the write access devices leak only what the off precharge devices feed them, while every word line stays low and the write assist holds VDDC at VDD. The controller holds its sequence, so READY, CAL_FAIL and ACODE keep their values, and a calibration or recalibration that RET interrupts goes on from the command it had reached. A RECAL edge seen in retention is taken after RET falls.
+
+```
+           F0      F1                                             Fn      Rn+1
+CLK   __/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__/--\__   may stop low from F1 to the ramp up
+RET   ____/------------------------------------------------------------\________   launched at F0 and at Fn
+VDD   ------------\                                          /----------------    0.8 V, 0.60 to 0.63 V in between
+                   \________________________________________/
+CE, A ====X=========================================================X=========   access launched at Fn served at Rn+1
+```
+
+| Figure | Limit or value |
+|---|---|
+| VDD in retention | 0.60 to 0.63 V |
+| VDD slew, down and up | at most 2 V/us |
+| RET launched high to VDD leaving its operating value | at least one clock period (the CLK fall after RET's) |
+| Clock while VDD is below its operating value | running at up to 25 MHz, or stopped low |
+| VDD within 10 mV of its operating value to the CLK fall that launches RET low | at least half a clock period |
+| RET high | at least one CLK rise; no longest time |
+| First access after RET falls | launched with RET's fall, served at the next CLK rise |
+
+RET has the setup and hold of CE and may change only while the clock runs. With the clock stopped low the input latches are open, and a RET that fell there would turn both precharges on at once. In a RET pulse at the operating supply Q keeps its last value; after the supply has been lowered Q is not guaranteed until the next read. A supply that comes back after RET falls is outside these conditions, and the macro does not detect it.
+
+RETENTION_FIGURES
 
 ## Results
 
@@ -128,7 +157,7 @@ Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse with W
 
 ![Leakage against temperature](plots/leakage_temperature.png)
 
-Array retention leakage against temperature at 0.8 V with the word lines off and the bitlines precharged (leakage bench at aa3b7de, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponential at tt (model leakage record of aa3b7de). At 85 C the array leaks 0.084 uA at tt and 0.575 uA at ff.
+Array leakage against temperature with the word lines off: standby at 0.8 V with the bitlines precharged, and retention at 0.6 V with both bitline pairs floating behind their off precharge devices (leakage bench at e47d8ef, `signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85`, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponentials at tt. At 85 C the array draws 0.575 uA in standby and 0.269 uA in retention at ff, and 5.4 and 2.4 nA at tt. At 0.6 V the latches themselves leak nearly as much as at 0.8 V, so most of the saving is in the bitline paths (Design failures, Retention current of the array).
 
 ![Offset histogram](plots/offset_histogram.png)
 

@@ -505,3 +505,18 @@ In the new sample 1 the worst split (read 9, column 14) has its high side 143 mV
 ### Timestep stops in the read_split mismatch runs
 
 Three of the forty runs of `make read_split_mc` at revision 9681ab8 stopped with timestep too small in the second read, at 61.8 ns (sf_cold sample 14) and at 22.5 and 64.9 ns (ss_cold samples 6 and 8), with ngspice naming the clock buffer's input or its first stage. The deck ran with the default trtol of 7. Copies of the three decks were run outside signoff. itl4 of 40 with rshunt (the macro bench's cure) carried ss_cold sample 6 to the end but not the other two, and adding reltol of 1e-4 or gmin of 1e-10 to it did not carry sf_cold sample 14 either. trtol of 4 alone carried all three to the end. The bench now runs with trtol of 4, and its two CI samples at sf_cold read 356.6 and 380.6 mV (revision 3413e2a).
+
+## Retention current of the array
+
+The retention mode's limit on the array is 0.15 uA at ff_hot and 85 C. With both bitline pairs floating behind their off precharge devices the array draws 0.269 uA there (leakage bench at e47d8ef, extracted array with schematic precharge): 0.178 uA from the cell supply, 0.039 uA from the read precharge devices and 0.052 uA from the write precharge devices, with the floating read bitlines settled at about 20 mV and the write bitlines at 35 to 90 mV.
+
+The cause is in the cell. At 0.6 V its two latch devices that are off leak 0.136 uA over the 256 cells, against 0.149 uA at 0.8 V, so lowering the supply buys little at 85 C. Each cell's write access devices add to that whatever the bitlines do. A write bitline at the supply leaks into the node that holds a zero (0.226 uA over the array), and a write bitline near ground takes current from the node that holds a one through an access device at zero gate voltage, which raises the cell supply to 0.178 uA. Three attempts were recorded, each a scratch variant of the leakage bench at ff_hot:
+- Both pairs floating, the design: 0.269 uA.
+- The write bitlines held by a source at 0.05, 0.1, 0.2, 0.3 and 0.6 V: 0.279, 0.294, 0.319, 0.341 and 0.401 uA. Above the level where they float, the zero-side access devices leak more than the one-side devices save.
+- The precharge devices taken out altogether, the bound that a header in their supply could approach: 0.211 uA, all of it from the cell supply, with the bitlines settled at the level that the cells alone give them.
+
+The row stays unmet with 0.269 uA and is listed in signoff/pending. A cell with longer access and pull-down devices, or a raised cell ground in retention, would lower the latches' own leakage, and either is a new design with its own review.
+
+## Whole-macro retention current
+
+The whole macro in retention (core and routed controller as transistors, clock stopped low, ff_hot, 0.6 V) draws 2.77 uA, against 3.74 uA at 0.8 V with RET low (retention bench at e47d8ef). The array's 0.27 uA is a tenth of it. An operating point of the same circuit with a zero-volt source in each block's supply (scratch deck at e47d8ef; the write assists' figure there was spoiled by cells that the operating point left between their states, and is not used) puts 1.25 uA in the 355 kit cells of the controller, 0.41 uA in ctrl_timing's latches and pulse gates, 0.21 uA in the sixteen sense amplifiers, 0.12 uA in the row decoder and its drivers, 0.09 uA in the replica, 0.065 uA in the output buffers and 0.05 uA in the precharge devices. These are lv kit cells and devices at 85 C, and only a supply switch that cuts them off (which would lose the controller's state) would remove most of it. The figure is reported, on a stretch row held against the specification's 1 uA for the array at 0.8 V, and gates nothing.

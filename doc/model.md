@@ -35,7 +35,7 @@ The model's access time is compared with a read of rows 0 and 15 of the core, wo
 | sf_cold | 2.896 | 2.960 | 2.15 | 386 |
 | fs_hot | 1.896 | 1.986 | 4.53 | 375 |
 
-Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` within `signoff run`), on a full machine. The committed parameter files are from `make model_params` at 95db38c, whose circuit is that of 866381a.
+Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` within `signoff run`), on a full machine. The committed parameter files were typed out again with the retention parameters by the five-corner run named under Retention, at e47d8ef. Every access and write parameter in them is as from `make model_params` at 95db38c, whose circuit is that of 866381a. In the run at e47d8ef the transistor read is 2.390 ns at tt, 5.186 at ss_cold, 1.420 at ff_hot, 3.021 at sf_cold and 2.026 at fs_hot, so the model falls short by 4.1 to 6.4%.
 
 - The model is short of the transistor read at every corner, by 2.2 to 4.5% against the specification's 15%.
 - Part of the shortfall is in the discharge term. C ΔV / (k I) gives 0.755 ns at tt where the replica's own discharge in the same run takes 0.780 ns, and 0.611 against 0.660 ns at fs_hot (the worst corner). The stack current is taken with the word line fully up, while the replica starts to fall as RWL is still rising, which is read as the cause; with the replica's longer discharge the gap is a smaller share than with the earlier replica of four stacks against one column (0.342 against 0.394 ns at tt, run of 167d628). This reading was not tested apart.
@@ -55,7 +55,7 @@ Run: the model bench in the CI run of 866381a (`signoff sim signoff/sram10t.toml
 
 - Drift. No die fails calibration, every die keeps code 1 at every calibration point and corner, and no write at the kept code fails. The least margin over a die's 256 cells is lowest at 0.8 V and -20 C whatever the calibration point: 286.2 mV at sf_cold, 300.1 mV at ss_cold and 315.1 to 327.8 mV at the other corners. At sf_cold the fall from 1.0 V to 0.8 V costs 86.5 mV of it, and the fall from 85 C to -20 C 9.4 mV.
 - Boundary. At tt every die ends in CAL_FAIL while the stressed margin at code 0 is -40 mV or less, because code 7 stands only 45.7 mV above code 0, so its stressed margin is at most 5.7 mV at the mean and sixteen cells of 13.2 mV sigma seldom all pass; at -35 mV the model lets 4 dies through. Calibration stops failing at +5 mV (tt and sf_cold), +15 mV (ss_cold) and +25 mV (ff_hot and fs_hot). Wherever every die calibrates, the normal margin at the kept code is at least 72.5 mV (fs_hot) at mean minus 4 sigma, above the specification's 60 mV, because the stress takes more out of the margin than the one sigma by which the array's weakest cell falls below row 0's. Most code steps are 2 to 5 mV, single steps of 17 to 24 mV occur at tt, ss_cold and sf_cold, and ss_cold has one step of -1.3 mV (code 1 to 2), so the margin is not monotonic in the code there. With the earlier stress of about 42 mV at tt the same 60 mV needed a stressed margin of 55 mV (tt) to 95 mV (ss_cold) at code 0 (record of 587f72e).
-- Leakage. 0.58 uA at ff_hot, 0.8 V and 85 C, as the leakage bench gives, and 0.64 uA at 1.0 V. At -20 C ss_cold leaks 0.08 nA and sf_cold 0.52 nA.
+- Leakage. 0.58 uA at ff_hot, 0.8 V and 85 C, as the leakage bench gives, and 0.64 uA at 1.0 V. At -20 C ss_cold leaks 0.08 nA and sf_cold 0.52 nA. In retention at 0.6 V the model gives 0.269 uA at ff_hot and 85 C, and 0.014 nA at ss_cold and -20 C. The leakage record was typed out again with the retention curve from the parameter files of e47d8ef, and the other three records are unchanged by those files.
 - Failure. With margins of 338 to 407 mV at 0.8 V and sigmas of 10.8 to 21.6 mV, the largest failure rate of a stressed write at any code is 3.2e-19 a cell (sf_cold, code 0, -20 C), against 1.4e-43 with the earlier stress. The macro's sf_cold mismatch sample 2 in the CI run of 866381a failed the stressed write at code 0 on row 0 (it kept code 2), which a rate of that size does not predict; the model's stressed margin at sf_cold is taken from nominal block runs, and the difference is not located.
 
 ## Recalibration
@@ -66,7 +66,7 @@ The drift record was run again with the stress of the 0.8/0.13 follower (revisio
 
 ## Retention
 
-The leakage bench measures the array in standby and in retention in one run. For the first 40 ns both bitline pairs are precharged at the corner's supply, and leak_ua, cell_supply_ua and bitline_ua are read as before. Then the read and write precharge gates, which have their own sources, are raised, the supplies fall to 0.6 V over 200 ns and both pairs float with every word line off. Each column's precharge block is placed twice, once feeding its read pair from one supply and once its write pair from another, so that the two bitline currents are measured apart. The standby figures are unchanged by this to the fifth digit.
+The leakage bench measures the array in standby and in retention in one run. For the first 40 ns both bitline pairs are precharged at the corner's supply, and leak_ua, cell_supply_ua and bitline_ua are read as before. Then the read and write precharge gates, which have their own sources, are raised, the supplies fall to 0.6 V over 200 ns and both pairs float with every word line off. Each column's precharge block is placed twice, once feeding its read pair from one supply and once its write pair from another, so that the two bitline currents are measured apart. The standby figures move by less than 0.01% with this.
 
 The floating bitlines take about 10 us to settle at ff_hot, 1 ms at tt and half a second at ss_cold, so the transient runs for 1 s and every current is averaged over 0.45 to 0.5 s and over 0.95 to 1 s. When any part moves by more than 1% between the two windows the retention figures are not printed, and every row or model run that reads them fails. The largest move seen is 0.28% (ss_cold, -20 C). A run costs about 14 s of one core, against 8 s before.
 
@@ -78,7 +78,7 @@ The floating bitlines take about 10 us to settle at ff_hot, 1 ms at tt and half 
 | Read bitline supply, ret_read_bitline_ua | 0.039 uA | 0.38 nA |
 | Write bitline supply, ret_write_bitline_ua | 0.052 uA | 0.53 nA |
 
-Runs: `signoff sim signoff/sram10t.toml leakage --corner ff_hot --out build/model/leak` and the same at tt, extracted array with the schematic precharge. The word lines carry the rest of the total (0.04 nA at ff_hot).
+Runs: `signoff sim signoff/sram10t.toml leakage --corner ff_hot --out build/model/leak` and the same at tt, at e47d8ef, extracted array with the schematic precharge. The word lines carry the rest of the total (0.04 nA at ff_hot).
 
 The model takes ret_leak_ua at the corner's temperature and its coefficient from the same deck at the other end of the range, as it does for standby. The wake-up is taken from wake.sp at the corner's supply, at 1.0 V and at the other temperature.
 
@@ -90,10 +90,10 @@ The model takes ret_leak_ua at the corner's temperature and its coefficient from
 | sf_cold | 2.37e-4 | 0.0484 | 0.660 | -3.15 | -0.00113 |
 | fs_hot | 0.0620 | 0.0501 | 0.848 | -3.04 | -0.00156 |
 
-Run: `signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 3 --out build/model/params`, whose parameter files are the committed ones. Every access and write parameter came out as before. The standby leakage moved in the fifth digit at the cold corners and at tt, where the currents are below 6 nA.
+Run: `signoff sim signoff/sram10t.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 3 --out build/model/params` at e47d8ef, whose parameter files are the committed ones. Every access and write parameter came out as before. The standby leakage moved by less than 0.01% at the cold corners and at tt, where the currents are below 6 nA.
 
 - The longest wake-up is 1.34 ns at ss_cold, against a low phase of 20 ns at 25 MHz, so the model's first read after RET is correct at every corner.
-- The leakage bench swept over temperature (`signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85 --samples 0 -j 2 --out build/model/datasheet/leakage`) shows where the single exponential departs from the transistors. Between its two temperatures the model's retention current is 14 to 20% low at ff_hot and up to 31% high at ss_cold. At tt the model extrapolates below 27 C and is 48% high at -20 C, where the bench gives 0.18 nA.
+- The leakage bench swept over temperature (`signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85 --samples 0 -j 2 --out build/model/datasheet/leakage` at e47d8ef) shows where the single exponential departs from the transistors. Between its two temperatures the model's retention current is 14 to 20% low at ff_hot and up to 31% high at ss_cold. At tt the model extrapolates below 27 C and is 48% high at -20 C, where the bench gives 0.18 nA. doc/plots/leakage_temperature.png draws these runs at both supplies with the model's tt curves (`scripts/plot_datasheet.py --only-leakage --build build/model/datasheet`).
 - Retention cuts the array's current at ff_hot, 85 C by 53% against standby, and the 0.269 uA stays above the mode's 0.15 uA.
 
 ## Planted fault

@@ -113,13 +113,13 @@ Figures are at 0.6 V in retention unless stated. 0.6 V is the low end of the ret
 
 With the clock running at 25 MHz the macro's clocked latches and the controller's registers add a dynamic current. About 0.5 pF of clock load at 0.6 V and 25 MHz gives about 7.5 uA, far above the leakage, so the retention current is specified with the clock stopped.
 
-In the macro bench the retention sits between the inverse write and the inverse read, so the inverse read is the read after retention. The bench keeps the datasheet's earliest times. The stimulus launches RET high at a CLK fall (F0) with CE high and reads through the retention, and the supply starts to fall at F1 over 100 ns (2 V/us). It holds 0.6 V for three cycles and rises over 100 ns, and RET is launched low with the first read of the inverse pass at the first CLK fall at least half a period after the supply is back. The supply source follows the stimulus with the set slew.
+In the macro bench the retention sits between the inverse write and the inverse read, so the inverse read is the read after retention. The bench keeps the datasheet's earliest times. The stimulus launches RET high at a CLK fall (F0) with CE high and reads through the retention, and the supply starts to fall at F1 over 100 ns (2 V/us). It holds 0.6 V until the third CLK fall after F1 (20 ns) and rises over 100 ns, and RET is launched low with the first read of the inverse pass at the first CLK fall at least half a period after the supply is back, seven cycles after it rose. The supply source follows the stimulus with the set slew.
 
 ## Run cost
 
 | Run | Added |
 |---|---|
-| Macro, every run | about 11 cycles without access (80 + 100 + 120 + 100 + 40 ns), about 10% of each run |
+| Macro, every run | 7 cycles without access (40 + 100 + 20 + 100 + 20 ns), about 6% of each run |
 | snm | two more sweeps a sample, about 20% of each run |
 | leakage | a longer transient, a few seconds |
 | read_split | one more cycle in each run, and three nominal runs at tt, ss_cold and ff_hot, about 1 minute each |
