@@ -124,7 +124,7 @@ stress_vmin: all
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, kept out of CI; doc/crossings.md holds the figures.
 CROSSINGS := ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold
-CROSSING_BENCHES := snm wm offset leakage read_split pulse
+CROSSING_BENCHES := snm wm offset leakage read_split pulse retention
 
 crossings: all
 	for bench in $(CROSSING_BENCHES); do \

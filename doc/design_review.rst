@@ -253,7 +253,7 @@ through without a fault. Eight faults were found.
      - Precharge starts at RETL's fall, after the launch, input buffer and latch delays. A column whose stay-high bitline has leaked to 0 V while its falling one is still at the supply reads with a split of the wrong sign if the precharge is incomplete, and a first write with both write bitlines at 0 V has nothing to pull against
      - costs a row
      - read_split starts in retention with every column in that worst read state for its first row and every write bitline at 0 V, drives RET through a kit buffer with a 200 ps edge, and measures the first read and the bitlines' shortfall from the supply at the first rise
-     - own rows wake_read_cycles and wake_precharge_short at tt, ss_cold and ff_hot
+     - own rows wake_read_cycles and wake_bitline_min at tt, ss_cold and ff_hot
    * - R3
      - The first-read row was looser than the promise
      - With a limit of 2 cycles, a first read that is wrong followed by a right second one passes while the datasheet and the model say the first is right
@@ -270,7 +270,7 @@ through without a fault. Eight faults were found.
      - Retention figures were taken at nominal bias
      - The hold SNM sweep held the write bitlines at the supply, where in the mode they float near 0 V and each one node's access device leaks toward them at zero gate voltage; the retention band's lower end was not named
      - costs a row
-     - The band is 0.60 to 0.63 V, so 0.6 V is its worst end for hold; the SNM sweep takes both write bitlines to 0 V; leakage is given at 0.6 V from transistors and at 0.63 V from the model; the two corners of least hold SNM at 0.6 V are named from the snm runs, and the macro bench runs the retention at all five corners
+     - The band is 0.60 to 0.63 V, so 0.6 V is its worst end for hold; the SNM sweep takes both write bitlines to 0 V; leakage is simulated at 0.6 V, and at 0.63 V the cells' own share is about 1% higher, from the latches' 0.136 uA at 0.6 V and 0.149 uA at 0.8 V; the two corners of least hold SNM at 0.6 V are named from the snm runs, and the macro bench runs the retention at all five corners
      - rows retention_snm_mean and retention_snm_sigma, goal retention_snm_m4s; macro runs
    * - R6
      - The earliest entry and exit were not simulated, and the hold was registered below the full supply

@@ -21,7 +21,7 @@ We follow the kit's traps for this platform: clock-tree clusters of 8 against th
 | Violations | 0 | 0 |
 | Derate, early and late | at least 5% | 5% |
 
-Run: `signoff sim signoff/sram10t.toml ctrl_flow --corner tt --samples 0 -j 1` on the controller with RET (revision 6e1ccae and the RET changes), Liberty timing of the routed layout with OpenRCX parasitics. The violation count is the detailed router's DRC count, plus the antenna nets of check_antennas, plus the slew, capacitance and fanout violators at either corner. `make ctrl_netlist` runs the same flow in 50 s of wall time (2 threads allowed). The routed netlist has 355 cell instances and 32 registers.
+Run: `signoff sim signoff/sram10t.toml ctrl_flow --corner tt --samples 0 -j 1` on the controller with RET (revision e47d8ef), Liberty timing of the routed layout with OpenRCX parasitics. The violation count is the detailed router's DRC count, plus the antenna nets of check_antennas, plus the slew, capacitance and fanout violators at either corner. `make ctrl_netlist` runs the same flow in 50 s of wall time (2 threads allowed). The routed netlist has 355 cell instances and 32 registers.
 
 The worst setup path at the slow corner is RET to CORE_CE through the gate in front of the port mux, a half-period path whose slack is set by the two port budgets, like D to CORE_D (1.401 ns before RET). The hold slack is the flow's own repair margin.
 
@@ -108,7 +108,7 @@ The power bench (benches/power.sp) simulates the routed controller as kit-cell t
 | Code kept, CAL_FAIL | 1, 0 |
 | READY | 141.5 ns, at the seventh CLK fall |
 
-Run: `signoff sim signoff/sram10t.toml power --corner tt --samples 0 -j 1 --at vdd=0.9` on revision 6e1ccae with RET added to the controller and to the core's periphery, extracted array, schematic periphery, routed controller netlist without wire loads. The controller's RET pin is tied low through a kit buffer and its CORE_RET drives the core's RET. The run took 12.2 minutes of wall time on a machine shared with three other runs.
+Run: `signoff sim signoff/sram10t.toml power --corner tt --samples 0 -j 1 --at vdd=0.9` on the tree of e47d8ef (RET in the controller and in the core's periphery), extracted array, schematic periphery, routed controller netlist without wire loads. The controller's RET pin is tied low through a kit buffer and its CORE_RET drives the core's RET. The run took 12.2 minutes of wall time on a machine shared with three other runs.
 
 The CI run of 7bc510f gave 158.8 uW in the same bench. The 5.0 uW more come with RET in both the controller (26 cells and 2 registers more, ret_sampled clocked every cycle) and the core's periphery, and no run separated them. At revision 44489d8, before the bench's 2 ns step limit and the earlier reset release, the bench gave 135.4 uW with READY at the ninth CLK fall.
 

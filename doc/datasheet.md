@@ -157,7 +157,7 @@ Hold butterfly at full VDDC, half-selected butterfly at code 7's collapse with W
 
 ![Leakage against temperature](plots/leakage_temperature.png)
 
-Array leakage against temperature with the word lines off: standby at 0.8 V with the bitlines precharged, and retention at 0.6 V with both bitline pairs floating behind their off precharge devices (leakage bench at e47d8ef, `signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85`, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponentials at tt. At 85 C the array draws 0.575 uA in standby and 0.269 uA in retention at ff, and 5.4 and 2.4 nA at tt. At 0.6 V the latches themselves leak nearly as much as at 0.8 V, so most of the saving is in the bitline paths (Design failures, Retention current of the array).
+Array leakage against temperature with the word lines off: standby at 0.8 V with the bitlines precharged, and retention at 0.6 V with both bitline pairs floating behind their off precharge devices (leakage bench at e47d8ef, `signoff sim signoff/sram10t.toml leakage --corner tt,ss_cold,ff_hot --at temp=-20,0,27,55,85`, extracted array with schematic precharge, at the tt, ss and ff process corners), with the model's exponentials at tt. At 85 C the array draws 0.575 uA in standby and 0.269 uA in retention at ff, and 84.0 and 36.3 nA at tt. At 0.6 V the latches themselves leak nearly as much as at 0.8 V, so most of the saving is in the bitline paths (Design failures, Retention current of the array).
 
 ![Offset histogram](plots/offset_histogram.png)
 

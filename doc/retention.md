@@ -99,7 +99,7 @@ The array's own leakage can only be lowered further by a change of the cell (lon
 
 ## Figures and budgets
 
-Figures are at 0.6 V in retention unless stated. 0.6 V is the low end of the retention band and the worst case for hold. Leakage is taken there as well, and the model gives it at 0.63 V.
+Figures are at 0.6 V in retention unless stated. 0.6 V is the low end of the retention band and the worst case for hold. Leakage is simulated there as well. At the band's upper end the latches' share is about 1% higher, from their 0.136 uA at 0.6 V and 0.149 uA at 0.8 V (ff_hot).
 
 | Row | Limit | Expected | Where, and the bench |
 |---|---|---|---|
@@ -109,7 +109,7 @@ Figures are at 0.6 V in retention unless stated. 0.6 V is the low end of the ret
 | Array current in retention | at most 0.15 uA | 0.27 uA, expected to miss | the leakage bench, a second figure, ff_hot |
 | Whole-macro supply current in retention with the clock stopped low, routed controller as transistors, and the array's share | report | below 1 uA | a retention bench at ff_hot, 85 C |
 | First correct read after RET falls | at most 2 cycles; held to the 1 cycle that the datasheet gives | 1 cycle | tt, ss_cold and ff_hot, the read_split bench from the worst floating start |
-| Bitlines' shortfall from the supply at the first CLK rise after RET falls, from 0 V | at most 10 mV | under 1 mV | the same read_split runs |
+| Lowest read or write bitline at the first CLK rise after RET falls, from 0 V | at least 790 mV, within 10 mV of the 0.8 V supply | within 1 mV of the supply | the same read_split runs |
 
 With the clock running at 25 MHz the macro's clocked latches and the controller's registers add a dynamic current. About 0.5 pF of clock load at 0.6 V and 25 MHz gives about 7.5 uA, far above the leakage, so the retention current is specified with the clock stopped.
 
