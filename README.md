@@ -28,39 +28,46 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic, with estimated wire loads (doc/wire_loads.md); signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 7bc510f, which ended in SIGNOFF PASS for both configurations in 55.1 minutes on 8 cores. That revision adds the estimated wire loads inside ctrl_pulses, so the figures of the core moved slightly from those of 8ff7482.
+Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic, with estimated wire loads (doc/wire_loads.md); signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 44ec5da, which ended in 58.4 minutes on 8 cores with SIGNOFF PASS for sram_array and SIGNOFF OPEN for sram10t, whose one failing row, the array's current in retention, is listed in signoff/pending. That revision adds the retention mode: RET's latch and the precharge gates in ctrl_timing, the controller's hold, and a retention in every macro run. The new devices change the order in which the mismatch samples are drawn, so the sf_cold samples are not the dies of earlier runs.
 
 | Row (specification) | Limit | Figure | Run and source |
 |---|---|---|---|
 | Checkerboard and inverse after calibration, tt (pattern_tt) | 0 bits | 0 bits, code 1 kept, READY at 361.6 ns | CI, extracted array |
 | Same, every corner (pattern) | 0 bits | 0 bits at tt, ss_cold, ff_hot, sf_cold and fs_hot, code 1 kept at each | CI, extracted array |
 | Same, ff_hot at 1.0 V (pattern_vmax) | 0 bits | 0 bits | CI, extracted array |
-| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in both; code 1 kept in sample 1, and code 2 in sample 2, where the stressed write at code 0 failed on row 0 (READY at 601.7 ns) | CI, extracted array |
-| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | 0 bits, code 1 kept, access 4.63 ns | CI, extracted array |
-| Seeded random words, distinct by row and by bit column, written to all 16 rows and read back in shuffled orders, ss_cold (own row pattern_addressing) | 0 bits | 0 bits, 16 of 16 reads measured, access 5.71 ns | CI, extracted array |
-| Read access, RWL to the later of every StrongARM decision and every changing Q, worst of 32 reads (access) | 12 ns | 5.72 ns (ss_cold), 2.50 ns (tt), 3.24 ns (sf_cold), 2.04 ns (fs_hot), 1.43 ns (ff_hot), 0.86 ns (ff_hot at 1.0 V); 3.53 and 3.58 ns in the sf_cold mismatch samples; 32 of 32 reads measured in each run | CI, extracted array |
+| Same, two mismatch samples at sf_cold (pattern_mismatch) | 0 bits | 0 bits in both, code 1 kept in both | CI, extracted array |
+| Stretch, tt at 0.7 V (pattern_0v7) | 0 bits | 0 bits, code 1 kept, access 4.62 ns | CI, extracted array |
+| Seeded random words, distinct by row and by bit column, written to all 16 rows and read back in shuffled orders, ss_cold (own row pattern_addressing) | 0 bits | 0 bits, 16 of 16 reads measured, access 5.72 ns | CI, extracted array |
+| Read access, RWL to the later of every StrongARM decision and every changing Q, worst of 32 reads (access) | 12 ns | 5.73 ns (ss_cold), 2.49 ns (tt), 3.23 ns (sf_cold), 2.04 ns (fs_hot), 1.42 ns (ff_hot), 0.86 ns (ff_hot at 1.0 V); 3.43 and 3.35 ns in the sf_cold mismatch samples; 32 of 32 reads measured in each run | CI, extracted array |
 | Start-up without CAL_FAIL (startup) | 0 | 0 at every corner | CI, extracted array |
 | Start-up with mismatch, sf_cold (own row startup_mismatch) | 0 | 0 in both samples | CI, extracted array |
-| Least read split at SAE (own row split_min) | at least 100 mV | 413.5 mV (sf_cold) to 486.8 mV (fs_hot), 496.8 mV at 1.0 V | CI, extracted array |
-| Least read split of the whole macro, two mismatch samples at sf_cold (own row split_min_mismatch_macro) | at least 100 mV | 230.3 mV (sample 1) and 227.0 mV (sample 2) | CI, extracted array |
-| Least read split of three reads, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 150 mV | 385.2 mV (sample 1) and 361.1 mV (sample 2); 226.4 mV least of twenty samples at sf_cold and 238.3 mV at ss_cold (`make read_split_mc` at 3ce9258, without wire loads, doc/read_split.md) | CI, extracted array |
+| Least read split at SAE (own row split_min) | at least 100 mV | 413.6 mV (sf_cold) to 486.5 mV (fs_hot), 490.2 mV at 1.0 V | CI, extracted array |
+| Least read split of the whole macro, two mismatch samples at sf_cold (own row split_min_mismatch_macro) | at least 100 mV | 243.5 mV (sample 1) and 207.5 mV (sample 2) | CI, extracted array |
+| Least read split of three reads, the first out of retention, two mismatch samples at sf_cold (own row split_min_mismatch) | at least 150 mV | 329.0 mV (sample 1) and 342.6 mV (sample 2); 226.4 mV least of twenty samples at sf_cold and 238.3 mV at ss_cold (`make read_split_mc` at 3ce9258, without wire loads, doc/read_split.md) | CI, extracted array |
 | Hold SNM, 100 samples a corner | mean minus 4 sigma at least 80 mV | 271.8 mV (goal hold_snm_m4s: least mean 306.4 mV at ff_hot, greatest sigma 8.66 mV at sf_cold) | CI, extracted cell |
 | Half-select SNM at code 7's collapse, 100 samples a corner | mean minus 4 sigma at least 0 mV | 116.6 mV (least mean 168.0 mV at fs_hot, greatest sigma 12.8 mV at fs_hot) | CI, extracted cell |
-| Write margin at the calibrated code, 100 samples a corner | mean minus 4 sigma at least 60 mV | 291.1 mV (least mean 355.1 mV at sf_cold, greatest sigma 16.0 mV at ss_cold); code 1 kept | CI, extracted cell, lumped columns with the line loads |
+| Write margin at the calibrated code, 100 samples a corner | mean minus 4 sigma at least 60 mV | 291.0 mV (least mean 354.3 mV at sf_cold, greatest sigma 15.8 mV at ss_cold); code 1 kept | CI, extracted cell, lumped columns with the line loads |
 | Sense amplifier offset sigma, untrimmed, 100 samples a corner | 12 mV | 8.06 to 9.17 mV, the most at ff_hot | CI, schematic |
 | Array retention leakage, ff_hot | 1 uA | 0.575 uA | CI, extracted array |
-| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 158.8 uW, core and routed controller as transistors, code 1 kept by calibration | CI, extracted array, routed controller netlist |
-| Model against transistors, read access, every corner | 15% | 6.45% worst (fs_hot); 5.35% tt, 6.36% ss_cold, 4.61% ff_hot, 4.22% sf_cold | CI, model against the extracted array |
-| Controller's self-checking bench around the model | 0 errors | 0 errors in 16 cases | ctrl_sim, logic simulation |
+| Active power, 50 MHz alternating write and read, tt, 0.9 V | 250 uW | 163.8 uW, core and routed controller as transistors, code 1 kept by calibration | CI, extracted array, routed controller netlist |
+| Model against transistors, read access, every corner | 15% | 6.42% worst (fs_hot); 5.10% tt, 6.29% ss_cold, 4.25% ff_hot, 4.12% sf_cold | CI, model against the extracted array |
+| Controller's self-checking bench around the model | 0 errors | 0 errors in 28 cases, 12 of them with RET | ctrl_sim, logic simulation |
 | Controller outputs unknown after reset | 0 bits | 0 bits | ctrl_sim, logic simulation |
-| Controller setup slack, 50 MHz, slow Liberty (1.08 V, 125 C), 5% derate | at least 0 ns | 1.401 ns | ctrl_flow, routed layout with OpenRCX parasitics |
-| Controller hold slack, fast Liberty (1.32 V, -40 C) | at least 0 ns | 0.097 ns | ctrl_flow, routed layout |
+| Controller setup slack, 50 MHz, slow Liberty (1.08 V, 125 C), 5% derate | at least 0 ns | 1.392 ns | ctrl_flow, routed layout with OpenRCX parasitics |
+| Controller hold slack, fast Liberty (1.32 V, -40 C) | at least 0 ns | 0.100 ns | ctrl_flow, routed layout |
 | Controller routing, antenna and electrical violations | 0 | 0 | ctrl_flow, routed layout |
 | Controller derate, early and late | at least 5% | 5% | ctrl_flow |
-| Write word line past the slowest flip of row 0's sixteen cells, calibration write, code 1 (own row write_pulse_margin) | at least 1 ns | 3.64 ns (ff_hot) to 6.65 ns (ss_cold); over the wm bench's 500 samples the word line outlasts the slowest flip by 3.45 ns at the least (ff_hot), the slowest flip being 2.75 ns (ss_cold) | CI, schematic periphery, extracted cell |
-| VDDC within 10 mV of VDD before the word line falls (own row write_vddc_restored) | at least 0 ns | 1.19 ns (ff_hot) to 2.82 ns (ss_cold) | CI, schematic periphery, extracted cell |
+| Write word line past the slowest flip of row 0's sixteen cells, calibration write, code 1 (own row write_pulse_margin) | at least 1 ns | 3.69 ns (ff_hot) to 6.58 ns (ss_cold); over the wm bench's 500 samples the word line outlasts the slowest flip by 3.46 ns at the least (ff_hot), the slowest flip being 2.61 ns (ss_cold) | CI, schematic periphery, extracted cell |
+| VDDC within 10 mV of VDD before the word line falls (own row write_vddc_restored) | at least 0 ns | 1.20 ns (ff_hot) to 2.81 ns (ss_cold) | CI, schematic periphery, extracted cell |
 | Write or assist pulse in a read or after CLK fall (own row write_stray_pulses) | 0 | 0 at every corner | CI, schematic periphery |
-| CLK rise to the word line's fall at 50 MHz, tt, 0.9 V (own row write_in_high_phase) | 10 ns | 7.65 ns | CI, schematic periphery |
+| CLK rise to the word line's fall at 50 MHz, tt, 0.9 V (own row write_in_high_phase) | 10 ns | 7.66 ns | CI, schematic periphery |
+| Checkerboard written at 0.8 V, held through RET and the supply's ramps to 0.6 V and back, 256 bits read correct (own row retention_pattern) | 0 bits | 0 bits at tt, sf_cold and fs_hot, the two corners of least hold SNM at 0.6 V, and at ss_cold, ff_hot, 1.0 V, 0.7 V and both mismatch samples; the supply reached 600 mV in each (own row retention_supply_reached) | CI, extracted array |
+| No word line rises while RET is high, CE high throughout (own row retention_wordlines) | 0 | 0 at every corner | CI, extracted array |
+| Hold SNM at 0.6 V with the write bitlines at 0 V, 100 samples a corner (own rows retention_snm_mean and retention_snm_sigma) | mean minus 4 sigma at least 80 mV | 192.1 mV (goal retention_snm_m4s: least mean 229.4 mV at fs_hot, greatest sigma 9.32 mV at sf_cold); corner by corner the least are sf_cold (198.8 mV) and fs_hot (199.6 mV) | CI, extracted cell |
+| Array current in retention at 0.6 V, both bitline pairs floating, ff_hot (own row retention_array_current) | at most 0.15 uA | 0.269 uA, not met: the cells' own leakage at 0.6 V and 85 C is above the limit, three attempts recorded; listed in signoff/pending | CI, extracted array |
+| Whole-macro current in retention, clock stopped low, ff_hot (own stretch row retention_macro_current) | reported | 2.77 uA, of which the array 0.27 uA and the controller about 1.25 uA (Design failures, Whole-macro retention current); 3.74 uA at 0.8 V with RET low | CI, extracted array, routed controller as transistors |
+| First correct read after RET falls, from the worst floating bitlines (own row wake_read_cycles) | at most 2 cycles; held to 1 | 1 cycle at tt, ss_cold and ff_hot | CI, extracted array |
+| Lowest bitline at the first CLK rise after RET falls, from 0 V (own row wake_bitline_min) | at least 790 mV | 799.9 mV (ff_hot) to 800.0 mV | CI, extracted array |
 
 The kit has no Liberty below 1.08 V, so the controller's timing at 0.8 V is taken from a transistor bench of the kit's cells: they are 3.30 times slower at 0.8 V and ss_cold than at the slow Liberty corner, and the routed design timed again with every cell delay scaled by that ratio leaves 2.28 ns of setup slack at 25 MHz, the macro's clock at 0.8 V, and -1.72 ns at 50 MHz, on the read-back compare from Q to READY (`make ctrl_delay_ratio` at 521c762, doc/controller.md). The macro is therefore clocked at 25 MHz at 0.8 V.
 
@@ -68,9 +75,9 @@ The calibration's stress is set so that a pass on row 0 leaves the specification
 
 The checkerboard and its inverse, run at every corner, write and read every cell at both values beside neighbours of the opposite value. They catch a stuck or unwritable cell, bit line or sense amplifier, a weak read of either value, and a row or data fault across the parity, such as a row aliased to a row of the other parity or two swapped neighbouring bits. They cannot see a row aliased to another of the same parity, as a fault on address bits 1 to 3 gives, or two swapped data bits or columns of the same parity, because the two hold the same data. The addressing run (benches/addressing.sp, at ss_cold) covers these: it writes sixteen seeded random words to all rows in a shuffled order and reads all of them back in another, and no two rows hold the same word and no two bit columns read alike over the rows. An aliased row then returns the later of two words on one of the two reads, at least 3 bits off, and two swapped bits or columns read wrong in at least two rows. python/sram10t/word_table.py checks both conditions, and a logic simulation of the stimulus against a plain array (tests/test_word_table.py) shows a same-parity alias and a same-parity bit swap passing the checkerboard and failing this run.
 
-Three faults are planted in CI, each a patch applied to a copy. The sense amplifier's input pair at a tenth of its width is caught by the offset sigma row (21.16 to 21.57 mV). All 48 replica stacks turned on is caught by split_min_mismatch (140.0 and 132.4 mV in sf_cold samples 1 and 2). The recalibration request taken from RECAL's level in place of its rising edge is caught by the controller bench (11 errors). These figures are from the CI run of 7bc510f. The planted layout fault (the substrate ties left out) is caught by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet are listed with their reasons in signoff/pending.
+Three faults are planted in CI, each a patch applied to a copy. The sense amplifier's input pair at a tenth of its width is caught by the offset sigma row (21.16 to 21.57 mV). All 48 replica stacks turned on is caught by split_min_mismatch (117.7 and 116.6 mV in sf_cold samples 1 and 2). The recalibration request taken from RECAL's level in place of its rising edge is caught by the controller bench (14 errors). These figures are from the CI run of 44ec5da. The planted layout fault (the substrate ties left out) is caught by LU.b. The crossings of the ranges (slow and cold with best-case passives, fast and hot with worst-case passives, sf hot and fs cold) are in doc/crossings.md. Rows not met yet are listed with their reasons in signoff/pending.
 
-The datasheet (doc/datasheet.md) has the ports, the timing and the main curves. The recalibration run at sf_cold is in doc/recalibration.md, and the model, its records and the drift record are in doc/model.md.
+The datasheet (doc/datasheet.md) has the ports, the timing and the main curves. The retention mode's plan, its review and its figures are in Retention mode, and the array's retention current, which misses the mode's limit, in Design failures (Retention current of the array). The recalibration run at sf_cold is in doc/recalibration.md, and the model, its records and the drift record are in doc/model.md.
 
 ## Commands
 
@@ -127,24 +134,25 @@ The project needs the installed `signoff` command, which judges every row of the
 
 ## Benches
 
-Times are from the CI run of 7bc510f on a clean clone (8 cores, this machine): each run's wall time from its netlist to its simulator log with the other runs beside it, and the bench's sum over its runs, planted-fault reruns included.
+Times are from the CI run of 44ec5da on a clean clone (8 cores, this machine): each run's wall time from its netlist to its simulator log with the other runs beside it, and the bench's sum over its runs, planted-fault reruns included.
 
 | Bench | Kind | Rows | Time a run | Runs in CI | Core-minutes in CI |
 |---|---|---|---|---|---|
-| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch, split_min_mismatch_macro | 22.5 to 27.1 min | 9 | 221.8 |
-| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 8 to 16 s | 500 | 86.6 |
-| snm | deck and Python post | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma | 1 to 5 s | 500 | 17.0 |
-| model | command, block runs and a read of the extracted core, then the model under Icarus | model_access_agreement | 2.9 to 3.1 min | 5 | 14.8 |
+| macro | deck, whole macro with sram_cal_ctrl in d_cosim under Icarus, with a retention at 0.6 V between the inverse write and the inverse read | pattern_tt, pattern, pattern_vmax, pattern_0v7, pattern_mismatch, access, startup, split_min, startup_mismatch, split_min_mismatch_macro, retention_pattern, retention_supply_reached, retention_wordlines | 22.5 to 28.5 min | 9 | 231.2 |
+| wm | deck and Python post, row 0 on ctrl_timing's pulse generator | write_margin_mean, write_margin_sigma | 8 to 16 s | 500 | 90.1 |
+| snm | deck and Python post, hold at 0.8 V and at 0.6 V and three half-selects | hold_snm_mean, hold_snm_sigma, half_select_mean, half_select_sigma, retention_snm_mean, retention_snm_sigma | 1 to 5 s | 500 | 21.4 |
+| model | command, block runs and a read of the extracted core, then the model under Icarus | model_access_agreement | 3.3 to 3.6 min | 5 | 17.1 |
+| power | deck, core and routed controller at 50 MHz | active_power | 12.0 min | 1 | 12.0 |
 | addressing | deck, the macro bench writing seeded random words to all rows and reading all back | pattern_addressing (own row) | 11.8 min | 1 | 11.8 |
-| power | deck, core and routed controller at 50 MHz | active_power | 11.5 min | 1 | 11.5 |
-| offset | deck, binary search | sa_offset_sigma | under 1 s | 500, and 500 for the planted fault | 6.3 |
-| read_split | deck and Python post, three reads of the core | split_min_mismatch (own row) | 0.8 to 1.0 min | 2, and 2 for the planted replica fault | 3.6 |
-| pulse | deck and Python post, row 0 written by ctrl_pulses, two normal and two calibration writes and a read | write_pulse_margin, write_vddc_restored, write_stray_pulses, write_in_high_phase (own rows) | 14 to 21 s | 6 | 1.6 |
-| ctrl_flow | command, the kit's ORFS flow on two threads | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations, ctrl_derate | 59 s | 1 | 1.0 of wall time, on up to 2 threads |
-| leakage | deck, array alone | retention_leakage | 6 s | 1, and 1 in sram_array | 0.2 |
+| read_split | deck and Python post, three reads of the core, the first out of retention from the worst floating bitlines | split_min_mismatch, wake_read_cycles, wake_bitline_min (own rows) | 0.9 to 1.4 min | 5, and 2 for the planted replica fault | 8.1 |
+| offset | deck, binary search | sa_offset_sigma | under 1 s | 500, and 500 for the planted fault | 6.8 |
+| pulse | deck and Python post, row 0 written by ctrl_pulses, two normal and two calibration writes and a read | write_pulse_margin, write_vddc_restored, write_stray_pulses, write_in_high_phase (own rows) | 13 to 14 s | 6 | 1.4 |
+| ctrl_flow | command, the kit's ORFS flow on two threads | ctrl_setup_slack, ctrl_hold_slack, ctrl_route_violations, ctrl_derate | 72 s | 1 | 1.2 of wall time, on up to 2 threads |
+| retention | deck, core and routed controller at 0.6 V with RET high and at 0.8 V with RET low, clock stopped | retention_macro_current (own stretch row) | 44 s | 1 | 0.7 |
+| leakage | deck, array alone, standby at the corner's supply, then retention at 0.6 V to 1 s | retention_leakage, retention_array_current | 17 to 18 s | 1, and 1 in sram_array | 0.6 |
 | ctrl_sim | command, Icarus | ctrl_bench_errors, ctrl_reset_unknowns | under 1 s | 1, and 1 for the planted logic fault | 0 |
 
-The benches took 376.2 core-minutes and the whole `.ci/run` 55.1 minutes (3303 s), within the 60-minute aim but over the 360 core-minutes and the 20 minutes a macro run. The ninth macro run starts when the first of eight ends and runs from 22.5 to 49.6 minutes, and the power and addressing runs, which start after the 1500 snm, wm and offset runs, end at 51.5 and 52.9 minutes. The macro runs took the same Newton iterations as in the CI run of 8ff7482 within 1% (tt: 64,050 against 64,431), so the 20% less wall time than in that run (68.9 minutes) is the machine's speed and load, not the decks. The scheduling model (`PYTHONPATH=python python3 scripts/ci_schedule.py build`, which hands the runs of a finished sign-off out in signoff's order to the first free core, with the run times measured on 8 cores, where a run is slower than alone, so the fewer-core figures are upper ones) gives 52.7 minutes for the benches on 8 cores against 54.8 measured from the first run's start to the last run's end, 98.0 minutes on 4 cores and 189.1 on 2, so a host with 2 cores cannot land a run within the 120-minute cut. The history of the CI time, and what was tried, is in the CI section of doc/failures.md. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
+The benches took 402.3 core-minutes and the whole `.ci/run` 58.4 minutes (3502 s), within the 60-minute aim but over the 360 core-minutes and the 20 minutes a macro run. Against the CI run of 7bc510f (55.1 minutes, 376.2 core-minutes) the retention mode added 26.1 core-minutes: 9.4 in the macro runs for their seven cycles of retention, 4.5 in read_split for its three nominal runs, 4.4 in snm for the sweep at 0.6 V and 2.3 in the model bench for the retention leakage and wake-up runs. The retention in the macro runs was cut from ten cycles to seven before that run, the least that the datasheet's earliest times allow. The scheduling model (`PYTHONPATH=python python3 scripts/ci_schedule.py build`, which hands the runs of a finished sign-off out in signoff's order to the first free core, with the run times measured on 8 cores, where a run is slower than alone, so the fewer-core figures are upper ones) gives 55.8 minutes for the benches on 8 cores, 103.2 minutes on 4 cores and 201.3 on 2, so a host with 2 cores cannot land a run within the 120-minute cut. The history of the CI time, and what was tried, is in the CI section of the design failures. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
 ## Layout of the sources
 

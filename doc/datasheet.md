@@ -62,17 +62,17 @@ READY ____________________________________/-------------   launched at fall
 | Read access, RWL to latched Q, worst read | 0.8 V, worst corner (ss_cold) | 5.72 ns (limit 12 ns) | CI, extracted array |
 | Start-up, RST_N release to READY | tt, 0.8 V, 25 MHz, code 0 passing | 271.6 ns (RST_N released at 90 ns, READY at 361.6 ns) | CI, extracted array |
 
-The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (`signoff sim signoff/sram10t.toml pulse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` at ef7f0c6, schematic periphery with estimated wire loads, the pulse line's own included, extracted cell; the CI run of 7bc510f printed the same figures for the pulse rows):
+The write pulses come from the delay line in ctrl_timing, so they follow the kit cells' speed. The pulse bench writes row 0 twice normally and twice under the calibration stress at code 1 and holds the word line against the slowest of the sixteen cells' flips (`signoff sim signoff/sram10t.toml pulse --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0` on the tree of e47d8ef, schematic periphery with estimated wire loads, the pulse line's own included, extracted cell; the CI run of 44ec5da printed the same figures for the pulse rows):
 
 | Figure (ns) | tt | ss_cold | ff_hot | sf_cold | fs_hot | tt, 0.9 V |
 |---|---|---|---|---|---|---|
-| AEN rise to WWL rise (VDDC settling) | 4.23 | 6.72 | 2.89 | 4.55 | 3.98 | 2.92 |
-| WWL width, normal write | 5.57 | 8.09 | 4.19 | 5.55 | 5.64 | 4.09 |
-| Slowest flip of 16 cells, calibration write | 0.80 | 1.51 | 0.48 | 1.01 | 0.67 | 0.54 |
-| VDDC within 10 mV of VDD before WWL falls | 1.74 | 2.82 | 1.19 | 1.86 | 1.70 | 1.20 |
-| CLK rise to WWL fall | 10.82 | 16.54 | 7.73 | 11.31 | 10.48 | 7.65 of the 10 ns high phase |
+| AEN rise to WWL rise (VDDC settling) | 4.23 | 6.60 | 2.89 | 4.56 | 3.97 | 2.91 |
+| WWL width, normal write | 5.59 | 7.94 | 4.13 | 5.60 | 5.64 | 4.08 |
+| Slowest flip of 16 cells, calibration write | 0.82 | 1.52 | 0.48 | 0.99 | 0.67 | 0.55 |
+| VDDC within 10 mV of VDD before WWL falls | 1.76 | 2.81 | 1.20 | 1.84 | 1.69 | 1.19 |
+| CLK rise to WWL fall | 10.84 | 16.55 | 7.65 | 11.31 | 10.53 | 7.66 of the 10 ns high phase |
 
-At 0.9 V the other corners end the write 5.98 (ff_hot) to 10.23 ns (ss_cold) after CLK rise, so 50 MHz at 0.9 V holds at tt and not at ss_cold.
+At 0.9 V the other corners end the write 5.98 (ff_hot) to 10.29 ns (ss_cold) after CLK rise, so 50 MHz at 0.9 V holds at tt and not at ss_cold.
 
 No write or assist pulse opens in a read cycle or at CLK fall.
 
@@ -103,37 +103,48 @@ CE, A ====X=========================================================X=========  
 
 RET has the setup and hold of CE and may change only while the clock runs. With the clock stopped low the input latches are open, and a RET that fell there would turn both precharges on at once. In a RET pulse at the operating supply Q keeps its last value; after the supply has been lowered Q is not guaranteed until the next read. A supply that comes back after RET falls is outside these conditions, and the macro does not detect it.
 
-RETENTION_FIGURES
+| Figure | Condition | Value | Limit | Source |
+|---|---|---|---|---|
+| Checkerboard held through RET and the ramps to 0.6 V and back, bit errors | every corner of the macro runs, earliest datasheet times, 2 V/us, clock running, CE high | 0 | 0 | CI, extracted array |
+| Word lines raised while RET is high | every corner | 0 | 0 | CI, extracted array |
+| Hold SNM at 0.6 V, write bitlines at 0 V, mean minus 4 sigma of 100 samples | worst of the five corners (least mean at fs_hot, greatest sigma at sf_cold) | 192.1 mV | 80 mV | CI, extracted cell |
+| Array current in retention, both bitline pairs floating | ff_hot, 85 C, 0.6 V | 0.269 uA (standby at 0.8 V 0.575 uA) | 0.15 uA, not met | CI, extracted array |
+| Whole-macro current in retention, clock stopped low | ff_hot, 85 C, 0.6 V | 2.77 uA (standby at 0.8 V, RET low, 3.74 uA) | reported | CI, extracted array, routed controller as transistors |
+| Whole-macro current in retention, clock stopped low | sf_hot, 85 C, 0.6 V | 0.786 uA (standby at 0.8 V 0.990 uA) | reported | crossings at e47d8ef, extracted array |
+| First correct read after RET falls, from the worst floating bitlines | tt, ss_cold, ff_hot | 1 cycle | 2 cycles | CI, extracted array |
+| Read bitline precharge from 0 V to 90% of VDD (model parameter wake_ns) | ff_hot to ss_cold | 0.46 to 1.34 ns | half a period | model bench at e47d8ef, schematic column |
+
+"CI" is the run of 44ec5da. With the clock running at 25 MHz in retention the clocked latches of the core and the controller's registers add a dynamic current, estimated at about 7.5 uA from 0.5 pF of clock load at 0.6 V, so the retention current is given with the clock stopped. In the whole macro the kit cells of the controller and ctrl_timing draw most of the retention current (Design failures, Whole-macro retention current), and the array's own share is set by the cells' leakage at 0.6 V, which is nearly that at 0.8 V at 85 C.
 
 ## Results
 
-Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 7bc510f, with the array as Magic extracts it (capacitance only) and the periphery as schematic with estimated wire loads. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
+Every figure is at 0.8 V unless stated. "CI" is the sign-off in `.ci/run` on a clean clone of revision 44ec5da, with the array as Magic extracts it (capacitance only) and the periphery as schematic with estimated wire loads. Model figures come from rtl/sram10t_model.sv with the parameter files that the model bench takes at each corner.
 
 | Figure | tt 27 C | ss_cold -20 C | ff_hot 85 C | sf_cold -20 C | fs_hot 85 C | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Checkerboard and inverse, bit errors | 0 | 0 | 0 | 0 | 0 | 0 | CI, extracted array |
 | Code kept at start-up | 1 | 1 | 1 | 1 | 1 | | CI, extracted array, nominal devices |
-| Read access (ns) | 2.50 | 5.72 | 1.43 | 3.24 | 2.04 | 12 | CI, extracted array |
-| Least read split at SAE (mV) | 451.6 | 482.2 | 415.3 | 413.5 | 486.8 | 100 | CI, extracted array |
+| Read access (ns) | 2.49 | 5.73 | 1.42 | 3.23 | 2.04 | 12 | CI, extracted array |
+| Least read split at SAE (mV) | 453.9 | 483.6 | 413.8 | 413.6 | 486.5 | 100 | CI, extracted array |
 | Read access, model (ns) | 2.268 | 4.860 | 1.360 | 2.896 | 1.896 | | model, parameters of the model bench in CI |
-| Read access, model bench's transistor read (ns) | 2.396 | 5.190 | 1.426 | 3.024 | 2.027 | | model bench in CI, extracted array |
-| Model against transistors (%) | 5.35 | 6.36 | 4.61 | 4.22 | 6.45 | 15 | model bench in CI |
+| Read access, model bench's transistor read (ns) | 2.390 | 5.186 | 1.420 | 3.021 | 2.026 | | model bench in CI, extracted array |
+| Model against transistors (%) | 5.10 | 6.29 | 4.25 | 4.12 | 6.42 | 15 | model bench in CI |
 | Sense amplifier offset sigma (mV) | 8.50 | 8.06 | 9.17 | 8.11 | 9.12 | 12 | CI, schematic, 100 samples a corner |
-| Write margin at the kept code, mean and sigma (mV) | 380.2, 15.9 | 370.9, 16.0 | 378.4, 14.9 | 355.1, 15.5 | 389.7, 15.1 | | CI, extracted cell, 100 samples a corner |
+| Write margin at the kept code, mean and sigma (mV) | 379.8, 14.8 | 370.0, 15.8 | 377.7, 14.1 | 354.3, 15.5 | 389.0, 14.1 | | CI, extracted cell, 100 samples a corner |
 | Half-select SNM at code 7, mean and sigma (mV) | 243.8, 10.0 | 280.4, 8.7 | 228.4, 12.8 | 278.9, 9.6 | 168.0, 12.8 | | CI, extracted cell, 100 samples a corner |
 
-The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.86 ns. In the two sf_cold mismatch samples of the macro the pattern passes, at code 1 in sample 1 and at code 2 in sample 2, where the stressed write at code 0 failed on row 0, with accesses of 3.53 and 3.58 ns. In those samples the least read split at SAE is 230.3 and 227.0 mV (own row split_min_mismatch_macro, at least 100 mV). Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (Read bitline split, at 3ce9258, before the wire loads).
+The macro's access is the worst of 32 pattern reads, each taken from RWL to the later of every StrongARM decision and every Q that changes, and the model bench's is the slower of two reads that move all sixteen bits, to the slowest Q, so the two rows differ. At ff_hot and 1.0 V the pattern passes with an access of 0.86 ns. In the two sf_cold mismatch samples of the macro the pattern passes at code 1, with accesses of 3.43 and 3.35 ns. In those samples the least read split at SAE is 243.5 and 207.5 mV (own row split_min_mismatch_macro, at least 100 mV). The retention's new devices changed the order in which mismatch is drawn, so these samples are not the dies of the runs before it, one of which kept code 2. Over twenty mismatch samples of three reads the least split is 226.4 mV at sf_cold and 238.3 mV at ss_cold (Read bitline split, at 3ce9258, before the wire loads).
 
 | Figure (100 samples a corner, worst corner) | Mean minus 4 sigma | Limit | Source |
 |---|---|---|---|
 | Hold SNM | 271.8 mV | 80 mV | CI, extracted cell |
 | Half-select SNM at code 7's collapse | 116.6 mV | 0 mV | CI, extracted cell |
-| Write margin at the calibrated code | 291.1 mV | 60 mV | CI, extracted cell, lumped columns |
+| Write margin at the calibrated code | 291.0 mV | 60 mV | CI, extracted cell, lumped columns |
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
 | Array retention leakage | ff_hot, 85 C | 0.575 uA | 1 uA | CI, extracted array |
-| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 158.8 uW | 250 uW | CI, extracted array, routed controller as kit-cell transistors |
+| Active power, core and controller | tt, 0.9 V, 50 MHz alternating write and read, code kept by calibration | 163.8 uW | 250 uW | CI, extracted array, routed controller as kit-cell transistors |
 
 ## Curves
 

@@ -252,6 +252,10 @@ With the estimated wire loads, the one addressing run in place of four, the powe
 
 With the estimated wire loads inside ctrl_pulses and no other change to a circuit, deck or configuration since 8ff7482, the CI run of 7bc510f on a clean clone took 55.1 minutes (3303 s) on 8 cores and ended in SIGNOFF PASS for both configurations. The benches took 376.2 core-minutes: macro 221.8 (nine runs of 22.5 to 27.1 minutes), wm 86.6, snm 17.0, model 14.8, addressing 11.8, power 11.5, offset 6.3, read_split 3.6, pulse 1.6, ctrl_flow 1.0 and leakage 0.2. The tt macro run took 64,050 Newton iterations over 15,948 time points (3667 rejected) against 64,431 over 15,569 (3876) at 8ff7482, so the decks cost what they did, and the 20% less wall time is the machine's speed and load. The ninth macro run (sf_cold sample 2) ran from 22.5 to 49.6 minutes, power from 40.0 to 51.5 and addressing from 41.1 to 52.9; the spec phase took 3177 s and the planted faults 103 s. The scheduling model gives 52.7 minutes on 8 cores against 54.8 measured, 98.0 on 4 and 189.1 on 2. Met: the 60-minute aim on this machine. Not met: the 360 core-minutes and the 20 minutes a macro run.
 
+### The CI run of 44ec5da
+
+With the retention mode the CI run of 44ec5da on a clean clone took 58.4 minutes (3502 s) on 8 cores. It ended in SIGNOFF PASS for sram_array and SIGNOFF OPEN for sram10t, whose one failing row, the array's retention current, is in signoff/pending. The benches took 402.3 core-minutes: macro 231.2 (nine runs of 22.5 to 28.5 minutes), wm 90.1, snm 21.4, model 17.1, power 12.0, addressing 11.8, read_split 8.1, offset 6.8, pulse 1.4, ctrl_flow 1.2, retention 0.7 and leakage 0.6. Against 7bc510f that is 26.1 core-minutes and 3.3 minutes more. The macro runs pay 9.4 for seven cycles of retention each, read_split 4.5 for three nominal runs, snm 4.4 for the sweep at 0.6 V and the model bench 2.3 for its retention runs. The tt macro run took 69,677 Newton iterations in a dry run with ten cycles of retention, against 64,050 without, and the retention was cut to seven cycles, the least that the datasheet's earliest times allow, before this run. The scheduling model gives 55.8 minutes on 8 cores, 103.2 on 4 and 201.3 on 2. Met: the 60-minute aim on this machine. Not met: the 360 core-minutes and the 20 minutes a macro run.
+
 ### Where a wm run and a power run spend their time
 
 A nominal wm run at tt (1ea279a circuits, ngspice's resource report) took 10.3 s: 2.3 s of parsing and subcircuit expansion, because every kit device is a subcircuit with its own mismatch parameters, and 8.0 s of matrix load in 8.7 s of analysis. Of its 1977 Newton iterations, the transient's operating point (gmin stepping) took 201, the first write 375 (86 accepted and 21 rejected points), the low phase and the second write 730 (117 and 28), the butterfly's operating point 205 and its 82-point sweep 265. Every sample of a check set of three a corner kept code 1 in one trial, so no cycle is simulated that the figures do not use. Source stepping for the transient's operating point took it from 319 to 194 iterations on one tt sample but failed at all three ss_cold samples ("source stepping failed", then "Transient op failed"), and spice3 gmin or source stepping with fixed steps was slower or failed, so the deck keeps gmin stepping. Merging load devices was not tried, because the kit draws each device's mismatch in instance order and every later draw would move. The wm deck is unchanged but for the two printed figures wwl_width_ns and t_flip_max_ns, which left code, VDDC, margin and Newton iterations equal in fifteen samples (three a corner).

@@ -76,4 +76,4 @@ Most cases set the model's margins so that a chosen code is the first to pass th
 | recal_while_not_ready | RECAL pulses in start-up and inside a recalibration are dropped |
 | recal_cal_fail | A recalibration with no passing code raises CAL_FAIL and writes row 0 back; the next one clears it |
 
-With the model's tt parameters every case passes (errors = 0, x_outputs = 0), and both benches take well under a second. The planted fault that takes RECAL on its level fails recal_held_high and recal_high_through_reset, with 11 errors.
+With the model's tt parameters every case passes (errors = 0, x_outputs = 0), and both benches take well under a second. The planted fault that takes RECAL on its level fails recal_held_high and recal_high_through_reset, with 11 errors; with the retention cases added it also fails recal_high_at_entry, 14 errors in all (CI run of 44ec5da).

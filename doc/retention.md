@@ -125,7 +125,7 @@ In the macro bench the retention sits between the inverse write and the inverse 
 | read_split | one more cycle in each run, and three nominal runs at tt, ss_cold and ff_hot, about 1 minute each |
 | retention | one run at ff_hot with the clock stopped, expected 2 to 3 minutes |
 
-The sum is about 35 core-minutes on top of the 376.2 of the CI run of 7bc510f.
+The sum is about 35 core-minutes on top of the 376.2 of the CI run of 7bc510f. The CI run of 44ec5da, after the retention in the macro runs was cut from ten cycles to seven, measured 26.1 core-minutes more (402.3) and 58.4 minutes of wall time against 55.1.
 
 ## Model and datasheet
 
