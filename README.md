@@ -168,7 +168,7 @@ The benches took 402.3 core-minutes and the whole `.ci/run` 58.4 minutes (3502 s
 | layout/ | sram_array.tcl, the Magic script that draws sram_cell10t and tiles the array |
 | crossings/ | the configuration of the crossings run, kept out of CI |
 | flow/ | the controller's ORFS configuration, its Tcl and the committed routed netlist; the delay-ratio bench's configuration |
-| doc/ | datasheet and its plots, design review table, design failures, crossings table, controller, model and recalibration notes, layout pictures |
+| doc/ | datasheet and its plots, design review table, design failures, crossings table, controller, model, recalibration and retention notes, the records of the retention-current attempts, layout pictures |
 
 ## Layout
 

@@ -130,3 +130,19 @@ The sum is about 35 core-minutes on top of the 376.2 of the CI run of 7bc510f. T
 ## Model and datasheet
 
 The model gains the retention leakage against temperature at 0.6 V, fitted to the leakage bench's retention figure as the 0.8 V standby curve is, and the wake-up: a read in the first cycle after RET falls is right only if a read bitline precharges from 0 V within the low phase, with that time from a block run of one column. The datasheet gets RET in the port table, the sequence and its timing, and the retention current against temperature beside the 0.8 V standby curve.
+
+## Results
+
+The mode was built as planned after the review, with the fixes of its eight findings (Design review, Retention mode). The figures below are from the CI run of 44ec5da, extracted array with schematic periphery, unless named otherwise.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Checkerboard through RET and the ramps | 0 bits | 0 at every corner, at 1.0 V and 0.7 V and in both sf_cold mismatch samples; the supply reached 600 mV in each run |
+| No word line while RET is high, CE high | 0 | 0 at every corner |
+| Hold SNM at 0.6 V, mean minus 4 sigma | at least 80 mV | 192.1 mV; corner by corner sf_cold 198.8 mV and fs_hot 199.6 mV are the least |
+| Array current in retention, ff_hot | at most 0.15 uA | 0.269 uA, not met, three attempts recorded (Design failures, Retention current of the array) |
+| Whole-macro current in retention, ff_hot, clock stopped | reported | 2.77 uA, against 3.74 uA in standby at 0.8 V |
+| First correct read after RET falls | at most 2 cycles, held to 1 | 1 cycle at tt, ss_cold and ff_hot |
+| Lowest bitline at the first rise after RET falls | at least 790 mV | 799.9 mV |
+
+The controller's bench runs twelve cases with RET and passes all 28 of its cases; the reset test finds no unknown output with RET high through reset; the routed controller has 355 cells and 1.392 ns of setup slack, and the planted logic fault fails the bench with 14 errors. At the four crossings (at e47d8ef) the retention figures lie with those of the corners, and at the two cold crossings the retention bench's floating nodes had not settled after 12 us, so it gave no whole-macro figure there (Crossings of the ranges).
