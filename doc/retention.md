@@ -145,4 +145,4 @@ The mode was built as planned after the review, with the fixes of its eight find
 | First correct read after RET falls | at most 2 cycles, held to 1 | 1 cycle at tt, ss_cold and ff_hot |
 | Lowest bitline at the first rise after RET falls | at least 790 mV | 799.9 mV |
 
-The controller's bench runs twelve cases with RET and passes all 28 of its cases; the reset test finds no unknown output with RET high through reset; the routed controller has 355 cells and 1.392 ns of setup slack, and the planted logic fault fails the bench with 14 errors. At the four crossings (at e47d8ef) the retention figures lie with those of the corners, and at the two cold crossings the retention bench's floating nodes had not settled after 12 us, so it gave no whole-macro figure there (Crossings of the ranges).
+The controller's bench passes all 28 of its cases, twelve of them with RET, and the reset test finds no unknown output with RET high through reset. The routed controller has 355 cells and 1.392 ns of setup slack, and the planted logic fault fails the bench with 14 errors. At the four crossings (at e47d8ef) the retention figures lie with those of the corners, and at the two cold crossings the retention bench's floating nodes had not settled after 12 us, so it gave no whole-macro figure there (Crossings of the ranges).
