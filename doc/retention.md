@@ -46,7 +46,7 @@ RET is a synchronous input with the setup and hold of CE, and it may change only
 
 ## What each block does in retention
 
-**Controller.** RET is sampled at CLK rise into a register. At a CLK fall the controller holds every register of its sequence, RECAL's edge detector included, when the sample taken at the rise before shows RET high. Because the core's CE is gated with RET at that same rise, a command that the controller issued was executed exactly when the controller then advances on its result, and a command that RET blocked is issued again at the first rise with RET low.
+**Controller.** RET is sampled at CLK rise into a register. At a CLK fall the controller holds every register of its sequence when the sample taken at the rise before shows RET high. RECAL's edge detector keeps running. Because the core's CE is gated with RET at that same rise, a command that the controller issued was executed exactly when the controller then advances on its result, and a command that RET blocked is issued again at the first rise with RET low.
 - RET during the calibration or a recalibration: the search stops at the cycle RET blocks, keeps its code and step, and goes on from the same command when RET falls. READY stays low for as many cycles longer as RET was high. Row 0 keeps the data of the last stressed write through the retention, because the mode holds data.
 - RET during SAVE or RESTORE of a recalibration: the read of row 0 (SAVE) or the write back (RESTORE) is repeated after RET falls, so saved data are never taken from a blocked read.
 - RET with CE high and READY high: the access is not taken.
@@ -63,7 +63,7 @@ RET is a synchronous input with the setup and hold of CE, and it may change only
 
 **Sense amplifiers.** SAE is low, so the StrongARM is reset with its tail off. The read bitlines that float on its inputs open no DC path.
 
-**Array.** The cells hold their data at 0.6 V. The read bitlines float and settle where the precharge devices' off current equals the read stacks' current, a few tens of mV. The write bitlines float and settle where the off current of the write precharge devices and of the access devices of the cells that hold a one on that side equals that of the cells that hold a zero.
+**Array.** The cells hold their data at 0.6 V. The read bitlines float and settle where the precharge devices' off current equals the read stacks' current: about 20 mV at ff_hot, and several hundred mV at sf_hot, where the fast PMOS devices leak more than the slow stacks. The write bitlines float and settle where the off current of the write precharge devices and of the access devices of the cells that hold a one on that side equals that of the cells that hold a zero.
 
 **After RET falls.** The first low phase after RET's fall precharges both pairs from wherever they settled, from RETL's fall (the launch, input buffer and latch delays after CLK fall) to CLK rise. The worst start for a read is a column whose bitline that must stay high has leaked to 0 V while the one that must fall is still at the supply, so that an incomplete precharge leaves a split of the wrong sign. The worst start for a write is both write bitlines at 0 V, which leaves the write driver nothing to pull against. The read_split bench starts every column in the worst read state for its first row and every write bitline at 0 V, drives RET through a kit buffer with a real edge, and holds the bitlines' shortfall from the supply at the first CLK rise to 10 mV, so that a first write meets the bitlines of any other write.
 
@@ -88,7 +88,7 @@ A probe of the leakage bench at ff_hot and 85 C (extracted array, schematic prec
 | 0.6 V, read bitlines floating, write bitlines precharged | 0.136 uA | 0.039 uA | 0.226 uA | 0.000 uA | 0.401 uA |
 | 0.6 V, both pairs floating | 0.178 uA | 0.039 uA | 0.052 uA | 0.000 uA | 0.269 uA |
 
-At 0.8 V most of the bitline current flows through the write access devices into the cells that hold a zero on that side, not through the read stacks. The floating read bitlines settle at about 20 mV and the floating write bitlines at about 55 mV. Floating write bitlines move part of the current to the cell supply, because each cell's one node now leaks into a low bitline through an access device at zero gate voltage, but they cut the total by a third. Both pairs therefore float in the mode.
+At 0.8 V most of the bitline current flows through the write access devices into the cells that hold a zero on that side, not through the read stacks (0.262 uA against 0.158 uA, split in the leakage bench at e47d8ef). The floating read bitlines settle at about 20 mV and the floating write bitlines at about 55 mV. Floating write bitlines move part of the current to the cell supply, because each cell's one node now leaks into a low bitline through an access device at zero gate voltage, but they cut the total by a third. Both pairs therefore float in the mode.
 
 The mode's own limit on the array is 0.15 uA at ff_hot and 85 C (Figures and budgets below). The latches alone draw 0.136 uA at 0.6 V against 0.149 uA at 0.8 V, so lowering the supply buys little at 85 C, and with both pairs floating the cell supply alone (0.178 uA) is already above the limit. The baseline misses by 0.119 uA, and no bias of the bitlines can take the cell supply below the latches' own 0.136 uA. We expect the row to miss, and will record these attempts with their figures:
 1. Both pairs floating, the baseline: 0.269 uA.
