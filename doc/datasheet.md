@@ -101,7 +101,7 @@ CE, A ====X=========================================================X=========  
 | RET high | at least one CLK rise; no longest time |
 | First access after RET falls | launched with RET's fall, served at the next CLK rise |
 
-RET has the setup and hold of CE and may change only while the clock runs. With the clock stopped low the input latches are open, and a RET that fell there would turn both precharges on at once. In a RET pulse at the operating supply Q keeps its last value; after the supply has been lowered Q is not guaranteed until the next read. A supply that comes back after RET falls is outside these conditions, and the macro does not detect it.
+RET has the setup and hold of CE and may change only while the clock runs. With the clock stopped low the input latches are open, and a RET that fell there would turn both precharges on at once. In a RET pulse at the operating supply Q keeps its last value. After the supply has been lowered, Q is not guaranteed until the next read. A supply that comes back after RET falls is outside these conditions, and the macro does not detect it.
 
 | Figure | Condition | Value | Limit | Source |
 |---|---|---|---|---|
