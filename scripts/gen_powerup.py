@@ -9,32 +9,31 @@ COLUMNS = 16
 SEED = 2026
 
 
-def netlist(prefix="xcore.", vdd_name="vdd"):
+def draws():
+    """The power-up bits: every cell's, row by row with column 0 first, then every output latch's."""
     generator = random.Random(SEED)
+    cells = [[generator.randint(0, 1) for _ in range(COLUMNS)] for _ in range(ROWS)]
+    latches = [generator.randint(0, 1) for _ in range(COLUMNS)]
+    return cells, latches
+
+
+def netlist(prefix="xcore.", vdd_name="vdd"):
+    cells, latches = draws()
     lines = [
         "* power-up state of every cell and output latch, fixed pseudo-random",
         f"* Typed out by scripts/gen_powerup.py (seed {SEED}); edit the script, not this file.",
     ]
     for row in range(ROWS):
         for column in range(COLUMNS):
-            bit = generator.randint(0, 1)
             # The array is simulated as extracted and flat, where net q of cell xr0c0 is xr0c0_q.
             cell = f"{prefix}xarr.xr{row}c{column}"
-            high, low = ("q", "qb") if bit else ("qb", "q")
+            high, low = ("q", "qb") if cells[row][column] else ("qb", "q")
             lines.append(f".ic v({cell}_{high})={{{vdd_name}}} v({cell}_{low})=0")
     if prefix:
         for column in range(COLUMNS):
-            bit = generator.randint(0, 1)
-            high, low = ("sq", "sqb") if bit else ("sqb", "sq")
+            high, low = ("sq", "sqb") if latches[column] else ("sqb", "sq")
             lines.append(f".ic v({prefix}{high}{column})={{{vdd_name}}} v({prefix}{low}{column})=0")
     return "\n".join(lines) + "\n"
-
-
-def stored(row):
-    """The bits that netlist() gives one row, column 0 first."""
-    generator = random.Random(SEED)
-    bits = [generator.randint(0, 1) for _ in range(ROWS * COLUMNS)]
-    return bits[row * COLUMNS:(row + 1) * COLUMNS]
 
 
 def wake(row=0, prefix="xcore.", vdd_name="vdd"):
@@ -47,7 +46,7 @@ def wake(row=0, prefix="xcore.", vdd_name="vdd"):
         f"* floating bitlines after a retention, the worst start for a first read of row {row}",
         f"* Typed out by scripts/gen_powerup.py (seed {SEED}); edit the script, not this file.",
     ]
-    for column, bit in enumerate(stored(row)):
+    for column, bit in enumerate(draws()[0][row]):
         falling, staying = ("rbl", "rblb") if bit else ("rblb", "rbl")
         lines.append(f".ic v({prefix}{falling}{column})={{{vdd_name}}} v({prefix}{staying}{column})=0"
                      f" v({prefix}wbl{column})=0 v({prefix}wblb{column})=0")
