@@ -20,10 +20,12 @@ xbret ret ret_src vdd 0 sg13g2_buf_1
 .ic v(xcore.xct.xpu.pre_rnn)=0 v(xcore.xct.xpu.pre_wnn)=0
 
 * CONTROLS
-* Every cycle is a read at assist code 0.
-vhigh high 0 {vdd}
+* Every cycle after RET falls is a read at assist code 0. CE is low while RET is high, as the
+* controller gates it, so no read runs in the retention cycle and discharges the bitlines'
+* starting state.
+vce ce_src 0 pwl(0 0 {period} 0 {period+200p} {vdd})
 vlow low 0 0
-xbce ce high vdd 0 sg13g2_buf_1
+xbce ce ce_src vdd 0 sg13g2_buf_1
 xbwe we low vdd 0 sg13g2_buf_1
 xbcal cal low vdd 0 sg13g2_buf_1
 xbacode0 acode0 low vdd 0 sg13g2_buf_1

@@ -252,7 +252,7 @@ through without a fault. Eight faults were found.
      - The precharge window after RET falls is shorter than half a period, and its worst start was not simulated
      - Precharge starts at RETL's fall, after the launch, input buffer and latch delays. A column whose stay-high bitline has leaked to 0 V while its falling one is still at the supply reads with a split of the wrong sign if the precharge is incomplete, and a first write with both write bitlines at 0 V has nothing to pull against
      - costs a row
-     - read_split starts in retention with every column in that worst read state for its first row and every write bitline at 0 V, drives RET through a kit buffer with a 200 ps edge, and measures the first read and the bitlines' shortfall from the supply at the first rise
+     - read_split starts in retention with every column in that worst read state for its first row and every write bitline at 0 V, holds CE low while RET is high as the controller does, drives RET and CE through kit buffers with 200 ps edges, and measures the first read and the bitlines' shortfall from the supply at the first rise
      - own rows wake_read_cycles and wake_bitline_min at tt, ss_cold and ff_hot
    * - R3
      - The first-read row was looser than the promise

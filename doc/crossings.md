@@ -38,7 +38,7 @@ The figures are from the cell with 0.15/0.28 pull-ups and 0.30/0.18 access devic
 
 Runs: `make crossings`, benches snm, wm, offset, leakage and read_split with `--samples 0`; the pulse, wm and read_split rows from `signoff sim crossings/sram10t_crossings.toml pulse --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0` and the same command for wm and read_split at ef7f0c6, with the write delay line as signed off and its nets loaded (Estimated wire loads); before those loads, at 8ff7482, the pulse margins were 5.76, 3.41, 4.15 and 4.56 ns, and the write timers of the failure notes gave 5.31, 4.21, 4.97 and 4.18 ns at 8c05f96; `signoff sim crossings/sram10t_crossings.toml snm --corner fs_cold --samples 30` for the half-select spread at fs_cold; `signoff sim crossings/sram10t_crossings.toml offset --samples 30`, on the earlier cell, for the offset sigma. Extracted cell and array (capacitance only), schematic periphery.
 
-The retention rows come from `signoff sim crossings/sram10t_crossings.toml BENCH --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0` for snm, leakage, read_split and retention at e47d8ef. At the two cold crossings the retention bench gives no whole-macro figure, because its floating nodes still move by more than 2% between its two readings after 12 us; the currents there are 1.0 and 4.7 nA, and the leakage bench, which runs to 1 s, settles.
+The retention rows come from `signoff sim crossings/sram10t_crossings.toml BENCH --corner ss_cold_bcs,ff_hot_wcs,sf_hot,fs_cold --samples 0` for snm, leakage and retention at e47d8ef, and for read_split on the tree of 2de9c8c with CE held low in the retention cycle (Design failures, Wake-up read ran after an unblocked read), which gives the same wake figures as the run at e47d8ef. At the two cold crossings the retention bench gives no whole-macro figure, because its floating nodes still move by more than 2% between its two readings after 12 us; the currents there are 1.0 and 4.7 nA, and the leakage bench, which runs to 1 s, settles.
 
 ## Findings
 

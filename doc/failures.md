@@ -521,6 +521,12 @@ The cause is in the cell. At 0.6 V its two latch devices that are off leak 0.136
 
 The row stays unmet with 0.269 uA and is listed in signoff/pending. A cell with longer access and pull-down devices, or a raised cell ground in retention, would lower the latches' own leakage, and either is a new design with its own review.
 
+## Wake-up read ran after an unblocked read
+
+The first version of the read_split wake-up case held CE high through its retention cycle. The bench drives the core directly, and the core gates only its precharge with RET, since the controller blocks CE, so the core read row 0 at the first CLK rise with no precharge. On the saved waveforms of the CI run of e55dbfd at ss_cold RWL0 is high from 24.2 to 39.3 ns, and the bitline that had to fall in the first read after RET (set to the supply at the start) was already at 0 V when RET fell, with the other at 0.22 V. The first read after RET therefore started with a split of the right sign, not the worst start that the bench was meant to give, and the wake figures of that run do not show that start.
+
+Fix: the bench holds CE low while RET is high, as the controller does. On the new waveforms no word line rises before RET falls, and at RET's fall the line that must fall is at 0.82 V (ss_cold) and the line that must stay high at 0.28 V. The first read is still right in the first cycle at tt, ss_cold, ff_hot and sf_cold, every bitline is within 0.1 mV of the supply at the first rise, and the least split of that read is 460.8 mV at tt, 488.4 mV at ss_cold and 415.2 mV at ff_hot, the least of the three reads there (`signoff sim signoff/sram10t.toml read_split --corner tt,ss_cold,ff_hot,sf_cold --samples 2` on the tree of 2de9c8c with the fix, schematic periphery, extracted array).
+
 ## Whole-macro retention current
 
 The whole macro in retention (core and routed controller as transistors, clock stopped low, ff_hot, 0.6 V) draws 2.77 uA, against 3.74 uA at 0.8 V with RET low (retention bench at e47d8ef). The array's 0.27 uA is a tenth of it. An operating point of the same circuit with a zero-volt source in each block's supply (scratch deck at e47d8ef; the write assists' figure there was spoiled by cells that the operating point left between their states, and is not used) puts 1.25 uA in the 355 kit cells of the controller, 0.41 uA in ctrl_timing's latches and pulse gates, 0.21 uA in the sixteen sense amplifiers, 0.12 uA in the row decoder and its drivers, 0.09 uA in the replica, 0.065 uA in the output buffers and 0.05 uA in the precharge devices. These are lv kit cells and devices at 85 C, and only a supply switch that cuts them off (which would lose the controller's state) would remove most of it. The figure is reported, on a stretch row held against the specification's 1 uA for the array at 0.8 V, and gates nothing.

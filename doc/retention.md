@@ -65,7 +65,7 @@ RET is a synchronous input with the setup and hold of CE, and it may change only
 
 **Array.** The cells hold their data at 0.6 V. The read bitlines float and settle where the precharge devices' off current equals the read stacks' current: about 20 mV at ff_hot, and several hundred mV at sf_hot, where the fast PMOS devices leak more than the slow stacks. The write bitlines float and settle where the off current of the write precharge devices and of the access devices of the cells that hold a one on that side equals that of the cells that hold a zero.
 
-**After RET falls.** The first low phase after RET's fall precharges both pairs from wherever they settled, from RETL's fall (the launch, input buffer and latch delays after CLK fall) to CLK rise. The worst start for a read is a column whose bitline that must stay high has leaked to 0 V while the one that must fall is still at the supply, so that an incomplete precharge leaves a split of the wrong sign. The worst start for a write is both write bitlines at 0 V, which leaves the write driver nothing to pull against. The read_split bench starts every column in the worst read state for its first row and every write bitline at 0 V, drives RET through a kit buffer with a real edge, and holds the bitlines' shortfall from the supply at the first CLK rise to 10 mV, so that a first write meets the bitlines of any other write.
+**After RET falls.** The first low phase after RET's fall precharges both pairs from wherever they settled, from RETL's fall (the launch, input buffer and latch delays after CLK fall) to CLK rise. The worst start for a read is a column whose bitline that must stay high has leaked to 0 V while the one that must fall is still at the supply, so that an incomplete precharge leaves a split of the wrong sign. The worst start for a write is both write bitlines at 0 V, which leaves the write driver nothing to pull against. The read_split bench starts every column in the worst read state for its first row and every write bitline at 0 V, holds CE low while RET is high as the controller does, drives RET and CE through kit buffers with real edges, and holds the bitlines' shortfall from the supply at the first CLK rise to 10 mV, so that a first write meets the bitlines of any other write. The start-up of the sense amplifiers' inner nodes couples the bitlines that start at 0 V up to about 0.3 V by the time RET falls (0.28 V at ss_cold, 0.31 to 0.33 V at ff_hot), so the first read starts about 0.5 V apart against the sign it must read, not the full supply.
 
 ## Supply: lowered by the system, or a source inside the macro
 
