@@ -28,7 +28,7 @@ sram10t is a 256-bit (16 words of 16 bits) single-port SRAM macro in 10T cells f
 
 ## Results
 
-Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic, with estimated wire loads (doc/wire_loads.md); signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 44ec5da, which ended in 58.4 minutes on 8 cores with SIGNOFF PASS for sram_array and SIGNOFF OPEN for sram10t, whose one failing row, the array's current in retention, is listed in signoff/pending. The CI run of e55dbfd printed the same figures. That revision adds the retention mode: RET's latch and the precharge gates in ctrl_timing, the controller's hold, and a retention in every macro run. The new devices change the order in which the mismatch samples are drawn, so the sf_cold samples are not the dies of earlier runs.
+Figures at 0.8 V unless stated. The array is the extracted layout (capacitance only) and the periphery is schematic, with estimated wire loads (doc/wire_loads.md); signoff prints "met on the schematic" for that reason. "CI" is the whole sign-off in `.ci/run` on a clean clone of revision 44ec5da, which ended in 58.4 minutes on 8 cores with SIGNOFF PASS for sram_array and SIGNOFF OPEN for sram10t, whose one failing row, the array's current in retention, is listed in signoff/pending. The CI runs of e55dbfd and da4920a printed the same figures, split_min_mismatch to within 0.03 mV. That revision adds the retention mode: RET's latch and the precharge gates in ctrl_timing, the controller's hold, and a retention in every macro run. The new devices change the order in which the mismatch samples are drawn, so the sf_cold samples are not the dies of earlier runs.
 
 | Row (specification) | Limit | Figure | Run and source |
 |---|---|---|---|
@@ -152,7 +152,7 @@ Times are from the CI run of 44ec5da on a clean clone (8 cores, this machine): e
 | leakage | deck, array alone, standby at the corner's supply, then retention at 0.6 V to 1 s | retention_leakage, retention_array_current | 17 to 18 s | 1, and 1 in sram_array | 0.6 |
 | ctrl_sim | command, Icarus | ctrl_bench_errors, ctrl_reset_unknowns | under 1 s | 1, and 1 for the planted logic fault | 0 |
 
-The benches took 402.3 core-minutes and the whole `.ci/run` 58.4 minutes (3502 s), within the 60-minute aim but over the 360 core-minutes and the 20 minutes a macro run. The CI run of e55dbfd, whose circuits, decks and figures are those of 44ec5da and which adds the records of the retention-current attempts, took 56.9 minutes (3413 s) and 391.5 core-minutes, with macro runs of 22.8 to 27.6 minutes, so the machine's load moves a run by about 3%. Against the CI run of 7bc510f (55.1 minutes, 376.2 core-minutes) the retention mode added 26.1 core-minutes: 9.4 in the macro runs for their seven cycles of retention, 4.5 in read_split for its three nominal runs, 4.4 in snm for the sweep at 0.6 V and 2.3 in the model bench for the retention leakage and wake-up runs. The retention in the macro runs was cut from ten cycles to seven before that run, the least that the datasheet's earliest times allow. The scheduling model (`PYTHONPATH=python python3 scripts/ci_schedule.py build`, which hands the runs of a finished sign-off out in signoff's order to the first free core, with the run times measured on 8 cores, where a run is slower than alone, so the fewer-core figures are upper ones) gives 55.8 minutes for the benches on 8 cores, 103.2 minutes on 4 cores and 201.3 on 2, so a host with 2 cores cannot land a run within the 120-minute cut. The history of the CI time, and what was tried, is in the CI section of the design failures. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
+The benches took 402.3 core-minutes and the whole `.ci/run` 58.4 minutes (3502 s), within the 60-minute aim but over the 360 core-minutes and the 20 minutes a macro run. The CI run of e55dbfd, whose circuits, decks and figures are those of 44ec5da and which adds the records of the retention-current attempts, took 56.9 minutes (3413 s) and 391.5 core-minutes, with macro runs of 22.8 to 27.6 minutes. The CI run of da4920a, which holds CE low in read_split's retention cycle (Design failures, Wake-up read ran after an unblocked read) and prints the same figures but for split_min_mismatch (329.0 and 342.6 mV, as before to 0.1 mV), took 52.3 minutes (3138 s) and 356.7 core-minutes, with macro runs of 21.1 to 25.3 minutes (206.7 core-minutes) and a scheduling model of 50.0 minutes on 8 cores, 91.9 on 4 and 178.4 on 2. With the same macro decks the three runs differ by 12%, which is the machine's load. Against the CI run of 7bc510f (55.1 minutes, 376.2 core-minutes) the retention mode added 26.1 core-minutes: 9.4 in the macro runs for their seven cycles of retention, 4.5 in read_split for its three nominal runs, 4.4 in snm for the sweep at 0.6 V and 2.3 in the model bench for the retention leakage and wake-up runs. The retention in the macro runs was cut from ten cycles to seven before that run, the least that the datasheet's earliest times allow. The scheduling model (`PYTHONPATH=python python3 scripts/ci_schedule.py build`, which hands the runs of a finished sign-off out in signoff's order to the first free core, with the run times measured on 8 cores, where a run is slower than alone, so the fewer-core figures are upper ones) gives 55.8 minutes for the benches on 8 cores, 103.2 minutes on 4 cores and 201.3 on 2, so a host with 2 cores cannot land a run within the 120-minute cut. The history of the CI time, and what was tried, is in the CI section of the design failures. signoff/sram_array.toml, the array's analog configuration, adds drc, lvs, pex, one leakage run and the planted layout fault, under a minute in all.
 
 ## Layout of the sources
 

@@ -254,7 +254,7 @@ With the estimated wire loads inside ctrl_pulses and no other change to a circui
 
 ### The CI run of 44ec5da
 
-With the retention mode the CI run of 44ec5da on a clean clone took 58.4 minutes (3502 s) on 8 cores. It ended in SIGNOFF PASS for sram_array and SIGNOFF OPEN for sram10t, whose one failing row, the array's retention current, is in signoff/pending. The benches took 402.3 core-minutes: macro 231.2 (nine runs of 22.5 to 28.5 minutes), wm 90.1, snm 21.4, model 17.1, power 12.0, addressing 11.8, read_split 8.1, offset 6.8, pulse 1.4, ctrl_flow 1.2, retention 0.7 and leakage 0.6. Against 7bc510f that is 26.1 core-minutes and 3.3 minutes more. The macro runs pay 9.4 for seven cycles of retention each, read_split 4.5 for three nominal runs, snm 4.4 for the sweep at 0.6 V and the model bench 2.3 for its retention runs. The tt macro run took 69,677 Newton iterations in a dry run with ten cycles of retention, against 64,050 without, and the retention was cut to seven cycles, the least that the datasheet's earliest times allow, before this run. The scheduling model gives 55.8 minutes on 8 cores, 103.2 on 4 and 201.3 on 2. The CI run of e55dbfd, with the same decks and figures and the records of the retention-current attempts added, took 56.9 minutes (3413 s) and 391.5 core-minutes, with macro runs of 22.8 to 27.6 minutes. Met: the 60-minute aim on this machine. Not met: the 360 core-minutes and the 20 minutes a macro run.
+With the retention mode the CI run of 44ec5da on a clean clone took 58.4 minutes (3502 s) on 8 cores. It ended in SIGNOFF PASS for sram_array and SIGNOFF OPEN for sram10t, whose one failing row, the array's retention current, is in signoff/pending. The benches took 402.3 core-minutes: macro 231.2 (nine runs of 22.5 to 28.5 minutes), wm 90.1, snm 21.4, model 17.1, power 12.0, addressing 11.8, read_split 8.1, offset 6.8, pulse 1.4, ctrl_flow 1.2, retention 0.7 and leakage 0.6. Against 7bc510f that is 26.1 core-minutes and 3.3 minutes more. The macro runs pay 9.4 for seven cycles of retention each, read_split 4.5 for three nominal runs, snm 4.4 for the sweep at 0.6 V and the model bench 2.3 for its retention runs. The tt macro run took 69,677 Newton iterations in a dry run with ten cycles of retention, against 64,050 without, and the retention was cut to seven cycles, the least that the datasheet's earliest times allow, before this run. The scheduling model gives 55.8 minutes on 8 cores, 103.2 on 4 and 201.3 on 2. The CI run of e55dbfd, with the same decks and figures and the records of the retention-current attempts added, took 56.9 minutes (3413 s) and 391.5 core-minutes, with macro runs of 22.8 to 27.6 minutes. The CI run of da4920a, with CE held low in read_split's retention cycle and otherwise the same decks, took 52.3 minutes (3138 s) and 356.7 core-minutes, with macro runs of 21.1 to 25.3 minutes, so the machine's load moves the same decks by about 12%. Met: the 60-minute aim on this machine in all three runs, and the 360 core-minutes in the run of da4920a alone. Not met: the 20 minutes a macro run.
 
 ### Where a wm run and a power run spend their time
 
