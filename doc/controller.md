@@ -7,7 +7,7 @@ The controller and all of its registers run on CLK fall, so the kit's rising-edg
 | Ports | Budget |
 |---|---|
 | RST_N, RECAL, RET, CE, WE, A, D | launched 20% of the period after CLK fall |
-| Q | valid 30% of the period after CLK rise (6 ns at 50 MHz, about the ss_cold access of the core plus its decoder) |
+| Q | valid 30% of the period after CLK rise (6 ns at 50 MHz) |
 | every output | captured by the core at CLK rise, 20% of the period of setup |
 
 We follow the kit's traps for this platform: clock-tree clusters of 8 against the Liberty fanout limit, tracks at 0.48 um by 0.42 um on Metal1 to Metal5, a global-routing layer adjustment of 0.3, no decap cells as fill, and a hold margin of 0.1 ns. After routing, the script loads each corner alone with the routed odb, the flow's SDC and its OpenRCX SPEF, and takes the worst setup and hold slack with the derate applied.

@@ -29,7 +29,7 @@ Inputs should change at CLK fall, so they have half a period of setup and of hol
 | 1 | x | x | x | Retention: no access, bitlines floating, calibration held where it stands |
 | 0 | 0 | x | x | Ignored; the controller owns the core |
 | 0 | 1 | 0 | x | Idle, bitlines precharged |
-| 0 | 1 | 1 | 0 | Read of word A, Q valid one access time after CLK rise |
+| 0 | 1 | 1 | 0 | Read of word A. Q changes one access time after RWL rises, and RWL follows CLK rise by the input latches, the pulse generator and the decoder |
 | 0 | 1 | 1 | 1 | Write of D to word A |
 
 - **Read.** Precharge ends at CLK rise and the addressed read word line (RWL) rises. A replica column with four stacks on against the load of three data columns discharges at 4/3 the rate of a data column, and when it trips its detector the sense enable (SAE) fires all sixteen StrongARM latches and ends RWL. Q changes once the SR latch behind each StrongARM has flipped.

@@ -3,6 +3,7 @@
 rtl/sram10t_model.sv models the core for the controller's bench and for the datasheet: the read access time, writes that land or fail with the assist code, standby and retention leakage, and the wake-up from retention. It holds no transistor figure of its own. The model bench measures every parameter at a corner through that corner's header and netlist, and the model reads them from a parameter file (doc/model/params_CORNER.txt, typed out by python/sram10t/model_bench.py).
 
 - Read access is the replica's discharge plus four stages, C ΔV / (k I) + t_wl + t_det + t_sae + t_latch. C is the replica bitline, ΔV the detector's drop from one step below the supply to its trip, I the current of one read stack over that swing and k the replica stacks that are on, counted from the netlist. The drop, the current and the sum of the four stages each move as exp(a ΔV + b ΔT).
+- The model changes Q one access time after the read's CLK rise. The access time counts from RWL, so the model's Q comes earlier than the core's by the delay from CLK rise to RWL.
 - A write at code c lands in a cell where its margin, wm_c plus linear supply and temperature terms, less the stress of a calibration write, plus the cell's own offset times sigma_c, stays above zero. A die draws the offsets of its 256 cells from one seed.
 - Standby leakage, with the bitlines precharged, is exponential in supply and temperature. Retention leakage at 0.6 V is exponential in temperature alone.
 - While RET is high at a CLK rise the model takes no access and Q keeps its value. A read at the first CLK rise with RET low returns unknown data when the wake-up time, the read bitlines' precharge from 0 V, does not fit between the later of CLK's and RET's fall and that rise.
