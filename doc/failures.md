@@ -256,6 +256,10 @@ With the estimated wire loads inside ctrl_pulses and no other change to a circui
 
 With the retention mode the CI run of 44ec5da on a clean clone took 58.4 minutes (3502 s) on 8 cores. It ended in SIGNOFF PASS for sram_array and SIGNOFF OPEN for sram10t, whose one failing row, the array's retention current, is in signoff/pending. The benches took 402.3 core-minutes: macro 231.2 (nine runs of 22.5 to 28.5 minutes), wm 90.1, snm 21.4, model 17.1, power 12.0, addressing 11.8, read_split 8.1, offset 6.8, pulse 1.4, ctrl_flow 1.2, retention 0.7 and leakage 0.6. Against 7bc510f that is 26.1 core-minutes and 3.3 minutes more. The macro runs pay 9.4 for seven cycles of retention each, read_split 4.5 for three nominal runs, snm 4.4 for the sweep at 0.6 V and the model bench 2.3 for its retention runs. The tt macro run took 69,677 Newton iterations in a dry run with ten cycles of retention, against 64,050 without, and the retention was cut to seven cycles, the least that the datasheet's earliest times allow, before this run. The scheduling model gives 55.8 minutes on 8 cores, 103.2 on 4 and 201.3 on 2. The CI run of e55dbfd, with the same decks and figures and the records of the retention-current attempts added, took 56.9 minutes (3413 s) and 391.5 core-minutes, with macro runs of 22.8 to 27.6 minutes. The CI run of da4920a, with CE held low in read_split's retention cycle and otherwise the same decks, took 52.3 minutes (3138 s) and 356.7 core-minutes, with macro runs of 21.1 to 25.3 minutes, so the machine's load moves the same decks by about 12%. Met: the 60-minute aim on this machine in all three runs, and the 360 core-minutes in the run of da4920a alone. Not met: the 20 minutes a macro run.
 
+### The CI run of 1e5080f
+
+The CI run of 1e5080f, whose circuits, decks and configuration are those of da4920a, ran on a clean clone on a host of 8 cores at 2.0 GHz and took 158.0 minutes. Every bench that ran to its end on decks unchanged since the CI run of 44ec5da was 2.2 to 3.9 times slower than there: wm 271.3 core-minutes against 90.1, snm 47.8 against 21.4, offset with its planted fault 22.0 against 6.8, addressing 38.0 against 11.8, pulse 5.5 against 1.4 and ctrl_flow 3.5 against 1.2. All nine macro runs passed the bench's 60-minute time-out, the power run its 30 minutes and the model bench its 10 minutes, so signoff gave no value for the fourteen rows that they carry, nor for the stretch row pattern_0v7, and ended in SIGNOFF FAIL for sram10t. The addressing run and every other bench ended within their time-outs with no miss but the pending retention current, and sram_array ended in SIGNOFF PASS. At about three times the 356.7 core-minutes of the run of da4920a, an estimate from these ratios and not a run, the benches would need some 1000 core-minutes, over 120 minutes of 8 cores even without time-outs, so a run on such a host cannot land within the 120-minute cut. Not met: the 120-minute cut and the bench time-outs on such a host.
+
 ### Where a wm run and a power run spend their time
 
 A nominal wm run at tt (1ea279a circuits, ngspice's resource report) took 10.3 s: 2.3 s of parsing and subcircuit expansion, because every kit device is a subcircuit with its own mismatch parameters, and 8.0 s of matrix load in 8.7 s of analysis. Of its 1977 Newton iterations, the transient's operating point (gmin stepping) took 201, the first write 375 (86 accepted and 21 rejected points), the low phase and the second write 730 (117 and 28), the butterfly's operating point 205 and its 82-point sweep 265. Every sample of a check set of three a corner kept code 1 in one trial, so no cycle is simulated that the figures do not use. Source stepping for the transient's operating point took it from 319 to 194 iterations on one tt sample but failed at all three ss_cold samples ("source stepping failed", then "Transient op failed"), and spice3 gmin or source stepping with fixed steps was slower or failed, so the deck keeps gmin stepping. Merging load devices was not tried, because the kit draws each device's mismatch in instance order and every later draw would move. The wm deck is unchanged but for the two printed figures wwl_width_ns and t_flip_max_ns, which left code, VDDC, margin and Newton iterations equal in fifteen samples (three a corner).
